@@ -1,0 +1,78 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "characterise/result.hpp"
+#include "config/config.hpp"
+#include "liberty/tree.hpp"
+#include "report/datasheet.hpp"
+#include "spice/decks.hpp"
+#include "spice/job.hpp"
+
+namespace udl {
+
+struct Item {
+    std::string check;      // read-back, playback, capacitance, kit
+    std::string cell;
+    std::string corner;
+    std::string state;      // when string, or pin and edge
+    std::string what;       // power, a source name, rise, fall, capacitance
+    double written = 0;
+    double measured = 0;
+    double bound = 0;
+    bool pass = false;
+    std::string message;    // one line, names cell, corner and state
+};
+
+struct Report {
+    std::vector<Item> items;
+    bool pass() const;                     // false when empty
+    std::vector<Item> failures() const;
+};
+
+// playback bound: 3% or a floor, whichever is larger; the floor is 10 pA (currents)
+// or 10 pA times VDD (power)
+constexpr double playback_relative = 0.03;
+constexpr double playback_floor_amps = 10e-12;
+bool within_bound(double written, double measured, double floor);
+
+// settle test on total state power between the 3-4 ms and 4-5 ms windows:
+// 0.5% or 0.1 pA times VDD, whichever is larger
+bool settled(double first_window, double second_window, double vdd);
+
+// D8: operating_conditions names the corner; throws Error on an unknown name
+const Corner& corner_of(const Group& library, const std::vector<Corner>& corners);
+
+// D1: every when decodes to one state, every state appears once, every value equals
+// the characterised power to the printed precision
+Report read_back(const Group& library, const CellResult& result);
+
+// playback.sp, written from the Liberty alone; the kit netlist is included by path
+Job playback_job(const Group& library, const std::filesystem::path& kit_netlist,
+                 const std::vector<Corner>& corners, const DeckSettings& settings);
+Report playback_judge(const Group& library, const std::vector<DatasheetRow>& datasheet,
+                      const JobResult& result, const std::vector<Corner>& corners);
+
+// second method for pin capacitance: low-frequency admittance integrated over a dc sweep
+Job capacitance_playback_job(const Group& library, const std::filesystem::path& kit_netlist,
+                             const std::vector<Corner>& corners, const DeckSettings& settings);
+Report capacitance_playback_judge(const Group& library, const JobResult& result,
+                                  const std::vector<Corner>& corners);
+constexpr double capacitance_relative = 0.03;
+
+// kit comparison of one corner: each written state against the kit's when that holds for it
+struct KitComparison {
+    Report report;                         // one item a state
+    double median = 0;                     // median absolute relative error
+    bool pass = false;                     // median <= 40%
+    std::string histogram;                 // text
+};
+constexpr double kit_median_bound = 0.40;
+KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group& kit_library,
+                               const std::string& corner);
+
+double median(std::vector<double> values);  // throws on empty
+
+}

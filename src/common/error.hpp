@@ -1,0 +1,19 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+namespace udl {
+
+// every user-facing failure; the message already names the file, line or path
+class Error : public std::runtime_error {
+public:
+    explicit Error(const std::string& message) : std::runtime_error(message) {}
+};
+
+inline std::string at(const std::string& file, int line)
+{
+    return line > 0 ? file + ":" + std::to_string(line) : file;
+}
+
+}

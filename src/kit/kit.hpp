@@ -1,0 +1,39 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+
+namespace udl {
+
+struct Config;
+
+struct Kit {
+    std::filesystem::path root;        // $PDK_ROOT/ihp-sg13g2
+    std::filesystem::path spiceinit;   // libs.tech/ngspice/.spiceinit
+    std::filesystem::path models;      // libs.tech/ngspice/models
+    std::filesystem::path osdi;        // libs.tech/ngspice/osdi
+    std::filesystem::path netlist;     // libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    std::filesystem::path lef;         // libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+    std::filesystem::path liberty;     // libs.ref/sg13g2_stdcell/lib
+    std::filesystem::path verilog;     // libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+
+    std::filesystem::path typical_liberty() const;                        // sg13g2_stdcell_typ_1p20V_25C.lib
+    std::filesystem::path corner_liberty(const std::string& corner) const;  // may not exist
+};
+
+// checks every file above; throws Error naming the missing path
+Kit find_kit(const Config& config);
+
+// cell -> area in um2 from SIZE x BY y
+std::map<std::string, double> read_lef_areas(const std::filesystem::path& file);
+
+// first line holding "ngspice-", read by running "ngspice --version" through the launcher
+std::string ngspice_version(const std::string& launcher, const std::string& ngspice);
+
+// sha-256 of .spiceinit, models/*, osdi/*, the stdcell netlist and the version line
+std::string kit_digest(const Kit& kit, const std::string& version);
+
+std::string sha256_hex(const std::string& data);
+
+}
