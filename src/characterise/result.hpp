@@ -54,7 +54,7 @@ struct CellResult {
     std::vector<StateResult> states;         // every state, index order
     std::map<std::string, std::string> functions;     // output -> minimised sum of products
     std::map<std::string, std::string> three_state;   // output -> sum of products of its Z states
-    std::vector<PinCapacitance> pins;        // input order
+    std::vector<PinCapacitance> pins;        // inputs in port order, then a three-state output (driver off)
 
     double leakage_mean() const;             // W, cell_leakage_power
     const StateResult& state(unsigned index) const;

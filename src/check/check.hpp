@@ -55,7 +55,8 @@ Job playback_job(const Group& library, const std::filesystem::path& kit_netlist,
 Report playback_judge(const Group& library, const std::vector<DatasheetRow>& datasheet,
                       const JobResult& result, const std::vector<Corner>& corners);
 
-// second method for pin capacitance: low-frequency admittance integrated over a dc sweep
+// second method for pin capacitance: the pin stepped through 10 kohm, charge of each edge
+// integrated from the drop across the resistor (playback_capacitance.sp)
 Job capacitance_playback_job(const Group& library, const std::filesystem::path& kit_netlist,
                              const std::vector<Corner>& corners, const DeckSettings& settings);
 Report capacitance_playback_judge(const Group& library, const JobResult& result,
@@ -74,5 +75,15 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
                                const std::string& corner);
 
 double median(std::vector<double> values);  // throws on empty
+
+// helpers shared by the checks; each throws Error naming the Liberty file and line
+double leakage_unit(const Group& library);                 // W per leakage_power_unit
+double capacitance_unit(const Group& library);             // F per capacitive_load_unit
+const Group& only_cell(const Group& library);              // the one cell of a staged library
+std::vector<std::string> input_pins(const Group& cell);    // Liberty order
+// instance nodes in the .subckt port order of the kit netlist: vdd, vss, lower-case pin names
+std::string instance_nodes(const Group& cell, const std::vector<std::string>& inputs,
+                           const std::filesystem::path& kit_netlist);
+std::vector<unsigned> states_of(const Group& leakage, const std::vector<std::string>& inputs);  // states where when holds
 
 }

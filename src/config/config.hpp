@@ -25,6 +25,7 @@ struct Config {
     std::filesystem::path pdk_root;        // from $PDK_ROOT
     std::string kit = "ihp-sg13g2";
     std::vector<std::string> cells;
+    std::vector<int> cell_lines;           // line of each cell in the file
     std::vector<Corner> corners;
     int jobs = 2;
     std::filesystem::path build = "build";

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <optional>
 #include <string>
+#include <string_view>
 
 namespace udl {
 
@@ -22,5 +23,10 @@ private:
     std::string digest_;
     bool enabled_;
 };
+
+// a cache entry from the two streams of a run, and back; unpack splits at the first separator
+inline constexpr std::string_view stderr_separator = "\n@@stderr\n";
+std::string pack_output(std::string_view out, std::string_view err);
+bool unpack_output(std::string_view content, std::string& out, std::string& err);
 
 }

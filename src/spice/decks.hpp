@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 #include "config/config.hpp"
 #include "kit/netlist.hpp"
@@ -12,6 +13,7 @@ namespace udl {
 struct DeckSettings {
     std::filesystem::path templates = "templates";
     Limits limits;
+    std::vector<unsigned> states;   // empty for every state; one state a deck for the benchmark
 };
 
 // One job per cell and corner; each loops over every state in one control script.
@@ -20,8 +22,12 @@ struct DeckSettings {
 //                sources are VDD, VSS and every input; nets are the outputs and inner nets
 // logic.sp       @row cell corner state=N  v_<OUT>, v_<OUT>_up, v_<OUT>_down (1 Mohm to VDD, to VSS)
 // capacitance.sp @row cell corner pin=P side=N  q_rise q_fall (C, integral of the pin source's branch current)
+//                and steps (time points of the transient, checked against Limits::max_steps)
 //                side is the state index with the pin's own bit clear
 Job leakage_job(const Subckt& cell, const Corner& corner, const DeckSettings& settings);
+// the same deck over several temperatures (kind leakage_sweep), kept apart so a failed point spares the Liberty
+Job leakage_sweep_job(const Subckt& cell, const Corner& corner, const std::vector<double>& temperatures,
+                      const DeckSettings& settings);
 Job logic_job(const Subckt& cell, const Corner& corner, const DeckSettings& settings);
 Job capacitance_job(const Subckt& cell, const Corner& corner, const DeckSettings& settings);
 

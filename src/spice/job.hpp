@@ -19,6 +19,7 @@ struct Job {
     std::string corner;
     std::string deck;                           // whole deck text
     std::vector<ExpectedRow> expected;
+    int max_steps = 0;                          // greatest "steps" value a row may print, 0 for no limit
 };
 
 struct Row {

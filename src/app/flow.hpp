@@ -1,0 +1,44 @@
+#pragma once
+
+#include <filesystem>
+#include <optional>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "check/check.hpp"
+
+namespace udl {
+
+struct Options {
+    std::filesystem::path config = "udleaksheet.toml";
+    std::optional<int> jobs;
+    std::optional<std::filesystem::path> cache;
+    bool no_cache = false;
+    std::optional<std::string> launcher;
+    std::string command_line = "udleaksheet run";
+    bool split_states = false;             // benchmark: one ngspice process a state
+};
+
+// characterise into build/stage, check there, publish whole cells that pass to build/lib
+int run_command(const Options& options, std::ostream& out, std::ostream& err);
+
+// the staged files' checks again: readback, playback, capacitance, kit or all
+int check_command(const Options& options, const std::string& which, std::ostream& out, std::ostream& err);
+
+// a cell at a corner, with every check's failures
+struct Verdict {
+    std::string cell;
+    std::string corner;
+    std::vector<std::string> reasons;      // one line each, names the state and error
+    std::vector<Item> failures;
+    bool pass() const { return reasons.empty() && failures.empty(); }
+    std::string summary() const;           // "CELL CORNER published" or "... not published: ..."
+    std::string faults() const;            // " read-back fails on !A&B A&B; playback fails on ..."
+};
+
+// copies stage/CORNER/CELL.lib to lib/CORNER/CELL.lib for each passing verdict and removes the
+// published file of every failing one; returns the published count
+int publish(const std::filesystem::path& stage, const std::filesystem::path& lib, const std::vector<Verdict>& verdicts);
+
+}

@@ -1,0 +1,53 @@
+#include <iostream>
+#include <string>
+
+#include <CLI/CLI.hpp>
+
+#include "app/flow.hpp"
+#include "common/error.hpp"
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"static leakage of sg13g2 standard cells in ngspice"};
+    app.require_subcommand(1);
+
+    udl::Options options;
+    std::string config = options.config.string();
+    int jobs = 0;
+    std::string cache;
+    std::string launcher;
+    app.add_option("--config", config, "configuration file")->capture_default_str();
+    app.add_option("--jobs", jobs, "ngspice workers");
+    app.add_option("--cache", cache, "cache folder");
+    app.add_flag("--no-cache", options.no_cache, "run every job, store nothing");
+    app.add_flag("--split-states", options.split_states, "one ngspice process a state (benchmark)");
+    app.add_option("--launcher", launcher, "prefix for each ngspice process, e.g. \"srun --ntasks=1\"");
+
+    CLI::App* run = app.add_subcommand("run", "characterise, check in build/stage, publish to build/lib");
+    CLI::App* check = app.add_subcommand("check", "the checks again on the staged files");
+    std::string which = "all";
+    check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
+
+    CLI11_PARSE(app, argc, argv);
+
+    options.config = config;
+    if (app.count("--jobs"))
+        options.jobs = jobs;
+    if (app.count("--cache"))
+        options.cache = cache;
+    if (app.count("--launcher"))
+        options.launcher = launcher;
+    options.command_line = "udleaksheet";
+    if (config != "udleaksheet.toml")
+        options.command_line += " --config " + config;
+    options.command_line += " run";
+
+    try {
+        if (*run)
+            return udl::run_command(options, std::cout, std::cerr);
+        return udl::check_command(options, which, std::cout, std::cerr);
+    } catch (const std::exception& fault) {
+        std::cerr << "udleaksheet: " << fault.what() << "\n";
+        return 2;
+    }
+}

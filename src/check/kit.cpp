@@ -1,0 +1,187 @@
+#include "check/check.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+
+#include <fmt/format.h>
+
+#include "common/error.hpp"
+#include "liberty/expr.hpp"
+
+namespace udl {
+
+namespace {
+
+// errors beyond +100% share the last bin
+constexpr int top_bin = 10;
+
+std::string histogram(const std::string& corner, const std::vector<double>& errors, std::size_t states,
+                      double middle)
+{
+    std::string text = fmt::format("kit comparison {}: {} states, {} matched, median |error| {}\n", corner, states,
+                                   errors.size(), errors.empty() ? "none" : fmt::format("{:.1f}%", 100 * middle));
+    if (errors.empty())
+        return text;
+
+    std::map<int, int> counts;
+    for (double error : errors)
+        ++counts[std::min(top_bin, static_cast<int>(std::floor(error * 10)))];
+    int first = counts.begin()->first;
+    int last = counts.rbegin()->first;
+    int most = 0;
+    for (const auto& [bin, count] : counts)
+        most = std::max(most, count);
+
+    for (int bin = first; bin <= last; ++bin) {
+        int count = counts.count(bin) ? counts[bin] : 0;
+        std::string range = bin == top_bin ? fmt::format("{:>5}% and up   ", 10 * bin)
+                                           : fmt::format("{:>5}% to {:>4}%", 10 * bin, 10 * (bin + 1));
+        int bar = most > 50 ? (count * 50 + most - 1) / most : count;
+        text += fmt::format("  {} {:>4} {}\n", range, count, std::string(bar, '#'));
+    }
+    return text;
+}
+
+}
+
+KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group& kit_library,
+                               const std::string& corner)
+{
+    KitComparison comparison;
+    Report& report = comparison.report;
+    std::vector<double> errors;
+
+    auto add = [&](const std::string& cell, const std::string& state) -> Item& {
+        Item item;
+        item.check = "kit";
+        item.cell = cell;
+        item.corner = corner;
+        item.state = state;
+        item.what = "power";
+        item.bound = kit_median_bound;
+        report.items.push_back(item);
+        return report.items.back();
+    };
+
+    double kit_unit = 0;
+    try {
+        kit_unit = leakage_unit(kit_library);
+    } catch (const Error& error) {
+        add("", "").message = "kit " + corner + ": " + error.what();
+    }
+
+    for (const Group& library : libraries) {
+        if (kit_unit == 0)
+            break;
+        std::string cell_name = library.name();
+        try {
+            const Group& cell = only_cell(library);
+            cell_name = cell.name();
+            std::string label = "kit " + cell_name + " " + corner;
+
+            const Attribute* conditions = library.attribute("default_operating_conditions");
+            if (conditions && !conditions->values.empty() && conditions->values[0] != corner)
+                throw Error(at(library.file, conditions->line) + ": the library is for corner " +
+                            conditions->values[0] + ", not " + corner);
+
+            std::vector<std::string> inputs = input_pins(cell);
+            double unit = leakage_unit(library);
+
+            // written functions, for kit when strings that name an output
+            std::map<std::string, BoolExpr> functions;
+            for (const Group* pin : cell.children("pin")) {
+                const Attribute* function = pin->attribute("function");
+                if (function && !function->values.empty())
+                    functions.emplace(pin->name(), BoolExpr::parse(function->values[0], at(pin->file, function->line)));
+            }
+
+            const Group* kit_cell = kit_library.child("cell", cell_name);
+            std::vector<std::pair<const Group*, BoolExpr>> kit_states;
+            if (kit_cell)
+                for (const Group* leakage : kit_cell->children("leakage_power")) {
+                    const Attribute* when = leakage->attribute("when");
+                    if (when && !when->values.empty())
+                        kit_states.emplace_back(leakage, BoolExpr::parse(when->values[0], at(leakage->file, when->line)));
+                }
+
+            auto ours = cell.children("leakage_power");
+            if (ours.empty())
+                throw Error(at(cell.file, cell.line) + ": cell " + cell_name + " has no leakage_power group");
+
+            for (const Group* leakage : ours) {
+                std::string when = leakage->value("when");
+                Item& item = add(cell_name, when);
+                std::string state_label = label + " when \"" + when + "\"";
+                if (!kit_cell) {
+                    item.message = state_label + ": the kit library " + kit_library.name() + " has no cell " + cell_name;
+                    continue;
+                }
+                std::vector<unsigned> held = states_of(*leakage, inputs);
+                if (held.size() != 1) {
+                    item.message = state_label + ": the when holds for " + std::to_string(held.size()) +
+                                   " input states, not one";
+                    continue;
+                }
+
+                std::map<std::string, bool> values = levels(held.front(), inputs);
+                for (const auto& [output, function] : functions)
+                    values[output] = function.eval(levels(held.front(), inputs));
+
+                std::vector<const Group*> matches;
+                std::string unknown;
+                for (const auto& [group, expression] : kit_states) {
+                    for (const std::string& name : expression.variables())
+                        if (!values.count(name))
+                            unknown = name;
+                    if (!unknown.empty())
+                        break;
+                    if (expression.eval(values))
+                        matches.push_back(group);
+                }
+                if (!unknown.empty()) {
+                    item.message = state_label + ": a kit when names " + unknown +
+                                   ", which is neither an input nor an output with a function";
+                    continue;
+                }
+                if (matches.size() != 1) {
+                    std::string list;
+                    for (const Group* group : matches)
+                        list += (list.empty() ? " (\"" : ", \"") + group->value("when") + "\"";
+                    item.message = state_label + ": " + std::to_string(matches.size()) +
+                                   " kit leakage_power groups hold" + (list.empty() ? "" : list + ")") +
+                                   ", expected one";
+                    continue;
+                }
+
+                double written = leakage->number("value") * unit;
+                double kit = matches.front()->number("value") * kit_unit;
+                item.written = written;
+                item.measured = kit;
+                if (!(kit > 0) || !std::isfinite(written)) {
+                    item.message = state_label + fmt::format(": kit value {} gives no relative error", kit);
+                    continue;
+                }
+                double error = (written - kit) / kit;
+                item.pass = true;
+                item.message = state_label + fmt::format(": {:.4g} pW against the kit's \"{}\" {:.4g} pW, {:+.1f}%",
+                                                         written * 1e12, matches.front()->value("when"), kit * 1e12,
+                                                         100 * error);
+                errors.push_back(error);
+            }
+        } catch (const Error& error) {
+            add(cell_name, "").message = "kit " + cell_name + " " + corner + ": " + error.what();
+        }
+    }
+
+    std::vector<double> magnitudes;
+    for (double error : errors)
+        magnitudes.push_back(std::fabs(error));
+    comparison.median = magnitudes.empty() ? std::numeric_limits<double>::quiet_NaN() : median(magnitudes);
+    comparison.pass = report.pass() && !magnitudes.empty() && comparison.median <= kit_median_bound;
+    comparison.histogram = histogram(corner, errors, report.items.size(), comparison.median);
+    return comparison;
+}
+
+}

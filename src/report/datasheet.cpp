@@ -1,0 +1,295 @@
+#include "report/datasheet.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include <fmt/format.h>
+
+#include "common/error.hpp"
+
+namespace udl {
+
+namespace {
+
+constexpr double pico = 1e-12;
+
+std::string number(double value)
+{
+    return fmt::format("{:.10g}", value);
+}
+
+std::vector<std::string> split(const std::string& text, char separator)
+{
+    std::vector<std::string> fields;
+    std::size_t start = 0;
+    for (;;) {
+        std::size_t end = text.find(separator, start);
+        fields.push_back(text.substr(start, end - start));
+        if (end == std::string::npos)
+            return fields;
+        start = end + 1;
+    }
+}
+
+bool parse_number(const std::string& text, double& value)
+{
+    if (text.empty() || std::isspace(static_cast<unsigned char>(text.front())))
+        return false;
+    char* end = nullptr;
+    errno = 0;
+    value = std::strtod(text.c_str(), &end);
+    return *end == '\0' && errno == 0 && std::isfinite(value);
+}
+
+// reStructuredText simple table
+std::string table(const std::vector<std::string>& heading, const std::vector<std::vector<std::string>>& rows)
+{
+    std::vector<std::size_t> widths;
+    for (const std::string& cell : heading)
+        widths.push_back(cell.size());
+    for (const auto& row : rows)
+        for (std::size_t column = 0; column < row.size(); ++column)
+            widths[column] = std::max(widths[column], row[column].size());
+
+    auto format_row = [&](const std::vector<std::string>& row) {
+        std::string text;
+        for (std::size_t column = 0; column < widths.size(); ++column) {
+            std::string cell = column < row.size() ? row[column] : std::string();
+            text += cell + std::string(widths[column] - cell.size() + 2, ' ');
+        }
+        text.erase(text.find_last_not_of(' ') + 1);
+        return text + "\n";
+    };
+    std::string rule;
+    for (std::size_t width : widths)
+        rule += std::string(width, '=') + "  ";
+    rule.erase(rule.find_last_not_of(' ') + 1);
+    rule += "\n";
+
+    std::string text = rule + format_row(heading) + rule;
+    for (const auto& row : rows)
+        text += format_row(row);
+    return text + rule;
+}
+
+std::string heading(const std::string& title, char underline)
+{
+    return title + "\n" + std::string(title.size(), underline) + "\n\n";
+}
+
+std::string literal(const std::string& text)
+{
+    return "``" + text + "``";
+}
+
+std::string picowatts(double watts)
+{
+    return fmt::format("{:.4f}", watts / pico);
+}
+
+std::string corner_section(const CellResult& result)
+{
+    std::string text = heading(result.corner, '-');
+    text += fmt::format("Model section {}, VDD {} V, {} °C.", result.section, number(result.vdd),
+                        number(result.temperature));
+    if (result.temperature < -40 || result.temperature > 125)
+        text += " The temperature is outside the models' range of −40 to 125 °C, so these figures are "
+                "model extrapolation.";
+    text += "\n\n";
+
+    // states
+    std::vector<double> powers;
+    for (const StateResult& state : result.states)
+        powers.push_back(state.power);
+    auto [worst, least] = worst_least(powers);
+
+    std::vector<std::string> columns{"State"};
+    for (const std::string& output : result.outputs)
+        columns.push_back(output);
+    std::vector<std::string> sources;
+    if (!result.states.empty())
+        for (const SourceCurrent& source : result.states.front().sources)
+            sources.push_back(source.name);
+    for (const std::string& source : sources)
+        columns.push_back(source + " (pA)");
+    columns.push_back("Power (pW)");
+    columns.push_back("Mark");
+
+    std::vector<std::vector<std::string>> rows;
+    for (std::size_t i = 0; i < result.states.size(); ++i) {
+        const StateResult& state = result.states[i];
+        std::vector<std::string> row{literal(state.when)};
+        for (const std::string& output : result.outputs) {
+            auto found = state.outputs.find(output);
+            row.push_back(found == state.outputs.end() ? "?" : std::string(1, found->second));
+        }
+        for (const std::string& source : sources)
+            row.push_back(fmt::format("{:.4f}", state.source(source).delivered / pico));
+        row.push_back(picowatts(state.power));
+        std::string mark = i == worst ? "worst" : "";
+        if (i == least)
+            mark += mark.empty() ? "least" : ", least";
+        row.push_back(mark);
+        rows.push_back(row);
+    }
+    text += table(columns, rows) + "\n";
+
+    const StateResult& high = result.states[worst];
+    const StateResult& low = result.states[least];
+    if (!(low.power > 0))
+        throw Error(fmt::format("{} at {}, state {}: power {:.6g} W is not positive", result.cell,
+                                result.corner, low.when, low.power));
+    text += fmt::format("The worst state is {} at {} pW and the least is {} at {} pW, a ratio of {:.2f}. "
+                        "The mean over the states (cell_leakage_power) is {} pW.\n\n",
+                        literal(high.when), picowatts(high.power), literal(low.when), picowatts(low.power),
+                        high.power / low.power, picowatts(result.leakage_mean()));
+
+    // logic
+    for (const std::string& output : result.outputs) {
+        auto function = result.functions.find(output);
+        if (function != result.functions.end())
+            text += fmt::format("The function of {} is {}", output, literal(function->second));
+        auto three_state = result.three_state.find(output);
+        if (three_state != result.three_state.end())
+            text += fmt::format(", and it floats when {}", literal(three_state->second));
+        text += ".\n";
+    }
+    text += "\n";
+
+    // pin capacitance
+    if (!result.pins.empty()) {
+        std::vector<std::vector<std::string>> pins;
+        for (const PinCapacitance& pin : result.pins)
+            pins.push_back({pin.pin, fmt::format("{:.4f}", pin.rise / 1e-15),
+                            fmt::format("{:.4f}", pin.fall / 1e-15),
+                            fmt::format("{:.4f}", pin.capacitance / 1e-15)});
+        text += table({"Pin", "Rise (fF)", "Fall (fF)", "Capacitance (fF)"}, pins) + "\n";
+    }
+    return text;
+}
+
+}
+
+std::pair<std::size_t, std::size_t> worst_least(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw Error("worst and least of an empty list");
+    std::size_t worst = 0, least = 0;
+    for (std::size_t i = 1; i < values.size(); ++i) {
+        if (values[i] > values[worst])
+            worst = i;
+        if (values[i] < values[least])
+            least = i;
+    }
+    return {worst, least};
+}
+
+std::string datasheet_csv_header()
+{
+    return "cell,corner,state,source,volts,current_pA,power_pW\n";
+}
+
+std::string datasheet_csv_rows(const CellResult& result)
+{
+    std::string text;
+    for (const StateResult& state : result.states) {
+        for (const SourceCurrent& source : state.sources)
+            text += fmt::format("{},{},{},{},{},{:.4f},{:.4f}\n", result.cell, result.corner, state.when,
+                                source.name, number(source.volts), source.delivered / pico,
+                                source.volts * source.delivered / pico + 0.0);
+        text += fmt::format("{},{},{},total,,,{:.4f}\n", result.cell, result.corner, state.when,
+                            state.power / pico);
+    }
+    return text;
+}
+
+std::vector<DatasheetRow> read_datasheet_csv(const std::filesystem::path& file)
+{
+    std::ifstream stream(file, std::ios::binary);
+    if (!stream)
+        throw Error(fmt::format("{}: cannot open datasheet", file.string()));
+
+    const std::string name = file.string();
+    const std::string header = datasheet_csv_header().substr(0, datasheet_csv_header().size() - 1);
+    std::vector<DatasheetRow> rows;
+    std::string text;
+    int line = 0;
+    while (std::getline(stream, text)) {
+        ++line;
+        if (!text.empty() && text.back() == '\r')
+            text.pop_back();
+        if (line == 1) {
+            if (text != header)
+                throw Error(fmt::format("{}: expected the header '{}'", at(name, line), header));
+            continue;
+        }
+
+        auto fields = split(text, ',');
+        if (fields.size() != 7)
+            throw Error(fmt::format("{}: {} fields, expected 7", at(name, line), fields.size()));
+        DatasheetRow row;
+        row.cell = fields[0];
+        row.corner = fields[1];
+        row.state = fields[2];
+        row.source = fields[3];
+        row.line = line;
+        if (row.cell.empty() || row.corner.empty() || row.source.empty())
+            throw Error(fmt::format("{}: empty cell, corner or source", at(name, line)));
+
+        double volts = 0, current = 0, power = 0;
+        if (!parse_number(fields[6], power))
+            throw Error(fmt::format("{}: power '{}' is not a number", at(name, line), fields[6]));
+        if (row.source == "total") {
+            if (!fields[4].empty() || !fields[5].empty())
+                throw Error(fmt::format("{}: a total row has no volts or current", at(name, line)));
+        } else {
+            if (!parse_number(fields[4], volts))
+                throw Error(fmt::format("{}: volts '{}' is not a number", at(name, line), fields[4]));
+            if (!parse_number(fields[5], current))
+                throw Error(fmt::format("{}: current '{}' is not a number", at(name, line), fields[5]));
+        }
+        row.volts = volts;
+        row.current = current * pico;
+        row.power = power * pico;
+        rows.push_back(row);
+    }
+    if (line == 0)
+        throw Error(fmt::format("{}: empty datasheet", name));
+    return rows;
+}
+
+std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell)
+{
+    if (corners_of_one_cell.empty())
+        throw Error("datasheet of no corners");
+    const CellResult& first = corners_of_one_cell.front();
+    for (const CellResult& result : corners_of_one_cell)
+        if (result.cell != first.cell)
+            throw Error(fmt::format("datasheet of {} given a result of {}", first.cell, result.cell));
+
+    std::string text = heading(first.cell, '=');
+    std::string inputs, outputs;
+    for (const std::string& input : first.inputs)
+        inputs += (inputs.empty() ? "" : ", ") + input;
+    for (const std::string& output : first.outputs)
+        outputs += (outputs.empty() ? "" : ", ") + output;
+    text += fmt::format("The cell has {} {} and {} {}, and an area of {} µm².\n\n",
+                        first.inputs.size() == 1 ? "input" : "inputs", inputs,
+                        first.outputs.size() == 1 ? "output" : "outputs", outputs, number(first.area));
+    text += "Each current is the one delivered into the cell by its source, so a negative value flows out "
+            "of the cell. The state power is the sum over every source of its voltage times that current, "
+            "so an input held at 0 V adds nothing.\n\n";
+
+    for (const CellResult& result : corners_of_one_cell)
+        text += corner_section(result);
+
+    while (text.size() > 1 && text[text.size() - 1] == '\n' && text[text.size() - 2] == '\n')
+        text.pop_back();
+    return text;
+}
+
+}

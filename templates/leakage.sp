@@ -1,0 +1,30 @@
+* udleaksheet leakage {{{cell}}} {{{corner}}}
+.option gmin=1e-15 itl1={{{itl1}}} itl2={{{itl2}}} itl4={{{itl4}}}
+.lib cornerMOSlv.lib {{{section}}}
+
+{{{subckt}}}
+
+xdut {{{nodes}}} {{{cell}}}
+{{#sources}}
+{{{source}}} {{{port}}} 0 dc {{{initial}}}
+{{/sources}}
+
+.control
+{{#temperatures}}
+option temp={{{temp}}}
+{{#states}}
+{{#levels}}
+alter {{{source}}} dc={{{level}}}
+{{/levels}}
+destroy all
+echo @begin cell={{{cell}}} corner={{{corner}}} temp={{{temp}}} state={{{state}}}
+op
+{{#nets}}
+let {{{vector}}} = v({{{probe}}})
+{{/nets}}
+echo @row cell={{{cell}}} corner={{{corner}}} temp={{{temp}}} state={{{state}}}{{#sources}} i_{{{port}}}=$&{{{source}}}#branch{{/sources}}{{#nets}} v_{{{net}}}=$&{{{vector}}}{{/nets}}
+{{/states}}
+{{/temperatures}}
+.endc
+
+.end

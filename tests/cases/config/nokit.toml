@@ -1,0 +1,10 @@
+cells = ["sg13g2_inv_1"]
+
+[kit]
+name = "nokit"
+
+[[corner]]
+name = "typ_1p20V_25C"
+section = "mos_tt"
+vdd = 1.2
+temperature = 25

@@ -1,0 +1,325 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "characterise/characterise.hpp"
+#include "common/error.hpp"
+#include "report/datasheet.hpp"
+
+using namespace udl;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::filesystem::path cases = std::filesystem::path(UDL_SOURCE_DIR) / "tests/cases/characterise";
+const std::filesystem::path scratch = std::filesystem::path(UDL_BINARY_DIR) / "test-output/characterise";
+
+const Corner typical{"typ_1p20V_25C", "mos_tt", 1.2, 25};
+
+Subckt inverter()
+{
+    Subckt cell;
+    cell.name = "sg13g2_inv_1";
+    cell.ports = {"Y", "A", "VDD", "VSS"};
+    cell.inputs = {"A"};
+    cell.outputs = {"Y"};
+    return cell;
+}
+
+Subckt nor2()
+{
+    Subckt cell;
+    cell.name = "sg13g2_nor2_1";
+    cell.ports = {"Y", "A", "B", "VDD", "VSS"};
+    cell.inputs = {"A", "B"};
+    cell.outputs = {"Y"};
+    return cell;
+}
+
+Row row(std::map<std::string, std::string> tags, std::map<std::string, double> values)
+{
+    return Row{std::move(tags), std::move(values), 0};
+}
+
+// printed by ngspice for the kit netlist at typ_1p20V_25C
+struct InverterRows {
+    std::vector<Row> leakage{
+        row({{"cell", "sg13g2_inv_1"}, {"corner", "typ_1p20V_25C"}, {"temp", "25"}, {"state", "0"}},
+            {{"i_VDD", -3.38823e-11}, {"i_VSS", 1.542592e-11}, {"i_A", 1.845639e-11}, {"v_Y", 1.2}}),
+        row({{"cell", "sg13g2_inv_1"}, {"corner", "typ_1p20V_25C"}, {"temp", "25"}, {"state", "1"}},
+            {{"i_VDD", -4.50789e-11}, {"i_VSS", 6.627385e-11}, {"i_A", -2.11950e-11}, {"v_Y", 5.430444e-08}}),
+    };
+    std::vector<Row> logic{
+        row({{"state", "0"}}, {{"v_Y", 1.2}, {"v_Y_up", 1.2}, {"v_Y_down", 1.197945}}),
+        row({{"state", "1"}}, {{"v_Y", 5.430444e-08}, {"v_Y_up", 1.160371e-03}, {"v_Y_down", 5.425207e-08}}),
+    };
+    std::vector<Row> capacitance{
+        row({{"pin", "A"}, {"side", "0"}}, {{"q_rise", -4.49821e-15}, {"q_fall", 4.49976e-15}}),
+    };
+
+    CellResult run() const { return characterise(inverter(), typical, 4.5360, leakage, logic, capacitance); }
+};
+
+std::vector<Row> read_rows(const std::filesystem::path& file)
+{
+    std::ifstream stream(file);
+    REQUIRE(stream);
+    std::vector<Row> rows;
+    std::string line;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string word;
+        words >> word;
+        REQUIRE(word == "@row");
+        Row entry;
+        entry.line = number;
+        while (words >> word) {
+            auto equals = word.find('=');
+            REQUIRE(equals != std::string::npos);
+            std::string key = word.substr(0, equals), text = word.substr(equals + 1);
+            if (key == "cell" || key == "corner" || key == "temp" || key == "state" || key == "pin" || key == "side")
+                entry.tags[key] = text;
+            else
+                entry.values[key] = std::stod(text);
+        }
+        rows.push_back(entry);
+    }
+    return rows;
+}
+
+CellResult nor2_result()
+{
+    auto folder = cases / "sg13g2_nor2_1_typ_1p20V_25C";
+    return characterise(nor2(), typical, 7.2576, read_rows(folder / "leakage.rows"), read_rows(folder / "logic.rows"),
+                        read_rows(folder / "capacitance.rows"));
+}
+
+}
+
+TEST_CASE("logic level just inside and outside the rails' 10%", "[characterise]")
+{
+    CHECK(logic_level(0.1199, 1.2) == '0');
+    CHECK(logic_level(0.1201, 1.2) == '?');
+    CHECK(logic_level(1.0799, 1.2) == '?');
+    CHECK(logic_level(1.0801, 1.2) == '1');
+}
+
+TEST_CASE("inverter states from hand-written rows", "[characterise]")
+{
+    CellResult result = InverterRows().run();
+
+    REQUIRE(result.states.size() == 2);
+    const StateResult& low = result.state(0);
+    const StateResult& high = result.state(1);
+    CHECK(low.when == "!A");
+    CHECK(high.when == "A");
+
+    // 1.2 V * 33.8823 pA, the input at 0 V adds nothing
+    CHECK(low.power == Approx(40.65876e-12).epsilon(1e-9));
+    // 1.2 V * (45.0789 pA + 21.1950 pA)
+    CHECK(high.power == Approx(79.52868e-12).epsilon(1e-9));
+
+    REQUIRE(high.sources.size() == 3);
+    CHECK(high.sources[0].name == "VDD");
+    CHECK(high.sources[1].name == "VSS");
+    CHECK(high.sources[2].name == "A");
+    CHECK(high.source("A").volts == 1.2);
+    CHECK(low.source("A").volts == 0.0);
+    CHECK(high.supply() == Approx(45.0789e-12));
+    CHECK(high.ground() == Approx(66.27385e-12));
+    CHECK(high.source("A").delivered == Approx(21.1950e-12));
+
+    CHECK(low.outputs.at("Y") == '1');
+    CHECK(high.outputs.at("Y") == '0');
+    CHECK(result.functions.at("Y") == "!A");
+    CHECK(result.three_state.empty());
+    CHECK(result.leakage_mean() == Approx((40.65876e-12 + 79.52868e-12) / 2));
+
+    REQUIRE(result.pins.size() == 1);
+    CHECK(result.pins[0].pin == "A");
+    CHECK(result.pins[0].sides.at(0).when.empty());
+    CHECK(result.pins[0].rise == Approx(4.49821e-15 / 1.2));
+    CHECK(result.pins[0].fall == Approx(4.49976e-15 / 1.2));
+    CHECK(result.pins[0].capacitance == Approx((4.49821e-15 + 4.49976e-15) / 2.4));
+}
+
+TEST_CASE("inverter state A recomputed from its printed datasheet currents", "[characterise][datasheet]")
+{
+    CellResult result = InverterRows().run();
+    std::filesystem::create_directories(scratch);
+    auto file = scratch / "inv_1.csv";
+    std::ofstream(file) << datasheet_csv_header() << datasheet_csv_rows(result);
+
+    double total = 0;
+    std::map<std::string, double> current;
+    for (const DatasheetRow& entry : read_datasheet_csv(file)) {
+        if (entry.state != "A")
+            continue;
+        if (entry.source == "total")
+            total = entry.power;
+        else
+            current[entry.source] = entry.current;
+    }
+
+    CHECK(current.at("VDD") == Approx(45.0789e-12));
+    CHECK(current.at("VSS") == Approx(-66.2739e-12));
+    CHECK(current.at("A") == Approx(21.1950e-12));
+    // 1.2 V * (45.0789 pA + 21.1950 pA) = 79.52868 pW, printed as 79.5287 pW
+    CHECK(total == Approx(1.2 * (45.0789e-12 + 21.1950e-12)).margin(1e-16));
+    CHECK(total == Approx(79.5287e-12).margin(1e-18));
+}
+
+TEST_CASE("nor2 rows printed by ngspice", "[characterise]")
+{
+    CellResult result = nor2_result();
+
+    CHECK(result.state(3).when == "A&B");
+    CHECK(result.state(3).power == Approx(1.2 * (11.6683e-12 + 20.2509e-12 + 21.2152e-12)));
+    CHECK(result.state(3).power * 1e12 == Approx(63.76).margin(0.01));
+    CHECK(result.state(1).when == "!A&B");
+    CHECK(result.state(1).power * 1e12 == Approx(100.71).margin(0.01));
+    CHECK(result.state(3).nets.at("net1") == Approx(1.15676));
+    CHECK(result.functions.at("Y") == "!A&!B");
+
+    REQUIRE(result.pins.size() == 2);
+    CHECK(result.pins[1].pin == "B");
+    CHECK(result.pins[1].sides.at(0).when == "!A");
+    CHECK(result.pins[1].sides.at(1).side == 2);
+    CHECK(result.pins[1].sides.at(1).when == "A");
+
+    // the writer's case is this result saved
+    CellResult saved = load_result(std::filesystem::path(UDL_SOURCE_DIR)
+                                   / "tests/cases/liberty_writer/sg13g2_nor2_1_typ_1p20V_25C.json");
+    REQUIRE(saved.states.size() == result.states.size());
+    for (std::size_t i = 0; i < result.states.size(); ++i)
+        CHECK(saved.states[i].power == result.states[i].power);
+    CHECK(saved.functions == result.functions);
+}
+
+TEST_CASE("a floating output gives the three-state condition", "[characterise]")
+{
+    InverterRows rows;
+    rows.logic[1] = row({{"state", "1"}}, {{"v_Y", 0.61}, {"v_Y_up", 1.19}, {"v_Y_down", 0.004}});
+    CellResult result = rows.run();
+    CHECK(result.state(1).outputs.at("Y") == 'Z');
+    CHECK(result.functions.at("Y") == "!A");
+    CHECK(result.three_state.at("Y") == "A");
+}
+
+TEST_CASE("an undecided output fails", "[characterise]")
+{
+    InverterRows rows;
+    rows.logic[1].values["v_Y_up"] = 0.6;
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_inv_1") && ContainsSubstring("typ_1p20V_25C")
+                                      && ContainsSubstring("state 1") && ContainsSubstring("0.6 V"));
+}
+
+TEST_CASE("leakage and logic runs that disagree fail", "[characterise]")
+{
+    InverterRows rows;
+    rows.leakage[1].values["v_Y"] = 1.2;
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("state 1") && ContainsSubstring("leakage run"));
+}
+
+TEST_CASE("a missing row or value fails", "[characterise]")
+{
+    SECTION("leakage row")
+    {
+        InverterRows rows;
+        rows.leakage.pop_back();
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_inv_1") && ContainsSubstring("typ_1p20V_25C")
+                                          && ContainsSubstring("state 1") && ContainsSubstring("missing"));
+    }
+    SECTION("logic row")
+    {
+        InverterRows rows;
+        rows.logic.erase(rows.logic.begin());
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("state 0") && ContainsSubstring("logic row"));
+    }
+    SECTION("leakage row of another temperature")
+    {
+        InverterRows rows;
+        rows.leakage[0].tags["temp"] = "125";
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("state 0") && ContainsSubstring("missing"));
+    }
+    SECTION("input current")
+    {
+        InverterRows rows;
+        rows.leakage[1].values.erase("i_A");
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("state 1") && ContainsSubstring("i_A"));
+    }
+    SECTION("capacitance row")
+    {
+        InverterRows rows;
+        rows.capacitance.clear();
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("pin A side 0") && ContainsSubstring("missing"));
+    }
+    SECTION("garbled state index")
+    {
+        InverterRows rows;
+        rows.leakage[1].tags["state"] = "1x";
+        CHECK_THROWS_AS(rows.run(), Error);
+    }
+}
+
+TEST_CASE("pin capacitance just above zero passes and zero or below fails", "[characterise]")
+{
+    InverterRows rows;
+    rows.capacitance[0].values["q_rise"] = -1e-21;
+    CHECK(rows.run().pins[0].rise == Approx(1e-21 / 1.2));
+
+    rows.capacitance[0].values["q_rise"] = 0;
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_inv_1") && ContainsSubstring("typ_1p20V_25C")
+                                      && ContainsSubstring("pin A side 0") && ContainsSubstring("not positive"));
+
+    rows.capacitance[0].values["q_rise"] = -4.49821e-15;
+    rows.capacitance[0].values["q_fall"] = -1e-21;
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("pin A side 0"));
+}
+
+TEST_CASE("result survives a JSON round trip", "[characterise]")
+{
+    CellResult result = nor2_result();
+    std::filesystem::create_directories(scratch);
+    auto file = scratch / "nor2_1.json";
+    save_result(result, file);
+    CellResult back = load_result(file);
+
+    CHECK(back.cell == result.cell);
+    CHECK(back.corner == result.corner);
+    CHECK(back.section == "mos_tt");
+    CHECK(back.vdd == result.vdd);
+    CHECK(back.area == result.area);
+    CHECK(back.inputs == result.inputs);
+    REQUIRE(back.states.size() == 4);
+    for (unsigned i = 0; i < 4; ++i) {
+        CHECK(back.state(i).power == result.state(i).power);
+        CHECK(back.state(i).supply() == result.state(i).supply());
+        CHECK(back.state(i).when == result.state(i).when);
+        CHECK(back.state(i).nets == result.state(i).nets);
+        CHECK(back.state(i).outputs == result.state(i).outputs);
+    }
+    CHECK(back.functions == result.functions);
+    REQUIRE(back.pins.size() == 2);
+    CHECK(back.pins[0].sides[1].rise == result.pins[0].sides[1].rise);
+}
+
+TEST_CASE("a garbled or missing result file fails", "[characterise]")
+{
+    std::filesystem::create_directories(scratch);
+    auto file = scratch / "garbled.json";
+    std::ofstream(file) << "{\"cell\": \"sg13g2_inv_1\", \"corner\": ";
+    CHECK_THROWS_WITH(load_result(file), ContainsSubstring("garbled.json"));
+
+    std::ofstream(file) << "{\"cell\": \"sg13g2_inv_1\"}";
+    CHECK_THROWS_WITH(load_result(file), ContainsSubstring("garbled.json"));
+
+    CHECK_THROWS_WITH(load_result(scratch / "absent.json"), ContainsSubstring("absent.json"));
+}

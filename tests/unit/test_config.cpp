@@ -1,0 +1,66 @@
+#include <cstdlib>
+#include <string>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "common/error.hpp"
+#include "config/config.hpp"
+
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+std::string failure(const char* file)
+{
+    setenv("PDK_ROOT", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "kit-root", 1);
+    try {
+        udl::load_config(file);
+    } catch (const udl::Error& fault) {
+        return fault.what();
+    }
+    return "no error";
+}
+
+}
+
+TEST_CASE("default configuration", "[config]")
+{
+    REQUIRE(std::getenv("PDK_ROOT"));
+    udl::Config config = udl::load_config("udleaksheet.toml");
+    CHECK(config.kit == "ihp-sg13g2");
+    CHECK(config.cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand3_1"});
+    CHECK(config.cell_lines == std::vector<int>{1, 1, 1});
+    REQUIRE(config.corners.size() == 1);
+    CHECK(config.corner("typ_1p20V_25C").section == "mos_tt");
+    CHECK(config.corner("typ_1p20V_25C").vdd == 1.2);
+    CHECK(config.corner("typ_1p20V_25C").temperature == 25);
+    CHECK(config.jobs == 2);
+    CHECK(config.cache == "build/cache");
+    CHECK(config.launcher.empty());
+    CHECK_THROWS_AS(config.corner("typ_1p20V_125C"), udl::Error);
+}
+
+TEST_CASE("configuration faults name file and line", "[config]")
+{
+    CHECK_THAT(failure("tests/cases/config/malformed.toml"), ContainsSubstring("malformed.toml:3"));
+    CHECK_THAT(failure("tests/cases/config/unknown_key.toml"), ContainsSubstring("unknown_key.toml:5"));
+    CHECK_THAT(failure("tests/cases/config/unknown_key.toml"), ContainsSubstring("flavour"));
+    CHECK_THAT(failure("tests/cases/config/nokit.toml"), ContainsSubstring("nokit.toml:4"));
+    CHECK_THAT(failure("tests/cases/config/nokit.toml"), ContainsSubstring("nokit"));
+    CHECK_THAT(failure("tests/cases/config/bad_section.toml"), ContainsSubstring("bad_section.toml:8"));
+    CHECK_THAT(failure("tests/cases/config/twice.toml"), ContainsSubstring("twice.toml:1"));
+    CHECK_THAT(failure("tests/cases/config/absent.toml"), ContainsSubstring("absent.toml"));
+}
+
+TEST_CASE("configuration needs PDK_ROOT", "[config]")
+{
+    try {
+        udl::parse_config("cells = [\"sg13g2_inv_1\"]\n[kit]\nname = \"ihp-sg13g2\"\n"
+                          "[[corner]]\nname = \"t\"\nsection = \"mos_tt\"\nvdd = 1.2\ntemperature = 25\n",
+                          "inline.toml", "");
+        FAIL("no error");
+    } catch (const udl::Error& fault) {
+        CHECK_THAT(std::string(fault.what()), ContainsSubstring("PDK_ROOT"));
+    }
+}

@@ -1,0 +1,90 @@
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include <filesystem>
+#include <fstream>
+
+#include "common/error.hpp"
+#include "report/datasheet.hpp"
+
+using namespace udl;
+using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+const std::filesystem::path scratch = std::filesystem::path(UDL_BINARY_DIR) / "test-output/datasheet";
+
+CellResult nor2()
+{
+    return load_result(std::filesystem::path(UDL_SOURCE_DIR)
+                       / "tests/cases/liberty_writer/sg13g2_nor2_1_typ_1p20V_25C.json");
+}
+
+std::filesystem::path written(const std::string& name, const std::string& text)
+{
+    std::filesystem::create_directories(scratch);
+    auto file = scratch / name;
+    std::ofstream(file) << text;
+    return file;
+}
+
+}
+
+TEST_CASE("worst and least on unequal values in both orders", "[datasheet]")
+{
+    CHECK(worst_least({3.0, 1.0, 2.0}) == std::pair<std::size_t, std::size_t>{0, 1});
+    CHECK(worst_least({2.0, 1.0, 3.0}) == std::pair<std::size_t, std::size_t>{2, 1});
+    CHECK(worst_least({1.0, 3.0, 2.0}) == std::pair<std::size_t, std::size_t>{1, 0});
+    CHECK(worst_least({2.0, 3.0, 1.0}) == std::pair<std::size_t, std::size_t>{1, 2});
+}
+
+TEST_CASE("worst and least tie goes to the first", "[datasheet]")
+{
+    CHECK(worst_least({1.0, 4.0, 4.0, 1.0}) == std::pair<std::size_t, std::size_t>{1, 0});
+    CHECK(worst_least({5.0, 5.0}) == std::pair<std::size_t, std::size_t>{0, 0});
+    CHECK(worst_least({7.0}) == std::pair<std::size_t, std::size_t>{0, 0});
+    CHECK_THROWS_AS(worst_least({}), Error);
+}
+
+TEST_CASE("datasheet rows read back", "[datasheet]")
+{
+    CellResult result = nor2();
+    std::string rows = datasheet_csv_rows(result);
+    CHECK(rows.find("sg13g2_nor2_1,typ_1p20V_25C,A&B,total,,,63.7613\n") != std::string::npos);
+    CHECK(rows.find("sg13g2_nor2_1,typ_1p20V_25C,!A&B,A,0,-17.6529,0.0000\n") != std::string::npos);
+
+    auto entries = read_datasheet_csv(written("nor2_1.csv", datasheet_csv_header() + rows));
+    REQUIRE(entries.size() == 4 * 5);
+    CHECK(entries[0].line == 2);
+    CHECK(entries[0].source == "VDD");
+    CHECK(entries[0].volts == 1.2);
+    CHECK(entries[19].source == "total");
+    CHECK(entries[19].state == "A&B");
+    CHECK(entries[19].power == Approx(63.7613e-12));
+}
+
+TEST_CASE("a garbled or missing datasheet fails", "[datasheet]")
+{
+    std::string header = datasheet_csv_header();
+    std::string good = "sg13g2_nor2_1,typ_1p20V_25C,A&B,VDD,1.2,11.6683,14.0020\n";
+
+    CHECK_THROWS_WITH(read_datasheet_csv(written("short.csv", header + good + "sg13g2_nor2_1,typ_1p20V_25C,A&B\n")),
+                      ContainsSubstring("short.csv:3"));
+    CHECK_THROWS_WITH(read_datasheet_csv(written("text.csv", header + "sg13g2_nor2_1,typ_1p20V_25C,A&B,VDD,1.2,lots,1\n")),
+                      ContainsSubstring("text.csv:2"));
+    CHECK_THROWS_WITH(read_datasheet_csv(written("header.csv", good)), ContainsSubstring("header.csv:1"));
+    CHECK_THROWS_WITH(read_datasheet_csv(scratch / "absent.csv"), ContainsSubstring("absent.csv"));
+}
+
+TEST_CASE("datasheet page marks the worst and least state", "[datasheet]")
+{
+    std::string page = datasheet_rst({nor2()});
+    CHECK(page.rfind("sg13g2_nor2_1\n=============\n", 0) == 0);
+    CHECK_THAT(page, ContainsSubstring("7.2576 µm²"));
+    CHECK_THAT(page, ContainsSubstring("typ_1p20V_25C\n-------------\n"));
+    CHECK_THAT(page, ContainsSubstring("Power (pW)"));
+    CHECK_THAT(page, ContainsSubstring("The worst state is ``!A&B`` at 100.7120 pW and the least is ``A&B`` at 63.7613 pW, a ratio of 1.58"));
+    CHECK_THROWS_AS(datasheet_rst({}), Error);
+}

@@ -1,0 +1,162 @@
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "app/flow.hpp"
+#include "common/error.hpp"
+#include "kit/kit.hpp"
+#include "config/config.hpp"
+#include "spice/cache.hpp"
+
+namespace fs = std::filesystem;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+struct Outcome {
+    int status = 0;
+    std::string out, err;
+};
+
+Outcome run(const char* config)
+{
+    udl::Options options;
+    options.config = config;
+    std::ostringstream out, err;
+    Outcome outcome;
+    outcome.status = udl::run_command(options, out, err);
+    outcome.out = out.str();
+    outcome.err = err.str();
+    return outcome;
+}
+
+std::string kit_root()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    REQUIRE(root);
+    return root;
+}
+
+// a kit whose folders are links to the real one, with one stdcell folder left out or copied
+fs::path kit_copy(const std::string& name, const std::string& leave_out, const std::string& copy)
+{
+    fs::path real = fs::path(kit_root()) / "ihp-sg13g2";
+    fs::path top = fs::temp_directory_path() / name;
+    fs::remove_all(top);
+    fs::path kit = top / "ihp-sg13g2";
+    fs::create_directories(kit / "libs.ref" / "sg13g2_stdcell");
+    fs::create_directory_symlink(real / "libs.tech", kit / "libs.tech");
+    for (const char* folder : {"spice", "lef", "lib", "verilog"}) {
+        fs::path target = kit / "libs.ref" / "sg13g2_stdcell" / folder;
+        if (folder == leave_out)
+            fs::create_directories(target);
+        else if (folder == copy)
+            fs::copy(real / "libs.ref" / "sg13g2_stdcell" / folder, target, fs::copy_options::recursive);
+        else
+            fs::create_directory_symlink(real / "libs.ref" / "sg13g2_stdcell" / folder, target);
+    }
+    return top;
+}
+
+}
+
+TEST_CASE("an unknown cell stops the run before anything is written", "[flow]")
+{
+    fs::remove_all("build/test-unknown-cell");
+    Outcome outcome = run("tests/cases/config/unknown_cell.toml");
+    CHECK(outcome.status != 0);
+    CHECK_THAT(outcome.err, ContainsSubstring("unknown_cell.toml:2"));
+    CHECK_THAT(outcome.err, ContainsSubstring("sg13g2_inv_7"));
+    CHECK_FALSE(fs::exists("build/test-unknown-cell"));
+}
+
+TEST_CASE("a missing ngspice stops the run before anything is written", "[flow]")
+{
+    fs::remove_all("build/test-no-ngspice");
+    Outcome outcome = run("tests/cases/config/no_ngspice.toml");
+    CHECK(outcome.status != 0);
+    CHECK_THAT(outcome.err, ContainsSubstring("ngspice-not-installed"));
+    CHECK_FALSE(fs::exists("build/test-no-ngspice"));
+}
+
+TEST_CASE("a missing kit file stops the run before anything is written", "[flow]")
+{
+    std::string saved = kit_root();
+    fs::path root = kit_copy("udleaksheet-no-lef", "lef", "");
+    fs::remove_all("build/test-no-lef");
+    setenv("PDK_ROOT", root.c_str(), 1);
+    Outcome outcome = run("tests/cases/config/no_lef.toml");
+    setenv("PDK_ROOT", saved.c_str(), 1);
+    CHECK(outcome.status != 0);
+    CHECK_THAT(outcome.err, ContainsSubstring("sg13g2_stdcell.lef"));
+    CHECK_FALSE(fs::exists("build/test-no-lef"));
+    fs::remove_all(root);
+}
+
+TEST_CASE("an edited copy of the kit netlist misses the cache", "[flow][cache]")
+{
+    fs::path root = kit_copy("udleaksheet-edited-netlist", "", "spice");
+    udl::Config config;
+    config.file = "inline.toml";
+    config.pdk_root = kit_root();
+    udl::Kit kit = udl::find_kit(config);
+    config.pdk_root = root;
+    udl::Kit edited = udl::find_kit(config);
+
+    // one device of the playback deck's included netlist made longer
+    std::ifstream in(edited.netlist);
+    std::stringstream text;
+    text << in.rdbuf();
+    in.close();
+    std::string netlist = text.str();
+    std::string device = "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=130.00n";
+    auto place = netlist.find(device);
+    REQUIRE(place != std::string::npos);
+    netlist.replace(place, device.size(), "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=260.00n");
+    fs::remove(edited.netlist);
+    std::ofstream(edited.netlist) << netlist;
+
+    const std::string version = "** ngspice-45 : Circuit level simulation program";
+    fs::path folder = fs::temp_directory_path() / "udleaksheet-cache-d4";
+    fs::remove_all(folder);
+    const std::string deck = "playback\n.include " + kit.netlist.string() + "\n.end\n";
+    udl::Cache before(folder, udl::kit_digest(kit, version), true);
+    before.store(before.key(deck), "@row state=0 p=1\n");
+    REQUIRE(before.load(before.key(deck)));
+
+    udl::Cache after(folder, udl::kit_digest(edited, version), true);
+    CHECK(after.key(deck) != before.key(deck));
+    CHECK_FALSE(after.load(after.key(deck)));
+    fs::remove_all(folder);
+    fs::remove_all(root);
+}
+
+TEST_CASE("a staged cell with one failing state is not published while the others are", "[flow][publish]")
+{
+    fs::path lib = fs::temp_directory_path() / "udleaksheet-publish";
+    fs::remove_all(lib);
+    fs::create_directories(lib / "typ_1p20V_25C");
+    std::ofstream(lib / "typ_1p20V_25C" / "sg13g2_nor2_1.lib") << "stale\n";
+
+    udl::Verdict inv{"sg13g2_inv_1", "typ_1p20V_25C", {}, {}};
+    udl::Item miss;
+    miss.check = "playback";
+    miss.cell = "sg13g2_nor2_1";
+    miss.corner = "typ_1p20V_25C";
+    miss.state = "A&B";
+    miss.what = "power";
+    udl::Verdict nor{"sg13g2_nor2_1", "typ_1p20V_25C", {}, {miss}};
+
+    int published = udl::publish("tests/cases/publish/stage", lib, {inv, nor});
+    CHECK(published == 1);
+    CHECK(fs::exists(lib / "typ_1p20V_25C" / "sg13g2_inv_1.lib"));
+    CHECK_FALSE(fs::exists(lib / "typ_1p20V_25C" / "sg13g2_nor2_1.lib"));
+    CHECK(nor.summary() == "sg13g2_nor2_1 typ_1p20V_25C not published: playback fails on A&B");
+    CHECK(inv.summary() == "sg13g2_inv_1 typ_1p20V_25C published");
+    fs::remove_all(lib);
+}
