@@ -233,6 +233,7 @@ std::string check_report_line(const Item& item)
 struct Worst {
     double relative = -1;
     double share = -1;      // error over bound
+    std::string error;      // with its unit
     std::string where;
 };
 
@@ -245,6 +246,10 @@ void track_worst(Worst& worst, const Item& item)
         worst.share = share;
         worst.relative = relative;
         worst.where = item.cell + " " + item.corner + " " + item.state + " " + item.what;
+        if (item.check == "capacitance")
+            worst.error = fmt::format("{:.4f} fF", error * 1e15);
+        else
+            worst.error = fmt::format("{:.4f} {}", error * 1e12, item.what == "power" ? "pW" : "pA");
     }
 }
 
@@ -351,8 +356,8 @@ void run_checks(const Setup& setup, std::vector<Staged>& staged, const CheckSet&
             track_worst(worst[item.check], item);
     }
     for (const auto& [check, figure] : worst) {
-        std::string line = fmt::format("{} worst error: {:.3f}% ({:.2f} of its bound) at {}", check,
-                                       100 * figure.relative, figure.share, figure.where);
+        std::string line = fmt::format("{} worst error: {}, {:.3f}% ({:.2f} of its bound) at {}", check,
+                                       figure.error, 100 * figure.relative, figure.share, figure.where);
         lines << line << "\n";
         out << line << "\n";
     }

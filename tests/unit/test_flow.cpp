@@ -136,6 +136,43 @@ TEST_CASE("an edited copy of the kit netlist misses the cache", "[flow][cache]")
     fs::remove_all(root);
 }
 
+TEST_CASE("a corner that misses the kit median is not published", "[flow][kit]")
+{
+    // the kit's typical Liberty with every state three times as leaky, so each error is near -67%
+    std::string saved = kit_root();
+    fs::path root = kit_copy("udleaksheet-kit-median", "", "lib");
+    fs::path typical = root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+    std::ifstream in(typical);
+    std::ostringstream scaled;
+    std::string line;
+    int changed = 0;
+    while (std::getline(in, line)) {
+        auto place = line.find("value : ");
+        if (place != std::string::npos && line.find(';') != std::string::npos) {
+            double value = std::stod(line.substr(place + 8));
+            line = line.substr(0, place) + "value : " + std::to_string(3 * value) + ";";
+            ++changed;
+        }
+        scaled << line << "\n";
+    }
+    in.close();
+    REQUIRE(changed > 100);
+    fs::remove(typical);
+    std::ofstream(typical) << scaled.str();
+
+    fs::remove_all("build/test-kit-median");
+    setenv("PDK_ROOT", root.c_str(), 1);
+    Outcome outcome = run("tests/cases/config/kit_median_miss.toml");
+    setenv("PDK_ROOT", saved.c_str(), 1);
+    INFO(outcome.out << outcome.err);
+    CHECK(outcome.status != 0);
+    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: kit median error"));
+    CHECK(fs::exists("build/test-kit-median/stage/typ_1p20V_25C/sg13g2_inv_1.lib"));
+    CHECK_FALSE(fs::exists("build/test-kit-median/lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
+    fs::remove_all("build/test-kit-median");
+    fs::remove_all(root);
+}
+
 TEST_CASE("a staged cell with one failing state is not published while the others are", "[flow][publish]")
 {
     fs::path lib = fs::temp_directory_path() / "udleaksheet-publish";

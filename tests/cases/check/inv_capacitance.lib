@@ -19,9 +19,9 @@ library (check_inv_capacitance) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0037903;
-      rise_capacitance : 0.0038010;
-      fall_capacitance : 0.0037797;
+      capacitance : 0.0037493;
+      rise_capacitance : 0.0037494;
+      fall_capacitance : 0.0037493;
     }
     pin (Y) {
       direction : output;

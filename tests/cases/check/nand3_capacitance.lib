@@ -11,21 +11,21 @@ library (check_nand3_capacitance) {
   cell (sg13g2_nand3_1) {
     pin (A) {
       direction : input;
-      capacitance : 0.0026847;
-      rise_capacitance : 0.0026290;
-      fall_capacitance : 0.0027403;
+      capacitance : 0.0026834;
+      rise_capacitance : 0.0026287;
+      fall_capacitance : 0.0027381;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0027772;
-      rise_capacitance : 0.0027852;
-      fall_capacitance : 0.0027693;
+      capacitance : 0.0027790;
+      rise_capacitance : 0.0027881;
+      fall_capacitance : 0.0027698;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.0030371;
-      rise_capacitance : 0.0030787;
-      fall_capacitance : 0.0029955;
+      capacitance : 0.0030421;
+      rise_capacitance : 0.0030849;
+      fall_capacitance : 0.0029992;
     }
     pin (Y) {
       direction : output;
