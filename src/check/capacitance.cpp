@@ -19,11 +19,11 @@ using kainjow::mustache::data;
 
 namespace {
 
-// pin step with 10 ps edges at 0.5 ns and 5.5 ns, each edge integrated over 5 ns
+// pin step with 10 ps edges at 0.5 ns and 2.5 ns, each edge integrated over 2 ns
 constexpr double rise_start = 0.5e-9;
-constexpr double fall_start = 5.5e-9;
+constexpr double fall_start = 2.5e-9;
 constexpr double edge_seconds = 10e-12;
-constexpr double window_seconds = 5e-9;
+constexpr double window_seconds = 2e-9;
 constexpr double series_ohms = 10e3;
 constexpr double max_step_seconds = 2e-12;
 

@@ -16,8 +16,8 @@ using kainjow::mustache::list;
 using kainjow::mustache::object;
 
 constexpr double rise_start = 0.5e-9;
-constexpr double fall_start = 5.5e-9;
-constexpr double integration_window = 5e-9;
+constexpr double fall_start = 2.5e-9;
+constexpr double integration_window = 2e-9;
 constexpr double pull_ohms = 1e6;
 
 // the inputs other than the ramped pin, as in a when string

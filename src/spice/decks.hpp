@@ -31,8 +31,8 @@ Job leakage_sweep_job(const Subckt& cell, const Corner& corner, const std::vecto
 Job logic_job(const Subckt& cell, const Corner& corner, const DeckSettings& settings);
 Job capacitance_job(const Subckt& cell, const Corner& corner, const DeckSettings& settings);
 
-// input ramp of capacitance.sp: edges start at 0.5 ns (rise) and 5.5 ns (fall), 100 ps long,
-// each integrated over 5 ns
+// input ramp of capacitance.sp: edges start at 0.5 ns (rise) and 2.5 ns (fall), 100 ps long,
+// each integrated over 2 ns
 constexpr double ramp_seconds = 100e-12;
 
 }

@@ -183,7 +183,7 @@ TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
     CHECK(job.max_steps == 200000);
     CHECK(count(job.deck, "\ntran ") == 1);
     CHECK(count(job.deck, " sg13g2_nor2_1\n") == 4);
-    CHECK_THAT(job.deck, ContainsSubstring("pwl(0 0 5e-10 0 6e-10 1.2 5.5e-09 1.2 5.6e-09 0)"));
+    CHECK_THAT(job.deck, ContainsSubstring("pwl(0 0 5e-10 0 6e-10 1.2 2.5e-09 1.2 2.6e-09 0)"));
 
     auto result = run_one(capacitance_job(kit_netlist().cell("sg13g2_inv_1"), typical, deck_settings()), "inv_cap");
     REQUIRE(result.rows.size() == 1);

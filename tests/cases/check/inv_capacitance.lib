@@ -20,8 +20,8 @@ library (check_inv_capacitance) {
     pin (A) {
       direction : input;
       capacitance : 0.0037493;
-      rise_capacitance : 0.0037494;
-      fall_capacitance : 0.0037493;
+      rise_capacitance : 0.0037493;
+      fall_capacitance : 0.0037492;
     }
     pin (Y) {
       direction : output;

@@ -11,21 +11,21 @@ library (check_nand3_capacitance) {
   cell (sg13g2_nand3_1) {
     pin (A) {
       direction : input;
-      capacitance : 0.0026834;
-      rise_capacitance : 0.0026287;
-      fall_capacitance : 0.0027381;
+      capacitance : 0.0026882;
+      rise_capacitance : 0.0026373;
+      fall_capacitance : 0.0027392;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0027790;
-      rise_capacitance : 0.0027881;
-      fall_capacitance : 0.0027698;
+      capacitance : 0.0027748;
+      rise_capacitance : 0.0027882;
+      fall_capacitance : 0.0027614;
     }
     pin (C) {
       direction : input;
-      capacitance : 0.0030421;
-      rise_capacitance : 0.0030849;
-      fall_capacitance : 0.0029992;
+      capacitance : 0.0030398;
+      rise_capacitance : 0.0030848;
+      fall_capacitance : 0.0029948;
     }
     pin (Y) {
       direction : output;
