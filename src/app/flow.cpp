@@ -13,6 +13,7 @@
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "config/config.hpp"
 #include "kit/kit.hpp"
 #include "kit/netlist.hpp"
@@ -91,16 +92,6 @@ Setup prepare(const Options& options)
     setup.pool.pdk = config.kit;
     setup.split_states = options.split_states;
     return setup;
-}
-
-std::string read_text(const fs::path& file)
-{
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(file.string() + ": cannot read");
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return text.str();
 }
 
 void write_text(const fs::path& file, const std::string& text)
@@ -452,7 +443,7 @@ int publish(const fs::path& stage, const fs::path& lib, const std::vector<Verdic
             continue;
         }
         fs::path source = stage / verdict.corner / (verdict.cell + ".lib");
-        write_text(target, read_text(source));
+        write_text(target, read_file(source, "staged library"));
         ++count;
     }
     return count;

@@ -111,19 +111,6 @@ char output_value(const Row& row, const std::string& output, const Context& cont
         what, output, unloaded, up, down, vdd)));
 }
 
-std::string side_when(unsigned side, std::size_t pin, const std::vector<std::string>& inputs)
-{
-    std::string text;
-    for (std::size_t i = 0; i < inputs.size(); ++i) {
-        if (i == pin)
-            continue;
-        if (!text.empty())
-            text += "&";
-        text += (level(side, i, inputs.size()) ? "" : "!") + inputs[i];
-    }
-    return text;
-}
-
 SideCapacitance side_capacitance(const Row& row, const std::string& pin, unsigned side,
                                  const Context& context)
 {
@@ -275,9 +262,7 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
         const std::string& pin = cell.inputs[i];
         auto& rows = charge_rows[pin];
         std::vector<SideCapacitance> sides;
-        for (unsigned side = 0; side < count; ++side) {
-            if (level(side, i, cell.inputs.size()))
-                continue;
+        for (unsigned side : sides_of(i, cell.inputs.size())) {
             auto found = rows.find(side);
             if (found == rows.end())
                 throw Error(context.where(fmt::format("pin {} side {}: capacitance row is missing", pin, side)));

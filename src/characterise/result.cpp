@@ -1,12 +1,12 @@
 #include "characterise/result.hpp"
 
 #include <fstream>
-#include <sstream>
 
 #include <fmt/format.h>
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace udl {
 
@@ -139,15 +139,11 @@ void save_result(const CellResult& result, const std::filesystem::path& file)
 
 CellResult load_result(const std::filesystem::path& file)
 {
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(fmt::format("{}: cannot open characterisation result", file.string()));
-    std::stringstream text;
-    text << stream.rdbuf();
+    std::string text = read_file(file, "characterisation result");
 
     CellResult result;
     try {
-        json in = json::parse(text.str());
+        json in = json::parse(text);
         in.at("cell").get_to(result.cell);
         in.at("corner").get_to(result.corner);
         in.at("section").get_to(result.section);

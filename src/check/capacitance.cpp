@@ -35,25 +35,10 @@ std::string node_of(const std::string& pin)
     return node;
 }
 
-// states of the other inputs: every state index with the pin's own bit clear
-std::vector<unsigned> sides_of(std::size_t pin, std::size_t count)
-{
-    std::vector<unsigned> sides;
-    for (unsigned state = 0; state < (1u << count); ++state)
-        if (!level(state, pin, count))
-            sides.push_back(state);
-    return sides;
-}
-
 std::string side_label(unsigned side, std::size_t pin, const std::vector<std::string>& inputs)
 {
-    std::string label;
-    for (std::size_t i = 0; i < inputs.size(); ++i) {
-        if (i == pin)
-            continue;
-        label += (label.empty() ? "" : "&") + std::string(level(side, i, inputs.size()) ? "" : "!") + inputs[i];
-    }
-    return label.empty() ? "no side inputs" : label;
+    std::string when = side_when(side, pin, inputs);
+    return when.empty() ? "no side inputs" : when;
 }
 
 // every signal node of one copy gets the copy's suffix, the supplies stay shared
@@ -154,14 +139,7 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
     std::string corner_name;
 
     auto add = [&](const std::string& pin, const std::string& what) -> Item& {
-        Item item;
-        item.check = "capacitance";
-        item.cell = cell_name;
-        item.corner = corner_name;
-        item.state = pin;
-        item.what = what;
-        report.items.push_back(item);
-        return report.items.back();
+        return add_item(report, "capacitance", cell_name, corner_name, pin, what);
     };
 
     try {

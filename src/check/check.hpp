@@ -32,6 +32,19 @@ struct Report {
     std::vector<Item> failures() const;
 };
 
+// a new item, not yet passed, at the end of the report
+inline Item& add_item(Report& report, const std::string& check, const std::string& cell, const std::string& corner,
+                      const std::string& state, const std::string& what)
+{
+    Item& item = report.items.emplace_back();
+    item.check = check;
+    item.cell = cell;
+    item.corner = corner;
+    item.state = state;
+    item.what = what;
+    return item;
+}
+
 // playback bound: 3% or a floor, whichever is larger; the floor is 10 pA (currents)
 // or 10 pA times VDD (power)
 constexpr double playback_relative = 0.03;

@@ -54,15 +54,9 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
     std::vector<double> errors;
 
     auto add = [&](const std::string& cell, const std::string& state) -> Item& {
-        Item item;
-        item.check = "kit";
-        item.cell = cell;
-        item.corner = corner;
-        item.state = state;
-        item.what = "power";
+        Item& item = add_item(report, "kit", cell, corner, state, "power");
         item.bound = kit_median_bound;
-        report.items.push_back(item);
-        return report.items.back();
+        return item;
     };
 
     double kit_unit = 0;

@@ -218,14 +218,7 @@ Report playback_judge(const Group& library, const std::vector<DatasheetRow>& dat
     std::string corner_name;
 
     auto add = [&](const std::string& state, const std::string& what) -> Item& {
-        Item item;
-        item.check = "playback";
-        item.cell = cell_name;
-        item.corner = corner_name;
-        item.state = state;
-        item.what = what;
-        report.items.push_back(item);
-        return report.items.back();
+        return add_item(report, "playback", cell_name, corner_name, state, what);
     };
 
     try {

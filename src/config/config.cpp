@@ -2,13 +2,12 @@
 
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <set>
-#include <sstream>
 
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace udl {
 
@@ -197,13 +196,9 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
 
 Config load_config(const std::filesystem::path& file)
 {
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(file.string() + ": cannot read the configuration");
-    std::ostringstream text;
-    text << stream.rdbuf();
+    std::string text = read_file(file, "configuration");
     const char* root = std::getenv("PDK_ROOT");
-    return parse_config(text.str(), file, root ? root : "");
+    return parse_config(text, file, root ? root : "");
 }
 
 }

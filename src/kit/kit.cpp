@@ -17,6 +17,7 @@
 #include <openssl/evp.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "config/config.hpp"
 #include "spice/pool.hpp"
 
@@ -34,27 +35,6 @@ void require(const fs::path& path, bool folder)
     bool found = folder ? fs::is_directory(path, code) : fs::is_regular_file(path, code);
     if (!found)
         throw Error(path.string() + ": kit " + (folder ? "folder" : "file") + " not found");
-}
-
-std::string read_bytes(const fs::path& file)
-{
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(file.string() + ": cannot open");
-    std::ostringstream text;
-    text << stream.rdbuf();
-    if (stream.bad())
-        throw Error(file.string() + ": read failed");
-    return text.str();
-}
-
-std::string trim(const std::string& text)
-{
-    std::size_t begin = text.find_first_not_of(" \t\r\n");
-    if (begin == std::string::npos)
-        return std::string();
-    std::size_t end = text.find_last_not_of(" \t\r\n");
-    return text.substr(begin, end - begin + 1);
 }
 
 class Digest {
@@ -308,7 +288,7 @@ std::string kit_digest(const Kit& kit, const std::string& version)
 
     Digest digest;
     for (const auto& [name, file] : named) {
-        std::string bytes = read_bytes(file);
+        std::string bytes = read_file(file, "kit file");
         digest.add(name);
         digest.add(std::string(1, '\0'));
         digest.add(std::to_string(bytes.size()));

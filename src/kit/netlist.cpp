@@ -4,11 +4,11 @@
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <set>
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace udl {
 
@@ -223,12 +223,7 @@ const Subckt& Netlist::cell(const std::string& name) const
 
 Netlist read_netlist(const std::filesystem::path& file)
 {
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(file.string() + ": cannot open netlist");
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return parse_netlist(text.str(), file);
+    return parse_netlist(read_file(file, "netlist"), file);
 }
 
 Netlist parse_netlist(const std::string& text, const std::filesystem::path& file)

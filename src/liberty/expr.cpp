@@ -412,6 +412,30 @@ std::string when_string(unsigned state, const std::vector<std::string>& inputs)
     return text;
 }
 
+std::vector<unsigned> sides_of(std::size_t pin, std::size_t count)
+{
+    std::vector<unsigned> sides;
+    for (unsigned state = 0; state < (1u << count); ++state)
+        if (!level(state, pin, count))
+            sides.push_back(state);
+    return sides;
+}
+
+std::string side_when(unsigned side, std::size_t pin, const std::vector<std::string>& inputs)
+{
+    std::string text;
+    for (std::size_t i = 0; i < inputs.size(); ++i) {
+        if (i == pin)
+            continue;
+        if (!text.empty())
+            text += '&';
+        if (!level(side, i, inputs.size()))
+            text += '!';
+        text += inputs[i];
+    }
+    return text;
+}
+
 std::string sum_of_products(const std::vector<bool>& on, const std::vector<std::string>& inputs)
 {
     std::size_t count = inputs.size();

@@ -3,10 +3,9 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
-#include <sstream>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace udl {
 
@@ -313,15 +312,6 @@ private:
     Token token_;
 };
 
-std::string trim(const std::string& text)
-{
-    std::size_t begin = text.find_first_not_of(" \t\r\n");
-    if (begin == std::string::npos)
-        return std::string();
-    std::size_t end = text.find_last_not_of(" \t\r\n");
-    return text.substr(begin, end - begin + 1);
-}
-
 }
 
 const Attribute* Group::attribute(std::string_view attribute_name) const
@@ -379,12 +369,7 @@ Group parse_liberty(std::string_view text, const std::string& file)
 
 Group read_liberty(const std::filesystem::path& file)
 {
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(file.string() + ": cannot open Liberty file");
-    std::ostringstream text;
-    text << stream.rdbuf();
-    return parse_liberty(text.str(), file.string());
+    return parse_liberty(read_file(file, "Liberty file"), file.string());
 }
 
 }

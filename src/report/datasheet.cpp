@@ -4,12 +4,12 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fstream>
 #include <sstream>
 
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace udl {
 
@@ -209,9 +209,7 @@ std::string datasheet_csv_rows(const CellResult& result)
 
 std::vector<DatasheetRow> read_datasheet_csv(const std::filesystem::path& file)
 {
-    std::ifstream stream(file, std::ios::binary);
-    if (!stream)
-        throw Error(fmt::format("{}: cannot open datasheet", file.string()));
+    std::istringstream stream(read_file(file, "datasheet"));
 
     const std::string name = file.string();
     const std::string header = datasheet_csv_header().substr(0, datasheet_csv_header().size() - 1);

@@ -20,20 +20,6 @@ constexpr double fall_start = 2.5e-9;
 constexpr double integration_window = 2e-9;
 constexpr double pull_ohms = 1e6;
 
-// the inputs other than the ramped pin, as in a when string
-std::string side_name(unsigned side, const std::vector<std::string>& inputs, std::size_t pin)
-{
-    std::string text;
-    for (std::size_t i = 0; i < inputs.size(); ++i) {
-        if (i == pin)
-            continue;
-        if (!text.empty())
-            text += "&";
-        text += (level(side, i, inputs.size()) ? "" : "!") + inputs[i];
-    }
-    return text;
-}
-
 unsigned state_count(const Subckt& cell)
 {
     if (cell.inputs.size() > 16)
@@ -239,14 +225,14 @@ Job capacitance_job(const Subckt& cell, const Corner& corner, const DeckSettings
                              " " + vdd + " " + spice_number(fall_start) + " " + vdd + " " +
                              spice_number(fall_start + ramp_seconds) + " 0)";
 
+    // refuse a cell too wide to enumerate
+    state_count(cell);
+
     std::vector<ExpectedRow> expected;
     list copies;
-    const unsigned count = state_count(cell);
     const std::size_t n = cell.inputs.size();
     for (std::size_t pin = 0; pin < n; ++pin) {
-        for (unsigned side = 0; side < count; ++side) {
-            if (level(side, pin, n))
-                continue;
+        for (unsigned side : sides_of(pin, n)) {
             const std::string copy = "c" + std::to_string(copies.size());
 
             std::vector<std::string> nodes;
@@ -274,7 +260,7 @@ Job capacitance_job(const Subckt& cell, const Corner& corner, const DeckSettings
             row.values = {"q_rise", "q_fall", "steps"};
             row.label = "pin " + cell.inputs[pin];
             if (n > 1)
-                row.label += " side " + side_name(side, cell.inputs, pin);
+                row.label += " side " + side_when(side, pin, cell.inputs);
             expected.push_back(row);
         }
     }

@@ -8,7 +8,6 @@
 #include <fstream>
 #include <mutex>
 #include <ostream>
-#include <sstream>
 #include <thread>
 
 #include <fcntl.h>
@@ -18,6 +17,7 @@
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "spice/parser.hpp"
 
 extern char** environ;
@@ -25,16 +25,6 @@ extern char** environ;
 namespace udl {
 
 namespace {
-
-std::string read_file(const std::filesystem::path& file)
-{
-    std::ifstream in(file, std::ios::binary);
-    if (!in)
-        throw Error(file.string() + ": cannot read ngspice output");
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 void write_file(const std::filesystem::path& file, const std::string& text)
 {
@@ -188,8 +178,8 @@ int run_ngspice(const std::filesystem::path& folder, const std::string& deck, co
             throw Error(std::string("cannot wait for ngspice: ") + std::strerror(errno));
     }
 
-    out = read_file(out_file);
-    err = read_file(err_file);
+    out = read_file(out_file, "ngspice output");
+    err = read_file(err_file, "ngspice output");
     if (WIFEXITED(status))
         return WEXITSTATUS(status);
     if (WIFSIGNALED(status))

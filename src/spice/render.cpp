@@ -2,22 +2,15 @@
 
 #include <charconv>
 #include <cmath>
-#include <fstream>
-#include <sstream>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 namespace udl {
 
 std::string render_template(const std::filesystem::path& file, const kainjow::mustache::data& data)
 {
-    std::ifstream in(file, std::ios::binary);
-    if (!in)
-        throw Error(file.string() + ": cannot read template");
-    std::ostringstream text;
-    text << in.rdbuf();
-
-    kainjow::mustache::mustache engine{text.str()};
+    kainjow::mustache::mustache engine{read_file(file, "template")};
     if (!engine.is_valid())
         throw Error(file.string() + ": " + engine.error_message());
     engine.set_custom_escape([](const std::string& value) { return value; });

@@ -146,6 +146,22 @@ TEST_CASE("states and when strings", "[expr]")
                   (state == other));
 }
 
+TEST_CASE("side states of a middle pin", "[expr]")
+{
+    std::vector<std::string> abc{"A", "B", "C"};
+    CHECK(udl::sides_of(1, 3) == std::vector<unsigned>{0, 1, 4, 5});
+    CHECK(udl::side_when(0, 1, abc) == "!A&!C");
+    CHECK(udl::side_when(1, 1, abc) == "!A&C");
+    CHECK(udl::side_when(4, 1, abc) == "A&!C");
+    CHECK(udl::side_when(5, 1, abc) == "A&C");
+}
+
+TEST_CASE("side state of a one-input cell", "[expr]")
+{
+    CHECK(udl::sides_of(0, 1) == std::vector<unsigned>{0});
+    CHECK(udl::side_when(0, 0, {"A"}).empty());
+}
+
 TEST_CASE("sum of products", "[expr]")
 {
     std::vector<std::string> ab{"A", "B"};

@@ -1,0 +1,38 @@
+#include "common/text.hpp"
+
+#include <array>
+#include <fstream>
+
+#include "common/error.hpp"
+
+namespace udl {
+
+std::string read_file(const std::filesystem::path& file, const std::string& what)
+{
+    std::ifstream stream(file, std::ios::binary);
+    if (!stream)
+        throw Error(file.string() + ": cannot read " + what);
+
+    // read in blocks, because a fault (a folder, say) sets badbit here but would pass
+    // for an empty file when copied through rdbuf()
+    std::string text;
+    std::array<char, 65536> buffer;
+    do {
+        stream.read(buffer.data(), buffer.size());
+        text.append(buffer.data(), static_cast<std::size_t>(stream.gcount()));
+    } while (stream);
+    if (stream.bad())
+        throw Error(file.string() + ": cannot read " + what);
+    return text;
+}
+
+std::string trim(std::string_view text)
+{
+    std::size_t begin = text.find_first_not_of(" \t\r\n");
+    if (begin == std::string_view::npos)
+        return std::string();
+    std::size_t end = text.find_last_not_of(" \t\r\n");
+    return std::string(text.substr(begin, end - begin + 1));
+}
+
+}
