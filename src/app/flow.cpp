@@ -35,6 +35,7 @@ struct Setup {
     Kit kit;
     Netlist netlist;
     std::map<std::string, double> areas;
+    Group typical;                        // the kit's typical Liberty, parsed once
     LibertyHeader header;
     std::string digest;
     fs::path stage, lib, datasheet, reports, runs;
@@ -75,7 +76,8 @@ Setup prepare(const Options& options)
         if (subckt.inputs.empty() || subckt.outputs.empty())
             throw Error(where + ": cell '" + cell + "' has no input or no output in " + setup.kit.netlist.string());
     }
-    setup.header = kit_header(read_liberty(setup.kit.typical_liberty()));
+    setup.typical = read_liberty(setup.kit.typical_liberty());
+    setup.header = kit_header(setup.typical);
     setup.digest = kit_digest(setup.kit, ngspice_version(config.launcher, config.ngspice));
 
     setup.stage = config.build / "stage";
@@ -324,7 +326,9 @@ void run_checks(const Setup& setup, std::vector<Staged>& staged, const CheckSet&
                     << "so its states are not compared\n";
                 continue;
             }
-            KitComparison comparison = compare_with_kit(libraries, read_liberty(reference), corner.name);
+            Group shipped = reference == setup.kit.typical_liberty() ? Group() : read_liberty(reference);
+            const Group& kit = reference == setup.kit.typical_liberty() ? setup.typical : shipped;
+            KitComparison comparison = compare_with_kit(libraries, kit, corner.name);
             add_items(verdicts, comparison.report);
             all.insert(all.end(), comparison.report.items.begin(), comparison.report.items.end());
             write_text(setup.reports / ("kit_" + corner.name + ".txt"), comparison.histogram);
