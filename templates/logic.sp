@@ -10,7 +10,7 @@ xdut {{{nodes}}} {{{cell}}}
 {{/sources}}
 
 * output pulls
-* A behavioural conductance is used instead of a resistor so that the unloaded op carries exactly zero current.
+* a behavioural conductance rather than a resistor, so the unloaded op carries exactly zero current
 {{#outputs}}
 vpull_on_{{{index}}} pull_on_{{{index}}} 0 dc 0
 vpull_rail_{{{index}}} pull_rail_{{{index}}} 0 dc 0
@@ -18,7 +18,7 @@ bpull_{{{index}}} {{{net}}} 0 i = v(pull_on_{{{index}}}) * (v({{{net}}}) - v(pul
 {{/outputs}}
 
 .control
-* Each op is kept in a variable, because destroy all clears every vector before the next op.
+* each op is kept in a variable, because destroy all clears every vector before the next op
 option temp={{{temp}}}
 {{#states}}
 {{#levels}}

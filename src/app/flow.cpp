@@ -112,6 +112,17 @@ void write_text(const fs::path& file, const std::string& text)
     fs::rename(temporary, file);
 }
 
+bool prepared(const Options& options, Setup& setup, std::ostream& err)
+{
+    try {
+        setup = prepare(options);
+        return true;
+    } catch (const Error& fault) {
+        err << "udleaksheet: " << fault.what() << "\n";
+        return false;
+    }
+}
+
 std::string key(const std::string& corner, const std::string& cell)
 {
     return corner + "/" + cell;
@@ -456,12 +467,8 @@ int publish(const fs::path& stage, const fs::path& lib, const std::vector<Verdic
 int run_command(const Options& options, std::ostream& out, std::ostream& err)
 {
     Setup setup;
-    try {
-        setup = prepare(options);
-    } catch (const Error& fault) {
-        err << "udleaksheet: " << fault.what() << "\n";
+    if (!prepared(options, setup, err))
         return 2;
-    }
     const Config& config = setup.config;
 
     try {
@@ -560,12 +567,8 @@ int check_command(const Options& options, const std::string& which, std::ostream
     }
 
     Setup setup;
-    try {
-        setup = prepare(options);
-    } catch (const Error& fault) {
-        err << "udleaksheet: " << fault.what() << "\n";
+    if (!prepared(options, setup, err))
         return 2;
-    }
 
     try {
         std::vector<Staged> staged;

@@ -55,10 +55,10 @@ bool within_bound(double written, double measured, double floor);
 // 0.5% or 0.1 pA times VDD, whichever is larger
 bool settled(double first_window, double second_window, double vdd);
 
-// D8: operating_conditions names the corner; throws Error on an unknown name
+// operating_conditions names the corner; throws Error on an unknown name
 const Corner& corner_of(const Group& library, const std::vector<Corner>& corners);
 
-// D1: every when decodes to one state, every state appears once, every value equals
+// every when decodes to one state, every state appears once, every value equals
 // the characterised power to the printed precision
 Report read_back(const Group& library, const CellResult& result);
 

@@ -1,7 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -11,18 +10,13 @@
 #include "spice/cache.hpp"
 #include "spice/pool.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
-
-std::filesystem::path scratch(const std::string& name)
-{
-    auto folder = std::filesystem::path(UDL_BINARY_DIR) / "test-cache" / name;
-    std::filesystem::remove_all(folder);
-    std::filesystem::create_directories(folder);
-    return folder;
-}
 
 std::vector<std::filesystem::path> files_below(const std::filesystem::path& folder)
 {
@@ -33,54 +27,11 @@ std::vector<std::filesystem::path> files_below(const std::filesystem::path& fold
     return files;
 }
 
-std::string read_text(const std::filesystem::path& file)
-{
-    std::ifstream in(file, std::ios::binary);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
-
-Job divider_job()
-{
-    Job job;
-    job.kind = "leakage";
-    job.cell = "divider";
-    job.corner = "typ_1p20V_25C";
-    job.deck = "* udleaksheet cache test\n"
-               "v1 a 0 dc 1\n"
-               "r1 a 0 1k\n"
-               ".control\n"
-               "destroy all\n"
-               "echo @begin state=0\n"
-               "op\n"
-               "echo @row state=0 i_V1=$&v1#branch\n"
-               ".endc\n"
-               ".end\n";
-    ExpectedRow row;
-    row.tags = {{"state", "0"}};
-    row.values = {"i_V1"};
-    row.label = "state 0";
-    job.expected.push_back(row);
-    return job;
-}
-
-PoolSettings pool_settings(const std::filesystem::path& folder)
-{
-    const char* root = std::getenv("PDK_ROOT");
-    REQUIRE(root != nullptr);
-    PoolSettings settings;
-    settings.workers = 1;
-    settings.runs = folder / "runs";
-    settings.spiceinit = std::filesystem::path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit";
-    return settings;
-}
-
 }
 
 TEST_CASE("cache stores and loads an entry under a two-character folder", "[cache]")
 {
-    auto folder = scratch("store");
+    auto folder = scratch_folder("test-cache/store");
     Cache cache(folder, "digest", true);
     auto key = cache.key("* deck\n.end\n");
     REQUIRE(key.size() == 64);
@@ -99,7 +50,7 @@ TEST_CASE("cache stores and loads an entry under a two-character folder", "[cach
 
 TEST_CASE("cache key follows the deck text and the kit digest", "[cache]")
 {
-    auto folder = scratch("key");
+    auto folder = scratch_folder("test-cache/key");
     Cache first(folder, "kit-a", true);
     Cache second(folder, "kit-b", true);
     CHECK(first.key("deck") == first.key("deck"));
@@ -110,7 +61,7 @@ TEST_CASE("cache key follows the deck text and the kit digest", "[cache]")
 
 TEST_CASE("a disabled cache neither loads nor stores", "[cache]")
 {
-    auto folder = scratch("disabled");
+    auto folder = scratch_folder("test-cache/disabled");
     Cache cache(folder, "digest", false);
     auto key = cache.key("deck");
     cache.store(key, "content");
@@ -120,7 +71,7 @@ TEST_CASE("a disabled cache neither loads nor stores", "[cache]")
 
 TEST_CASE("concurrent stores leave one whole entry and no temporary file", "[cache]")
 {
-    auto folder = scratch("atomic");
+    auto folder = scratch_folder("test-cache/atomic");
     Cache cache(folder, "digest", true);
     auto key = cache.key("deck");
     const std::string a(200000, 'a');
@@ -156,10 +107,10 @@ TEST_CASE("entry packing splits at the separator", "[cache]")
 
 TEST_CASE("a garbled cache entry is run again and replaced", "[cache]")
 {
-    auto folder = scratch("garbled");
+    auto folder = scratch_folder("test-cache/garbled");
     auto settings = pool_settings(folder);
     Cache cache(folder / "cache", "digest", true);
-    Job job = divider_job();
+    Job job = source_job("divider", "1");
     std::ostringstream progress;
 
     auto first = run_jobs({job}, settings, cache, progress);
@@ -187,11 +138,11 @@ TEST_CASE("a garbled cache entry is run again and replaced", "[cache]")
 
 TEST_CASE("a failed job is not stored", "[cache]")
 {
-    auto folder = scratch("failed");
+    auto folder = scratch_folder("test-cache/failed");
     auto settings = pool_settings(folder);
     Cache cache(folder / "cache", "digest", true);
-    Job job = divider_job();
-    job.deck.replace(job.deck.find("v1#branch"), 9, "v9#branch");
+    Job job = source_job("divider", "1");
+    job.deck = replaced(job.deck, "v1#branch", "v9#branch");
     std::ostringstream progress;
 
     auto result = run_jobs({job}, settings, cache, progress);

@@ -10,16 +10,14 @@
 #include "common/error.hpp"
 #include "report/datasheet.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
-
-const std::filesystem::path cases = std::filesystem::path(UDL_SOURCE_DIR) / "tests/cases/characterise";
-const std::filesystem::path scratch = std::filesystem::path(UDL_BINARY_DIR) / "test-output/characterise";
-
-const Corner typical{"typ_1p20V_25C", "mos_tt", 1.2, 25};
 
 Subckt inverter()
 {
@@ -96,7 +94,7 @@ std::vector<Row> read_rows(const std::filesystem::path& file)
 
 CellResult nor2_result()
 {
-    auto folder = cases / "sg13g2_nor2_1_typ_1p20V_25C";
+    auto folder = case_file("characterise/sg13g2_nor2_1_typ_1p20V_25C");
     return characterise(nor2(), typical, 7.2576, read_rows(folder / "leakage.rows"), read_rows(folder / "logic.rows"),
                         read_rows(folder / "capacitance.rows"));
 }
@@ -153,8 +151,7 @@ TEST_CASE("inverter states from hand-written rows", "[characterise]")
 TEST_CASE("inverter state A recomputed from its printed datasheet currents", "[characterise][datasheet]")
 {
     CellResult result = InverterRows().run();
-    std::filesystem::create_directories(scratch);
-    auto file = scratch / "inv_1.csv";
+    auto file = output_file("characterise/inv_1.csv");
     std::ofstream(file) << datasheet_csv_header() << datasheet_csv_rows(result);
 
     double total = 0;
@@ -195,8 +192,7 @@ TEST_CASE("nor2 rows printed by ngspice", "[characterise]")
     CHECK(result.pins[1].sides.at(1).when == "A");
 
     // the writer's case is this result saved
-    CellResult saved = load_result(std::filesystem::path(UDL_SOURCE_DIR)
-                                   / "tests/cases/liberty_writer/sg13g2_nor2_1_typ_1p20V_25C.json");
+    CellResult saved = saved_nor2();
     REQUIRE(saved.states.size() == result.states.size());
     for (std::size_t i = 0; i < result.states.size(); ++i)
         CHECK(saved.states[i].power == result.states[i].power);
@@ -287,8 +283,7 @@ TEST_CASE("pin capacitance just above zero passes and zero or below fails", "[ch
 TEST_CASE("result survives a JSON round trip", "[characterise]")
 {
     CellResult result = nor2_result();
-    std::filesystem::create_directories(scratch);
-    auto file = scratch / "nor2_1.json";
+    auto file = output_file("characterise/nor2_1.json");
     save_result(result, file);
     CellResult back = load_result(file);
 
@@ -313,13 +308,12 @@ TEST_CASE("result survives a JSON round trip", "[characterise]")
 
 TEST_CASE("a garbled or missing result file fails", "[characterise]")
 {
-    std::filesystem::create_directories(scratch);
-    auto file = scratch / "garbled.json";
+    auto file = output_file("characterise/garbled.json");
     std::ofstream(file) << "{\"cell\": \"sg13g2_inv_1\", \"corner\": ";
     CHECK_THROWS_WITH(load_result(file), ContainsSubstring("garbled.json"));
 
     std::ofstream(file) << "{\"cell\": \"sg13g2_inv_1\"}";
     CHECK_THROWS_WITH(load_result(file), ContainsSubstring("garbled.json"));
 
-    CHECK_THROWS_WITH(load_result(scratch / "absent.json"), ContainsSubstring("absent.json"));
+    CHECK_THROWS_WITH(load_result(output_file("characterise/absent.json")), ContainsSubstring("absent.json"));
 }

@@ -7,19 +7,17 @@
 #include "common/error.hpp"
 #include "config/config.hpp"
 
+#include "support.hpp"
+
 using Catch::Matchers::ContainsSubstring;
+using namespace udl::test;
 
 namespace {
 
 std::string failure(const char* file)
 {
     setenv("PDK_ROOT", std::getenv("PDK_ROOT") ? std::getenv("PDK_ROOT") : "kit-root", 1);
-    try {
-        udl::load_config(file);
-    } catch (const udl::Error& fault) {
-        return fault.what();
-    }
-    return "no error";
+    return error_message([&] { udl::load_config(file); });
 }
 
 }

@@ -8,24 +8,18 @@
 #include "common/error.hpp"
 #include "report/datasheet.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-const std::filesystem::path scratch = std::filesystem::path(UDL_BINARY_DIR) / "test-output/datasheet";
-
-CellResult nor2()
-{
-    return load_result(std::filesystem::path(UDL_SOURCE_DIR)
-                       / "tests/cases/liberty_writer/sg13g2_nor2_1_typ_1p20V_25C.json");
-}
-
 std::filesystem::path written(const std::string& name, const std::string& text)
 {
-    std::filesystem::create_directories(scratch);
-    auto file = scratch / name;
+    auto file = output_file("datasheet/" + name);
     std::ofstream(file) << text;
     return file;
 }
@@ -50,7 +44,7 @@ TEST_CASE("worst and least tie goes to the first", "[datasheet]")
 
 TEST_CASE("datasheet rows read back", "[datasheet]")
 {
-    CellResult result = nor2();
+    CellResult result = saved_nor2();
     std::string rows = datasheet_csv_rows(result);
     CHECK(rows.find("sg13g2_nor2_1,typ_1p20V_25C,A&B,total,,,63.7613\n") != std::string::npos);
     CHECK(rows.find("sg13g2_nor2_1,typ_1p20V_25C,!A&B,A,0,-17.6529,0.0000\n") != std::string::npos);
@@ -75,12 +69,12 @@ TEST_CASE("a garbled or missing datasheet fails", "[datasheet]")
     CHECK_THROWS_WITH(read_datasheet_csv(written("text.csv", header + "sg13g2_nor2_1,typ_1p20V_25C,A&B,VDD,1.2,lots,1\n")),
                       ContainsSubstring("text.csv:2"));
     CHECK_THROWS_WITH(read_datasheet_csv(written("header.csv", good)), ContainsSubstring("header.csv:1"));
-    CHECK_THROWS_WITH(read_datasheet_csv(scratch / "absent.csv"), ContainsSubstring("absent.csv"));
+    CHECK_THROWS_WITH(read_datasheet_csv(output_file("datasheet/absent.csv")), ContainsSubstring("absent.csv"));
 }
 
 TEST_CASE("datasheet page marks the worst and least state", "[datasheet]")
 {
-    std::string page = datasheet_rst({nor2()});
+    std::string page = datasheet_rst({saved_nor2()});
     CHECK(page.rfind("sg13g2_nor2_1\n=============\n", 0) == 0);
     CHECK_THAT(page, ContainsSubstring("7.2576 µm²"));
     CHECK_THAT(page, ContainsSubstring("typ_1p20V_25C\n-------------\n"));

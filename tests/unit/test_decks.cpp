@@ -2,56 +2,32 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <sstream>
 
 #include "common/error.hpp"
 #include "kit/netlist.hpp"
 #include "spice/decks.hpp"
-#include "spice/pool.hpp"
 #include "spice/render.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::StartsWith;
 
 namespace {
 
-std::filesystem::path kit_root()
+const Netlist& kit_cells()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    REQUIRE(root != nullptr);
-    return std::filesystem::path(root) / "ihp-sg13g2";
-}
-
-const Netlist& kit_netlist()
-{
-    static const Netlist netlist = read_netlist(kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
+    static const Netlist netlist = read_netlist(kit_netlist());
     return netlist;
-}
-
-const Corner typical{"typ_1p20V_25C", "mos_tt", 1.2, 25};
-
-DeckSettings deck_settings()
-{
-    DeckSettings settings;
-    settings.templates = std::filesystem::path(UDL_SOURCE_DIR) / "templates";
-    return settings;
 }
 
 JobResult run_one(const Job& job, const std::string& name)
 {
-    auto folder = std::filesystem::path(UDL_BINARY_DIR) / "test-decks" / name;
-    std::filesystem::remove_all(folder);
-    PoolSettings settings;
-    settings.workers = 1;
-    settings.runs = folder / "runs";
-    settings.spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit";
-    Cache cache(folder / "cache", "digest", false);
-    std::ostringstream progress;
-    auto results = run_jobs({job}, settings, cache, progress);
+    auto results = run_jobs_in({job}, "test-decks/" + name);
     REQUIRE(results.size() == 1);
     INFO(results[0].error);
     REQUIRE(results[0].ok);
@@ -82,8 +58,7 @@ TEST_CASE("spice_number prints six significant digits", "[decks]")
 
 TEST_CASE("render_template leaves markup unescaped and names a missing file", "[decks]")
 {
-    auto folder = std::filesystem::path(UDL_BINARY_DIR) / "test-decks/render";
-    std::filesystem::create_directories(folder);
+    auto folder = scratch_folder("test-decks/render");
     std::ofstream(folder / "plain.sp") << "* {{title}}\n{{#rows}}echo {{{text}}}\n{{/rows}}";
     kainjow::mustache::data data;
     data.set("title", "a<b & \"c\"");
@@ -99,7 +74,7 @@ TEST_CASE("render_template leaves markup unescaped and names a missing file", "[
 
 TEST_CASE("leakage deck of nor2_1 names every state, source and net", "[decks]")
 {
-    Job job = leakage_job(kit_netlist().cell("sg13g2_nor2_1"), typical, deck_settings());
+    Job job = leakage_job(kit_cells().cell("sg13g2_nor2_1"), typical, deck_settings());
     CHECK(job.kind == "leakage");
     CHECK_THAT(job.deck, StartsWith("* udleaksheet leakage sg13g2_nor2_1 typ_1p20V_25C\n"));
     CHECK_THAT(job.deck, ContainsSubstring(".option gmin=1e-15 itl1=200 itl2=100 itl4=50\n"));
@@ -118,7 +93,7 @@ TEST_CASE("leakage deck of nor2_1 names every state, source and net", "[decks]")
 
 TEST_CASE("leakage of inv_1 runs and gives both states", "[decks]")
 {
-    auto result = run_one(leakage_job(kit_netlist().cell("sg13g2_inv_1"), typical, deck_settings()), "inv_leakage");
+    auto result = run_one(leakage_job(kit_cells().cell("sg13g2_inv_1"), typical, deck_settings()), "inv_leakage");
     REQUIRE(result.rows.size() == 2);
     for (const auto& row : result.rows) {
         CAPTURE(row.tags.at("state"));
@@ -135,12 +110,12 @@ TEST_CASE("leakage of inv_1 runs and gives both states", "[decks]")
 
 TEST_CASE("leakage sweep runs one state list a temperature", "[decks]")
 {
-    Job job = leakage_sweep_job(kit_netlist().cell("sg13g2_inv_1"), typical, {-40, 125}, deck_settings());
+    Job job = leakage_sweep_job(kit_cells().cell("sg13g2_inv_1"), typical, {-40, 125}, deck_settings());
     CHECK(job.kind == "leakage_sweep");
     REQUIRE(job.expected.size() == 4);
     CHECK(job.expected[0].label == "temp -40 state !A");
     CHECK(job.expected[3].tags.at("temp") == "125");
-    CHECK_THROWS_AS(leakage_sweep_job(kit_netlist().cell("sg13g2_inv_1"), typical, {}, deck_settings()), Error);
+    CHECK_THROWS_AS(leakage_sweep_job(kit_cells().cell("sg13g2_inv_1"), typical, {}, deck_settings()), Error);
 
     auto result = run_one(job, "inv_sweep");
     REQUIRE(result.rows.size() == 4);
@@ -150,7 +125,7 @@ TEST_CASE("leakage sweep runs one state list a temperature", "[decks]")
 
 TEST_CASE("logic deck tells a driven output from a three-state one", "[decks]")
 {
-    Job job = logic_job(kit_netlist().cell("sg13g2_ebufn_2"), typical, deck_settings());
+    Job job = logic_job(kit_cells().cell("sg13g2_ebufn_2"), typical, deck_settings());
     REQUIRE(job.expected.size() == 4);
     CHECK(job.expected[1].label == "state !A&TE_B");
     CHECK(job.expected[0].values == std::vector<std::string>{"v_Z", "v_Z_up", "v_Z_down"});
@@ -172,7 +147,7 @@ TEST_CASE("logic deck tells a driven output from a three-state one", "[decks]")
 
 TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
 {
-    Job job = capacitance_job(kit_netlist().cell("sg13g2_nor2_1"), typical, deck_settings());
+    Job job = capacitance_job(kit_cells().cell("sg13g2_nor2_1"), typical, deck_settings());
     REQUIRE(job.expected.size() == 4);
     CHECK(job.expected[0].label == "pin A side !B");
     CHECK(job.expected[1].label == "pin A side B");
@@ -185,7 +160,7 @@ TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
     CHECK(count(job.deck, " sg13g2_nor2_1\n") == 4);
     CHECK_THAT(job.deck, ContainsSubstring("pwl(0 0 5e-10 0 6e-10 1.2 2.5e-09 1.2 2.6e-09 0)"));
 
-    auto result = run_one(capacitance_job(kit_netlist().cell("sg13g2_inv_1"), typical, deck_settings()), "inv_cap");
+    auto result = run_one(capacitance_job(kit_cells().cell("sg13g2_inv_1"), typical, deck_settings()), "inv_cap");
     REQUIRE(result.rows.size() == 1);
     // a few fF of input charge at 1.2 V, delivered on the rise and returned on the fall
     double rise = result.rows[0].values.at("q_rise");

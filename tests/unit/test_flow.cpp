@@ -13,8 +13,11 @@
 #include "config/config.hpp"
 #include "spice/cache.hpp"
 
+#include "support.hpp"
+
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
+using namespace udl::test;
 
 namespace {
 
@@ -35,17 +38,10 @@ Outcome run(const char* config)
     return outcome;
 }
 
-std::string kit_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    REQUIRE(root);
-    return root;
-}
-
 // a kit whose folders are links to the real one, with one stdcell folder left out or copied
 fs::path kit_copy(const std::string& name, const std::string& leave_out, const std::string& copy)
 {
-    fs::path real = fs::path(kit_root()) / "ihp-sg13g2";
+    fs::path real = kit_root();
     fs::path top = fs::temp_directory_path() / name;
     fs::remove_all(top);
     fs::path kit = top / "ihp-sg13g2";
@@ -86,7 +82,7 @@ TEST_CASE("a missing ngspice stops the run before anything is written", "[flow]"
 
 TEST_CASE("a missing kit file stops the run before anything is written", "[flow]")
 {
-    std::string saved = kit_root();
+    std::string saved = pdk_root().string();
     fs::path root = kit_copy("udleaksheet-no-lef", "lef", "");
     fs::remove_all("build/test-no-lef");
     setenv("PDK_ROOT", root.c_str(), 1);
@@ -103,21 +99,14 @@ TEST_CASE("an edited copy of the kit netlist misses the cache", "[flow][cache]")
     fs::path root = kit_copy("udleaksheet-edited-netlist", "", "spice");
     udl::Config config;
     config.file = "inline.toml";
-    config.pdk_root = kit_root();
+    config.pdk_root = pdk_root();
     udl::Kit kit = udl::find_kit(config);
     config.pdk_root = root;
     udl::Kit edited = udl::find_kit(config);
 
     // one device of the playback deck's included netlist made longer
-    std::ifstream in(edited.netlist);
-    std::stringstream text;
-    text << in.rdbuf();
-    in.close();
-    std::string netlist = text.str();
-    std::string device = "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=130.00n";
-    auto place = netlist.find(device);
-    REQUIRE(place != std::string::npos);
-    netlist.replace(place, device.size(), "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=260.00n");
+    std::string netlist = replaced(read_text(edited.netlist), "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=130.00n",
+                                   "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=260.00n");
     fs::remove(edited.netlist);
     std::ofstream(edited.netlist) << netlist;
 
@@ -139,7 +128,7 @@ TEST_CASE("an edited copy of the kit netlist misses the cache", "[flow][cache]")
 TEST_CASE("a corner that misses the kit median is not published", "[flow][kit]")
 {
     // the kit's typical Liberty with every state three times as leaky, so each error is near -67%
-    std::string saved = kit_root();
+    std::string saved = pdk_root().string();
     fs::path root = kit_copy("udleaksheet-kit-median", "", "lib");
     fs::path typical = root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
     std::ifstream in(typical);

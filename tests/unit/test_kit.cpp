@@ -2,7 +2,6 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 
@@ -12,18 +11,13 @@
 #include "config/config.hpp"
 #include "kit/kit.hpp"
 
+#include "support.hpp"
+
 using Catch::Matchers::ContainsSubstring;
+using namespace udl::test;
 namespace fs = std::filesystem;
 
 namespace {
-
-fs::path pdk_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root)
-        FAIL("PDK_ROOT is not set, so the kit cannot be found");
-    return root;
-}
 
 udl::Config kit_config(const fs::path& root)
 {
@@ -34,12 +28,7 @@ udl::Config kit_config(const fs::path& root)
 
 std::string error_of(const udl::Config& config)
 {
-    try {
-        udl::find_kit(config);
-    } catch (const udl::Error& error) {
-        return error.what();
-    }
-    return "no error";
+    return error_message([&] { udl::find_kit(config); });
 }
 
 // a kit of symlinks with its own copy of the netlist, removed on scope exit
@@ -106,7 +95,7 @@ TEST_CASE("lef areas", "[kit]")
     CHECK(areas.at("sg13g2_nor2_1") == Catch::Approx(7.2576).margin(1e-9));
     CHECK(areas.count("CatenaDesignType") == 0);
 
-    fs::path cases = fs::path(UDL_SOURCE_DIR) / "tests/cases/kit";
+    fs::path cases = case_file("kit");
     CHECK_THROWS_WITH(udl::read_lef_areas(cases / "bad_size.lef"), ContainsSubstring("bad_size.lef:7"));
     CHECK_THROWS_WITH(udl::read_lef_areas(cases / "missing.lef"), ContainsSubstring("missing.lef"));
 }

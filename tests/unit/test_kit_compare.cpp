@@ -1,38 +1,21 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 
-#include <filesystem>
-#include <fstream>
-#include <sstream>
-
 #include "check/check.hpp"
 #include "liberty/tree.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Matchers::WithinAbs;
 
 namespace {
 
-std::string case_text(const std::string& name)
-{
-    std::ifstream stream(std::filesystem::path(UDL_SOURCE_DIR) / "tests/cases/check" / name);
-    REQUIRE(stream);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to)
-{
-    std::size_t position = text.find(from);
-    REQUIRE(position != std::string::npos);
-    return text.replace(position, from.size(), to);
-}
-
 std::vector<Group> ours()
 {
-    return {parse_liberty(case_text("kit_ours_inv.lib"), "kit_ours_inv.lib"),
-            parse_liberty(case_text("kit_ours_nor2.lib"), "kit_ours_nor2.lib")};
+    return {parse_liberty(case_text("check/kit_ours_inv.lib"), "kit_ours_inv.lib"),
+            parse_liberty(case_text("check/kit_ours_nor2.lib"), "kit_ours_nor2.lib")};
 }
 
 Group kit(const std::string& text)
@@ -52,7 +35,7 @@ const Item* item_of(const KitComparison& comparison, const std::string& cell, co
 
 TEST_CASE("kit comparison matches when strings that name the output", "[kit]")
 {
-    KitComparison comparison = compare_with_kit(ours(), kit(case_text("kit_like.lib")), "typ_1p20V_25C");
+    KitComparison comparison = compare_with_kit(ours(), kit(case_text("check/kit_like.lib")), "typ_1p20V_25C");
     REQUIRE(comparison.report.items.size() == 6);
     CHECK(comparison.report.pass());
     CHECK(comparison.pass);
@@ -73,7 +56,7 @@ TEST_CASE("kit comparison matches when strings that name the output", "[kit]")
 
 TEST_CASE("kit comparison fails a state that no kit when holds for", "[kit]")
 {
-    std::string text = replaced(case_text("kit_like.lib"), "when : \"!A&!B&Y\";", "when : \"!A&!B&!Y\";");
+    std::string text = replaced(case_text("check/kit_like.lib"), "when : \"!A&!B&Y\";", "when : \"!A&!B&!Y\";");
     KitComparison comparison = compare_with_kit(ours(), kit(text), "typ_1p20V_25C");
     CHECK_FALSE(comparison.pass);
     REQUIRE(comparison.report.failures().size() == 1);
@@ -82,7 +65,7 @@ TEST_CASE("kit comparison fails a state that no kit when holds for", "[kit]")
 
 TEST_CASE("kit comparison fails a state that two kit whens hold for", "[kit]")
 {
-    std::string text = replaced(case_text("kit_like.lib"), "when : \"!A&!B&Y\";", "when : \"!A\";");
+    std::string text = replaced(case_text("check/kit_like.lib"), "when : \"!A&!B&Y\";", "when : \"!A\";");
     KitComparison comparison = compare_with_kit(ours(), kit(text), "typ_1p20V_25C");
     CHECK_FALSE(comparison.pass);
     REQUIRE(comparison.report.failures().size() == 1);
@@ -91,7 +74,7 @@ TEST_CASE("kit comparison fails a state that two kit whens hold for", "[kit]")
 
 TEST_CASE("kit comparison fails a cell the kit lacks", "[kit]")
 {
-    std::string text = replaced(case_text("kit_like.lib"), "cell (sg13g2_inv_1)", "cell (sg13g2_inv_2)");
+    std::string text = replaced(case_text("check/kit_like.lib"), "cell (sg13g2_inv_1)", "cell (sg13g2_inv_2)");
     KitComparison comparison = compare_with_kit(ours(), kit(text), "typ_1p20V_25C");
     CHECK_FALSE(comparison.pass);
     REQUIRE(comparison.report.failures().size() == 2);
@@ -102,12 +85,12 @@ TEST_CASE("kit comparison gates the median at 40%", "[kit]")
 {
     // both inv_1 states off by the same amount against kit values 100 and 50
     auto inv = [](const char* high, const char* low) {
-        std::string text = case_text("kit_ours_inv.lib");
+        std::string text = case_text("check/kit_ours_inv.lib");
         text = replaced(text, "value : 90.0000;", std::string("value : ") + high + ";");
         text = replaced(text, "value : 55.0000;", std::string("value : ") + low + ";");
         return std::vector<Group>{parse_liberty(text, "kit_ours_inv.lib")};
     };
-    Group reference = kit(case_text("kit_like.lib"));
+    Group reference = kit(case_text("check/kit_like.lib"));
 
     KitComparison inside = compare_with_kit(inv("139.0000", "69.5000"), reference, "typ_1p20V_25C");
     CHECK_THAT(inside.median, WithinAbs(0.39, 1e-9));
@@ -125,7 +108,7 @@ TEST_CASE("kit comparison gates the median at 40%", "[kit]")
 
 TEST_CASE("kit comparison fails a library of another corner and an empty set", "[kit]")
 {
-    Group reference = kit(case_text("kit_like.lib"));
+    Group reference = kit(case_text("check/kit_like.lib"));
     CHECK_FALSE(compare_with_kit(ours(), reference, "slow_1p08V_125C").pass);
 
     KitComparison none = compare_with_kit({}, reference, "typ_1p20V_25C");
@@ -134,7 +117,7 @@ TEST_CASE("kit comparison fails a library of another corner and an empty set", "
 
 TEST_CASE("kit comparison fails a kit library without a power unit", "[kit]")
 {
-    std::string text = replaced(case_text("kit_like.lib"), "leakage_power_unit : \"1pW\";", "");
+    std::string text = replaced(case_text("check/kit_like.lib"), "leakage_power_unit : \"1pW\";", "");
     KitComparison comparison = compare_with_kit(ours(), kit(text), "typ_1p20V_25C");
     CHECK_FALSE(comparison.pass);
     CHECK_FALSE(comparison.report.pass());

@@ -3,39 +3,21 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <chrono>
-#include <cstdlib>
-#include <filesystem>
 #include <map>
 
 #include "common/error.hpp"
 #include "liberty/tree.hpp"
 
+#include "support.hpp"
+
 using Catch::Matchers::ContainsSubstring;
-namespace fs = std::filesystem;
+using namespace udl::test;
 
 namespace {
 
-fs::path typical_liberty()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root)
-        FAIL("PDK_ROOT is not set, so the kit Liberty cannot be read");
-    return fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-}
-
 std::string error_of(const std::string& text)
 {
-    try {
-        udl::parse_liberty(text, "test.lib");
-    } catch (const udl::Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-fs::path cases()
-{
-    return fs::path(UDL_SOURCE_DIR) / "tests/cases/liberty";
+    return error_message([&] { udl::parse_liberty(text, "test.lib"); });
 }
 
 }
@@ -43,7 +25,7 @@ fs::path cases()
 TEST_CASE("kit liberty", "[liberty-tree]")
 {
     auto start = std::chrono::steady_clock::now();
-    udl::Group library = udl::read_liberty(typical_liberty());
+    udl::Group library = udl::read_liberty(kit_liberty());
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     CHECK(seconds < 1.0);
 
@@ -123,10 +105,10 @@ TEST_CASE("liberty syntax", "[liberty-tree]")
 
 TEST_CASE("liberty faults", "[liberty-tree]")
 {
-    CHECK_THROWS_WITH(udl::read_liberty(cases() / "truncated.lib"), ContainsSubstring("truncated.lib:10"));
-    CHECK_THROWS_WITH(udl::read_liberty(cases() / "garbled_attribute.lib"),
+    CHECK_THROWS_WITH(udl::read_liberty(case_file("liberty/truncated.lib")), ContainsSubstring("truncated.lib:10"));
+    CHECK_THROWS_WITH(udl::read_liberty(case_file("liberty/garbled_attribute.lib")),
                       ContainsSubstring("garbled_attribute.lib:6"));
-    CHECK_THROWS_WITH(udl::read_liberty(cases() / "missing.lib"), ContainsSubstring("missing.lib"));
+    CHECK_THROWS_WITH(udl::read_liberty(case_file("liberty/missing.lib")), ContainsSubstring("missing.lib"));
 
     CHECK_THAT(error_of("library (a) {\n  x : 1;\n}\n}\n"), ContainsSubstring("test.lib:4"));
     CHECK_THAT(error_of("library (a) {\n  cell (b) {\n  x : 1;\n  }\n"), ContainsSubstring("test.lib:4"));

@@ -3,38 +3,22 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
-#include <cstdlib>
 #include <filesystem>
 
 #include "common/error.hpp"
 #include "kit/netlist.hpp"
 #include "liberty/tree.hpp"
 
+#include "support.hpp"
+
 using Catch::Matchers::ContainsSubstring;
+using namespace udl::test;
 
 namespace {
 
-std::filesystem::path kit_netlist()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root)
-        FAIL("PDK_ROOT is not set, so the kit netlist cannot be read");
-    return std::filesystem::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
-}
-
-std::filesystem::path kit_liberty()
-{
-    return kit_netlist().parent_path().parent_path() / "lib/sg13g2_stdcell_typ_1p20V_25C.lib";
-}
-
 std::string error_of(const std::string& text)
 {
-    try {
-        udl::parse_netlist(text, "cells.spice");
-    } catch (const udl::Error& error) {
-        return error.what();
-    }
-    return "no error";
+    return error_message([&] { udl::parse_netlist(text, "cells.spice"); });
 }
 
 std::vector<std::string> words(std::initializer_list<const char*> list)
@@ -156,7 +140,7 @@ TEST_CASE("netlist errors name the cell and file", "[netlist]")
 
 TEST_CASE("garbled netlist file", "[netlist]")
 {
-    std::filesystem::path file = std::filesystem::path(UDL_SOURCE_DIR) / "tests/cases/kit/garbled_device.spice";
+    std::filesystem::path file = case_file("kit/garbled_device.spice");
     CHECK_THROWS_WITH(udl::read_netlist(file), ContainsSubstring("garbled_device.spice:6"));
 }
 

@@ -2,28 +2,17 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <filesystem>
-#include <fstream>
-#include <sstream>
-
 #include "spice/parser.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::StartsWith;
 
 namespace {
-
-std::string read_case(const std::string& name)
-{
-    auto file = std::filesystem::path(UDL_SOURCE_DIR) / "tests/cases/spice" / name;
-    std::ifstream in(file, std::ios::binary);
-    REQUIRE(in);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // the expected rows of tests/cases/spice/nor2_leakage.sp
 Job nor2_job()
@@ -65,7 +54,7 @@ const std::string begin_line = "@begin pin=A side=0\n";
 
 TEST_CASE("parser reads every row of a real leakage run", "[parser]")
 {
-    auto result = parse_output(nor2_job(), read_case("nor2_leakage.out"), "", 0);
+    auto result = parse_output(nor2_job(), case_text("spice/nor2_leakage.out"), "", 0);
     REQUIRE(result.ok);
     REQUIRE(result.rows.size() == 4);
     CHECK(result.rows[3].tags.at("state") == "3");
@@ -77,7 +66,7 @@ TEST_CASE("parser reads every row of a real leakage run", "[parser]")
 
 TEST_CASE("parser fails a garbled output and names the state", "[parser]")
 {
-    auto result = parse_output(nor2_job(), read_case("nor2_garbled.out"), "", 0);
+    auto result = parse_output(nor2_job(), case_text("spice/nor2_garbled.out"), "", 0);
     CHECK_FALSE(result.ok);
     CHECK(result.rows.empty());
     CHECK_THAT(result.error, StartsWith("leakage sg13g2_nor2_1 typ_1p20V_25C state A&!B: "));
@@ -86,7 +75,7 @@ TEST_CASE("parser fails a garbled output and names the state", "[parser]")
 
 TEST_CASE("parser fails a truncated output and names the state", "[parser]")
 {
-    auto result = parse_output(nor2_job(), read_case("nor2_truncated.out"), "", 0);
+    auto result = parse_output(nor2_job(), case_text("spice/nor2_truncated.out"), "", 0);
     CHECK_FALSE(result.ok);
     CHECK(result.rows.empty());
     CHECK_THAT(result.error, StartsWith("leakage sg13g2_nor2_1 typ_1p20V_25C state A&!B: "));
@@ -95,7 +84,8 @@ TEST_CASE("parser fails a truncated output and names the state", "[parser]")
 TEST_CASE("parser puts a stderr error in the state whose row it emptied", "[parser]")
 {
     // a real run whose state 2 probes a net the cell does not have
-    auto result = parse_output(nor2_job(), read_case("nor2_bad_probe.out"), read_case("nor2_bad_probe.err"), 0);
+    auto result =
+        parse_output(nor2_job(), case_text("spice/nor2_bad_probe.out"), case_text("spice/nor2_bad_probe.err"), 0);
     CHECK_FALSE(result.ok);
     CHECK(result.rows.empty());
     CHECK_THAT(result.error, StartsWith("leakage sg13g2_nor2_1 typ_1p20V_25C state A&!B: Error: "));
@@ -103,7 +93,7 @@ TEST_CASE("parser puts a stderr error in the state whose row it emptied", "[pars
 
 TEST_CASE("parser names the block of an error line in stdout", "[parser]")
 {
-    std::string out = read_case("nor2_leakage.out");
+    std::string out = case_text("spice/nor2_leakage.out");
     auto block = out.find("@begin cell=sg13g2_nor2_1 corner=typ_1p20V_25C temp=25 state=1");
     REQUIRE(block != std::string::npos);
     out.insert(out.find('\n', block) + 1, "  Error: no such vector vvdd#branch\n");
@@ -172,7 +162,7 @@ TEST_CASE("parser fails a missing value", "[parser]")
 
 TEST_CASE("parser fails a non-zero exit status", "[parser]")
 {
-    auto result = parse_output(nor2_job(), read_case("nor2_leakage.out"), "", 1);
+    auto result = parse_output(nor2_job(), case_text("spice/nor2_leakage.out"), "", 1);
     CHECK_FALSE(result.ok);
     CHECK(result.rows.empty());
     CHECK_THAT(result.error, ContainsSubstring("exit status 1"));

@@ -3,81 +3,24 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
-#include <cstdlib>
-#include <filesystem>
-#include <fstream>
 #include <map>
-#include <sstream>
 
 #include "check/check.hpp"
 #include "common/error.hpp"
 #include "liberty/tree.hpp"
-#include "spice/cache.hpp"
-#include "spice/pool.hpp"
+
+#include "support.hpp"
 
 using namespace udl;
+using namespace udl::test;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinRel;
 
-namespace fs = std::filesystem;
-
 namespace {
-
-fs::path case_file(const std::string& name)
-{
-    return fs::path(UDL_SOURCE_DIR) / "tests/cases/check" / name;
-}
-
-std::string case_text(const std::string& name)
-{
-    std::ifstream stream(case_file(name));
-    REQUIRE(stream);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to)
-{
-    std::size_t position = text.find(from);
-    REQUIRE(position != std::string::npos);
-    return text.replace(position, from.size(), to);
-}
 
 std::vector<Corner> corners()
 {
-    return {{"typ_1p20V_25C", "mos_tt", 1.2, 25}, {"slow_1p08V_125C", "mos_ss", 1.08, 125}};
-}
-
-fs::path kit_root()
-{
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root)
-        FAIL("PDK_ROOT is not set, so the kit cannot be found");
-    return fs::path(root) / "ihp-sg13g2";
-}
-
-fs::path kit_netlist()
-{
-    return kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
-}
-
-DeckSettings deck_settings()
-{
-    DeckSettings settings;
-    settings.templates = fs::path(UDL_SOURCE_DIR) / "templates";
-    return settings;
-}
-
-std::vector<JobResult> run(const std::vector<Job>& jobs, const std::string& folder)
-{
-    PoolSettings settings;
-    settings.workers = 2;
-    settings.runs = fs::path(UDL_BINARY_DIR) / "test-runs" / folder;
-    settings.spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit";
-    Cache cache(fs::path(UDL_BINARY_DIR) / "test-runs" / (folder + "-cache"), "", false);
-    std::ostringstream progress;
-    return run_jobs(jobs, settings, cache, progress);
+    return {typical, {"slow_1p08V_125C", "mos_ss", 1.08, 125}};
 }
 
 // rows a passing playback of nor2_playback.lib would give, from the datasheet's op values
@@ -123,7 +66,7 @@ std::vector<std::string> failed(const Report& report)
 
 TEST_CASE("corner_of maps the operating conditions to the model section", "[corner]")
 {
-    Group library = parse_liberty(case_text("nor2_playback.lib"), "nor2_playback.lib");
+    Group library = parse_liberty(case_text("check/nor2_playback.lib"), "nor2_playback.lib");
     std::vector<Corner> table = corners();
     CHECK(corner_of(library, table).section == "mos_tt");
     CHECK(corner_of(library, table).name == "typ_1p20V_25C");
@@ -132,7 +75,7 @@ TEST_CASE("corner_of maps the operating conditions to the model section", "[corn
 TEST_CASE("corner_of fails on an unknown or inconsistent corner", "[corner]")
 {
     std::vector<Corner> table = corners();
-    std::string text = case_text("nor2_playback.lib");
+    std::string text = case_text("check/nor2_playback.lib");
 
     SECTION("unknown name")
     {
@@ -170,8 +113,8 @@ TEST_CASE("corner_of fails on an unknown or inconsistent corner", "[corner]")
 
 TEST_CASE("playback judge finds the state written 37 pW too high", "[playback]")
 {
-    Group library = parse_liberty(case_text("nor2_playback.lib"), "nor2_playback.lib");
-    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("nor2_datasheet.csv"));
+    Group library = parse_liberty(case_text("check/nor2_playback.lib"), "nor2_playback.lib");
+    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("check/nor2_datasheet.csv"));
     JobResult result = datasheet_rows(datasheet);
 
     Report report = playback_judge(library, datasheet, result, corners());
@@ -183,9 +126,9 @@ TEST_CASE("playback judge finds the state written 37 pW too high", "[playback]")
 
 TEST_CASE("playback judge limits", "[playback]")
 {
-    std::string text = replaced(case_text("nor2_playback.lib"), "value : 100.7613;", "value : 63.7613;");
+    std::string text = replaced(case_text("check/nor2_playback.lib"), "value : 100.7613;", "value : 63.7613;");
     Group library = parse_liberty(text, "nor2_playback.lib");
-    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("nor2_datasheet.csv"));
+    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("check/nor2_datasheet.csv"));
     JobResult result = datasheet_rows(datasheet);
     CHECK(playback_judge(library, datasheet, result, corners()).pass());
 
@@ -256,7 +199,8 @@ TEST_CASE("playback judge limits", "[playback]")
 
 TEST_CASE("playback of A&B matches its op value", "[playback][ngspice]")
 {
-    Group library = parse_liberty(case_text("nor2_one_state.lib"), case_file("nor2_one_state.lib").string());
+    Group library =
+        parse_liberty(case_text("check/nor2_one_state.lib"), case_file("check/nor2_one_state.lib").string());
     Job playback = playback_job(library, kit_netlist(), corners(), deck_settings());
     CHECK_THAT(playback.deck, ContainsSubstring("method=gear") && ContainsSubstring(".lib cornerMOSlv.lib mos_tt"));
 
@@ -280,7 +224,7 @@ TEST_CASE("playback of A&B matches its op value", "[playback][ngspice]")
               ".endc\n.end\n";
     op.expected = {{{{"state", "3"}}, {"p"}, "state A&B"}};
 
-    std::vector<JobResult> results = run({playback, op}, "check-playback-op");
+    std::vector<JobResult> results = run_jobs_in({playback, op}, "test-runs/check-playback-op", 2);
     REQUIRE(results[0].ok);
     REQUIRE(results[1].ok);
     const Row& played = results[0].rows.at(0);
@@ -292,12 +236,12 @@ TEST_CASE("playback of A&B matches its op value", "[playback][ngspice]")
 
 TEST_CASE("playback of nor2_1 fails only the state written 37 pW too high", "[playback][ngspice]")
 {
-    Group library = parse_liberty(case_text("nor2_playback.lib"), case_file("nor2_playback.lib").string());
-    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("nor2_datasheet.csv"));
+    Group library = parse_liberty(case_text("check/nor2_playback.lib"), case_file("check/nor2_playback.lib").string());
+    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("check/nor2_datasheet.csv"));
     Job job = playback_job(library, kit_netlist(), corners(), deck_settings());
     CHECK(job.expected.size() == 4);
 
-    std::vector<JobResult> results = run({job}, "check-playback-nor2");
+    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-playback-nor2");
     REQUIRE(results[0].ok);
     Report report = playback_judge(library, datasheet, results[0], corners());
     CHECK(report.items.size() == 4 * 6);
@@ -306,7 +250,7 @@ TEST_CASE("playback of nor2_1 fails only the state written 37 pW too high", "[pl
 
 TEST_CASE("playback job fails on a when it cannot decode", "[playback]")
 {
-    std::string text = case_text("nor2_playback.lib");
+    std::string text = case_text("check/nor2_playback.lib");
     SECTION("a when that holds for two states")
     {
         Group library = parse_liberty(replaced(text, "when : \"A&B\";", "when : \"A\";"), "nor2_playback.lib");
@@ -353,7 +297,7 @@ JobResult nor2_rows()
 
 Group nor2_with(const std::vector<std::pair<std::string, std::string>>& changes)
 {
-    std::string text = case_text("nor2_capacitance.lib");
+    std::string text = case_text("check/nor2_capacitance.lib");
     for (const auto& [from, to] : changes)
         text = replaced(text, from, to);
     return parse_liberty(text, "nor2_capacitance.lib");
@@ -497,14 +441,15 @@ TEST_CASE("capacitance judge fails a missing or garbled result", "[capacitance]"
 
 TEST_CASE("capacitance playback of inv_1 agrees with the ramp values", "[capacitance][ngspice]")
 {
-    Group library = parse_liberty(case_text("inv_capacitance.lib"), case_file("inv_capacitance.lib").string());
+    Group library =
+        parse_liberty(case_text("check/inv_capacitance.lib"), case_file("check/inv_capacitance.lib").string());
     Job job = capacitance_playback_job(library, kit_netlist(), corners(), deck_settings());
     CHECK(job.expected.size() == 1);
     CHECK(job.max_steps == deck_settings().limits.max_steps);
     CHECK_THAT(job.deck, ContainsSubstring("gmin=1e-15") && ContainsSubstring(".lib cornerMOSlv.lib mos_tt") &&
                              ContainsSubstring("destroy all"));
 
-    std::vector<JobResult> results = run({job}, "check-capacitance-inv");
+    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-capacitance-inv");
     REQUIRE(results[0].ok);
     Report report = capacitance_playback_judge(library, results[0], corners());
     for (const Item& item : report.items)
@@ -515,11 +460,12 @@ TEST_CASE("capacitance playback of inv_1 agrees with the ramp values", "[capacit
 
 TEST_CASE("capacitance playback of nand3_1 tells rise from fall on pin A", "[capacitance][ngspice]")
 {
-    Group library = parse_liberty(case_text("nand3_capacitance.lib"), case_file("nand3_capacitance.lib").string());
+    Group library =
+        parse_liberty(case_text("check/nand3_capacitance.lib"), case_file("check/nand3_capacitance.lib").string());
     Job job = capacitance_playback_job(library, kit_netlist(), corners(), deck_settings());
     CHECK(job.expected.size() == 12);
 
-    std::vector<JobResult> results = run({job}, "check-capacitance-nand3");
+    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-capacitance-nand3");
     REQUIRE(results[0].ok);
     Report report = capacitance_playback_judge(library, results[0], corners());
     for (const Item& item : report.items)
@@ -531,26 +477,28 @@ TEST_CASE("capacitance playback of nand3_1 tells rise from fall on pin A", "[cap
 
 TEST_CASE("capacitance playback fails a transient over the step limit", "[capacitance][ngspice]")
 {
-    Group library = parse_liberty(case_text("inv_capacitance.lib"), case_file("inv_capacitance.lib").string());
+    Group library =
+        parse_liberty(case_text("check/inv_capacitance.lib"), case_file("check/inv_capacitance.lib").string());
     DeckSettings settings = deck_settings();
     settings.limits.max_steps = 1000;
     Job job = capacitance_playback_job(library, kit_netlist(), corners(), settings);
 
-    std::vector<JobResult> results = run({job}, "check-capacitance-steps");
+    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-capacitance-steps");
     CHECK_FALSE(results[0].ok);
     CHECK_THAT(results[0].error, ContainsSubstring("steps"));
 }
 
 TEST_CASE("playback fails a transient over the step limit", "[playback][ngspice]")
 {
-    Group library = parse_liberty(case_text("nor2_one_state.lib"), case_file("nor2_one_state.lib").string());
-    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("nor2_datasheet.csv"));
+    Group library =
+        parse_liberty(case_text("check/nor2_one_state.lib"), case_file("check/nor2_one_state.lib").string());
+    std::vector<DatasheetRow> datasheet = read_datasheet_csv(case_file("check/nor2_datasheet.csv"));
     DeckSettings settings = deck_settings();
     settings.limits.max_steps = 200;
     Job job = playback_job(library, kit_netlist(), corners(), settings);
     CHECK(job.max_steps == 200);
 
-    std::vector<JobResult> results = run({job}, "check-playback-steps");
+    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-playback-steps");
     CHECK_FALSE(results[0].ok);
     CHECK_THAT(results[0].error, ContainsSubstring("steps"));
     CHECK_FALSE(playback_judge(library, datasheet, results[0], corners()).pass());

@@ -1,7 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -9,55 +8,11 @@
 #include "common/error.hpp"
 #include "spice/pool.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 using Catch::Matchers::ContainsSubstring;
-
-namespace {
-
-std::filesystem::path scratch(const std::string& name)
-{
-    auto folder = std::filesystem::path(UDL_BINARY_DIR) / "test-pool" / name;
-    std::filesystem::remove_all(folder);
-    std::filesystem::create_directories(folder);
-    return folder;
-}
-
-Job source_job(const std::string& volts)
-{
-    Job job;
-    job.kind = "leakage";
-    job.cell = "source_" + volts;
-    job.corner = "typ_1p20V_25C";
-    job.deck = "* udleaksheet pool test\n"
-               "v1 a 0 dc " + volts + "\n"
-               "r1 a 0 1k\n"
-               ".control\n"
-               "destroy all\n"
-               "echo @begin state=0\n"
-               "op\n"
-               "echo @row state=0 i_V1=$&v1#branch\n"
-               ".endc\n"
-               ".end\n";
-    ExpectedRow row;
-    row.tags = {{"state", "0"}};
-    row.values = {"i_V1"};
-    row.label = "state 0";
-    job.expected.push_back(row);
-    return job;
-}
-
-PoolSettings pool_settings(const std::filesystem::path& folder, int workers = 1)
-{
-    const char* root = std::getenv("PDK_ROOT");
-    REQUIRE(root != nullptr);
-    PoolSettings settings;
-    settings.workers = workers;
-    settings.runs = folder / "runs";
-    settings.spiceinit = std::filesystem::path(root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit";
-    return settings;
-}
-
-}
 
 TEST_CASE("split_command keeps quoted words together", "[pool]")
 {
@@ -74,11 +29,11 @@ TEST_CASE("split_command keeps quoted words together", "[pool]")
 
 TEST_CASE("run_jobs returns results in job order", "[pool]")
 {
-    auto folder = scratch("order");
+    auto folder = scratch_folder("test-pool/order");
     Cache cache(folder / "cache", "digest", false);
     std::ostringstream progress;
-    auto results = run_jobs({source_job("1"), source_job("2"), source_job("3")}, pool_settings(folder, 2), cache,
-                            progress);
+    auto results = run_jobs({source_job("source_1", "1"), source_job("source_2", "2"), source_job("source_3", "3")},
+                            pool_settings(folder, 2), cache, progress);
 
     REQUIRE(results.size() == 3);
     for (int i = 0; i < 3; ++i) {
@@ -94,13 +49,13 @@ TEST_CASE("run_jobs returns results in job order", "[pool]")
 
 TEST_CASE("a worker folder holds only the last deck", "[pool]")
 {
-    auto folder = scratch("folder");
+    auto folder = scratch_folder("test-pool/folder");
     auto settings = pool_settings(folder);
     std::filesystem::create_directories(folder / "runs/worker-1");
     std::ofstream(folder / "runs/worker-1/stale.raw") << "old";
 
     std::string out, err;
-    CHECK(run_ngspice(folder / "runs/worker-1", source_job("1").deck, settings, out, err) == 0);
+    CHECK(run_ngspice(folder / "runs/worker-1", source_job("source_1", "1").deck, settings, out, err) == 0);
     CHECK_FALSE(std::filesystem::exists(folder / "runs/worker-1/stale.raw"));
     CHECK(std::filesystem::exists(folder / "runs/worker-1/.spiceinit"));
     CHECK_THAT(out, ContainsSubstring("@row state=0 i_V1=-0.001"));
@@ -108,36 +63,36 @@ TEST_CASE("a worker folder holds only the last deck", "[pool]")
 
 TEST_CASE("a plain wrapper launcher still runs ngspice", "[pool]")
 {
-    auto folder = scratch("launcher");
+    auto folder = scratch_folder("test-pool/launcher");
     Cache cache(folder / "cache", "digest", false);
     for (const char* launcher : {"env", "nice -n 0", "env 'UDL_LAUNCHER_WORD=a b'"}) {
         CAPTURE(launcher);
         auto settings = pool_settings(folder);
         settings.launcher = launcher;
         std::ostringstream progress;
-        auto results = run_jobs({source_job("1")}, settings, cache, progress);
+        auto results = run_jobs({source_job("source_1", "1")}, settings, cache, progress);
         CHECK(results[0].ok);
     }
 }
 
 TEST_CASE("ngspice gets PDK and one thread in its environment", "[pool]")
 {
-    auto folder = scratch("environment");
+    auto folder = scratch_folder("test-pool/environment");
     auto settings = pool_settings(folder);
     settings.launcher = "sh -c 'echo \"PDK=$PDK OMP_NUM_THREADS=$OMP_NUM_THREADS\" >&2; exec \"$0\" \"$@\"'";
     std::string out, err;
-    CHECK(run_ngspice(folder / "runs/worker-1", source_job("1").deck, settings, out, err) == 0);
+    CHECK(run_ngspice(folder / "runs/worker-1", source_job("source_1", "1").deck, settings, out, err) == 0);
     CHECK_THAT(err, ContainsSubstring("PDK=ihp-sg13g2 OMP_NUM_THREADS=1"));
 }
 
 TEST_CASE("a launcher that cannot start fails the job", "[pool]")
 {
-    auto folder = scratch("missing");
+    auto folder = scratch_folder("test-pool/missing");
     Cache cache(folder / "cache", "digest", true);
     auto settings = pool_settings(folder);
     settings.launcher = "nolauncher";
     std::ostringstream progress;
-    auto results = run_jobs({source_job("1")}, settings, cache, progress);
+    auto results = run_jobs({source_job("source_1", "1")}, settings, cache, progress);
     CHECK_FALSE(results[0].ok);
     CHECK(results[0].rows.empty());
     CHECK_THAT(results[0].error, ContainsSubstring("exit status 127"));
@@ -145,19 +100,19 @@ TEST_CASE("a launcher that cannot start fails the job", "[pool]")
 
 TEST_CASE("run_jobs refuses a bad pool setting", "[pool]")
 {
-    auto folder = scratch("settings");
+    auto folder = scratch_folder("test-pool/settings");
     Cache cache(folder / "cache", "digest", false);
     std::ostringstream progress;
 
     auto settings = pool_settings(folder);
     settings.workers = 0;
-    CHECK_THROWS_AS(run_jobs({source_job("1")}, settings, cache, progress), Error);
+    CHECK_THROWS_AS(run_jobs({source_job("source_1", "1")}, settings, cache, progress), Error);
 
     settings = pool_settings(folder);
     settings.spiceinit = folder / "missing/.spiceinit";
-    CHECK_THROWS_AS(run_jobs({source_job("1")}, settings, cache, progress), Error);
+    CHECK_THROWS_AS(run_jobs({source_job("source_1", "1")}, settings, cache, progress), Error);
 
     settings = pool_settings(folder);
     settings.launcher = "srun 'open";
-    CHECK_THROWS_AS(run_jobs({source_job("1")}, settings, cache, progress), Error);
+    CHECK_THROWS_AS(run_jobs({source_job("source_1", "1")}, settings, cache, progress), Error);
 }

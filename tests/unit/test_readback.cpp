@@ -1,32 +1,16 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
-#include <filesystem>
-#include <fstream>
-#include <sstream>
 
 #include "check/check.hpp"
 #include "liberty/tree.hpp"
 
+#include "support.hpp"
+
 using namespace udl;
+using namespace udl::test;
 
 namespace {
-
-std::string case_text(const std::string& name)
-{
-    std::ifstream stream(std::filesystem::path(UDL_SOURCE_DIR) / "tests/cases/check" / name);
-    REQUIRE(stream);
-    std::stringstream text;
-    text << stream.rdbuf();
-    return text.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to)
-{
-    std::size_t position = text.find(from);
-    REQUIRE(position != std::string::npos);
-    return text.replace(position, from.size(), to);
-}
 
 // the values nor2_readback.lib prints
 CellResult nor2_result()
@@ -70,7 +54,7 @@ std::vector<std::string> failed_states(const Report& report)
 
 TEST_CASE("read-back passes the written values", "[readback]")
 {
-    Report report = check(case_text("nor2_readback.lib"));
+    Report report = check(case_text("check/nor2_readback.lib"));
     CHECK(report.pass());
     // four states, the mean, three values a pin
     CHECK(report.items.size() == 4 + 1 + 6);
@@ -78,7 +62,7 @@ TEST_CASE("read-back passes the written values", "[readback]")
 
 TEST_CASE("read-back fails both states of a swapped when pair", "[readback]")
 {
-    std::string text = case_text("nor2_readback.lib");
+    std::string text = case_text("check/nor2_readback.lib");
     text = replaced(text, "when : \"A&!B\";", "when : \"SWAP\";");
     text = replaced(text, "when : \"A&B\";", "when : \"A&!B\";");
     text = replaced(text, "when : \"SWAP\";", "when : \"A&B\";");
@@ -90,7 +74,7 @@ TEST_CASE("read-back fails both states of a swapped when pair", "[readback]")
 
 TEST_CASE("read-back fails a missing state", "[readback]")
 {
-    std::string text = case_text("nor2_readback.lib");
+    std::string text = case_text("check/nor2_readback.lib");
     text = replaced(text, "    leakage_power () {\n      when : \"A&B\";\n      value : 63.8767;\n      related_pg_pin : VDD;\n    }\n",
                     "");
     Report report = check(text);
@@ -100,7 +84,7 @@ TEST_CASE("read-back fails a missing state", "[readback]")
 
 TEST_CASE("read-back fails a when that holds for two states", "[readback]")
 {
-    std::string text = replaced(case_text("nor2_readback.lib"), "when : \"A&!B\";", "when : \"A\";");
+    std::string text = replaced(case_text("check/nor2_readback.lib"), "when : \"A&!B\";", "when : \"A\";");
     Report report = check(text);
     CHECK_FALSE(report.pass());
     // the group itself, and A&!B, which no group now claims
@@ -111,7 +95,7 @@ TEST_CASE("read-back fails a value off in the last printed digit", "[readback]")
 {
     SECTION("state power")
     {
-        Report report = check(replaced(case_text("nor2_readback.lib"), "value : 63.8767;", "value : 63.8768;"));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "value : 63.8767;", "value : 63.8768;"));
         CHECK_FALSE(report.pass());
         std::vector<Item> failures = report.failures();
         REQUIRE(failures.size() == 1);
@@ -122,20 +106,20 @@ TEST_CASE("read-back fails a value off in the last printed digit", "[readback]")
     }
     SECTION("state power, one digit down")
     {
-        Report report = check(replaced(case_text("nor2_readback.lib"), "value : 80.1234;", "value : 80.1233;"));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "value : 80.1234;", "value : 80.1233;"));
         CHECK(failed_states(report) == std::vector<std::string>{"!A&!B"});
     }
     SECTION("cell_leakage_power")
     {
-        Report report =
-            check(replaced(case_text("nor2_readback.lib"), "cell_leakage_power : 78.7500;", "cell_leakage_power : 78.7501;"));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "cell_leakage_power : 78.7500;",
+                                       "cell_leakage_power : 78.7501;"));
         REQUIRE(report.failures().size() == 1);
         CHECK(report.failures().front().what == "cell_leakage_power");
     }
     SECTION("rise capacitance")
     {
-        Report report = check(
-            replaced(case_text("nor2_readback.lib"), "rise_capacitance : 0.0042000;", "rise_capacitance : 0.0042001;"));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "rise_capacitance : 0.0042000;",
+                                       "rise_capacitance : 0.0042001;"));
         REQUIRE(report.failures().size() == 1);
         CHECK(report.failures().front().state == "B");
         CHECK(report.failures().front().what == "rise_capacitance");
@@ -146,18 +130,18 @@ TEST_CASE("read-back fails a garbled or incomplete library", "[readback]")
 {
     SECTION("a when naming a pin the cell does not have")
     {
-        Report report = check(replaced(case_text("nor2_readback.lib"), "when : \"A&B\";", "when : \"A&C\";"));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "when : \"A&B\";", "when : \"A&C\";"));
         CHECK_FALSE(report.pass());
         CHECK(failed_states(report) == std::vector<std::string>{"A&B", "A&C"});
     }
     SECTION("no leakage_power_unit")
     {
-        Report report = check(replaced(case_text("nor2_readback.lib"), "leakage_power_unit : \"1pW\";", ""));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "leakage_power_unit : \"1pW\";", ""));
         CHECK_FALSE(report.pass());
     }
     SECTION("a pin without capacitance")
     {
-        Report report = check(replaced(case_text("nor2_readback.lib"), "fall_capacitance : 0.0036000;", ""));
+        Report report = check(replaced(case_text("check/nor2_readback.lib"), "fall_capacitance : 0.0036000;", ""));
         REQUIRE(report.failures().size() == 1);
         CHECK(report.failures().front().what == "fall_capacitance");
     }
@@ -165,12 +149,12 @@ TEST_CASE("read-back fails a garbled or incomplete library", "[readback]")
     {
         CellResult result = nor2_result();
         result.corner = "slow_1p08V_125C";
-        CHECK_FALSE(read_back(parse_liberty(case_text("nor2_readback.lib"), "nor2_readback.lib"), result).pass());
+        CHECK_FALSE(read_back(parse_liberty(case_text("check/nor2_readback.lib"), "nor2_readback.lib"), result).pass());
     }
     SECTION("another cell")
     {
         CellResult result = nor2_result();
         result.cell = "sg13g2_nand2_1";
-        CHECK_FALSE(read_back(parse_liberty(case_text("nor2_readback.lib"), "nor2_readback.lib"), result).pass());
+        CHECK_FALSE(read_back(parse_liberty(case_text("check/nor2_readback.lib"), "nor2_readback.lib"), result).pass());
     }
 }

@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -15,7 +14,10 @@
 #include "liberty/expr.hpp"
 #include "liberty/tree.hpp"
 
+#include "support.hpp"
+
 namespace fs = std::filesystem;
+using namespace udl::test;
 
 namespace {
 
@@ -40,9 +42,7 @@ double state_power(const udl::Group& cell, const std::string& when)
 std::vector<char> verilog_table(const std::string& cell, const std::vector<std::string>& inputs,
                                 const std::string& output)
 {
-    const char* root = std::getenv("PDK_ROOT");
-    REQUIRE(root);
-    fs::path verilog = fs::path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog";
+    fs::path verilog = kit_root() / "libs.ref/sg13g2_stdcell/verilog";
     fs::path folder = fs::temp_directory_path() / ("udleaksheet-verilog-" + cell);
     fs::create_directories(folder);
 
