@@ -25,7 +25,7 @@ shows the fix holds. A row whose part is not built yet names its pending row in
      - high
      - An exact read-back of every staged Liberty. The planted fault swaps
        !A&B and A&B instead, which lie 36.95 pW apart, more than twice the
-       bound.
+       bound in the committed sample.
      - "read-back fails both states of a swapped when pair"; "the planted when
        swap keeps twice the playback bound"; ``[[fault]] nor2_when_swap`` in
        ``signoff run``
@@ -116,8 +116,8 @@ shows the fix holds. A row whose part is not built yet names its pending row in
        rise and fall each with its own edge"; the default run
    * - R3
      - An AC admittance integrated over a DC sweep, first used as the second
-       capacitance method, gives one value for both edges. For sg13g2_nand3_1
-       pin A it gave 2.742 fF against a rise of 2.629 fF, because the floating
+       capacitance method, gives one value for both edges. In the default run
+       it gave 2.742 fF for sg13g2_nand3_1 pin A against a rise of 2.629 fF, because the floating
        net between XN0 and XN1 is charged from Y on the rising edge and stays
        up after the fall.
      - medium
@@ -127,11 +127,11 @@ shows the fix holds. A row whose part is not built yet names its pending row in
      - "capacitance playback of nand3_1 tells rise from fall on pin A"
    * - R4
      - capacitance.sp ran with a 10 ps maximum step, which wrote sg13g2_inv_1's
-       rise 1.4% high (3.801 against 3.749 fF).
+       rise 1.4% high in the default run (3.801 against 3.749 fF).
      - low
      - A 2 ps maximum step. Its rise is now 3.7494 fF.
      - "capacitance playback of inv_1 agrees with the ramp values"; the
-       default run, worst capacitance error 0.12%
+       default run, worst capacitance error 0.15%
    * - R5
      - With stdout and stderr in one file, ngspice notes land inside result
        rows, which then fail to parse.

@@ -16,18 +16,34 @@ Flow
 A run goes through the stages below. Each stage has its own folder under
 ``src``.
 
-==================  ===================  =================================================
-stage               folder               result
-==================  ===================  =================================================
-configuration       ``src/config``       cells, corners, workers, cache and launcher
-kit                 ``src/kit``          subcircuits, LEF areas, kit digest
-decks and runs      ``src/spice``        decks from ``templates/``, ngspice results
-characterisation    ``src/characterise`` state currents and power, function, capacitance
-models              ``src/liberty``,     Liberty and datasheet
-                    ``src/report``
-checks              ``src/check``        read-back, playback, capacitance playback, kit
-publishing          ``src/app``          ``build/lib``, ``build/datasheet``
-==================  ===================  =================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 17 33 50
+
+   * - stage
+     - folder
+     - result
+   * - configuration
+     - ``src/config``
+     - cells, corners, workers, cache and launcher
+   * - kit
+     - ``src/kit``
+     - subcircuits, LEF areas, kit digest
+   * - decks and runs
+     - ``src/spice``
+     - decks from ``templates/``, ngspice results
+   * - characterisation
+     - ``src/characterise``
+     - state currents and power, function, capacitance
+   * - models
+     - ``src/liberty``, ``src/report``
+     - Liberty and datasheet
+   * - checks
+     - ``src/check``
+     - read-back, playback, capacitance playback, kit
+   * - publishing
+     - ``src/app``
+     - ``build/lib``, ``build/datasheet``
 
 Every file is written to ``build/stage`` first. A cell and corner is copied to
 ``build/lib`` only when every one of its states ran and every check passed on
@@ -40,13 +56,16 @@ has no when string.
 Commands
 --------
 
-=====================================  =============================================================
-command                                purpose
-=====================================  =============================================================
-``udleaksheet run``                    characterise into ``build/stage``, check there, publish
-``udleaksheet check [WHICH]``          run the checks again on the staged files (``readback``,
-                                       ``playback``, ``capacitance``, ``kit`` or ``all``)
-=====================================  =============================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 21 79
+
+   * - command
+     - purpose
+   * - ``udleaksheet run``
+     - characterise into ``build/stage``, check there, publish
+   * - ``udleaksheet check [WHICH]``
+     - run the checks again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit`` or ``all``)
 
 Both take ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
 ``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``. ``run`` also takes
@@ -61,24 +80,38 @@ Configuration
 
 ``udleaksheet.toml`` holds the job. The kit is found at ``$PDK_ROOT/ihp-sg13g2``.
 
-============================  ===================================================
-key                           meaning
-============================  ===================================================
-``cells``                     cell names of ``sg13g2_stdcell``
-``kit.name``                  ``ihp-sg13g2``, the only kit supported
-``[[corner]]`` ``name``       named after the kit's Liberty (``typ_1p20V_25C``)
-``[[corner]]`` ``section``    model section of ``cornerMOSlv.lib`` (``mos_tt``)
-``[[corner]]`` ``vdd``        supply in V
-``[[corner]]`` ``temperature``  degC
-``run.jobs``                  ngspice workers (2)
-``run.build``                 output folder (``build``)
-``run.cache``                 cache folder (``build/cache``)
-``run.launcher``              prefix of every ngspice command, e.g. ``srun --ntasks=1``
-``run.ngspice``               ngspice program (``ngspice``)
-``limits.itl1``, ``itl2``,    ngspice's iteration limits (200, 100, 50)
-``itl4``
-``limits.max_steps``          time points a transient may take (200000)
-============================  ===================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - key
+     - meaning
+   * - ``cells``
+     - cell names of ``sg13g2_stdcell``
+   * - ``kit.name``
+     - ``ihp-sg13g2``, the only kit supported
+   * - ``[[corner]]`` ``name``
+     - named after the kit's Liberty (``typ_1p20V_25C``)
+   * - ``[[corner]]`` ``section``
+     - model section of ``cornerMOSlv.lib`` (``mos_tt``)
+   * - ``[[corner]]`` ``vdd``
+     - supply in V
+   * - ``[[corner]]`` ``temperature``
+     - degC
+   * - ``run.jobs``
+     - ngspice workers (2)
+   * - ``run.build``
+     - output folder (``build``)
+   * - ``run.cache``
+     - cache folder (``build/cache``)
+   * - ``run.launcher``
+     - prefix of every ngspice command, e.g. ``srun --ntasks=1``
+   * - ``run.ngspice``
+     - ngspice program (``ngspice``)
+   * - ``limits.itl1``, ``itl2``, ``itl4``
+     - ngspice's iteration limits (200, 100, 50)
+   * - ``limits.max_steps``
+     - time points a transient may take (200000)
 
 An unknown key, a malformed file, an unknown cell, a missing kit file or a
 missing ngspice stops the run with a message that names the file and line, or
@@ -95,18 +128,22 @@ circuit. The playback decks include the kit netlist by path instead. Every op,
 ac or tran follows ``destroy all``, so a failed analysis leaves no vector of an
 earlier state behind.
 
-=============================  =================================================================
-template                       one job is
-=============================  =================================================================
-``leakage.sp``                 one cell and corner: for each temperature and state, alter the
-                               input sources, op, print every source current and net voltage
-``logic.sp``                   one cell and corner: three ops a state, the output unloaded and
-                               pulled through 1 MOhm to VDD and to VSS
-``capacitance.sp``             one cell and corner: one copy of the cell a pin and side state,
-                               a 100 ps ramp at 0.5 ns and back at 2.5 ns, 2 ps maximum step
-``playback.sp``                one staged Liberty: a 5 ms Gear transient a state
-``playback_capacitance.sp``    one staged Liberty: a step through 10 kOhm a pin and side state
-=============================  =================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - template
+     - one job is
+   * - ``leakage.sp``
+     - one cell and corner: for each temperature and state, alter the input sources, op, print every source current and net voltage
+   * - ``logic.sp``
+     - one cell and corner: three ops a state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
+   * - ``capacitance.sp``
+     - one cell and corner: one copy of the cell a pin and side state, a 100 ps ramp at 0.5 ns and back at 2.5 ns, 2 ps maximum step
+   * - ``playback.sp``
+     - one staged Liberty: a 5 ms Gear transient a state
+   * - ``playback_capacitance.sp``
+     - one staged Liberty: a step through 10 kOhm a pin and side state
 
 Each result line is ``@row`` followed by tags (cell, corner, temp, state, pin,
 side) and named values, and each block starts with an ``@begin`` line. A job
@@ -135,28 +172,58 @@ Figures
 Every current is the one a source delivers into the cell, which is the negative
 of ngspice's branch current.
 
-========================  ==================================================================  ======
-figure                    definition                                                          unit
-========================  ==================================================================  ======
-supply current            current delivered by VDD                                            pA
-ground current            current delivered by VSS (negative: it returns into VSS)            pA
-gate current of a pin     current delivered into the pin by its source, signed                pA
-state power               sum over every source of its voltage times its delivered current    pW
-output value              below 10% of VDD is 0, above 90% is 1, following a 1 MOhm pull to
-                          either rail is Z, anything else fails the cell
-function                  minimised sum of products of the states whose output is 1
-three_state               sum of products of the states whose output is Z
-cell_leakage_power        mean of the state powers                                            pW
-rise capacitance          charge delivered by the pin source over the rising edge's 2 ns     pF
-                          window, over VDD, mean over the side states
-fall capacitance          the same for the falling edge                                       pF
-capacitance               mean of rise and fall capacitance                                   pF
-worst and least state     state of greatest and of least power, the first on a tie
-ratio                     worst state power over least state power
-kit error                 (written power - kit power) / kit power of the kit state whose
-                          when string holds, with the output taken from the function
-kit median                median of the absolute kit errors over every state of a corner
-========================  ==================================================================  ======
+.. list-table::
+   :header-rows: 1
+   :widths: 20 70 10
+
+   * - figure
+     - definition
+     - unit
+   * - supply current
+     - current delivered by VDD
+     - pA
+   * - ground current
+     - current delivered by VSS (negative: it returns into VSS)
+     - pA
+   * - gate current of a pin
+     - current delivered into the pin by its source, signed
+     - pA
+   * - state power
+     - sum over every source of its voltage times its delivered current
+     - pW
+   * - output value
+     - below 10% of VDD is 0, above 90% is 1, following a 1 MOhm pull to either rail is Z, anything else fails the cell
+     -
+   * - function
+     - minimised sum of products of the states whose output is 1
+     -
+   * - three_state
+     - sum of products of the states whose output is Z
+     -
+   * - cell_leakage_power
+     - mean of the state powers
+     - pW
+   * - rise capacitance
+     - charge delivered by the pin source over the rising edge's 2 ns window, over VDD, mean over the side states
+     - pF
+   * - fall capacitance
+     - the same for the falling edge
+     - pF
+   * - capacitance
+     - mean of rise and fall capacitance
+     - pF
+   * - worst and least state
+     - state of greatest and of least power, the first on a tie
+     -
+   * - ratio
+     - worst state power over least state power
+     -
+   * - kit error
+     - (written power - kit power) / kit power of the kit state whose when string holds, with the output taken from the function
+     -
+   * - kit median
+     - median of the absolute kit errors over every state of a corner
+     -
 
 An input held at 0 V contributes no power, and the gate current that flows out
 of it is counted in the supply. As an example from the default run, state A of
@@ -184,35 +251,33 @@ Checks
 
 The checks run on ``build/stage`` before anything is published.
 
-===========================  ==================================================================  ==============================
-check                        method                                                              bound
-===========================  ==================================================================  ==============================
-read-back                    The staged Liberty is read back. Every when string must hold for    exact to the printed digits
-                             exactly one state, every state appears once, and every power and
-                             capacitance equals the characterised value.
-playback                     ``playback.sp`` is written from the Liberty alone. Each state is    3% or 10 pA at VDD (12 pW at
-                             driven from its complementary state with a step at 1 us, and a      1.2 V) for power, 3% or 10 pA
-                             5 ms Gear transient follows. ``meas tran avg`` on ngspice's own     for each source
-                             points gives the total power over 3 to 4 ms and 4 to 5 ms, and
-                             each source's current over 4 to 5 ms. The state must have settled
-                             (0.5% or 0.1 pA at VDD on total power). The written power and the
-                             datasheet's current of every source are compared with the average.
-capacitance playback         ``playback_capacitance.sp`` is written from the Liberty alone.      3% for each of rise,
-                             Each pin is stepped through 10 kOhm with the same edge times as     fall and capacitance
-                             the characterisation, and the charge of each edge is integrated
-                             from the resistor's node voltages.
-kit                          Each written state is matched to the kit's leakage_power group      median at most 40% a corner
-                             whose when string holds for it. A state that no kit group or two
-                             groups hold for fails.
-===========================  ==================================================================  ==============================
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60 25
+
+   * - check
+     - method
+     - bound
+   * - read-back
+     - The staged Liberty is read back. Every when string must hold for exactly one state, every state appears once, and every power and capacitance equals the characterised value.
+     - exact to the printed digits
+   * - playback
+     - ``playback.sp`` is written from the Liberty alone. Each state is driven from its complementary state with a step at 1 us, and a 5 ms Gear transient follows. ``meas tran avg`` on ngspice's own points gives the total power over 3 to 4 ms and 4 to 5 ms, and each source's current over 4 to 5 ms. The state must have settled (0.5% or 0.1 pA at VDD on total power). The written power and the datasheet's current of every source are compared with the average.
+     - 3% or 10 pA at VDD (12 pW at 1.2 V) for power, 3% or 10 pA for each source
+   * - capacitance playback
+     - ``playback_capacitance.sp`` is written from the Liberty alone. Each pin is stepped through 10 kOhm with the same edge times as the characterisation, and the charge of each edge is integrated from the resistor's node voltages.
+     - 3% for each of rise, fall and capacitance
+   * - kit
+     - Each written state is matched to the kit's leakage_power group whose when string holds for it. A state that no kit group or two groups hold for fails.
+     - median at most 40% at each corner
 
 ``build/reports/checks.txt`` lists every item with its written and measured
 value and bound, and ends with the worst playback and capacitance errors.
 ``build/reports/kit_CORNER.txt`` holds the kit histogram.
 
 An AC admittance swept over the DC bias was tried first as the second
-capacitance method. It cannot tell a rising from a falling edge, and on
-sg13g2_nand3_1 pin A it read 2.742 fF against a rise of 2.629 fF, because the
+capacitance method. It cannot tell a rising from a falling edge, and in the
+default run it read, for sg13g2_nand3_1 pin A, 2.742 fF against a rise of 2.629 fF, because the
 net between XN0 and XN1 floats when B or C is low and is charged from Y only on
 the rising edge. The step method keeps the edge history of the
 characterisation deck.
@@ -223,15 +288,20 @@ Results at typ_1p20V_25C
 The figures below come from ``make run`` on the default configuration (three
 cells, 14 states) and are printed by that run and written to ``build/reports``.
 
-==============================  ==========================================================
-figure                          value
-==============================  ==========================================================
-kit median                      4.3% (14 states, all between -20% and 0%)
-playback worst error            0.0003 pW (sg13g2_nand3_1, A&B&C)
-capacitance worst error         0.0044 fF, 0.15% (sg13g2_nand3_1 pin C, fall)
-``!A&B`` to ``A&B`` of nor2_1   36.95 pW (100.7120 and 63.7613 pW), over twice the
-                                12 pW playback bound
-==============================  ==========================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 29 71
+
+   * - figure
+     - value
+   * - kit median
+     - 4.3% (14 states, all between -20% and 0%)
+   * - playback worst error
+     - 0.0003 pW (sg13g2_nand3_1, A&B&C)
+   * - capacitance worst error
+     - 0.0044 fF, 0.15% (sg13g2_nand3_1 pin C, fall)
+   * - ``!A&B`` to ``A&B`` of nor2_1
+     - 36.95 pW (100.7120 and 63.7613 pW), over twice the 12 pW playback bound
 
 Every written state agrees with its op value because the Gear transient settles
 to the same DC solution, so the playback tests the writer, the when strings, the
@@ -240,18 +310,28 @@ units and the source split rather than a second model of leakage.
 Outputs
 -------
 
-==================================  ======================================================
-path                                contents
-==================================  ======================================================
-``build/stage/CORNER/CELL.lib``     the staged Liberty
-``build/stage/CORNER/CELL.json``    the characterisation record
-``build/stage/CORNER/CELL.csv``     the staged datasheet rows
-``build/lib/CORNER/CELL.lib``       the published Liberty
-``build/datasheet/CELL.rst``        the datasheet of a published cell, one table a corner
-``build/datasheet/leakage.csv``     every published state and source
-``build/reports/``                  check items, kit histograms, benchmark
-``lib/CORNER/CELL.lib``             committed samples, equal to the published files
-==================================  ======================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - path
+     - contents
+   * - ``build/stage/CORNER/CELL.lib``
+     - the staged Liberty
+   * - ``build/stage/CORNER/CELL.json``
+     - the characterisation record
+   * - ``build/stage/CORNER/CELL.csv``
+     - the staged datasheet rows
+   * - ``build/lib/CORNER/CELL.lib``
+     - the published Liberty
+   * - ``build/datasheet/CELL.rst``
+     - the datasheet of a published cell, one table a corner
+   * - ``build/datasheet/leakage.csv``
+     - every published state and source
+   * - ``build/reports/``
+     - check items, kit histograms, benchmark
+   * - ``lib/CORNER/CELL.lib``
+     - committed samples, equal to the published files
 
 Sign-off
 --------
@@ -271,3 +351,4 @@ Benchmark
 ``make bench`` runs the default job with a cold cache, with a warm cache, and
 with one ngspice process a state, and writes ``build/reports/benchmark.rst``.
 The figures of the last run are in ``doc/benchmark.rst``.
+
