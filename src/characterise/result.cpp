@@ -50,17 +50,7 @@ const StateResult& CellResult::state(unsigned index) const
 
 // json mapping
 
-static void to_json(json& out, const SourceCurrent& source)
-{
-    out = json{{"name", source.name}, {"volts", source.volts}, {"delivered", source.delivered}};
-}
-
-static void from_json(const json& in, SourceCurrent& source)
-{
-    in.at("name").get_to(source.name);
-    in.at("volts").get_to(source.volts);
-    in.at("delivered").get_to(source.delivered);
-}
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(SourceCurrent, name, volts, delivered)
 
 static void to_json(json& out, const StateResult& state)
 {
@@ -86,33 +76,8 @@ static void from_json(const json& in, StateResult& state)
     }
 }
 
-static void to_json(json& out, const SideCapacitance& side)
-{
-    out = json{{"side", side.side}, {"when", side.when}, {"rise", side.rise}, {"fall", side.fall}};
-}
-
-static void from_json(const json& in, SideCapacitance& side)
-{
-    in.at("side").get_to(side.side);
-    in.at("when").get_to(side.when);
-    in.at("rise").get_to(side.rise);
-    in.at("fall").get_to(side.fall);
-}
-
-static void to_json(json& out, const PinCapacitance& pin)
-{
-    out = json{{"pin", pin.pin}, {"sides", pin.sides}, {"rise", pin.rise}, {"fall", pin.fall},
-               {"capacitance", pin.capacitance}};
-}
-
-static void from_json(const json& in, PinCapacitance& pin)
-{
-    in.at("pin").get_to(pin.pin);
-    in.at("sides").get_to(pin.sides);
-    in.at("rise").get_to(pin.rise);
-    in.at("fall").get_to(pin.fall);
-    in.at("capacitance").get_to(pin.capacitance);
-}
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(SideCapacitance, side, when, rise, fall)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(PinCapacitance, pin, sides, rise, fall, capacitance)
 
 void save_result(const CellResult& result, const std::filesystem::path& file)
 {
