@@ -7,7 +7,7 @@
 #include <fmt/format.h>
 
 #include "common/error.hpp"
-#include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 
 namespace udl {
 

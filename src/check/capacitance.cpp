@@ -10,7 +10,7 @@
 #include <kainjow/mustache.hpp>
 
 #include "common/error.hpp"
-#include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 #include "spice/render.hpp"
 
 namespace udl {

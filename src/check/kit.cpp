@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 
 namespace udl {
 

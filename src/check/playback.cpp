@@ -12,6 +12,7 @@
 #include "common/error.hpp"
 #include "kit/netlist.hpp"
 #include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 #include "spice/render.hpp"
 
 namespace udl {

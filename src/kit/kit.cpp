@@ -14,12 +14,11 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-#include <openssl/evp.h>
-
+#include "common/command.hpp"
 #include "common/error.hpp"
+#include "common/hash.hpp"
 #include "common/text.hpp"
 #include "config/config.hpp"
-#include "spice/pool.hpp"
 
 extern char** environ;
 
@@ -37,41 +36,6 @@ void require(const fs::path& path, bool folder)
         throw Error(path.string() + ": kit " + (folder ? "folder" : "file") + " not found");
 }
 
-class Digest {
-public:
-    Digest() : context_(EVP_MD_CTX_new())
-    {
-        if (!context_ || EVP_DigestInit_ex(context_, EVP_sha256(), nullptr) != 1)
-            throw Error("sha-256: cannot start digest");
-    }
-    ~Digest() { EVP_MD_CTX_free(context_); }
-    Digest(const Digest&) = delete;
-    Digest& operator=(const Digest&) = delete;
-
-    void add(const std::string& data)
-    {
-        if (EVP_DigestUpdate(context_, data.data(), data.size()) != 1)
-            throw Error("sha-256: update failed");
-    }
-
-    std::string hex()
-    {
-        unsigned char bytes[EVP_MAX_MD_SIZE];
-        unsigned int size = 0;
-        if (EVP_DigestFinal_ex(context_, bytes, &size) != 1)
-            throw Error("sha-256: final failed");
-        static const char digits[] = "0123456789abcdef";
-        std::string text;
-        for (unsigned int i = 0; i < size; ++i) {
-            text += digits[bytes[i] >> 4];
-            text += digits[bytes[i] & 15];
-        }
-        return text;
-    }
-
-private:
-    EVP_MD_CTX* context_;
-};
 
 }
 
@@ -286,7 +250,7 @@ std::string kit_digest(const Kit& kit, const std::string& version)
         named.emplace_back(file.lexically_relative(kit.root).generic_string(), file);
     std::sort(named.begin(), named.end());
 
-    Digest digest;
+    Sha256 digest;
     for (const auto& [name, file] : named) {
         std::string bytes = read_file(file, "kit file");
         digest.add(name);
@@ -298,13 +262,6 @@ std::string kit_digest(const Kit& kit, const std::string& version)
     digest.add("version");
     digest.add(std::string(1, '\0'));
     digest.add(version);
-    return digest.hex();
-}
-
-std::string sha256_hex(const std::string& data)
-{
-    Digest digest;
-    digest.add(data);
     return digest.hex();
 }
 

@@ -34,6 +34,4 @@ std::string ngspice_version(const std::string& launcher, const std::string& ngsp
 // sha-256 of .spiceinit, models/*, osdi/*, the stdcell netlist and the version line
 std::string kit_digest(const Kit& kit, const std::string& version);
 
-std::string sha256_hex(const std::string& data);
-
 }

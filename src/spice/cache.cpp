@@ -7,7 +7,7 @@
 #include <unistd.h>
 
 #include "common/error.hpp"
-#include "kit/kit.hpp"
+#include "common/hash.hpp"
 
 namespace udl {
 

@@ -4,7 +4,7 @@
 #include <set>
 
 #include "common/error.hpp"
-#include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 #include "spice/render.hpp"
 
 namespace udl {

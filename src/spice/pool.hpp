@@ -30,6 +30,4 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolSettings
 int run_ngspice(const std::filesystem::path& folder, const std::string& deck, const PoolSettings& settings,
                 std::string& out, std::string& err);
 
-std::vector<std::string> split_command(const std::string& text);
-
 }

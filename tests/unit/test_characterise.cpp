@@ -8,6 +8,7 @@
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "logic/logic.hpp"
 #include "report/datasheet.hpp"
 
 #include "support.hpp"

@@ -6,6 +6,7 @@
 #include <fstream>
 
 #include "common/error.hpp"
+#include "logic/logic.hpp"
 #include "kit/netlist.hpp"
 #include "spice/decks.hpp"
 #include "spice/render.hpp"

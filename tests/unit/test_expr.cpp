@@ -6,6 +6,7 @@
 
 #include "common/error.hpp"
 #include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 
 using Catch::Matchers::ContainsSubstring;
 

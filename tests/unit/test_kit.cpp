@@ -8,6 +8,7 @@
 #include <unistd.h>
 
 #include "common/error.hpp"
+#include "common/hash.hpp"
 #include "config/config.hpp"
 #include "kit/kit.hpp"
 

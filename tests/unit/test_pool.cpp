@@ -5,6 +5,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "common/command.hpp"
 #include "common/error.hpp"
 #include "spice/pool.hpp"
 

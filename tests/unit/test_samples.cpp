@@ -12,6 +12,7 @@
 
 #include "check/check.hpp"
 #include "liberty/expr.hpp"
+#include "logic/logic.hpp"
 #include "liberty/tree.hpp"
 
 #include "support.hpp"
