@@ -1,17 +1,17 @@
 #include "app/flow.hpp"
 
 #include <algorithm>
-#include <cmath>
-#include <fstream>
 #include <map>
+#include <memory>
 #include <set>
-#include <sstream>
 
 #include <sys/resource.h>
 
 #include <fmt/format.h>
 
+#include "app/lock.hpp"
 #include "characterise/characterise.hpp"
+#include "check/report.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "config/config.hpp"
@@ -19,7 +19,9 @@
 #include "kit/netlist.hpp"
 #include "liberty/tree.hpp"
 #include "liberty/writer.hpp"
+#include "logic/logic.hpp"
 #include "report/datasheet.hpp"
+#include "spice/batch.hpp"
 #include "spice/cache.hpp"
 #include "spice/decks.hpp"
 #include "spice/pool.hpp"
@@ -35,13 +37,12 @@ struct Setup {
     Kit kit;
     Netlist netlist;
     std::map<std::string, double> areas;
-    Group typical;                        // the kit's typical Liberty, parsed once
     LibertyHeader header;
+    std::map<std::string, std::shared_ptr<const Group>> kit_libraries;   // by corner, none when not shipped
     std::string digest;
-    fs::path stage, lib, datasheet, reports, runs;
+    fs::path stage, lib, datasheet, reports;
     DeckSettings decks;
     PoolSettings pool;
-    bool split_states = false;
 };
 
 // everything that can fail on bad input is read here, before any file is written
@@ -76,51 +77,39 @@ Setup prepare(const Options& options)
         if (subckt.inputs.empty() || subckt.outputs.empty())
             throw Error(where + ": cell '" + cell + "' has no input or no output in " + setup.kit.netlist.string());
     }
-    setup.typical = read_liberty(setup.kit.typical_liberty());
-    setup.header = kit_header(setup.typical);
+
+    // kit references
+    auto typical = std::make_shared<const Group>(read_liberty(setup.kit.typical_liberty()));
+    setup.header = kit_header(*typical);
+    for (const Corner& corner : config.corners) {
+        fs::path reference = setup.kit.corner_liberty(corner.name);
+        std::string where = at(config.file.string(), corner.line);
+        bool shipped = fs::is_regular_file(reference);
+        if (!shipped && corner.no_kit_reference.empty())
+            throw Error(where + ": corner " + corner.name + " has no kit Liberty at " + reference.string() +
+                        "; name a corner the kit ships, or give no_kit_reference with the reason");
+        if (shipped && !corner.no_kit_reference.empty())
+            throw Error(where + ": corner " + corner.name + " has no_kit_reference, but the kit ships " +
+                        reference.string());
+        if (shipped)
+            setup.kit_libraries[corner.name] =
+                reference == setup.kit.typical_liberty() ? typical : std::make_shared<const Group>(read_liberty(reference));
+    }
     setup.digest = kit_digest(setup.kit, ngspice_version(config.launcher, config.ngspice));
 
     setup.stage = config.build / "stage";
     setup.lib = config.build / "lib";
     setup.datasheet = config.build / "datasheet";
     setup.reports = config.build / "reports";
-    setup.runs = config.build / "runs";
     setup.decks.limits = config.limits;
+    setup.decks.split_states = options.split_states;
     setup.pool.workers = config.jobs;
-    setup.pool.runs = setup.runs;
+    setup.pool.runs = config.build / "runs";
     setup.pool.spiceinit = setup.kit.spiceinit;
     setup.pool.launcher = config.launcher;
     setup.pool.ngspice = config.ngspice;
     setup.pool.pdk = config.kit;
-    setup.split_states = options.split_states;
     return setup;
-}
-
-void write_text(const fs::path& file, const std::string& text)
-{
-    fs::create_directories(file.parent_path());
-    fs::path temporary = file;
-    temporary += ".partial";
-    {
-        std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
-        if (!stream)
-            throw Error(temporary.string() + ": cannot write");
-        stream << text;
-        if (!stream.flush())
-            throw Error(temporary.string() + ": cannot write");
-    }
-    fs::rename(temporary, file);
-}
-
-bool prepared(const Options& options, Setup& setup, std::ostream& err)
-{
-    try {
-        setup = prepare(options);
-        return true;
-    } catch (const Error& fault) {
-        err << "udleaksheet: " << fault.what() << "\n";
-        return false;
-    }
 }
 
 std::string key(const std::string& corner, const std::string& cell)
@@ -128,256 +117,196 @@ std::string key(const std::string& corner, const std::string& cell)
     return corner + "/" + cell;
 }
 
-struct Staged {
-    std::string cell;
-    std::string corner;
-    fs::path lib, json, csv;
-    CellResult result;
-    Group library;
+using Verdicts = std::map<std::string, Verdict>;
+
+// cache use over the whole command
+struct Tally {
+    int read = 0, run = 0, rejected = 0;
+
+    void add(const std::vector<Job>& jobs, const std::vector<JobResult>& results, Verdicts& verdicts)
+    {
+        for (std::size_t index = 0; index < results.size(); ++index) {
+            const JobResult& result = results[index];
+            if (result.cached) {
+                ++read;
+                auto& entries = verdicts[key(jobs[index].corner, jobs[index].cell)].cache_entries;
+                if (std::find(entries.begin(), entries.end(), result.cache_entry) == entries.end())
+                    entries.push_back(result.cache_entry);
+            } else {
+                ++run;
+            }
+            rejected += result.entry_rejected ? 1 : 0;
+        }
+    }
+
+    std::string line() const
+    {
+        return fmt::format("cache: {} read, {} run, {} failed their content check and ran again", read, run,
+                           rejected);
+    }
 };
 
-fs::path staged_file(const Setup& setup, const std::string& corner, const std::string& cell, const char* extension)
+std::vector<JobResult> run_batch(const Setup& setup, const Batch& batch, Tally& tally, Verdicts& verdicts,
+                                 std::ostream& out)
 {
-    return setup.stage / corner / (cell + extension);
+    Cache cache(setup.config.cache, setup.digest, setup.config.use_cache);
+    std::vector<JobResult> results = run_jobs(batch.jobs(), setup.pool, cache, out);
+    tally.add(batch.jobs(), results, verdicts);
+    return results;
 }
 
-void remove_staged(const Setup& setup, const std::string& corner, const std::string& cell)
+// every configured cell and corner, characterised and written to build/stage
+std::vector<StagedCell> characterise_all(const Setup& setup, const std::string& command, Tally& tally,
+                                         Verdicts& verdicts, std::ostream& out)
 {
-    for (const char* extension : {".lib", ".json", ".csv"})
-        fs::remove(staged_file(setup, corner, cell, extension));
-}
+    const Config& config = setup.config;
+    struct Owner {
+        const Corner* corner;
+        const Subckt* cell;
+        std::size_t leakage, logic, capacitance;
+    };
+    Batch batch;
+    std::vector<Owner> owners;
+    for (const Corner& corner : config.corners)
+        for (const std::string& name : config.cells) {
+            const Subckt& cell = setup.netlist.cell(name);
+            unsigned states = state_count(cell.inputs.size());
+            Owner owner{&corner, &cell, 0, 0, 0};
+            owner.leakage = batch.add(per_state(setup.decks, states, [&](const DeckSettings& decks) {
+                return leakage_job(cell, corner, decks);
+            }));
+            owner.logic = batch.add(per_state(setup.decks, states, [&](const DeckSettings& decks) {
+                return logic_job(cell, corner, decks);
+            }));
+            owner.capacitance = batch.add(per_state(setup.decks, 1, [&](const DeckSettings& decks) {
+                return capacitance_job(cell, corner, decks);
+            }));
+            owners.push_back(owner);
+        }
+    std::vector<JobResult> results = run_batch(setup, batch, tally, verdicts, out);
 
-Staged load_staged(const Setup& setup, const std::string& corner, const std::string& cell)
-{
-    Staged staged;
-    staged.cell = cell;
-    staged.corner = corner;
-    staged.lib = staged_file(setup, corner, cell, ".lib");
-    staged.json = staged_file(setup, corner, cell, ".json");
-    staged.csv = staged_file(setup, corner, cell, ".csv");
-    staged.result = load_result(staged.json);
-    staged.library = read_liberty(staged.lib);
+    std::vector<StagedCell> staged;
+    for (const Owner& owner : owners) {
+        const Corner& corner = *owner.corner;
+        const std::string& name = owner.cell->name;
+        Verdict& verdict = verdicts[key(corner.name, name)];
+        JobResult leakage = batch.merged(results, owner.leakage);
+        JobResult logic = batch.merged(results, owner.logic);
+        JobResult capacitance = batch.merged(results, owner.capacitance);
+        for (const JobResult* result : {&leakage, &logic, &capacitance})
+            if (!result->ok)
+                verdict.reasons.push_back(result->error);
+        if (!verdict.reasons.empty()) {
+            remove_staged(setup.stage, corner.name, name);
+            continue;
+        }
+        try {
+            CellResult result = characterise(*owner.cell, corner, setup.areas.at(name), leakage.rows, logic.rows,
+                                              capacitance.rows);
+            write_staged(setup.stage, result, write_liberty(result, setup.header, command),
+                         datasheet_csv_header() + datasheet_csv_rows(result), verdict.cache_entries);
+            staged.push_back(load_staged(setup.stage, corner.name, name));
+        } catch (const Error& fault) {
+            verdict.reasons.push_back(fault.what());
+            remove_staged(setup.stage, corner.name, name);
+        }
+    }
     return staged;
 }
 
-const Group& cell_group(const Staged& staged)
+void fail_corner(Verdicts& verdicts, const StageContext& context, const std::string& reason)
 {
-    const Group* cell = staged.library.child("cell", staged.cell);
-    if (!cell)
-        throw Error(staged.lib.string() + ": no cell (" + staged.cell + ")");
-    return *cell;
+    for (const StagedCell* cell : context.cells)
+        verdicts[key(cell->corner, cell->cell)].reasons.push_back(reason);
 }
 
-// one job, or one a state in the benchmark's split mode, each result merged back into one
-struct Batch {
-    std::vector<Job> jobs;
-    std::vector<std::vector<std::size_t>> members;
-
-    std::size_t add(std::vector<Job> group)
-    {
-        members.emplace_back();
-        for (Job& job : group) {
-            members.back().push_back(jobs.size());
-            jobs.push_back(std::move(job));
-        }
-        return members.size() - 1;
-    }
-
-    JobResult merged(const std::vector<JobResult>& results, std::size_t member) const
-    {
-        JobResult merged;
-        merged.ok = true;
-        for (std::size_t index : members[member]) {
-            const JobResult& result = results[index];
-            if (!result.ok) {
-                merged.ok = false;
-                merged.error = result.error;
-                merged.rows.clear();
-                return merged;
-            }
-            merged.rows.insert(merged.rows.end(), result.rows.begin(), result.rows.end());
-            merged.seconds += result.seconds;
-        }
-        return merged;
-    }
-};
-
-template <typename Build>
-std::vector<Job> per_state(const Setup& setup, unsigned states, Build build)
+// Runs every stage at every corner, the jobs of all of them in one pool call. A gate's failures
+// go to the verdicts of its cells, a row without a cell to every cell of its corner.
+std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedCell*>& cells, const Stages& stages,
+                             bool gates, Tally& tally, Verdicts& verdicts, std::ostream& out, std::ostream& err)
 {
-    if (!setup.split_states)
-        return {build(setup.decks)};
-    std::vector<Job> jobs;
-    for (unsigned state = 0; state < states; ++state) {
-        DeckSettings settings = setup.decks;
-        settings.states = {state};
-        jobs.push_back(build(settings));
-    }
-    return jobs;
-}
+    struct Planned {
+        const Stage* stage;
+        StageContext context;
+        std::vector<std::size_t> members;
+        bool broken = false;
+    };
+    Verdicts misses;
+    Verdicts& record = gates ? verdicts : misses;
 
-struct CheckSet {
-    bool readback = true, playback = true, capacitance = true, kit = true;
-};
-
-void add_items(std::map<std::string, Verdict>& verdicts, const Report& report)
-{
-    for (const Item& item : report.items)
-        if (!item.pass)
-            verdicts[key(item.corner, item.cell)].failures.push_back(item);
-}
-
-std::string check_report_line(const Item& item)
-{
-    return fmt::format("{:<11} {:<16} {:<15} {:<14} {:<12} {:>14.6g} {:>14.6g} {:>12.4g} {}", item.check, item.cell,
-                       item.corner, item.state.empty() ? "-" : item.state, item.what.empty() ? "-" : item.what,
-                       item.written, item.measured, item.bound, item.pass ? "pass" : "FAIL");
-}
-
-struct Worst {
-    double relative = -1;
-    double share = -1;      // error over bound
-    std::string error;      // with its unit
-    std::string where;
-};
-
-void track_worst(Worst& worst, const Item& item)
-{
-    double error = std::fabs(item.written - item.measured);
-    double relative = item.measured != 0 ? error / std::fabs(item.measured) : 0;
-    double share = item.bound > 0 ? error / item.bound : 0;
-    if (share > worst.share) {
-        worst.share = share;
-        worst.relative = relative;
-        worst.where = item.cell + " " + item.corner + " " + item.state + " " + item.what;
-        if (item.check == "capacitance")
-            worst.error = fmt::format("{:.4f} fF", error * 1e15);
-        else
-            worst.error = fmt::format("{:.4f} {}", error * 1e12, item.what == "power" ? "pW" : "pA");
-    }
-}
-
-// read-back, playback, capacitance playback and kit comparison on staged cells
-void run_checks(const Setup& setup, std::vector<Staged>& staged, const CheckSet& checks,
-                std::map<std::string, Verdict>& verdicts, std::ostream& out, std::ostream& err)
-{
-    const Config& config = setup.config;
-    std::vector<Item> all;
-
-    if (checks.readback)
-        for (const Staged& cell : staged) {
-            try {
-                Report report = read_back(cell.library, cell.result);
-                add_items(verdicts, report);
-                all.insert(all.end(), report.items.begin(), report.items.end());
-            } catch (const Error& fault) {
-                verdicts[key(cell.corner, cell.cell)].reasons.push_back(fault.what());
-            }
-        }
-
-    if (checks.playback || checks.capacitance) {
-        Batch batch;
-        struct Owner {
-            std::size_t cell;
-            bool playback;
-            std::size_t member;
-        };
-        std::vector<Owner> owners;
-        for (std::size_t index = 0; index < staged.size(); ++index) {
-            const Staged& cell = staged[index];
-            try {
-                unsigned states = 1u << cell.result.inputs.size();
-                if (checks.playback)
-                    owners.push_back({index, true, batch.add(per_state(setup, states, [&](const DeckSettings& decks) {
-                                          return playback_job(cell.library, setup.kit.netlist, config.corners, decks);
-                                      }))});
-                if (checks.capacitance)
-                    owners.push_back({index, false,
-                                      batch.add({capacitance_playback_job(cell.library, setup.kit.netlist,
-                                                                          config.corners, setup.decks)})});
-            } catch (const Error& fault) {
-                verdicts[key(cell.corner, cell.cell)].reasons.push_back(fault.what());
-            }
-        }
-        Cache cache(config.cache, setup.digest, config.use_cache);
-        std::vector<JobResult> results = run_jobs(batch.jobs, setup.pool, cache, out);
-        for (const Owner& owner : owners) {
-            const Staged& cell = staged[owner.cell];
-            JobResult result = batch.merged(results, owner.member);
-            if (!result.ok) {
-                verdicts[key(cell.corner, cell.cell)].reasons.push_back(result.error);
+    Batch batch;
+    std::vector<Planned> plan;
+    for (const auto& stage : stages)
+        for (const Corner& corner : setup.config.corners) {
+            StageContext context{corner, setup.config.corners, {}, setup.kit.netlist, nullptr, setup.decks};
+            for (const StagedCell* cell : cells)
+                if (cell->corner == corner.name)
+                    context.cells.push_back(cell);
+            if (context.cells.empty())
                 continue;
-            }
+            auto library = setup.kit_libraries.find(corner.name);
+            if (library != setup.kit_libraries.end())
+                context.kit_library = library->second.get();
+
+            Planned planned{stage.get(), context, {}, false};
             try {
-                Report report = owner.playback
-                                    ? playback_judge(cell.library, read_datasheet_csv(cell.csv), result, config.corners)
-                                    : capacitance_playback_judge(cell.library, result, config.corners);
-                add_items(verdicts, report);
-                all.insert(all.end(), report.items.begin(), report.items.end());
+                for (JobGroup& group : stage->jobs(context))
+                    planned.members.push_back(batch.add(std::move(group)));
             } catch (const Error& fault) {
-                verdicts[key(cell.corner, cell.cell)].reasons.push_back(fault.what());
+                fail_corner(record, context, stage->name() + " at " + corner.name + ": " + fault.what());
+                planned.broken = true;
             }
+            plan.push_back(std::move(planned));
+        }
+    std::vector<JobResult> results = run_batch(setup, batch, tally, verdicts, out);
+
+    std::vector<Item> items;
+    for (const Planned& planned : plan) {
+        if (planned.broken)
+            continue;
+        std::vector<JobResult> merged;
+        for (std::size_t member : planned.members)
+            merged.push_back(batch.merged(results, member));
+        try {
+            Report report = planned.stage->judge(planned.context, merged);
+            for (const auto& [file, text] : report.texts) {
+                write_text(setup.reports / file, text);
+                out << text;
+            }
+            for (const Item& item : report.items) {
+                items.push_back(item);
+                if (!item.failed())
+                    continue;
+                for (const StagedCell* cell : planned.context.cells)
+                    if (item.cell.empty() || item.cell == cell->cell)
+                        record[key(cell->corner, cell->cell)].failures.push_back(item);
+            }
+        } catch (const Error& fault) {
+            fail_corner(record, planned.context,
+                        planned.stage->name() + " at " + planned.context.corner.name + ": " + fault.what());
         }
     }
 
-    if (checks.kit)
-        for (const Corner& corner : config.corners) {
-            std::vector<Group> libraries;
-            std::vector<std::string> cells;
-            for (const Staged& cell : staged)
-                if (cell.corner == corner.name) {
-                    libraries.push_back(cell.library);
-                    cells.push_back(cell.cell);
-                }
-            if (libraries.empty())
-                continue;
-            fs::path reference = setup.kit.corner_liberty(corner.name);
-            if (!fs::exists(reference)) {
-                out << "kit comparison at " << corner.name << ": the kit ships no Liberty for this corner, "
-                    << "so its states are not compared\n";
-                continue;
-            }
-            Group shipped = reference == setup.kit.typical_liberty() ? Group() : read_liberty(reference);
-            const Group& kit = reference == setup.kit.typical_liberty() ? setup.typical : shipped;
-            KitComparison comparison = compare_with_kit(libraries, kit, corner.name);
-            add_items(verdicts, comparison.report);
-            all.insert(all.end(), comparison.report.items.begin(), comparison.report.items.end());
-            write_text(setup.reports / ("kit_" + corner.name + ".txt"), comparison.histogram);
-            out << comparison.histogram;
-            if (!comparison.pass)
-                for (const std::string& cell : cells)
-                    verdicts[key(corner.name, cell)].reasons.push_back(
-                        fmt::format("kit median error {:.1f}% at {} is over {:.0f}%", 100 * comparison.median,
-                                    corner.name, 100 * kit_median_bound));
-        }
-
-    // per-item report
-    std::ostringstream lines;
-    lines << fmt::format("{:<11} {:<16} {:<15} {:<14} {:<12} {:>14} {:>14} {:>12} {}\n", "check", "cell", "corner",
-                         "state", "what", "written", "measured", "bound", "verdict");
-    std::map<std::string, Worst> worst;
-    for (const Item& item : all) {
-        lines << check_report_line(item) << "\n";
-        if (item.check == "playback" || item.check == "capacitance")
-            track_worst(worst[item.check], item);
+    for (const auto& [name, verdict] : record) {
+        for (const std::string& reason : verdict.reasons)
+            err << (gates ? "FAIL " : "MISS ") << reason << "\n";
+        for (const Item& item : verdict.failures)
+            err << (gates ? "FAIL " : "MISS ") << item.message << "\n";
     }
-    for (const auto& [check, figure] : worst) {
-        std::string line = fmt::format("{} worst error: {}, {:.3f}% ({:.2f} of its bound) at {}", check,
-                                       figure.error, 100 * figure.relative, figure.share, figure.where);
-        lines << line << "\n";
+    return items;
+}
+
+void write_checks(const Setup& setup, const std::vector<Item>& items, std::ostream& out)
+{
+    std::string text = checks_table(items);
+    for (const std::string& line : worst_errors(items)) {
+        text += line + "\n";
         out << line << "\n";
     }
-    write_text(setup.reports / "checks.txt", lines.str());
-
-    for (const auto& [name, verdict] : verdicts) {
-        for (const std::string& reason : verdict.reasons)
-            err << "FAIL " << reason << "\n";
-        for (const Item& item : verdict.failures)
-            err << "FAIL " << item.message << "\n";
-    }
+    write_text(setup.reports / "checks.txt", text);
 }
 
-std::vector<Verdict> ordered(const Setup& setup, std::map<std::string, Verdict>& verdicts)
+std::vector<Verdict> ordered(const Setup& setup, Verdicts& verdicts)
 {
     std::vector<Verdict> list;
     for (const Corner& corner : setup.config.corners)
@@ -390,14 +319,14 @@ std::vector<Verdict> ordered(const Setup& setup, std::map<std::string, Verdict>&
     return list;
 }
 
-void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<Staged>& staged)
+void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<StagedCell>& staged)
 {
     std::map<std::string, std::vector<CellResult>> by_cell;
     std::string csv = datasheet_csv_header();
     for (const Verdict& verdict : verdicts) {
         if (!verdict.pass())
             continue;
-        for (const Staged& cell : staged)
+        for (const StagedCell& cell : staged)
             if (cell.cell == verdict.cell && cell.corner == verdict.corner) {
                 by_cell[cell.cell].push_back(cell.result);
                 csv += datasheet_csv_rows(cell.result);
@@ -413,13 +342,104 @@ void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, 
     write_text(setup.datasheet / "leakage.csv", csv);
 }
 
+void remove_file(const fs::path& file, const std::string& why, std::ostream& out)
+{
+    fs::remove(file);
+    out << "removed " << file.string() << ": " << why << "\n";
+}
+
+// leftovers of a run that was killed while writing
+void remove_partials(const Setup& setup, std::ostream& out)
+{
+    for (const fs::path& folder : {setup.stage, setup.lib, setup.datasheet, setup.reports}) {
+        if (!fs::is_directory(folder))
+            continue;
+        std::vector<fs::path> partials;
+        for (const auto& entry : fs::recursive_directory_iterator(folder))
+            if (entry.is_regular_file() && entry.path().extension() == ".partial")
+                partials.push_back(entry.path());
+        for (const fs::path& file : partials)
+            remove_file(file, "left by an unfinished run", out);
+    }
+}
+
+// every file below folder that keep does not name is removed, and so is every emptied folder
+void keep_only(const fs::path& folder, const std::set<fs::path>& keep, std::ostream& out)
+{
+    if (!fs::is_directory(folder))
+        return;
+    std::vector<fs::path> files, folders;
+    for (const auto& entry : fs::recursive_directory_iterator(folder)) {
+        if (entry.is_directory())
+            folders.push_back(entry.path());
+        else if (!keep.count(entry.path()))
+            files.push_back(entry.path());
+    }
+    for (const fs::path& file : files)
+        remove_file(file, "not a configured cell and corner", out);
+    std::sort(folders.rbegin(), folders.rend());
+    for (const fs::path& inner : folders)
+        if (fs::is_empty(inner))
+            fs::remove(inner);
+}
+
+void remove_unconfigured(const Setup& setup, std::ostream& out)
+{
+    std::set<fs::path> lib, stage, datasheet{setup.datasheet / "leakage.csv"};
+    for (const Corner& corner : setup.config.corners)
+        for (const std::string& cell : setup.config.cells) {
+            lib.insert(setup.lib / corner.name / (cell + ".lib"));
+            for (const char* extension : {".lib", ".json", ".csv", ".cache"})
+                stage.insert(staged_path(setup.stage, corner.name, cell, extension));
+        }
+    for (const std::string& cell : setup.config.cells)
+        datasheet.insert(setup.datasheet / (cell + ".rst"));
+    keep_only(setup.lib, lib, out);
+    keep_only(setup.stage, stage, out);
+    keep_only(setup.datasheet, datasheet, out);
+}
+
+std::vector<const StagedCell*> pointers(const std::vector<StagedCell>& cells)
+{
+    std::vector<const StagedCell*> list;
+    for (const StagedCell& cell : cells)
+        list.push_back(&cell);
+    return list;
+}
+
+void print_memory(std::ostream& out)
+{
+    struct rusage self {}, children {};
+    getrusage(RUSAGE_SELF, &self);
+    getrusage(RUSAGE_CHILDREN, &children);
+    out << fmt::format("peak resident memory: udleaksheet {:.1f} MB, largest ngspice {:.1f} MB\n",
+                       self.ru_maxrss / 1024.0, children.ru_maxrss / 1024.0);
+}
+
+int prepared(const Options& options, Setup& setup, std::ostream& err)
+{
+    try {
+        setup = prepare(options);
+        return 0;
+    } catch (const Error& fault) {
+        err << "udleaksheet: " << fault.what() << "\n";
+        return 2;
+    }
+}
+
 }
 
 std::string Verdict::summary() const
 {
     if (pass())
         return cell + " " + corner + " published";
-    return cell + " " + corner + " not published:" + faults();
+    std::string text = cell + " " + corner + " not published:" + faults();
+    if (!cache_entries.empty()) {
+        text += "; from cache entries";
+        for (const fs::path& entry : cache_entries)
+            text += " " + entry.string();
+    }
+    return text;
 }
 
 std::string Verdict::faults() const
@@ -432,6 +452,8 @@ std::string Verdict::faults() const
             checks.push_back(item.check);
         auto& list = states[item.check];
         std::string state = item.state.empty() ? item.what : item.state;
+        if (item.cell.empty())
+            state += " " + figure(item.written, item.unit) + " against " + figure(item.bound, item.unit);
         if (std::find(list.begin(), list.end(), state) == list.end())
             list.push_back(state);
     }
@@ -466,84 +488,48 @@ int publish(const fs::path& stage, const fs::path& lib, const std::vector<Verdic
 
 int run_command(const Options& options, std::ostream& out, std::ostream& err)
 {
+    return run_command(options, out, err, gate_stages(), report_stages());
+}
+
+int run_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& gates,
+                const Stages& reports)
+{
     Setup setup;
-    if (!prepared(options, setup, err))
-        return 2;
-    const Config& config = setup.config;
+    if (int status = prepared(options, setup, err))
+        return status;
 
     try {
-        // characterisation jobs
-        Batch batch;
-        struct Owner {
-            std::string corner, cell;
-            std::size_t leakage, logic, capacitance;
-        };
-        std::vector<Owner> owners;
-        for (const Corner& corner : config.corners)
-            for (const std::string& cell : config.cells) {
-                const Subckt& subckt = setup.netlist.cell(cell);
-                unsigned states = 1u << subckt.inputs.size();
-                Owner owner{corner.name, cell, 0, 0, 0};
-                owner.leakage = batch.add(per_state(setup, states, [&](const DeckSettings& decks) {
-                    return leakage_job(subckt, corner, decks);
-                }));
-                owner.logic = batch.add(per_state(setup, states, [&](const DeckSettings& decks) {
-                    return logic_job(subckt, corner, decks);
-                }));
-                owner.capacitance = batch.add({capacitance_job(subckt, corner, setup.decks)});
-                owners.push_back(owner);
-            }
-        Cache cache(config.cache, setup.digest, config.use_cache);
-        std::vector<JobResult> results = run_jobs(batch.jobs, setup.pool, cache, out);
+        BuildLock lock(setup.config.build);
+        remove_partials(setup, out);
 
-        std::map<std::string, Verdict> verdicts;
-        std::vector<Staged> staged;
-        for (const Owner& owner : owners) {
-            const Corner& corner = config.corner(owner.corner);
-            const std::string& cell = owner.cell;
-            JobResult leakage = batch.merged(results, owner.leakage);
-            JobResult logic = batch.merged(results, owner.logic);
-            JobResult capacitance = batch.merged(results, owner.capacitance);
-            Verdict& verdict = verdicts[key(corner.name, cell)];
-            for (const JobResult* result : {&leakage, &logic, &capacitance})
-                if (!result->ok)
-                    verdict.reasons.push_back(result->error);
-            if (!verdict.reasons.empty()) {
-                remove_staged(setup, corner.name, cell);
-                continue;
-            }
-            try {
-                CellResult result = characterise(setup.netlist.cell(cell), corner, setup.areas.at(cell), leakage.rows,
-                                                  logic.rows, capacitance.rows);
-                fs::create_directories(setup.stage / corner.name);
-                save_result(result, staged_file(setup, corner.name, cell, ".json"));
-                write_text(staged_file(setup, corner.name, cell, ".lib"),
-                           write_liberty(result, setup.header, options.command_line));
-                write_text(staged_file(setup, corner.name, cell, ".csv"),
-                           datasheet_csv_header() + datasheet_csv_rows(result));
-                staged.push_back(load_staged(setup, corner.name, cell));
-            } catch (const Error& fault) {
-                verdict.reasons.push_back(fault.what());
-                remove_staged(setup, corner.name, cell);
-            }
-        }
-
-        run_checks(setup, staged, CheckSet{}, verdicts, out, err);
+        Tally tally;
+        Verdicts verdicts;
+        std::vector<StagedCell> staged = characterise_all(setup, options.command_line, tally, verdicts, out);
+        std::vector<Item> items = run_stages(setup, pointers(staged), gates, true, tally, verdicts, out, err);
+        write_checks(setup, items, out);
 
         std::vector<Verdict> list = ordered(setup, verdicts);
         int published = publish(setup.stage, setup.lib, list);
         write_datasheets(setup, list, staged);
+        remove_unconfigured(setup, out);
+
+        // reports see only what was published
+        std::vector<const StagedCell*> passed;
+        for (const StagedCell& cell : staged)
+            if (verdicts[key(cell.corner, cell.cell)].pass())
+                passed.push_back(&cell);
+        Verdicts misses;
+        run_stages(setup, passed, reports, false, tally, misses, out, err);
+        bool reported = std::none_of(misses.begin(), misses.end(),
+                                     [](const auto& entry) { return !entry.second.reasons.empty(); });
 
         for (const Verdict& verdict : list)
             out << verdict.summary() << "\n";
         out << fmt::format("published {} of {} cells and corners to {}\n", published, list.size(),
                            setup.lib.string());
-        struct rusage self {}, children {};
-        getrusage(RUSAGE_SELF, &self);
-        getrusage(RUSAGE_CHILDREN, &children);
-        out << fmt::format("peak resident memory: udleaksheet {:.1f} MB, largest ngspice {:.1f} MB\n",
-                           self.ru_maxrss / 1024.0, children.ru_maxrss / 1024.0);
-        return published == static_cast<int>(list.size()) ? 0 : 1;
+        out << tally.line() << "\n";
+        print_memory(out);
+        return published == static_cast<int>(list.size()) && reported ? 0 : 1;
     } catch (const Error& fault) {
         err << "udleaksheet: " << fault.what() << "\n";
         return 1;
@@ -552,40 +538,43 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err)
 
 int check_command(const Options& options, const std::string& which, std::ostream& out, std::ostream& err)
 {
-    CheckSet checks{false, false, false, false};
-    if (which == "readback" || which == "all")
-        checks.readback = true;
-    if (which == "playback" || which == "all")
-        checks.playback = true;
-    if (which == "capacitance" || which == "all")
-        checks.capacitance = true;
-    if (which == "kit" || which == "all")
-        checks.kit = true;
-    if (!checks.readback && !checks.playback && !checks.capacitance && !checks.kit) {
-        err << "udleaksheet: unknown check '" << which << "' (readback, playback, capacitance, kit, all)\n";
+    Stages chosen;
+    std::string names;
+    for (const auto& stage : gate_stages()) {
+        names += (names.empty() ? "" : ", ") + stage->name();
+        if (which == "all" || which == stage->name())
+            chosen.push_back(stage);
+    }
+    if (chosen.empty()) {
+        err << "udleaksheet: unknown check '" << which << "' (" << names << " or all)\n";
         return 2;
     }
 
     Setup setup;
-    if (!prepared(options, setup, err))
-        return 2;
+    if (int status = prepared(options, setup, err))
+        return status;
 
     try {
-        std::vector<Staged> staged;
+        BuildLock lock(setup.config.build);
+        std::vector<StagedCell> staged;
         for (const Corner& corner : setup.config.corners)
             for (const std::string& cell : setup.config.cells)
-                staged.push_back(load_staged(setup, corner.name, cell));
-        for (const Staged& cell : staged)
-            cell_group(cell);
-        std::map<std::string, Verdict> verdicts;
-        run_checks(setup, staged, checks, verdicts, out, err);
-        std::vector<Verdict> list = ordered(setup, verdicts);
+                staged.push_back(load_staged(setup.stage, corner.name, cell));
+
+        Tally tally;
+        Verdicts verdicts;
+        for (const StagedCell& cell : staged)
+            verdicts[key(cell.corner, cell.cell)].cache_entries = cell.cache_entries;
+        std::vector<Item> items = run_stages(setup, pointers(staged), chosen, true, tally, verdicts, out, err);
+        write_checks(setup, items, out);
+
         bool pass = true;
-        for (const Verdict& verdict : list) {
-            out << (verdict.pass() ? verdict.cell + " " + verdict.corner + " passes"
-                                   : verdict.cell + " " + verdict.corner + " fails:" + verdict.faults()) << "\n";
+        for (const Verdict& verdict : ordered(setup, verdicts)) {
+            out << verdict.cell << " " << verdict.corner << (verdict.pass() ? " passes" : " fails:" + verdict.faults())
+                << "\n";
             pass = pass && verdict.pass();
         }
+        out << tally.line() << "\n";
         return pass ? 0 : 1;
     } catch (const Error& fault) {
         err << "udleaksheet: " << fault.what() << "\n";

@@ -16,14 +16,14 @@ bool Report::pass() const
 {
     if (items.empty())
         return false;
-    return std::all_of(items.begin(), items.end(), [](const Item& item) { return item.pass; });
+    return std::none_of(items.begin(), items.end(), [](const Item& item) { return item.failed(); });
 }
 
 std::vector<Item> Report::failures() const
 {
     std::vector<Item> failed;
     for (const Item& item : items)
-        if (!item.pass)
+        if (item.failed())
             failed.push_back(item);
     return failed;
 }

@@ -1,4 +1,5 @@
 #include "check/check.hpp"
+#include "check/stage.hpp"
 
 #include <cctype>
 #include <cmath>
@@ -139,7 +140,7 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
     std::string corner_name;
 
     auto add = [&](const std::string& pin, const std::string& what) -> Item& {
-        return add_item(report, "capacitance", cell_name, corner_name, pin, what);
+        return add_item(report, "capacitance", cell_name, corner_name, pin, what, "F");
     };
 
     try {
@@ -224,6 +225,47 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
                        error.what();
     }
     return report;
+}
+
+namespace {
+
+class CapacitanceStage : public Stage {
+public:
+    std::string name() const override { return "capacitance"; }
+    Role role() const override { return Role::gate; }
+
+    std::vector<JobGroup> jobs(const StageContext& context) const override
+    {
+        std::vector<JobGroup> groups;
+        for (const StagedCell* cell : context.cells) {
+            JobGroup group;
+            try {
+                group.jobs.push_back(
+                    capacitance_playback_job(cell->library, context.kit_netlist, context.corners, context.decks));
+            } catch (const Error& fault) {
+                group.error = fault.what();
+            }
+            groups.push_back(group);
+        }
+        return groups;
+    }
+
+    Report judge(const StageContext& context, const std::vector<JobResult>& results) const override
+    {
+        Report report;
+        for (std::size_t index = 0; index < context.cells.size(); ++index) {
+            Report one = capacitance_playback_judge(context.cells[index]->library, results.at(index), context.corners);
+            report.items.insert(report.items.end(), one.items.begin(), one.items.end());
+        }
+        return report;
+    }
+};
+
+}
+
+std::shared_ptr<const Stage> capacitance_stage()
+{
+    return std::make_shared<CapacitanceStage>();
 }
 
 }

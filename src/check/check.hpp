@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <utility>
 #include <string>
 #include <vector>
 
@@ -15,26 +16,31 @@ namespace udl {
 
 struct Item {
     std::string check;      // read-back, playback, capacitance, kit
-    std::string cell;
+    std::string cell;       // empty for a row of the whole corner
     std::string corner;
     std::string state;      // when string, or pin and edge
     std::string what;       // power, a source name, rise, fall, capacitance
+    std::string unit;       // W, A, F, or empty for a ratio
     double written = 0;
     double measured = 0;
     double bound = 0;
+    bool judged = true;     // false for a row that only reports its error
     bool pass = false;
     std::string message;    // one line, names cell, corner and state
+
+    bool failed() const { return judged && !pass; }
 };
 
 struct Report {
     std::vector<Item> items;
+    std::vector<std::pair<std::string, std::string>> texts;   // build/reports file and its text
     bool pass() const;                     // false when empty
     std::vector<Item> failures() const;
 };
 
 // a new item, not yet passed, at the end of the report
 inline Item& add_item(Report& report, const std::string& check, const std::string& cell, const std::string& corner,
-                      const std::string& state, const std::string& what)
+                      const std::string& state, const std::string& what, const std::string& unit = "W")
 {
     Item& item = report.items.emplace_back();
     item.check = check;
@@ -42,6 +48,7 @@ inline Item& add_item(Report& report, const std::string& check, const std::strin
     item.corner = corner;
     item.state = state;
     item.what = what;
+    item.unit = unit;
     return item;
 }
 
@@ -78,7 +85,7 @@ constexpr double capacitance_relative = 0.03;
 
 // kit comparison of one corner: each written state against the kit's when that holds for it
 struct KitComparison {
-    Report report;                         // one item a state
+    Report report;                         // a row per state, then the median row
     double median = 0;                     // median absolute relative error
     bool pass = false;                     // median <= 40%
     std::string histogram;                 // text

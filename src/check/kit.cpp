@@ -1,4 +1,5 @@
 #include "check/check.hpp"
+#include "check/stage.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -55,9 +56,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
     std::vector<double> errors;
 
     auto add = [&](const std::string& cell, const std::string& state) -> Item& {
-        Item& item = add_item(report, "kit", cell, corner, state, "power");
-        item.bound = kit_median_bound;
-        return item;
+        return add_item(report, "kit", cell, corner, state, "power");
     };
 
     double kit_unit = 0;
@@ -159,6 +158,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
                     continue;
                 }
                 double error = (written - kit) / kit;
+                item.judged = false;
                 item.pass = true;
                 item.message = state_label + fmt::format(": {:.4g} pW against the kit's \"{}\" {:.4g} pW, {:+.1f}%",
                                                          written * 1e12, matches.front()->value("when"), kit * 1e12,
@@ -173,10 +173,62 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
     std::vector<double> magnitudes;
     for (double error : errors)
         magnitudes.push_back(std::fabs(error));
+    std::size_t states = report.items.size();
     comparison.median = magnitudes.empty() ? std::numeric_limits<double>::quiet_NaN() : median(magnitudes);
-    comparison.pass = report.pass() && !magnitudes.empty() && comparison.median <= kit_median_bound;
-    comparison.histogram = histogram(corner, errors, report.items.size(), comparison.median);
+
+    // the gate is the corner's median
+    Item& middle = add_item(report, "kit", "", corner, "", "median", "");
+    middle.written = comparison.median;
+    middle.measured = std::numeric_limits<double>::quiet_NaN();
+    middle.bound = kit_median_bound;
+    middle.pass = !magnitudes.empty() && comparison.median <= kit_median_bound;
+    middle.message = magnitudes.empty()
+                         ? "kit " + corner + ": no state was matched, so there is no median"
+                         : fmt::format("kit median error {:.1f}% at {} is over {:.0f}%", 100 * comparison.median,
+                                       corner, 100 * kit_median_bound);
+    comparison.pass = report.pass();
+    comparison.histogram = histogram(corner, errors, states, comparison.median);
     return comparison;
+}
+
+namespace {
+
+class KitStage : public Stage {
+public:
+    std::string name() const override { return "kit"; }
+    Role role() const override { return Role::gate; }
+    std::vector<JobGroup> jobs(const StageContext&) const override { return {}; }
+
+    Report judge(const StageContext& context, const std::vector<JobResult>&) const override
+    {
+        Report report;
+        const std::string& corner = context.corner.name;
+        std::string file = "kit_" + corner + ".txt";
+        if (context.cells.empty())
+            return report;
+        if (!context.kit_library) {
+            if (context.corner.no_kit_reference.empty())
+                throw Error("kit comparison at " + corner + ": no kit Liberty and no reason given");
+            report.texts.emplace_back(file, fmt::format("kit comparison {}: not compared, no kit reference ({})\n",
+                                                        corner, context.corner.no_kit_reference));
+            return report;
+        }
+
+        std::vector<Group> libraries;
+        for (const StagedCell* cell : context.cells)
+            libraries.push_back(cell->library);
+        KitComparison comparison = compare_with_kit(libraries, *context.kit_library, corner);
+        report.items = comparison.report.items;
+        report.texts.emplace_back(file, comparison.histogram);
+        return report;
+    }
+};
+
+}
+
+std::shared_ptr<const Stage> kit_stage()
+{
+    return std::make_shared<KitStage>();
 }
 
 }

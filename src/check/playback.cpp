@@ -1,4 +1,5 @@
 #include "check/check.hpp"
+#include "check/stage.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -219,7 +220,8 @@ Report playback_judge(const Group& library, const std::vector<DatasheetRow>& dat
     std::string corner_name;
 
     auto add = [&](const std::string& state, const std::string& what) -> Item& {
-        return add_item(report, "playback", cell_name, corner_name, state, what);
+        bool source = what != "power" && what != "settle" && what != "library";
+        return add_item(report, "playback", cell_name, corner_name, state, what, source ? "A" : "W");
     };
 
     try {
@@ -350,6 +352,44 @@ Report playback_judge(const Group& library, const std::vector<DatasheetRow>& dat
         item.message = "playback " + cell_name + (corner_name.empty() ? "" : " " + corner_name) + ": " + error.what();
     }
     return report;
+}
+
+namespace {
+
+class PlaybackStage : public Stage {
+public:
+    std::string name() const override { return "playback"; }
+    Role role() const override { return Role::gate; }
+
+    std::vector<JobGroup> jobs(const StageContext& context) const override
+    {
+        std::vector<JobGroup> groups;
+        for (const StagedCell* cell : context.cells) {
+            unsigned states = state_count(cell->result.inputs.size());
+            groups.push_back(per_state(context.decks, states, [&](const DeckSettings& decks) {
+                return playback_job(cell->library, context.kit_netlist, context.corners, decks);
+            }));
+        }
+        return groups;
+    }
+
+    Report judge(const StageContext& context, const std::vector<JobResult>& results) const override
+    {
+        Report report;
+        for (std::size_t index = 0; index < context.cells.size(); ++index) {
+            const StagedCell& cell = *context.cells[index];
+            Report one = playback_judge(cell.library, cell.datasheet, results.at(index), context.corners);
+            report.items.insert(report.items.end(), one.items.begin(), one.items.end());
+        }
+        return report;
+    }
+};
+
+}
+
+std::shared_ptr<const Stage> playback_stage()
+{
+    return std::make_shared<PlaybackStage>();
 }
 
 }

@@ -1,4 +1,5 @@
 #include "check/check.hpp"
+#include "check/stage.hpp"
 
 #include <cmath>
 #include <cstdlib>
@@ -69,6 +70,7 @@ private:
         item.corner = result_.corner;
         item.state = state;
         item.what = what;
+        item.unit = what.find("capacitance") == std::string::npos ? "W" : "F";
         report_.items.push_back(item);
         return report_.items.back();
     }
@@ -197,6 +199,32 @@ private:
 Report read_back(const Group& library, const CellResult& result)
 {
     return ReadBack(library, result).run();
+}
+
+namespace {
+
+class ReadBackStage : public Stage {
+public:
+    std::string name() const override { return "readback"; }
+    Role role() const override { return Role::gate; }
+    std::vector<JobGroup> jobs(const StageContext&) const override { return {}; }
+
+    Report judge(const StageContext& context, const std::vector<JobResult>&) const override
+    {
+        Report report;
+        for (const StagedCell* cell : context.cells) {
+            Report one = read_back(cell->library, cell->result);
+            report.items.insert(report.items.end(), one.items.begin(), one.items.end());
+        }
+        return report;
+    }
+};
+
+}
+
+std::shared_ptr<const Stage> read_back_stage()
+{
+    return std::make_shared<ReadBackStage>();
 }
 
 }

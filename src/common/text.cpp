@@ -26,6 +26,23 @@ std::string read_file(const std::filesystem::path& file, const std::string& what
     return text;
 }
 
+void write_text(const std::filesystem::path& file, const std::string& text)
+{
+    if (file.has_parent_path())
+        std::filesystem::create_directories(file.parent_path());
+    std::filesystem::path temporary = file;
+    temporary += ".partial";
+    {
+        std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
+        if (!stream)
+            throw Error(temporary.string() + ": cannot write");
+        stream << text;
+        if (!stream.flush())
+            throw Error(temporary.string() + ": cannot write");
+    }
+    std::filesystem::rename(temporary, file);
+}
+
 std::string trim(std::string_view text)
 {
     std::size_t begin = text.find_first_not_of(" \t\r\n");

@@ -11,6 +11,8 @@ struct Corner {
     std::string section;     // mos_tt
     double vdd = 0;          // V
     double temperature = 0;  // degC
+    std::string no_kit_reference;   // reason, for a corner the kit ships no Liberty of
+    int line = 0;
 };
 
 struct Limits {

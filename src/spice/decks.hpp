@@ -13,7 +13,8 @@ namespace udl {
 struct DeckSettings {
     std::filesystem::path templates = "templates";
     Limits limits;
-    std::vector<unsigned> states;   // empty for every state; one state a deck for the benchmark
+    std::vector<unsigned> states;   // empty for every state
+    bool split_states = false;      // benchmark: one deck per state
 };
 
 // One job per cell and corner; each loops over every state in one control script.

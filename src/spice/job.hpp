@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <map>
 #include <string>
 #include <vector>
@@ -35,6 +36,8 @@ struct JobResult {
     std::vector<Row> rows;
     std::string output;                         // ngspice stdout and stderr
     double seconds = 0;
+    std::filesystem::path cache_entry;          // the entry read, empty when ngspice ran
+    bool entry_rejected = false;                // an entry failed its check and the job ran again
 };
 
 }

@@ -155,7 +155,9 @@ TEST_CASE("a corner that misses the kit median is not published", "[flow][kit]")
     setenv("PDK_ROOT", saved.c_str(), 1);
     INFO(outcome.out << outcome.err);
     CHECK(outcome.status != 0);
-    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: kit median error"));
+    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: kit fails on median 68.4% "
+                                              "against 40.0%"));
+    CHECK_THAT(outcome.err, ContainsSubstring("FAIL kit median error 68.4% at typ_1p20V_25C is over 40%"));
     CHECK(fs::exists("build/test-kit-median/stage/typ_1p20V_25C/sg13g2_inv_1.lib"));
     CHECK_FALSE(fs::exists("build/test-kit-median/lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
     fs::remove_all("build/test-kit-median");

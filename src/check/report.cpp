@@ -1,0 +1,91 @@
+#include "check/report.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include <fmt/format.h>
+
+namespace udl {
+
+std::string figure(double value, const std::string& unit)
+{
+    if (!std::isfinite(value))
+        return "-";
+    if (unit == "W")
+        return fmt::format("{:.4f} pW", value * 1e12);
+    if (unit == "A")
+        return fmt::format("{:.4f} pA", value * 1e12);
+    if (unit == "F")
+        return fmt::format("{:.4f} fF", value * 1e15);
+    return fmt::format("{:.1f}%", 100 * value);
+}
+
+std::string checks_table(const std::vector<Item>& items)
+{
+    std::vector<std::vector<std::string>> rows{
+        {"check", "cell", "corner", "state", "figure", "written", "measured", "error", "bound", "verdict"}};
+    for (const Item& item : items) {
+        std::string error = "-";
+        if (std::isfinite(item.measured) && item.measured != 0 && !item.unit.empty())
+            error = fmt::format("{:+.3f}%", 100 * (item.written - item.measured) / std::fabs(item.measured));
+        // a failure with no figure, such as a run that failed, leaves its values at zero
+        auto shown = [&](double value) { return item.failed() && value == 0 ? "-" : figure(value, item.unit); };
+        rows.push_back({item.check, item.cell.empty() ? "*" : item.cell, item.corner,
+                        item.state.empty() ? "-" : item.state, item.what.empty() ? "-" : item.what,
+                        shown(item.written), shown(item.measured), error,
+                        item.judged ? figure(item.bound, item.unit) : "-",
+                        item.judged ? (item.pass ? "pass" : "FAIL") : "-"});
+    }
+
+    std::vector<std::size_t> widths(rows.front().size(), 0);
+    for (const auto& row : rows)
+        for (std::size_t column = 0; column < row.size(); ++column)
+            widths[column] = std::max(widths[column], row[column].size());
+
+    // text columns to the left, figures to the right
+    std::string text;
+    for (const auto& row : rows) {
+        std::string line;
+        for (std::size_t column = 0; column < row.size(); ++column) {
+            bool number = column >= 5 && column <= 8;
+            std::string padding(widths[column] - row[column].size(), ' ');
+            line += (column ? "  " : "") + (number ? padding + row[column] : row[column] + padding);
+        }
+        line.erase(line.find_last_not_of(' ') + 1);
+        text += line + "\n";
+    }
+    return text;
+}
+
+std::vector<std::string> worst_errors(const std::vector<Item>& items)
+{
+    struct Worst {
+        double share = -1;
+        const Item* item = nullptr;
+    };
+    std::map<std::string, Worst> worst;
+    for (const Item& item : items) {
+        if (item.check != "playback" && item.check != "capacitance")
+            continue;
+        if (!item.judged || !std::isfinite(item.written) || !std::isfinite(item.measured) || !(item.bound > 0))
+            continue;
+        double share = std::fabs(item.written - item.measured) / item.bound;
+        Worst& entry = worst[item.check];
+        if (share > entry.share)
+            entry = {share, &item};
+    }
+
+    std::vector<std::string> lines;
+    for (const auto& [check, entry] : worst) {
+        const Item& item = *entry.item;
+        double error = std::fabs(item.written - item.measured);
+        double relative = item.measured != 0 ? error / std::fabs(item.measured) : 0;
+        lines.push_back(fmt::format("{} worst error: {}, {:.3f}% ({:.2f} of its bound) at {} {} {} {}", check,
+                                    figure(error, item.unit), 100 * relative, entry.share, item.cell, item.corner,
+                                    item.state, item.what));
+    }
+    return lines;
+}
+
+}

@@ -1,0 +1,15 @@
+#include "check/stage.hpp"
+
+namespace udl {
+
+Stages gate_stages()
+{
+    return {read_back_stage(), playback_stage(), capacitance_stage(), kit_stage()};
+}
+
+Stages report_stages()
+{
+    return {};
+}
+
+}
