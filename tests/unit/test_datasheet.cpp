@@ -14,6 +14,7 @@ using namespace udl;
 using namespace udl::test;
 using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::EndsWith;
 
 namespace {
 
@@ -81,4 +82,26 @@ TEST_CASE("datasheet page marks the worst and least state", "[datasheet]")
     CHECK_THAT(page, ContainsSubstring("Power (pW)"));
     CHECK_THAT(page, ContainsSubstring("The worst state is ``!A&B`` at 100.7120 pW and the least is ``A&B`` at 63.7613 pW, a ratio of 1.58"));
     CHECK_THROWS_AS(datasheet_rst({}), Error);
+}
+
+TEST_CASE("datasheet table marks only the worst and the least row", "[datasheet]")
+{
+    std::string page = datasheet_rst({saved_nor2()});
+    auto row = [&](const std::string& state) {
+        std::size_t start = page.find("\n``" + state + "``  ");
+        REQUIRE(start != std::string::npos);
+        ++start;
+        return page.substr(start, page.find('\n', start) - start);
+    };
+    CHECK_THAT(row("!A&!B"), EndsWith("81.3190"));
+    CHECK_THAT(row("!A&B"), EndsWith("100.7120    worst"));
+    CHECK_THAT(row("A&!B"), EndsWith("70.3316"));
+    CHECK_THAT(row("A&B"), EndsWith("63.7613     least"));
+
+    CellResult flat = saved_nor2();
+    for (StateResult& state : flat.states)
+        state.power = 50e-12;
+    std::string even = datasheet_rst({flat});
+    CHECK_THAT(even, ContainsSubstring("``!A&!B``  1  67.7658   -30.8518  -18.4564  -18.4564  50.0000     worst, least\n"
+                                       "``!A&B``   0  62.7317   -66.2737  -17.6529  21.1950   50.0000\n"));
 }

@@ -198,3 +198,14 @@ TEST_CASE("sum of products of every function of three inputs", "[expr]")
             CHECK(cost(sum) == least_cover(on));
     }
 }
+
+TEST_CASE("sum of products finds the four-term cover of a cyclic function", "[expr]")
+{
+    // every implicant has three literals, so the eight states need at least four terms
+    std::vector<std::string> abcd{"A", "B", "C", "D"};
+    std::vector<bool> on = bits(0x776, 16);
+    std::string sum = udl::sum_of_products(on, abcd);
+    CHECK(sum == "!A&B&!D|!A&!C&D|A&!B&!C|!B&C&!D");
+    CHECK(table(sum, abcd) == on);
+    CHECK(cost(sum) == std::pair<int, int>{4, 12});
+}

@@ -122,3 +122,32 @@ TEST_CASE("kit comparison fails a kit library without a power unit", "[kit]")
     CHECK_FALSE(comparison.pass);
     CHECK_FALSE(comparison.report.pass());
 }
+
+TEST_CASE("kit comparison histogram bins signed errors by tens of percent", "[kit]")
+{
+    // inv_1 at -15% and +25%, nor2_1 at +2.5%, -5%, +15% and +150% against kit_like.lib
+    std::string inv = case_text("check/kit_ours_inv.lib");
+    inv = replaced(inv, "value : 90.0000;", "value : 85.0000;");
+    inv = replaced(inv, "value : 55.0000;", "value : 62.5000;");
+    std::string nor2 = case_text("check/kit_ours_nor2.lib");
+    nor2 = replaced(nor2, "value : 96.0000;", "value : 82.0000;");
+    nor2 = replaced(nor2, "value : 91.0000;", "value : 80.5000;");
+    nor2 = replaced(nor2, "value : 60.0000;", "value : 150.0000;");
+    std::vector<Group> libraries{parse_liberty(inv, "kit_ours_inv.lib"), parse_liberty(nor2, "kit_ours_nor2.lib")};
+
+    KitComparison comparison = compare_with_kit(libraries, kit(case_text("check/kit_like.lib")), "typ_1p20V_25C");
+    CHECK(comparison.histogram == "kit comparison typ_1p20V_25C: 6 states, 6 matched, median |error| 15.0%\n"
+                                  "    -20% to  -10%    1 #\n"
+                                  "    -10% to    0%    1 #\n"
+                                  "      0% to   10%    1 #\n"
+                                  "     10% to   20%    1 #\n"
+                                  "     20% to   30%    1 #\n"
+                                  "     30% to   40%    0 \n"
+                                  "     40% to   50%    0 \n"
+                                  "     50% to   60%    0 \n"
+                                  "     60% to   70%    0 \n"
+                                  "     70% to   80%    0 \n"
+                                  "     80% to   90%    0 \n"
+                                  "     90% to  100%    0 \n"
+                                  "    100% and up       1 #\n");
+}

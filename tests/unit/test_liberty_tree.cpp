@@ -133,3 +133,22 @@ TEST_CASE("liberty missing attribute", "[liberty-tree]")
     CHECK_THROWS_WITH(cell->number("area"), ContainsSubstring("test.lib:3"));
     CHECK(library.child("cell", "c") == nullptr);
 }
+
+TEST_CASE("an escaped quote stays inside a quoted string", "[liberty-tree]")
+{
+    udl::Group library = udl::parse_liberty("library (a) {\n  note : \"say \\\"hi\\\" twice\";\n  x : 1;\n}\n", "test.lib");
+    CHECK(library.value("note") == "say \"hi\" twice");
+    CHECK(library.value("x") == "1");
+
+    CHECK(udl::parse_liberty("library (a) {\n  note : \"\\\"\";\n}\n", "test.lib").value("note") == "\"");
+    CHECK_THAT(error_of("library (a) {\n  note : \"open \\\";\n}\n"), ContainsSubstring("test.lib:2"));
+}
+
+TEST_CASE("a slash or star that opens no comment is part of a word", "[liberty-tree]")
+{
+    udl::Group library = udl::parse_liberty("library (a) {\n  path : /lib/cells;\n  ratio : 2*3 /4;\n  x : 1;\n}\n",
+                                            "test.lib");
+    CHECK(library.value("path") == "/lib/cells");
+    CHECK(library.value("ratio") == "2*3 /4");
+    CHECK(library.value("x") == "1");
+}

@@ -199,3 +199,15 @@ TEST_CASE("tags and values are told apart", "[parser]")
     CHECK_FALSE(is_tag("i_VDD"));
     CHECK_FALSE(is_tag("steps"));
 }
+
+TEST_CASE("parser fails a row that gives a tag or a value twice", "[parser]")
+{
+    auto tag = parse_output(small_job(), "@row pin=A pin=A side=0 q_rise=1e-15 steps=10\n", "", 0);
+    CHECK_FALSE(tag.ok);
+    CHECK_THAT(tag.error, ContainsSubstring("pin A: pin given twice at line 1"));
+
+    auto value = parse_output(small_job(), "@row pin=A side=0 q_rise=1e-15 steps=10 q_rise=2e-15\n", "", 0);
+    CHECK_FALSE(value.ok);
+    CHECK(value.rows.empty());
+    CHECK_THAT(value.error, ContainsSubstring("pin A: q_rise given twice at line 1"));
+}

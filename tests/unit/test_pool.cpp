@@ -1,9 +1,15 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <atomic>
+#include <chrono>
+#include <csignal>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <thread>
+
+#include <pthread.h>
 
 #include "common/command.hpp"
 #include "common/error.hpp"
@@ -116,4 +122,45 @@ TEST_CASE("run_jobs refuses a bad pool setting", "[pool]")
     settings = pool_settings(folder);
     settings.launcher = "srun 'open";
     CHECK_THROWS_AS(run_jobs({source_job("source_1", "1")}, settings, cache, progress), Error);
+}
+
+TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
+{
+    auto folder = scratch_folder("test-pool/interrupted");
+    auto settings = pool_settings(folder);
+    settings.launcher = "sh -c 'sleep 1; exec \"$0\" \"$@\"'";
+    std::string deck = source_job("source_1", "1").deck;
+
+    // without SA_RESTART every signal ends the blocked waitpid with EINTR
+    struct sigaction action {};
+    struct sigaction previous {};
+    action.sa_handler = [](int) {};
+    sigemptyset(&action.sa_mask);
+    action.sa_flags = 0;
+    REQUIRE(::sigaction(SIGUSR1, &action, &previous) == 0);
+
+    std::atomic<bool> finished{false};
+    int status = -1;
+    std::string out, err, failure;
+    std::thread runner([&] {
+        try {
+            status = run_ngspice(folder / "runs/worker-1", deck, settings, out, err);
+        } catch (const Error& error) {
+            failure = error.what();
+        }
+        finished = true;
+    });
+    int sent = 0;
+    for (int round = 0; round < 5 && !finished; ++round) {
+        std::this_thread::sleep_for(std::chrono::milliseconds(150));
+        if (!finished && ::pthread_kill(runner.native_handle(), SIGUSR1) == 0)
+            ++sent;
+    }
+    runner.join();
+    ::sigaction(SIGUSR1, &previous, nullptr);
+
+    CHECK(sent >= 3);
+    CHECK(failure.empty());
+    CHECK(status == 0);
+    CHECK_THAT(out, ContainsSubstring("@row state=0 i_V1=-0.001"));
 }

@@ -196,3 +196,24 @@ TEST_CASE("OpenSTA reads the written library without a warning", "[writer][sta]"
         CHECK(line.find("Error") == std::string::npos);
     }
 }
+
+TEST_CASE("a header in watts prints powers in watts", "[writer]")
+{
+    CellResult result = saved_nor2();
+    const double watts[] = {2.5, 1.25, 0.5, 0.0625};
+    for (std::size_t index = 0; index < result.states.size(); ++index)
+        result.states[index].power = watts[index];
+
+    Group library = written(result, with_unit("leakage_power_unit", {"1W"}, false));
+    CHECK(library.value("leakage_power_unit") == "1W");
+    const Group* cell = library.child("cell", "sg13g2_nor2_1");
+    REQUIRE(cell != nullptr);
+    CHECK(cell->value("cell_leakage_power") == "1.0781");
+    auto states = cell->children("leakage_power");
+    REQUIRE(states.size() == 4);
+    CHECK(states[0]->value("value") == "2.5000");
+    CHECK(states[3]->value("value") == "0.0625");
+
+    CHECK_THROWS_WITH(written(saved_nor2(), with_unit("leakage_power_unit", {"1W"}, false)),
+                      ContainsSubstring("prints as zero"));
+}
