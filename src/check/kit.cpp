@@ -38,10 +38,11 @@ std::string histogram(const std::string& corner, const std::vector<double>& erro
 
     for (int bin = first; bin <= last; ++bin) {
         int count = counts.count(bin) ? counts[bin] : 0;
-        std::string range = bin == top_bin ? fmt::format("{:>5}% and up   ", 10 * bin)
+        std::string range = bin == top_bin ? fmt::format("{:>5}% and up  ", 10 * bin)
                                            : fmt::format("{:>5}% to {:>4}%", 10 * bin, 10 * (bin + 1));
         int bar = most > 50 ? (count * 50 + most - 1) / most : count;
-        text += fmt::format("  {} {:>4} {}\n", range, count, std::string(bar, '#'));
+        std::string line = fmt::format("  {} {:>4} {}", range, count, std::string(bar, '#'));
+        text += line.substr(0, line.find_last_not_of(' ') + 1) + "\n";
     }
     return text;
 }

@@ -34,7 +34,7 @@ std::string checks_table(const std::vector<Item>& items)
         rows.push_back({item.check, item.cell.empty() ? "*" : item.cell, item.corner,
                         item.state.empty() ? "-" : item.state, item.what.empty() ? "-" : item.what,
                         shown(item.written), shown(item.measured), error,
-                        item.judged ? figure(item.bound, item.unit) : "-",
+                        !item.judged ? "-" : item.bound == 0 ? "exact" : figure(item.bound, item.unit),
                         item.judged ? (item.pass ? "pass" : "FAIL") : "-"});
     }
 

@@ -1,14 +1,23 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
+#include <memory>
 #include <sstream>
 #include <string>
+#include <vector>
+
+#include <fcntl.h>
+#include <sys/file.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "app/flow.hpp"
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "config/config.hpp"
 #include "spice/cache.hpp"
@@ -187,4 +196,183 @@ TEST_CASE("a staged cell with one failing state is not published while the other
     CHECK(nor.summary() == "sg13g2_nor2_1 typ_1p20V_25C not published: playback fails on A&B");
     CHECK(inv.summary() == "sg13g2_inv_1 typ_1p20V_25C published");
     fs::remove_all(lib);
+}
+
+TEST_CASE("a run in a locked build folder stops at once, names the holder and touches nothing", "[flow][lock]")
+{
+    fs::path build = "build/test-lock-held";
+    fs::remove_all(build);
+    fs::create_directories(build / "lib/typ_1p20V_25C");
+    std::ofstream(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib") << "published\n";
+    std::ofstream(build / "udleaksheet.lock") << "4242\n";
+
+    int holder = open((build / "udleaksheet.lock").c_str(), O_RDWR);
+    REQUIRE(holder >= 0);
+    REQUIRE(flock(holder, LOCK_EX | LOCK_NB) == 0);
+    Outcome outcome = run("tests/cases/config/lock_held.toml");
+    close(holder);
+
+    CHECK(outcome.status == 1);
+    CHECK_THAT(outcome.err, ContainsSubstring("build/test-lock-held/udleaksheet.lock: held by process 4242"));
+    CHECK(read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib") == "published\n");
+    CHECK_FALSE(fs::exists(build / "stage"));
+    CHECK_FALSE(fs::exists(build / "runs"));
+    fs::remove_all(build);
+}
+
+TEST_CASE("a second run started during a first one exits at once and the first publishes", "[flow][lock]")
+{
+    const char* tool = std::getenv("UDL_TOOL");
+    REQUIRE(tool);
+    fs::path build = "build/test-lock";
+    fs::remove_all(build);
+
+    pid_t first = fork();
+    REQUIRE(first >= 0);
+    if (first == 0) {
+        int null = open("/dev/null", O_WRONLY);
+        dup2(null, 1);
+        dup2(null, 2);
+        execl(tool, tool, "--config", "tests/cases/config/lock.toml", "--no-cache", "--jobs", "1", "run",
+              static_cast<char*>(nullptr));
+        _exit(127);
+    }
+
+    // wait, by count, for the first run to hold the lock
+    std::string holder;
+    for (int poll = 0; poll < 4000 && holder.empty(); ++poll) {
+        usleep(2500);
+        if (fs::exists(build / "udleaksheet.lock"))
+            holder = udl::trim(read_text(build / "udleaksheet.lock"));
+    }
+    REQUIRE(holder == std::to_string(first));
+    Outcome second = run("tests/cases/config/lock.toml");
+
+    int status = 0;
+    REQUIRE(waitpid(first, &status, 0) == first);
+    CHECK(second.status == 1);
+    CHECK_THAT(second.err, ContainsSubstring("udleaksheet.lock: held by process " + holder));
+    CHECK(second.out.empty());
+    CHECK(WIFEXITED(status));
+    CHECK(WEXITSTATUS(status) == 0);
+    CHECK(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
+    fs::remove_all(build);
+}
+
+TEST_CASE("a run removes files of cells no longer configured and leftovers of a killed run", "[flow][tidy]")
+{
+    fs::path build = "build/test-tidy";
+    fs::remove_all(build);
+    auto plant = [&](const std::string& name) {
+        fs::create_directories((build / name).parent_path());
+        std::ofstream(build / name) << "old\n";
+    };
+    for (const char* name : {"lib/typ_1p20V_25C/sg13g2_nand2_1.lib", "lib/slow_1p08V_125C/sg13g2_inv_1.lib",
+                             "lib/typ_1p20V_25C/sg13g2_inv_1.lib.partial", "datasheet/sg13g2_nand2_1.rst",
+                             "stage/typ_1p20V_25C/sg13g2_nand2_1.lib", "reports/checks.txt.partial"})
+        plant(name);
+
+    Outcome outcome = run("tests/cases/config/tidy.toml");
+    INFO(outcome.out << outcome.err);
+    CHECK(outcome.status == 0);
+    for (const char* name : {"lib/typ_1p20V_25C/sg13g2_nand2_1.lib", "lib/slow_1p08V_125C/sg13g2_inv_1.lib",
+                             "datasheet/sg13g2_nand2_1.rst", "stage/typ_1p20V_25C/sg13g2_nand2_1.lib"}) {
+        CHECK_FALSE(fs::exists(build / name));
+        CHECK_THAT(outcome.out, ContainsSubstring("removed " + (build / name).string() +
+                                                  ": not a configured cell and corner"));
+    }
+    for (const char* name : {"lib/typ_1p20V_25C/sg13g2_inv_1.lib.partial", "reports/checks.txt.partial"})
+        CHECK_THAT(outcome.out, ContainsSubstring("removed " + (build / name).string() + ": left by an unfinished run"));
+    CHECK_FALSE(fs::exists(build / "lib/slow_1p08V_125C"));
+
+    std::vector<std::string> left;
+    for (const auto& entry : fs::recursive_directory_iterator(build / "lib"))
+        if (entry.is_regular_file())
+            left.push_back(entry.path().lexically_relative(build).string());
+    CHECK(left == std::vector<std::string>{"lib/typ_1p20V_25C/sg13g2_inv_1.lib"});
+    CHECK(fs::exists(build / "datasheet/sg13g2_inv_1.rst"));
+    fs::remove_all(build);
+}
+
+namespace {
+
+// file name and text of every file below a folder
+std::map<std::string, std::string> snapshot(const fs::path& folder)
+{
+    std::map<std::string, std::string> files;
+    if (fs::is_directory(folder))
+        for (const auto& entry : fs::recursive_directory_iterator(folder))
+            if (entry.is_regular_file())
+                files[entry.path().lexically_relative(folder).string()] = read_text(entry.path());
+    return files;
+}
+
+// a stage that fails every cell it is given and keeps what build/lib held when it judged
+class FailingStage : public udl::Stage {
+public:
+    FailingStage(Role role, fs::path lib) : role_(role), lib_(std::move(lib)) {}
+    std::string name() const override { return "failing"; }
+    Role role() const override { return role_; }
+    std::vector<udl::JobGroup> jobs(const udl::StageContext&) const override { return {}; }
+
+    udl::Report judge(const udl::StageContext& context, const std::vector<udl::JobResult>&) const override
+    {
+        seen = snapshot(lib_);
+        udl::Report report;
+        for (const udl::StagedCell* cell : context.cells) {
+            udl::Item& item = udl::add_item(report, "failing", cell->cell, cell->corner, "A", "power");
+            item.message = "failing stage on " + cell->cell;
+        }
+        return report;
+    }
+
+    mutable std::map<std::string, std::string> seen;
+
+private:
+    Role role_;
+    fs::path lib_;
+};
+
+Outcome run_with(const char* config, const udl::Stages& gates, const udl::Stages& reports)
+{
+    udl::Options options;
+    options.config = config;
+    std::ostringstream out, err;
+    Outcome outcome;
+    outcome.status = udl::run_command(options, out, err, gates, reports);
+    outcome.out = out.str();
+    outcome.err = err.str();
+    return outcome;
+}
+
+}
+
+TEST_CASE("a failing report runs after publishing, withholds nothing and leaves build/lib alone", "[flow][stages]")
+{
+    fs::path build = "build/test-stages";
+    fs::remove_all(build / "lib");
+    auto report = std::make_shared<FailingStage>(udl::Stage::Role::report, build / "lib");
+    Outcome outcome = run_with("tests/cases/config/stages.toml", udl::gate_stages(), {report});
+    INFO(outcome.out << outcome.err);
+
+    CHECK(outcome.status == 0);
+    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C published"));
+    CHECK_THAT(outcome.err, ContainsSubstring("MISS failing stage on sg13g2_inv_1"));
+    REQUIRE(report->seen.count("typ_1p20V_25C/sg13g2_inv_1.lib"));
+    CHECK(report->seen == snapshot(build / "lib"));
+}
+
+TEST_CASE("a failing gate withholds the cell it fails", "[flow][stages]")
+{
+    fs::path build = "build/test-gate";
+    auto gate = std::make_shared<FailingStage>(udl::Stage::Role::gate, build / "lib");
+    udl::Stages gates = udl::gate_stages();
+    gates.push_back(gate);
+    Outcome outcome = run_with("tests/cases/config/gate.toml", gates, {});
+    INFO(outcome.out << outcome.err);
+
+    CHECK(outcome.status == 1);
+    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: failing fails on A"));
+    CHECK_FALSE(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
+    CHECK(gate->seen.empty());
 }

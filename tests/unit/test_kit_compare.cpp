@@ -36,7 +36,9 @@ const Item* item_of(const KitComparison& comparison, const std::string& cell, co
 TEST_CASE("kit comparison matches when strings that name the output", "[kit]")
 {
     KitComparison comparison = compare_with_kit(ours(), kit(case_text("check/kit_like.lib")), "typ_1p20V_25C");
-    REQUIRE(comparison.report.items.size() == 6);
+    REQUIRE(comparison.report.items.size() == 7);
+    CHECK(comparison.report.items.back().state.empty());
+    CHECK(comparison.report.items.back().what == "median");
     CHECK(comparison.report.pass());
     CHECK(comparison.pass);
 
@@ -98,8 +100,10 @@ TEST_CASE("kit comparison gates the median at 40%", "[kit]")
 
     KitComparison outside = compare_with_kit(inv("141.0000", "70.5000"), reference, "typ_1p20V_25C");
     CHECK_THAT(outside.median, WithinAbs(0.41, 1e-9));
-    CHECK(outside.report.pass());
     CHECK_FALSE(outside.pass);
+    REQUIRE(outside.report.failures().size() == 1);
+    CHECK(outside.report.failures().front().what == "median");
+    CHECK(outside.report.failures().front().cell.empty());
 
     KitComparison below = compare_with_kit(inv("59.0000", "29.5000"), reference, "typ_1p20V_25C");
     CHECK_THAT(below.median, WithinAbs(0.41, 1e-9));
@@ -142,12 +146,12 @@ TEST_CASE("kit comparison histogram bins signed errors by tens of percent", "[ki
                                   "      0% to   10%    1 #\n"
                                   "     10% to   20%    1 #\n"
                                   "     20% to   30%    1 #\n"
-                                  "     30% to   40%    0 \n"
-                                  "     40% to   50%    0 \n"
-                                  "     50% to   60%    0 \n"
-                                  "     60% to   70%    0 \n"
-                                  "     70% to   80%    0 \n"
-                                  "     80% to   90%    0 \n"
-                                  "     90% to  100%    0 \n"
-                                  "    100% and up       1 #\n");
+                                  "     30% to   40%    0\n"
+                                  "     40% to   50%    0\n"
+                                  "     50% to   60%    0\n"
+                                  "     60% to   70%    0\n"
+                                  "     70% to   80%    0\n"
+                                  "     80% to   90%    0\n"
+                                  "     90% to  100%    0\n"
+                                  "    100% and up      1 #\n");
 }
