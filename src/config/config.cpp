@@ -46,6 +46,18 @@ struct Reader {
         return node.as_string()->get();
     }
 
+    // cell and corner names become file and folder names below build
+    void word(const toml::node& node, const std::string& value, const std::string& what) const
+    {
+        if (value.empty())
+            fail(node, what + " name is empty");
+        for (char c : value) {
+            bool allowed = (c >= 'a' && c <= 'z') || (c >= 'A' && c <= 'Z') || (c >= '0' && c <= '9') || c == '_';
+            if (!allowed)
+                fail(node, what + " name '" + value + "' may contain only letters, digits and underscores");
+        }
+    }
+
     double number(const toml::node& node, const std::string& name) const
     {
         if (node.is_integer())
@@ -123,6 +135,7 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
     std::set<std::string> seen;
     for (const auto& node : *cells->as_array()) {
         std::string name = reader.text(node, "cells");
+        reader.word(node, name, "cell");
         if (!seen.insert(name).second)
             reader.fail(node, "cell '" + name + "' is listed twice");
         config.cells.push_back(name);
@@ -144,6 +157,7 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
                 reader.fail(node, std::string("[[corner]] needs '") + key + "'");
         Corner corner;
         corner.name = reader.text(*table.get("name"), "name");
+        reader.word(*table.get("name"), corner.name, "corner");
         corner.section = reader.text(*table.get("section"), "section");
         corner.vdd = reader.number(*table.get("vdd"), "vdd");
         corner.temperature = reader.number(*table.get("temperature"), "temperature");

@@ -62,3 +62,45 @@ TEST_CASE("configuration needs PDK_ROOT", "[config]")
         CHECK_THAT(std::string(fault.what()), ContainsSubstring("PDK_ROOT"));
     }
 }
+
+namespace {
+
+// a fixture with one piece of text swapped, as parse_config reports it
+std::string swapped_failure(const std::string& fixture, const std::string& from, const std::string& to)
+{
+    std::string text = replaced(case_text("config/" + fixture), from, to);
+    return error_message([&] { udl::parse_config(text, fixture, "kit-root"); });
+}
+
+}
+
+TEST_CASE("cell and corner names of letters, digits and underscores are accepted", "[config]")
+{
+    udl::Config config = udl::parse_config(case_text("config/names.toml"), "names.toml", "kit-root");
+    CHECK(config.cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_nor2_1"});
+    CHECK(config.cell_lines == std::vector<int>{1, 2});
+    REQUIRE(config.corners.size() == 1);
+    CHECK(config.corners[0].name == "typ_1p20V_25C");
+}
+
+TEST_CASE("a cell name with any other character is rejected at its line", "[config]")
+{
+    for (const char* name : {"sg13g2-nor2_1", "sg13g2.nor2_1", "cells/sg13g2_nor2_1", "sg13g2 nor2_1", "",
+                             "../../../escape"}) {
+        INFO(name);
+        std::string message = swapped_failure("names.toml", "sg13g2_nor2_1", name);
+        CHECK_THAT(message, ContainsSubstring("names.toml:2:"));
+        CHECK_THAT(message, ContainsSubstring("cell name"));
+    }
+}
+
+TEST_CASE("a corner name with any other character is rejected at its line", "[config]")
+{
+    for (const char* name : {"typ-1p20V_25C", "typ_1.20V_25C", "corners/typ_1p20V_25C", "typ 1p20V_25C", "",
+                             "../../../escape"}) {
+        INFO(name);
+        std::string message = swapped_failure("names.toml", "typ_1p20V_25C", name);
+        CHECK_THAT(message, ContainsSubstring("names.toml:8:"));
+        CHECK_THAT(message, ContainsSubstring("corner name"));
+    }
+}
