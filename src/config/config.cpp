@@ -151,11 +151,12 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
     std::set<std::string> names;
     for (const auto& node : *corners->as_array()) {
         const auto& table = *node.as_table();
-        reader.only(table, {"name", "section", "vdd", "temperature"}, " in [[corner]]");
+        reader.only(table, {"name", "section", "vdd", "temperature", "no_kit_reference"}, " in [[corner]]");
         for (const char* key : {"name", "section", "vdd", "temperature"})
             if (!table.get(key))
                 reader.fail(node, std::string("[[corner]] needs '") + key + "'");
         Corner corner;
+        corner.line = reader.line(node);
         corner.name = reader.text(*table.get("name"), "name");
         reader.word(*table.get("name"), corner.name, "corner");
         corner.section = reader.text(*table.get("section"), "section");
@@ -170,6 +171,11 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
             reader.fail(*table.get("vdd"), "vdd must lie in (0, 5] V");
         if (corner.temperature < -273 || corner.temperature > 300)
             reader.fail(*table.get("temperature"), "temperature must lie in [-273, 300] degC");
+        if (const toml::node* reason = table.get("no_kit_reference")) {
+            corner.no_kit_reference = reader.text(*reason, "no_kit_reference");
+            if (corner.no_kit_reference.find_first_not_of(" \t") == std::string::npos)
+                reader.fail(*reason, "'no_kit_reference' needs a reason");
+        }
         config.corners.push_back(corner);
     }
 

@@ -11,6 +11,8 @@ struct Corner {
     std::string section;     // mos_tt
     double vdd = 0;          // V
     double temperature = 0;  // degC
+    std::string no_kit_reference;  // why the kit ships no Liberty for this corner, empty when it does
+    int line = 0;            // line of the [[corner]] table
 };
 
 struct Limits {

@@ -104,3 +104,26 @@ TEST_CASE("a corner name with any other character is rejected at its line", "[co
         CHECK_THAT(message, ContainsSubstring("corner name"));
     }
 }
+
+TEST_CASE("a corner without a kit reference gives its reason", "[config]")
+{
+    udl::Config config = udl::parse_config(case_text("config/no_kit_reference.toml"), "no_kit_reference.toml",
+                                           "kit-root");
+    REQUIRE(config.corners.size() == 2);
+    CHECK(config.corners[0].no_kit_reference.empty());
+    CHECK(config.corners[0].line == 6);
+    CHECK(config.corners[1].no_kit_reference == "the kit ships typical Liberty at 25 degC only");
+    CHECK(config.corners[1].line == 12);
+    CHECK(udl::load_config("udleaksheet.toml").corners[0].no_kit_reference.empty());
+}
+
+TEST_CASE("an empty or non-string kit reference reason is rejected at its line", "[config]")
+{
+    const std::string reason = "\"the kit ships typical Liberty at 25 degC only\"";
+    for (const char* value : {"\"\"", "\"  \"", "true", "125"}) {
+        INFO(value);
+        std::string message = swapped_failure("no_kit_reference.toml", reason, value);
+        CHECK_THAT(message, ContainsSubstring("no_kit_reference.toml:17:"));
+        CHECK_THAT(message, ContainsSubstring("no_kit_reference"));
+    }
+}
