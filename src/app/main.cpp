@@ -11,6 +11,9 @@ int main(int argc, char** argv)
     CLI::App app{"static leakage of sg13g2 standard cells in ngspice"};
     app.require_subcommand(1);
 
+    // options before or after the command
+    app.fallthrough();
+
     udl::Options options;
     std::string config = options.config.string();
     int jobs = 0;
