@@ -62,3 +62,68 @@ TEST_CASE("configuration needs PDK_ROOT", "[config]")
         CHECK_THAT(std::string(fault.what()), ContainsSubstring("PDK_ROOT"));
     }
 }
+
+namespace {
+
+// a fixture with one piece of text swapped, as parse_config reports it
+std::string swapped_failure(const std::string& fixture, const std::string& from, const std::string& to)
+{
+    std::string text = replaced(case_text("config/" + fixture), from, to);
+    return error_message([&] { udl::parse_config(text, fixture, "kit-root"); });
+}
+
+}
+
+TEST_CASE("cell and corner names of letters, digits and underscores are accepted", "[config]")
+{
+    udl::Config config = udl::parse_config(case_text("config/names.toml"), "names.toml", "kit-root");
+    CHECK(config.cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_nor2_1"});
+    CHECK(config.cell_lines == std::vector<int>{1, 2});
+    REQUIRE(config.corners.size() == 1);
+    CHECK(config.corners[0].name == "typ_1p20V_25C");
+}
+
+TEST_CASE("a cell name with any other character is rejected at its line", "[config]")
+{
+    for (const char* name : {"sg13g2-nor2_1", "sg13g2.nor2_1", "cells/sg13g2_nor2_1", "sg13g2 nor2_1", "",
+                             "../../../escape"}) {
+        INFO(name);
+        std::string message = swapped_failure("names.toml", "sg13g2_nor2_1", name);
+        CHECK_THAT(message, ContainsSubstring("names.toml:2:"));
+        CHECK_THAT(message, ContainsSubstring("cell name"));
+    }
+}
+
+TEST_CASE("a corner name with any other character is rejected at its line", "[config]")
+{
+    for (const char* name : {"typ-1p20V_25C", "typ_1.20V_25C", "corners/typ_1p20V_25C", "typ 1p20V_25C", "",
+                             "../../../escape"}) {
+        INFO(name);
+        std::string message = swapped_failure("names.toml", "typ_1p20V_25C", name);
+        CHECK_THAT(message, ContainsSubstring("names.toml:8:"));
+        CHECK_THAT(message, ContainsSubstring("corner name"));
+    }
+}
+
+TEST_CASE("a corner without a kit reference gives its reason", "[config]")
+{
+    udl::Config config = udl::parse_config(case_text("config/no_kit_reference.toml"), "no_kit_reference.toml",
+                                           "kit-root");
+    REQUIRE(config.corners.size() == 2);
+    CHECK(config.corners[0].no_kit_reference.empty());
+    CHECK(config.corners[0].line == 6);
+    CHECK(config.corners[1].no_kit_reference == "the kit ships typical Liberty at 25 degC only");
+    CHECK(config.corners[1].line == 12);
+    CHECK(udl::load_config("udleaksheet.toml").corners[0].no_kit_reference.empty());
+}
+
+TEST_CASE("an empty or non-string kit reference reason is rejected at its line", "[config]")
+{
+    const std::string reason = "\"the kit ships typical Liberty at 25 degC only\"";
+    for (const char* value : {"\"\"", "\"  \"", "true", "125"}) {
+        INFO(value);
+        std::string message = swapped_failure("no_kit_reference.toml", reason, value);
+        CHECK_THAT(message, ContainsSubstring("no_kit_reference.toml:17:"));
+        CHECK_THAT(message, ContainsSubstring("no_kit_reference"));
+    }
+}
