@@ -13,6 +13,14 @@ namespace udl {
 
 namespace {
 
+constexpr std::string_view digest_label = "sha256 ";
+constexpr std::size_t header_size = digest_label.size() + 64 + 1;
+
+std::string header(std::string_view content)
+{
+    return std::string(digest_label) + sha256_hex(content) + "\n";
+}
+
 std::filesystem::path entry_path(const std::filesystem::path& folder, const std::string& key)
 {
     if (key.size() < 3 || key.find_first_not_of("0123456789abcdef") != std::string::npos)
@@ -32,19 +40,31 @@ std::string Cache::key(const std::string& deck) const
     return sha256_hex(deck + "\n@@kit\n" + digest_);
 }
 
-std::optional<std::string> Cache::load(const std::string& key) const
+CacheEntry Cache::load(const std::string& key) const
 {
     if (!enabled_)
-        return std::nullopt;
+        return {};
     auto path = entry_path(folder_, key);
     std::ifstream in(path, std::ios::binary);
     if (!in)
-        return std::nullopt;
-    std::ostringstream content;
-    content << in.rdbuf();
+        return {};
+    std::ostringstream stream;
+    stream << in.rdbuf();
     if (in.bad())
-        return std::nullopt;
-    return content.str();
+        return {CacheEntry::State::failed, {}};
+
+    const std::string text = stream.str();
+    if (text.size() < header_size)
+        return {CacheEntry::State::failed, {}};
+    std::string_view content = std::string_view(text).substr(header_size);
+    if (text.compare(0, header_size, header(content)) != 0)
+        return {CacheEntry::State::failed, {}};
+    return {CacheEntry::State::good, std::string(content)};
+}
+
+std::filesystem::path Cache::path(const std::string& key) const
+{
+    return entry_path(folder_, key);
 }
 
 void Cache::store(const std::string& key, const std::string& content) const
@@ -63,6 +83,7 @@ void Cache::store(const std::string& key, const std::string& content) const
                                            std::to_string(counter++));
     {
         std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        out << header(content);
         out.write(content.data(), static_cast<std::streamsize>(content.size()));
         out.close();
         if (!out) {

@@ -1,19 +1,28 @@
 #pragma once
 
 #include <filesystem>
-#include <optional>
 #include <string>
 #include <string_view>
 
 namespace udl {
 
-// build/cache/KE/KEY holds the stdout of a passed job; "\n@@stderr\n" then stderr
+// an entry as read back; content is set only when the entry passed its check
+struct CacheEntry {
+    enum class State { missing, good, failed };
+    State state = State::missing;
+    std::string content;
+    explicit operator bool() const { return state == State::good; }
+};
+
+// build/cache/KE/KEY holds the line "sha256 DIGEST", then the content the digest covers:
+// the stdout of a passed job, "\n@@stderr\n" and its stderr
 class Cache {
 public:
     Cache(std::filesystem::path folder, std::string kit_digest, bool enabled);
 
     std::string key(const std::string& deck) const;     // sha-256 of deck text and kit digest
-    std::optional<std::string> load(const std::string& key) const;
+    CacheEntry load(const std::string& key) const;      // checks the digest
+    std::filesystem::path path(const std::string& key) const;
     void store(const std::string& key, const std::string& content) const;  // temporary file, then rename
     void erase(const std::string& key) const;
     bool enabled() const { return enabled_; }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <filesystem>
 #include <map>
 #include <string>
 #include <vector>
@@ -31,6 +32,8 @@ struct Row {
 struct JobResult {
     bool ok = false;
     bool cached = false;
+    std::filesystem::path cache_entry;          // entry the result was read from, empty when ngspice ran
+    bool entry_rejected = false;                // an entry failed its check or parse, was erased and run again
     std::string error;                          // names kind, cell, corner and state
     std::vector<Row> rows;
     std::string output;                         // ngspice stdout and stderr

@@ -170,16 +170,22 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolSettings
                 bool cached = false;
 
                 std::string key;
+                std::string rejection;
                 if (cache.enabled()) {
                     key = cache.key(job.deck);
-                    if (auto content = cache.load(key)) {
+                    auto entry = cache.load(key);
+                    if (entry) {
                         std::string out, err;
-                        if (unpack_output(*content, out, err))
+                        if (unpack_output(entry.content, out, err))
                             result = parse_output(job, out, err, 0);
                         cached = result.ok;
                         if (!cached)
-                            cache.erase(key);
+                            rejection = "cache entry no longer parsed";
+                    } else if (entry.state == CacheEntry::State::failed) {
+                        rejection = "cache entry failed its check";
                     }
+                    if (!rejection.empty())
+                        cache.erase(key);
                 }
 
                 if (!cached) {
@@ -191,6 +197,9 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolSettings
                         cache.store(key, result.output);
                 }
                 result.cached = cached;
+                result.entry_rejected = !rejection.empty();
+                if (cached)
+                    result.cache_entry = cache.path(key);
                 result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
                 std::lock_guard<std::mutex> guard(lock);
@@ -198,7 +207,8 @@ std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolSettings
                 progress << fmt::format("[{:>{}}/{}] {} {} {} ", done, width, jobs.size(), job.kind, job.cell,
                                         job.corner)
                          << (cached ? std::string("cached") : fmt::format("run {:.1f} s", result.seconds))
-                         << (result.ok ? "" : " failed") << std::endl;
+                         << (result.ok ? "" : " failed") << (rejection.empty() ? "" : ", " + rejection)
+                         << std::endl;
                 results[index] = std::move(result);
             } catch (...) {
                 std::lock_guard<std::mutex> guard(lock);

@@ -21,8 +21,9 @@ struct PoolSettings {
 
 // Runs each job as "LAUNCHER ngspice -b deck.sp" in its worker's folder with
 // OMP_NUM_THREADS=1 and PDK set, looks in the cache first, stores passed jobs,
-// and prints "[done/total] kind cell corner cached|run" a finished job.
-// A cached entry that no longer parses is erased and the job is run again.
+// and prints "[done/total] kind cell corner cached|run" per finished job.
+// An entry that fails its digest check or no longer parses is erased and the
+// job is run again, and the result and the progress line say so.
 std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolSettings& settings, const Cache& cache,
                                 std::ostream& progress);
 

@@ -1,12 +1,14 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cctype>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <thread>
 
 #include "common/error.hpp"
+#include "common/hash.hpp"
 #include "spice/cache.hpp"
 #include "spice/pool.hpp"
 
@@ -15,6 +17,8 @@
 using namespace udl;
 using namespace udl::test;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::EndsWith;
+using Catch::Matchers::StartsWith;
 
 namespace {
 
@@ -27,6 +31,26 @@ std::vector<std::filesystem::path> files_below(const std::filesystem::path& fold
     return files;
 }
 
+void write_entry(const std::filesystem::path& file, const std::string& text)
+{
+    std::filesystem::create_directories(file.parent_path());
+    std::ofstream out(file, std::ios::binary | std::ios::trunc);
+    out << text;
+    out.close();
+    REQUIRE(out);
+}
+
+// the case entry placed under a key of a fresh cache, with its text changed by edit
+template <typename Edit>
+CacheEntry::State state_of_edited_entry(const std::string& name, Edit edit)
+{
+    auto folder = scratch_folder("test-cache/" + name);
+    Cache cache(folder, "digest", true);
+    auto key = cache.key("deck");
+    write_entry(cache.path(key), edit(case_text("cache/divider_entry")));
+    return cache.load(key).state;
+}
+
 }
 
 TEST_CASE("cache stores and loads an entry under a two-character folder", "[cache]")
@@ -36,16 +60,20 @@ TEST_CASE("cache stores and loads an entry under a two-character folder", "[cach
     auto key = cache.key("* deck\n.end\n");
     REQUIRE(key.size() == 64);
 
-    CHECK_FALSE(cache.load(key).has_value());
+    CHECK(cache.load(key).state == CacheEntry::State::missing);
     cache.store(key, "out\n@@stderr\nerr");
     auto files = files_below(folder);
     REQUIRE(files.size() == 1);
     CHECK(files[0] == folder / key.substr(0, 2) / key);
-    CHECK(cache.load(key).value() == "out\n@@stderr\nerr");
+    CHECK(cache.path(key) == files[0]);
+    auto entry = cache.load(key);
+    REQUIRE(entry);
+    CHECK(entry.content == "out\n@@stderr\nerr");
 
     cache.erase(key);
-    CHECK_FALSE(cache.load(key).has_value());
+    CHECK(cache.load(key).state == CacheEntry::State::missing);
     CHECK_THROWS_AS(cache.load("../x"), Error);
+    CHECK_THROWS_AS(cache.path("../x"), Error);
 }
 
 TEST_CASE("cache key follows the deck text and the kit digest", "[cache]")
@@ -66,7 +94,7 @@ TEST_CASE("a disabled cache neither loads nor stores", "[cache]")
     auto key = cache.key("deck");
     cache.store(key, "content");
     CHECK(files_below(folder).empty());
-    CHECK_FALSE(cache.load(key).has_value());
+    CHECK(cache.load(key).state == CacheEntry::State::missing);
 }
 
 TEST_CASE("concurrent stores leave one whole entry and no temporary file", "[cache]")
@@ -89,8 +117,9 @@ TEST_CASE("concurrent stores leave one whole entry and no temporary file", "[cac
     auto files = files_below(folder);
     REQUIRE(files.size() == 1);
     CHECK(files[0].filename() == key);
-    auto content = cache.load(key).value();
-    CHECK((content == a || content == b));
+    auto entry = cache.load(key);
+    REQUIRE(entry);
+    CHECK((entry.content == a || entry.content == b));
 }
 
 TEST_CASE("entry packing splits at the separator", "[cache]")
@@ -131,6 +160,7 @@ TEST_CASE("a garbled cache entry is run again and replaced", "[cache]")
         auto again = run_jobs({job}, settings, cache, progress);
         REQUIRE(again[0].ok);
         CHECK_FALSE(again[0].cached);
+        CHECK(again[0].entry_rejected);
         CHECK(read_text(entry) == good);
     }
     CHECK_THAT(progress.str(), ContainsSubstring("[1/1] leakage divider typ_1p20V_25C cached"));
@@ -151,4 +181,138 @@ TEST_CASE("a failed job is not stored", "[cache]")
     CHECK_THAT(result[0].error, ContainsSubstring("leakage divider typ_1p20V_25C state 0: Error"));
     CHECK_FALSE(std::filesystem::exists(folder / "cache"));
     CHECK_THAT(progress.str(), ContainsSubstring("failed"));
+}
+
+TEST_CASE("a stored entry carries the sha-256 of its content and loads back", "[cache]")
+{
+    auto folder = scratch_folder("test-cache/digest");
+    Cache cache(folder, "digest", true);
+    for (const std::string& content : {std::string("out\n@@stderr\nerr"), std::string()}) {
+        auto key = cache.key("deck " + content);
+        cache.store(key, content);
+        CHECK(read_text(cache.path(key)) == "sha256 " + sha256_hex(content) + "\n" + content);
+        auto entry = cache.load(key);
+        CHECK(entry.state == CacheEntry::State::good);
+        CHECK(entry.content == content);
+    }
+}
+
+TEST_CASE("an entry written by hand in the entry format loads", "[cache]")
+{
+    auto folder = scratch_folder("test-cache/by-hand");
+    Cache cache(folder, "digest", true);
+    auto key = cache.key("deck");
+    const std::string text = case_text("cache/divider_entry");
+    write_entry(cache.path(key), text);
+
+    auto entry = cache.load(key);
+    REQUIRE(entry);
+    CHECK(entry.content == text.substr(text.find('\n') + 1));
+    std::string out, err;
+    REQUIRE(unpack_output(entry.content, out, err));
+    CHECK_THAT(out, ContainsSubstring("@row state=0 i_V1=-0.001\n"));
+}
+
+TEST_CASE("an entry without its digest line fails the check", "[cache]")
+{
+    auto without_header = [](const std::string& text) { return text.substr(text.find('\n') + 1); };
+    CHECK(state_of_edited_entry("no-header", without_header) == CacheEntry::State::failed);
+    auto empty = [](const std::string&) { return std::string(); };
+    CHECK(state_of_edited_entry("empty", empty) == CacheEntry::State::failed);
+}
+
+TEST_CASE("an entry with a garbled digest line fails the check", "[cache]")
+{
+    const std::string text = case_text("cache/divider_entry");
+    const std::string header = text.substr(0, text.find('\n') + 1);
+    REQUIRE(header.size() == 72);
+    REQUIRE(header.substr(0, 7) == "sha256 ");
+    const std::string digest = header.substr(7, 64);
+    std::string upper = digest;
+    for (char& letter : upper)
+        letter = static_cast<char>(std::toupper(static_cast<unsigned char>(letter)));
+    REQUIRE(upper != digest);
+
+    for (const std::string& garbled :
+         {"sha-256 " + digest + "\n", "sha256 " + digest.substr(1) + "\n", "sha256 " + digest + "0\n",
+          "sha256 " + upper + "\n", "sha256  " + digest + "\n", "sha256 " + digest + " \n",
+          "sha256 " + digest.substr(0, 63) + "g\n", "sha256 " + digest + "\r\n"}) {
+        CAPTURE(garbled);
+        auto edit = [&](const std::string& entry) { return replaced(entry, header, garbled); };
+        CHECK(state_of_edited_entry("garbled-header", edit) == CacheEntry::State::failed);
+    }
+}
+
+TEST_CASE("an entry whose content was edited fails the check", "[cache]")
+{
+    auto edit = [](const std::string& text) { return replaced(text, "i_V1=-0.001\n", "i_V1=-0.00103\n"); };
+    CHECK(state_of_edited_entry("edited", edit) == CacheEntry::State::failed);
+}
+
+TEST_CASE("an entry truncated by one byte fails the check", "[cache]")
+{
+    auto truncate = [](const std::string& text) { return text.substr(0, text.size() - 1); };
+    CHECK(state_of_edited_entry("truncated", truncate) == CacheEntry::State::failed);
+    auto extend = [](const std::string& text) { return text + "\n"; };
+    CHECK(state_of_edited_entry("extended", extend) == CacheEntry::State::failed);
+}
+
+TEST_CASE("a cache entry edited by 3% is rejected, run again and rewritten", "[cache]")
+{
+    auto folder = scratch_folder("test-cache/edited-run");
+    auto settings = pool_settings(folder);
+    Cache cache(folder / "cache", "digest", true);
+    Job job = source_job("divider", "1");
+    std::ostringstream progress;
+
+    auto first = run_jobs({job}, settings, cache, progress);
+    REQUIRE(first[0].ok);
+    CHECK_FALSE(first[0].cached);
+    CHECK_FALSE(first[0].entry_rejected);
+    CHECK(first[0].cache_entry.empty());
+    const auto entry = cache.path(cache.key(job.deck));
+    const std::string good = read_text(entry);
+    write_entry(entry, replaced(good, "i_V1=-0.001\n", "i_V1=-0.00103\n"));
+
+    std::ostringstream second_progress;
+    auto second = run_jobs({job}, settings, cache, second_progress);
+    REQUIRE(second[0].ok);
+    CHECK_FALSE(second[0].cached);
+    CHECK(second[0].entry_rejected);
+    CHECK(second[0].cache_entry.empty());
+    CHECK(second[0].rows.at(0).values.at("i_V1") == -0.001);
+    CHECK(read_text(entry) == good);
+    CHECK_THAT(second_progress.str(), StartsWith("[1/1] leakage divider typ_1p20V_25C run ") &&
+                                          EndsWith(" s, cache entry failed its check\n"));
+
+    auto third = run_jobs({job}, settings, cache, progress);
+    REQUIRE(third[0].ok);
+    CHECK(third[0].cached);
+    CHECK_FALSE(third[0].entry_rejected);
+    CHECK(third[0].cache_entry == entry);
+    CHECK(third[0].rows.at(0).values.at("i_V1") == -0.001);
+}
+
+TEST_CASE("an entry that passes its check but no longer parses is rejected and rewritten", "[cache]")
+{
+    auto folder = scratch_folder("test-cache/unparsed");
+    auto settings = pool_settings(folder);
+    Cache cache(folder / "cache", "digest", true);
+    Job job = source_job("divider", "1");
+    std::ostringstream progress;
+
+    REQUIRE(run_jobs({job}, settings, cache, progress)[0].ok);
+    const auto key = cache.key(job.deck);
+    const std::string good = read_text(cache.path(key));
+
+    for (const std::string& content : {std::string("no separator"), pack_output("no rows\n", "")}) {
+        cache.store(key, content);
+        REQUIRE(cache.load(key));
+        auto again = run_jobs({job}, settings, cache, progress);
+        REQUIRE(again[0].ok);
+        CHECK_FALSE(again[0].cached);
+        CHECK(again[0].entry_rejected);
+        CHECK(read_text(cache.path(key)) == good);
+    }
+    CHECK_THAT(progress.str(), ContainsSubstring("cache entry no longer parsed"));
 }
