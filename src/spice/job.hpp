@@ -38,8 +38,6 @@ struct JobResult {
     std::vector<Row> rows;
     std::string output;                         // ngspice stdout and stderr
     double seconds = 0;
-    std::filesystem::path cache_entry;          // the entry read, empty when ngspice ran
-    bool entry_rejected = false;                // an entry failed its check and the job ran again
 };
 
 }

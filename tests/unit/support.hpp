@@ -19,7 +19,7 @@
 
 namespace udl::test {
 
-inline const Corner typical{"typ_1p20V_25C", "mos_tt", 1.2, 25};
+inline const Corner typical{"typ_1p20V_25C", "mos_tt", 1.2, 25, "", 0};
 
 // kit files
 inline std::filesystem::path pdk_root()

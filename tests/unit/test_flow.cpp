@@ -180,14 +180,14 @@ TEST_CASE("a staged cell with one failing state is not published while the other
     fs::create_directories(lib / "typ_1p20V_25C");
     std::ofstream(lib / "typ_1p20V_25C" / "sg13g2_nor2_1.lib") << "stale\n";
 
-    udl::Verdict inv{"sg13g2_inv_1", "typ_1p20V_25C", {}, {}};
+    udl::Verdict inv{"sg13g2_inv_1", "typ_1p20V_25C", {}, {}, {}};
     udl::Item miss;
     miss.check = "playback";
     miss.cell = "sg13g2_nor2_1";
     miss.corner = "typ_1p20V_25C";
     miss.state = "A&B";
     miss.what = "power";
-    udl::Verdict nor{"sg13g2_nor2_1", "typ_1p20V_25C", {}, {miss}};
+    udl::Verdict nor{"sg13g2_nor2_1", "typ_1p20V_25C", {}, {miss}, {}};
 
     int published = udl::publish("tests/cases/publish/stage", lib, {inv, nor});
     CHECK(published == 1);

@@ -20,7 +20,7 @@ namespace {
 
 std::vector<Corner> corners()
 {
-    return {typical, {"slow_1p08V_125C", "mos_ss", 1.08, 125}};
+    return {typical, {"slow_1p08V_125C", "mos_ss", 1.08, 125, "", 0}};
 }
 
 // rows a passing playback of nor2_playback.lib would give, from the datasheet's op values
