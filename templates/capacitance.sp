@@ -16,6 +16,7 @@ x{{{copy}}} {{{nodes}}} {{{cell}}}
 
 {{/copies}}
 .control
+set num_threads=1
 option temp={{{temp}}}
 destroy all
 echo @begin cell={{{cell}}} corner={{{corner}}} analysis=tran

@@ -10,6 +10,7 @@ xdut {{{nodes}}} {{{cell}}}
 {{/sources}}
 
 .control
+set num_threads=1
 {{#temperatures}}
 option temp={{{temp}}}
 {{#states}}

@@ -18,6 +18,7 @@ bpull_{{{index}}} {{{net}}} 0 i = v(pull_on_{{{index}}}) * (v({{{net}}}) - v(pul
 {{/outputs}}
 
 .control
+set num_threads=1
 * each op is kept in a variable, because destroy all clears every vector before the next op
 option temp={{{temp}}}
 {{#states}}

@@ -1,36 +1,36 @@
-udleaksheet playback of {{cell}} at {{corner}}
-.lib cornerMOSlv.lib {{section}}
-.include "{{netlist}}"
-.option method=gear gmin=1e-15 itl1={{itl1}} itl2={{itl2}} itl4={{itl4}}
-.temp {{temperature}}
+* udleaksheet playback {{{cell}}} {{{corner}}}
+.lib cornerMOSlv.lib {{{section}}}
+.include "{{{netlist}}}"
+* gear integration, because the trapezoidal rule leaves the supply current ringing after the edge
+.option method=gear gmin=1e-15 itl1={{{itl1}}} itl2={{{itl2}}} itl4={{{itl4}}}
+.temp {{{temperature}}}
 
-vvdd vdd 0 dc {{vdd}}
+vvdd vdd 0 dc {{{vdd}}}
 vvss vss 0 dc 0
 {{#inputs}}
-v{{node}} {{node}} 0 pwl 0 0
+v{{{node}}} {{{node}}} 0 pwl 0 0
 {{/inputs}}
-x1 {{nodes}} {{cell}}
+x1 {{{nodes}}} {{{cell}}}
 
-* the step may grow to 20 us once the 1 us edge has passed, so a state costs a few
-* hundred points, while each 1 ms averaging window still holds at least 50 of them.
-* gear integration is used because the trapezoidal rule leaves the supply current
-* ringing after the edge.
+* the step may grow to 20 us once the 1 us edge has passed, so a state costs a few hundred
+* points and each 1 ms averaging window still holds at least 50 of them
 .control
+set num_threads=1
 {{#states}}
-echo @begin cell={{cell}} corner={{corner}} state={{index}}
+echo @begin cell={{{cell}}} corner={{{corner}}} state={{{index}}}
 {{#drives}}
-alter @v{{node}}[pwl] = [ 0 {{from}} 1u {{from}} 1.0001u {{to}} ]
+alter @v{{{node}}}[pwl] = [ 0 {{{from}}} 1u {{{from}}} 1.0001u {{{to}}} ]
 {{/drives}}
 destroy all
 tran 1u 5m 0 20u
-let ptotal = -({{power}})
+let ptotal = -({{{power}}})
 meas tran p_early avg ptotal from=3m to=4m
 meas tran p_late avg ptotal from=4m to=5m
 {{#sources}}
-meas tran i_{{node}} avg i(v{{node}}) from=4m to=5m
+meas tran i_{{{node}}} avg i(v{{{node}}}) from=4m to=5m
 {{/sources}}
 let steps = length(time)
-echo @row cell={{cell}} corner={{corner}} state={{index}} p_early=$&p_early p_late=$&p_late{{#sources}} i_{{name}}=$&i_{{node}}{{/sources}} steps=$&steps
+echo @row cell={{{cell}}} corner={{{corner}}} state={{{index}}} p_early=$&p_early p_late=$&p_late{{#sources}} i_{{{name}}}=$&i_{{{node}}}{{/sources}} steps=$&steps
 {{/states}}
 .endc
 .end

@@ -1,37 +1,37 @@
-udleaksheet capacitance playback of {{cell}} at {{corner}}
-.lib cornerMOSlv.lib {{section}}
-.include "{{netlist}}"
-.option gmin=1e-15 itl1={{itl1}} itl2={{itl2}} itl4={{itl4}}
-.temp {{temperature}}
+* udleaksheet capacitance playback {{{cell}}} {{{corner}}}
+.lib cornerMOSlv.lib {{{section}}}
+.include "{{{netlist}}}"
+.option gmin=1e-15 itl1={{{itl1}}} itl2={{{itl2}}} itl4={{{itl4}}}
+.temp {{{temperature}}}
 
-vvdd vdd 0 dc {{vdd}}
+vvdd vdd 0 dc {{{vdd}}}
 vvss vss 0 dc 0
 
-* the pin is stepped through a series resistor and its charge is taken from the
-* drop across it, so no source branch current enters the measurement.
+* the pin is stepped through a series resistor and its charge is taken from the drop
+* across it, so no source branch current enters the measurement
 {{#copies}}
-* pin {{pin}} side {{side}}
-v{{copy}} {{drive}} 0 pwl({{step}})
-r{{copy}} {{drive}} {{pin_node}} {{ohms}}
+* pin {{{pin}}} side {{{side}}}
+v{{{copy}}} {{{drive}}} 0 pwl({{{step}}})
+r{{{copy}}} {{{drive}}} {{{pin_node}}} {{{ohms}}}
 {{#levels}}
-v{{node}} {{node}} 0 dc {{volts}}
+v{{{node}}} {{{node}}} 0 dc {{{volts}}}
 {{/levels}}
-x{{copy}} {{nodes}} {{cell}}
+x{{{copy}}} {{{nodes}}} {{{cell}}}
 
 {{/copies}}
-* a 2 ps step limit resolves the 10 ps edge and the RC of the resistor with the
-* pin, about 30 ps.
+* a 2 ps step limit resolves the 10 ps edge and the RC of the resistor with the pin, about 30 ps
 .control
+set num_threads=1
 destroy all
-echo @begin cell={{cell}} corner={{corner}} analysis=tran
-tran 1p {{stop}} 0 {{max_step}}
+echo @begin cell={{{cell}}} corner={{{corner}}} analysis=tran
+tran 1p {{{stop}}} 0 {{{max_step}}}
 let steps = length(time)
 {{#copies}}
-echo @begin cell={{cell}} corner={{corner}} pin={{pin}} side={{side}}
-let i_{{copy}} = (v({{drive}}) - v({{pin_node}})) / {{ohms}}
-meas tran q_rise_{{copy}} integ i_{{copy}} from={{rise_from}} to={{rise_to}}
-meas tran q_fall_{{copy}} integ i_{{copy}} from={{fall_from}} to={{fall_to}}
-echo @row cell={{cell}} corner={{corner}} pin={{pin}} side={{side}} q_rise=$&q_rise_{{copy}} q_fall=$&q_fall_{{copy}} steps=$&steps
+echo @begin cell={{{cell}}} corner={{{corner}}} pin={{{pin}}} side={{{side}}}
+let i_{{{copy}}} = (v({{{drive}}}) - v({{{pin_node}}})) / {{{ohms}}}
+meas tran q_rise_{{{copy}}} integ i_{{{copy}}} from={{{rise_from}}} to={{{rise_to}}}
+meas tran q_fall_{{{copy}}} integ i_{{{copy}}} from={{{fall_from}}} to={{{fall_to}}}
+echo @row cell={{{cell}}} corner={{{corner}}} pin={{{pin}}} side={{{side}}} q_rise=$&q_rise_{{{copy}}} q_fall=$&q_fall_{{{copy}}} steps=$&steps
 {{/copies}}
 .endc
 .end

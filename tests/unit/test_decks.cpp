@@ -170,3 +170,36 @@ TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
     CHECK(-rise / 1.2 < 10e-15);
     CHECK(std::abs(rise + fall) < 0.05 * std::abs(rise));
 }
+
+namespace {
+
+// the line after .control, or empty when the deck has no control block
+std::string control_opening(const std::string& deck)
+{
+    const std::string mark = "\n.control\n";
+    auto at = deck.find(mark);
+    if (at == std::string::npos)
+        return "";
+    at += mark.size();
+    return deck.substr(at, deck.find('\n', at) - at);
+}
+
+}
+
+TEST_CASE("every characterisation deck holds ngspice to one thread", "[decks]")
+{
+    // ngspice sets two OpenMP threads at circuit setup unless num_threads is set, whatever OMP_NUM_THREADS says
+    const Subckt& nor2 = kit_cells().cell("sg13g2_nor2_1");
+    const std::vector<Job> jobs = {leakage_job(nor2, typical, deck_settings()),
+                                   leakage_sweep_job(nor2, typical, {-40, 125}, deck_settings()),
+                                   logic_job(kit_cells().cell("sg13g2_ebufn_2"), typical, deck_settings()),
+                                   capacitance_job(nor2, typical, deck_settings())};
+    for (const Job& job : jobs) {
+        CAPTURE(job.kind);
+        CHECK(count(job.deck, "\n.control\n") == 1);
+        CHECK(control_opening(job.deck) == "set num_threads=1");
+    }
+
+    CHECK(control_opening("* no control block\nr1 a 0 1k\n.end\n").empty());
+    CHECK(control_opening(source_job("sg13g2_inv_1", "1").deck) == "destroy all");
+}

@@ -503,3 +503,33 @@ TEST_CASE("playback fails a transient over the step limit", "[playback][ngspice]
     CHECK_THAT(results[0].error, ContainsSubstring("steps"));
     CHECK_FALSE(playback_judge(library, datasheet, results[0], corners()).pass());
 }
+
+namespace {
+
+// the line after .control, or empty when the deck has no control block
+std::string control_opening(const std::string& deck)
+{
+    const std::string mark = "\n.control\n";
+    auto at = deck.find(mark);
+    if (at == std::string::npos)
+        return "";
+    at += mark.size();
+    return deck.substr(at, deck.find('\n', at) - at);
+}
+
+}
+
+TEST_CASE("both playback decks hold ngspice to one thread", "[playback][capacitance]")
+{
+    Group nor2 = parse_liberty(case_text("check/nor2_playback.lib"), case_file("check/nor2_playback.lib").string());
+    Group inv =
+        parse_liberty(case_text("check/inv_capacitance.lib"), case_file("check/inv_capacitance.lib").string());
+    const std::vector<Job> jobs = {playback_job(nor2, kit_netlist(), corners(), deck_settings()),
+                                   capacitance_playback_job(inv, kit_netlist(), corners(), deck_settings())};
+    for (const Job& job : jobs) {
+        CAPTURE(job.kind);
+        CHECK(control_opening(job.deck) == "set num_threads=1");
+    }
+
+    CHECK(control_opening("* no control block\nr1 a 0 1k\n.end\n").empty());
+}
