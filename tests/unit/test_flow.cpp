@@ -376,3 +376,89 @@ TEST_CASE("a failing gate withholds the cell it fails", "[flow][stages]")
     CHECK_FALSE(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
     CHECK(gate->seen.empty());
 }
+
+TEST_CASE("a check that fails on cached figures names the cache entries behind them", "[flow][cache]")
+{
+    fs::path build = "build/test-cached";
+    fs::remove_all(build);
+    Outcome first = run("tests/cases/config/cached.toml");
+    REQUIRE(first.status == 0);
+
+    // the inv_1 leakage entry, its supply current in state A half as large again but its digest good
+    fs::path entry;
+    for (const auto& file : fs::recursive_directory_iterator(build / "cache"))
+        if (file.is_regular_file() && read_text(file.path()).find("@row cell=sg13g2_inv_1 corner=typ_1p20V_25C temp=25 "
+                                                                 "state=1 i_VDD=-4.50789E-11") != std::string::npos)
+            entry = file.path();
+    REQUIRE_FALSE(entry.empty());
+    udl::Cache cache(build / "cache", "", true);
+    udl::CacheEntry stored = cache.load(entry.filename().string());
+    REQUIRE(stored);
+    cache.store(entry.filename().string(), replaced(stored.content, "state=1 i_VDD=-4.50789E-11", "state=1 i_VDD=-6.76184E-11"));
+
+    Outcome second = run("tests/cases/config/cached.toml");
+    INFO(second.out << second.err);
+    CHECK(second.status == 1);
+    CHECK_THAT(second.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: playback fails on A"));
+    CHECK_THAT(second.out, ContainsSubstring("from cache entries " + entry.string()));
+    CHECK_THAT(second.out, ContainsSubstring("cache: 5 read, 0 run, 0 failed their content check"));
+    fs::remove_all(build);
+}
+
+TEST_CASE("a cache entry edited without its digest is run again and counted in the summary", "[flow][cache]")
+{
+    fs::path build = "build/test-cached-edit";
+    fs::remove_all(build);
+    Outcome first = run("tests/cases/config/cached_edit.toml");
+    REQUIRE(first.status == 0);
+    std::string published = read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib");
+
+    // the value edited by 3% in place, as a stray edit would
+    fs::path entry;
+    for (const auto& file : fs::recursive_directory_iterator(build / "cache"))
+        if (file.is_regular_file() && read_text(file.path()).find("i_VDD=-3.38823E-11") != std::string::npos)
+            entry = file.path();
+    REQUIRE_FALSE(entry.empty());
+    std::string text = replaced(read_text(entry), "i_VDD=-3.38823E-11", "i_VDD=-3.48823E-11");
+    fs::remove(entry);
+    std::ofstream(entry, std::ios::binary) << text;
+
+    Outcome second = run("tests/cases/config/cached_edit.toml");
+    INFO(second.out << second.err);
+    CHECK(second.status == 0);
+    CHECK_THAT(second.out, ContainsSubstring("cache: 4 read, 1 run, 1 failed their content check and ran again"));
+    CHECK(read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib") == published);
+    CHECK(read_text(entry).find("i_VDD=-3.38823E-11") != std::string::npos);
+    fs::remove_all(build);
+}
+
+TEST_CASE("a corner the kit ships no Liberty of stops the run unless it gives a reason", "[flow][kit]")
+{
+    fs::remove_all("build/test-corner-foo");
+    Outcome foo = run("tests/cases/config/corner_foo.toml");
+    CHECK(foo.status == 2);
+    CHECK_THAT(foo.err, ContainsSubstring("corner_foo.toml:6: corner foo has no kit Liberty at "));
+    CHECK_THAT(foo.err, ContainsSubstring("sg13g2_stdcell_foo.lib"));
+    CHECK_FALSE(fs::exists("build/test-corner-foo"));
+
+    fs::remove_all("build/test-shipped-reference");
+    Outcome shipped = run("tests/cases/config/shipped_without_reference.toml");
+    CHECK(shipped.status == 2);
+    CHECK_THAT(shipped.err, ContainsSubstring("shipped_without_reference.toml:6: corner typ_1p20V_25C has "
+                                              "no_kit_reference, but the kit ships "));
+    CHECK_FALSE(fs::exists("build/test-shipped-reference"));
+}
+
+TEST_CASE("the kit report of a corner without a reference prints its reason", "[flow][kit]")
+{
+    fs::remove_all("build/test-unshipped");
+    Outcome outcome = run("tests/cases/config/unshipped_corner.toml");
+    INFO(outcome.out << outcome.err);
+    CHECK(outcome.status == 0);
+    std::string report = "kit comparison typ_1p20V_125C: not compared, no kit reference (the kit ships typical "
+                         "Liberty at 25 degC only)\n";
+    CHECK(read_text("build/test-unshipped/reports/kit_typ_1p20V_125C.txt") == report);
+    CHECK_THAT(outcome.out, ContainsSubstring(report));
+    CHECK(fs::exists("build/test-unshipped/lib/typ_1p20V_125C/sg13g2_inv_1.lib"));
+    fs::remove_all("build/test-unshipped");
+}
