@@ -2,11 +2,12 @@ Design review
 =============
 
 Each row is a case in which the design, as first planned, would write a wrong
-model or pass one that is wrong. Rows D1 to D11 come from the review of the
-architecture made before the design work. Rows R1 and R2 come from a second
-reading of the plan, and rows R3 to R6 were found while the first cells were
-built. The last column names the test (by its Catch2 name) or the run that
-shows the fix holds. A row whose part is not built yet names its pending row in
+model, pass one that is wrong, or lose or misplace a file. Rows D1 to D16 come
+from the reviews of the architecture, R1 and R2 from a second reading of the
+plan, R3 to R6 from building the first cells, and R7 to R15 from probing the
+landed tool (at commit 9acc09b). Each test of R7 to R15 fails on 9acc09b. The
+last column names the test (by its Catch2 name) or the run that shows the fix
+holds. A row whose part is not built yet names its pending row in
 ``signoff/pending``.
 
 .. list-table::
@@ -57,7 +58,7 @@ shows the fix holds. A row whose part is not built yet names its pending row in
      - A failed sweep point at -55 degC removed the -40 degC Liberty.
      - medium
      - The sweep is a job of its own (``leakage_sweep``).
-     - "leakage sweep runs one state list a temperature"; the sweep stage is
+     - "leakage sweep runs one state list per temperature"; the sweep stage is
        not built yet (``spec:stage:temperature_sweep``)
    * - D6
      - A relative settle test per source divides zero by zero for every source
@@ -97,6 +98,48 @@ shows the fix holds. A row whose part is not built yet names its pending row in
      - medium
      - Playback compares every source's current with the datasheet.
      - "playback judge limits"; the default run (all 14 states, every source)
+   * - D12
+     - The one-cell samples without timing groups cannot be mapped by Yosys
+       and ABC, so the sta check would publish nothing.
+     - high
+     - A mapping library per corner in one file, and ABC with
+       ``+strash;map``.
+     - not built yet: ``spec:stage:sta``
+   * - D13
+     - ngspice 45 picks two threads at circuit setup whatever
+       OMP_NUM_THREADS says, so two workers on CI's two cores run four
+       threads.
+     - medium
+     - Every template sets ``set num_threads=1`` as the first line of its
+       control block, and ``bench/run`` holds the tool to two cores with
+       taskset.
+     - "every characterisation deck holds ngspice to one thread"; "both
+       playback decks hold ngspice to one thread"; ``make bench``
+   * - D14
+     - Seven cells at seven corners with the sweep cost at least 362 s of CPU,
+       so the 3-minute cold budget on two workers cannot be met by splitting
+       alone.
+     - medium
+     - Small capacitance steps only around each edge, the capacitance
+       playback split per pin, and the budget measured on two cores.
+     - not built yet: ``spec:budget:default_run``
+   * - D15
+     - A stage list that publishes only when every stage passed would let a
+       report (the sweep or the model) withhold a passing cell.
+     - medium
+     - Each stage is a gate or a report. Gates run on build/stage and decide
+       publishing. Reports run after publishing on the published cells, and
+       the flow gives them no path to build/lib.
+     - "a failing report runs after publishing, withholds nothing and leaves
+       build/lib alone"; "a failing gate withholds the cell it fails"
+   * - D16
+     - A disabled sg13g2_ebufn_2 driving an input makes OpenSTA charge the
+       whole cell_leakage_power, and the project's evaluator has no state for
+       it.
+     - medium
+     - Three-state outputs drive primary outputs only, and the evaluator
+       fails on an input that is Z or unknown.
+     - not built yet: ``spec:stage:sta``
    * - R1
      - ``run`` published a corner once read-back and playback passed, so a
        corner 55% off the kit stayed in build/lib.
@@ -145,3 +188,94 @@ shows the fix holds. A row whose part is not built yet names its pending row in
      - medium
      - Lines are split on both line feed and carriage return.
      - "parser splits lines on carriage returns"
+   * - R7
+     - A cache entry whose value was edited by 3% (sg13g2_inv_1's i_VDD in
+       state !A) was published with exit 0, because entries carried no
+       content check and the change is under the playback bound.
+     - high
+     - Each entry starts with the SHA-256 of its content and is checked on
+       read. A mismatch deletes the entry, runs the job again and is counted
+       in the run's summary.
+     - "a cache entry edited by 3% is rejected, run again and rewritten"; "a
+       cache entry edited without its digest is run again and counted in the
+       summary"
+   * - R8
+     - A check that failed on figures read from the cache did not say which
+       entries they came from, so the user could not know what to clear.
+     - low
+     - The summary line of a failing cell names every cache entry behind its
+       figures, from characterisation and from the gates.
+     - "a check that fails on cached figures names the cache entries behind
+       them"
+   * - R9
+     - Two runs in one build folder at once failed with misleading row errors
+       and, after a good run, removed every published Liberty file.
+     - high
+     - A flock on ``build/udleaksheet.lock``, which holds the owner's process
+       id. A second run stops before it writes anything and names the lock
+       and that process.
+     - "a run in a locked build folder stops at once, names the holder and
+       touches nothing"; "a second run started during a first one exits at
+       once and the first publishes"
+   * - R10
+     - A corner named ``../../../escape`` wrote Liberty files outside the
+       build folder.
+     - high
+     - Cell and corner names may hold only letters, digits and underscores,
+       and any other name is refused at its file and line.
+     - "a cell name with any other character is rejected at its line"; "a
+       corner name with any other character is rejected at its line"
+   * - R11
+     - A corner whose name matched no kit Liberty (``foo``) was published
+       with the kit comparison skipped.
+     - high
+     - A corner without a kit Liberty must give ``no_kit_reference`` with a
+       reason, which its kit report prints. Otherwise the run stops before
+       writing and names the missing file. The key on a corner the kit ships
+       is refused too.
+     - "a corner the kit ships no Liberty of stops the run unless it gives a
+       reason"; "the kit report of a corner without a reference prints its
+       reason"
+   * - R12
+     - ``udleaksheet run --config FILE`` exited with 109, because options
+       were accepted only before the command.
+     - low
+     - Options are accepted before and after the command.
+     - "options are accepted after the command"; "every option is accepted
+       after the command"
+   * - R13
+     - Files of cells no longer configured stayed in build/lib and
+       build/datasheet, and ``.partial`` files of a killed run were never
+       removed.
+     - medium
+     - After publishing, every file in build/lib, build/stage and
+       build/datasheet that belongs to no configured cell and corner is
+       removed with a printed line. Leftover ``.partial`` files are removed
+       at the start of a run.
+     - "a run removes files of cells no longer configured and leftovers of a
+       killed run"
+   * - R14
+     - The kit rows of ``build/reports/checks.txt`` printed a bound of 0.4
+       and a pass on every state, although the gate is the corner's median,
+       and the table's columns slipped for ``cell_leakage_power``.
+     - low
+     - State rows print the error alone, and one row per corner gives the
+       median, its bound and the verdict. Column widths follow the longest
+       entry.
+     - "kit state rows print their error alone and the corner row its
+       median"; "checks table keeps its columns aligned for a long figure
+       name"
+   * - R15
+     - Nine mutants of src survived a draw of 24 (seed 1219).
+     - medium
+     - Eight are killed by new tests, and one reading of the escaped-quote
+       mutant in the Liberty reader cannot be told apart by any input, so it
+       is listed as ``spec:mutant:src/liberty/tree.cpp@150``.
+     - "parser fails a row that gives a tag or a value twice"; "datasheet
+       table marks only the worst and the least row"; "sum of products finds
+       the four-term cover of a cyclic function"; "an escaped quote stays
+       inside a quoted string"; "a header in watts prints powers in watts";
+       "worst errors name the item nearest its bound, in either order"; "kit
+       comparison histogram bins signed errors by tens of percent"; "a slash
+       or star that opens no comment is part of a word"; "a wait for ngspice
+       that a signal interrupts goes on"

@@ -45,13 +45,39 @@ A run goes through the stages below. Each stage has its own folder under
      - ``src/app``
      - ``build/lib``, ``build/datasheet``
 
+Cell logic (state indices, input levels, when strings, side states and the
+minimised sum of products) is a module of its own in ``src/logic``, and SHA-256
+and the splitting of a launcher command sit in ``src/common``, so no stage
+includes a later one.
+
+Every stage after characterisation has the same shape. It turns the staged
+cells of one corner into jobs for the pool and judges the finished jobs into a
+report of items, one row per cell, corner, state and figure with the written
+and measured values, the bound and the verdict. A stage is either a gate or a
+report, and the lists of both are in ``src/check/stages.cpp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - role
+     - stages
+     - runs on
+   * - gate
+     - read-back, playback, capacitance playback, kit
+     - ``build/stage``, before anything is published; a failing item withholds its cell, and an item without a cell withholds its whole corner
+   * - report
+     - none yet (the temperature sweep and the stack model)
+     - the published cells, after publishing; a miss is printed and never changes ``build/lib``
+
 Every file is written to ``build/stage`` first. A cell and corner is copied to
-``build/lib`` only when every one of its states ran and every check passed on
-it, and when its corner passed the kit comparison. A cell that fails is left
-out whole, its published file from an earlier run is removed, and the run
-prints the failing state and its error. A single state is never dropped,
-because OpenSTA charges the whole cell_leakage_power to an instance whose state
-has no when string.
+``build/lib`` only when every one of its states ran and every gate passed on
+it. A cell that fails is left out whole, its published file from an earlier
+run is removed, and the run prints the failing state and its error. A single
+state is never dropped, because OpenSTA charges the whole cell_leakage_power to
+an instance whose state has no when string. After publishing, every file in
+``build/lib``, ``build/stage`` and ``build/datasheet`` that belongs to no
+configured cell and corner is removed, and a line is printed for each.
 
 Commands
 --------
@@ -65,15 +91,22 @@ Commands
    * - ``udleaksheet run``
      - characterise into ``build/stage``, check there, publish
    * - ``udleaksheet check [WHICH]``
-     - run the checks again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit`` or ``all``)
+     - run the gates again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit`` or ``all``)
 
 Both take ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
-``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``. ``run`` also takes
-``--split-states``, which runs each leakage, logic and playback state in an
-ngspice process of its own and is used only by the benchmark. A verb exits
-with 0 when every cell and corner passed, 1 when a run, parse or check failed,
-and 2 when the configuration or the kit cannot be read. A configuration or kit
-fault is found before any file is written.
+``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``, before or after the
+command. ``run`` also takes ``--split-states``, which runs each leakage, logic
+and playback state in an ngspice process of its own and is used only by the
+benchmark. A command exits with 0 when every cell and corner passed, 1 when a
+run, parse or check failed or the build folder is locked, and 2 when the
+configuration or the kit cannot be read. A configuration or kit fault is found
+before any file is written.
+
+A run holds a lock on ``build/udleaksheet.lock`` (flock), which records its
+process id. A second run in the same build folder stops at once with an error
+that names the lock and that process, and writes nothing. At the start of a
+run, ``.partial`` files left by a run that was killed while writing are
+removed.
 
 Configuration
 -------------
@@ -87,17 +120,19 @@ Configuration
    * - key
      - meaning
    * - ``cells``
-     - cell names of ``sg13g2_stdcell``
+     - cell names of ``sg13g2_stdcell``, of letters, digits and underscores
    * - ``kit.name``
      - ``ihp-sg13g2``, the only kit supported
    * - ``[[corner]]`` ``name``
-     - named after the kit's Liberty (``typ_1p20V_25C``)
+     - named after the kit's Liberty (``typ_1p20V_25C``), of letters, digits and underscores
    * - ``[[corner]]`` ``section``
      - model section of ``cornerMOSlv.lib`` (``mos_tt``)
    * - ``[[corner]]`` ``vdd``
      - supply in V
    * - ``[[corner]]`` ``temperature``
      - degC
+   * - ``[[corner]]`` ``no_kit_reference``
+     - the reason, for a corner the kit ships no Liberty of (``typ_1p20V_125C``)
    * - ``run.jobs``
      - ngspice workers (2)
    * - ``run.build``
@@ -113,9 +148,11 @@ Configuration
    * - ``limits.max_steps``
      - time points a transient may take (200000)
 
-An unknown key, a malformed file, an unknown cell, a missing kit file or a
-missing ngspice stops the run with a message that names the file and line, or
-the path.
+An unknown key, a malformed file, a name with another character, an unknown
+cell, a missing kit file or a missing ngspice stops the run with a message that
+names the file and line, or the path. A corner whose kit Liberty
+(``sg13g2_stdcell_CORNER.lib``) does not exist stops the run too, unless it
+gives ``no_kit_reference``, and the key is refused on a corner the kit ships.
 
 Decks and runs
 --------------
@@ -124,8 +161,10 @@ Each deck is written from a Mustache template in ``templates/``. It has a title
 line, sets ``.option gmin=1e-15`` and the iteration limits, loads the model
 section with ``.lib cornerMOSlv.lib``, and holds a copy of the cell's subcircuit
 from ``sg13g2_stdcell.spice``, so that the deck text alone determines the
-circuit. The playback decks include the kit netlist by path instead. Every op,
-ac or tran follows ``destroy all``, so a failed analysis leaves no vector of an
+circuit. The playback decks include the kit netlist by path instead. The first
+line of every control block is ``set num_threads=1``, because ngspice 45 picks
+two threads at circuit setup whatever ``OMP_NUM_THREADS`` says. Every op or
+tran follows ``destroy all``, so a failed analysis leaves no vector of an
 earlier state behind.
 
 .. list-table::
@@ -137,13 +176,13 @@ earlier state behind.
    * - ``leakage.sp``
      - one cell and corner: for each temperature and state, alter the input sources, op, print every source current and net voltage
    * - ``logic.sp``
-     - one cell and corner: three ops a state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
+     - one cell and corner: three ops per state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
    * - ``capacitance.sp``
-     - one cell and corner: one copy of the cell a pin and side state, a 100 ps ramp at 0.5 ns and back at 2.5 ns, 2 ps maximum step
+     - one cell and corner: one copy of the cell per pin and side state, a 100 ps ramp at 0.5 ns and back at 2.5 ns, 2 ps maximum step
    * - ``playback.sp``
-     - one staged Liberty: a 5 ms Gear transient a state
+     - one staged Liberty: a 5 ms Gear transient per state
    * - ``playback_capacitance.sp``
-     - one staged Liberty: a step through 10 kOhm a pin and side state
+     - one staged Liberty: a step through 10 kOhm per pin and side state
 
 Each result line is ``@row`` followed by tags (cell, corner, temp, state, pin,
 side) and named values, and each block starts with an ``@begin`` line. A job
@@ -155,16 +194,21 @@ kind, cell, corner and state. A failed job gives no value.
 
 Jobs run on a fixed number of workers, each with its own folder
 ``build/runs/worker-N`` holding the deck and a copy of the kit's ``.spiceinit``.
-ngspice runs as ``LAUNCHER ngspice -b deck.sp`` with ``PDK=ihp-sg13g2`` and
-``OMP_NUM_THREADS=1``. stdout and stderr are kept apart, because ngspice's notes
-on stderr otherwise land inside result rows.
+ngspice runs as ``LAUNCHER ngspice -b deck.sp`` with ``PDK=ihp-sg13g2``. stdout
+and stderr are kept apart, because ngspice's notes on stderr otherwise land
+inside result rows.
 
 The cache key is the SHA-256 of the deck text and the kit digest. The digest
 covers ``.spiceinit``, every file under ``libs.tech/ngspice/models`` and
 ``libs.tech/ngspice/osdi``, ``sg13g2_stdcell.spice`` and the version line of the
 ngspice that the launcher runs. Only passed jobs are stored, by writing a
-temporary file and renaming it, and an entry that no longer parses is deleted
-and run again.
+temporary file and renaming it. An entry (``build/cache/KE/KEY``) is the line
+``sha256 DIGEST`` followed by the ngspice output it covers, and it is checked
+on every read. An entry that fails the check or no longer parses is deleted and
+run again, and the run's summary counts it
+(``cache: 15 read, 0 run, 0 failed their content check and ran again``). When a
+cell fails, its summary line names every cache entry behind its figures, so
+that the user knows what to clear.
 
 Figures
 -------
@@ -240,7 +284,7 @@ copied from the kit's typical Liberty. ``nom_process``, ``nom_temperature`` and
 corner, and the operating_conditions group and default_operating_conditions are
 named after the corner, so that a deck written from the Liberty finds its model
 section through the configuration's corner table. The cell has its area from
-the LEF, pg_pin groups VDD and VSS, one leakage_power group a state with a when
+the LEF, pg_pin groups VDD and VSS, one leakage_power group per state with a when
 string naming every input and ``related_pg_pin : VDD``, cell_leakage_power, and
 pins with direction, related power and ground pins, capacitance, rise and fall
 capacitance, and function. Powers carry 4 decimals in pW and capacitances 7 in
@@ -268,19 +312,19 @@ The checks run on ``build/stage`` before anything is published.
      - ``playback_capacitance.sp`` is written from the Liberty alone. Each pin is stepped through 10 kOhm with the same edge times as the characterisation, and the charge of each edge is integrated from the resistor's node voltages.
      - 3% for each of rise, fall and capacitance
    * - kit
-     - Each written state is matched to the kit's leakage_power group whose when string holds for it. A state that no kit group or two groups hold for fails.
+     - Each written state is matched to the kit's leakage_power group whose when string holds for it. A state that no kit group or two groups hold for fails. A corner with ``no_kit_reference`` is not compared, and its report gives the reason.
      - median at most 40% at each corner
 
 ``build/reports/checks.txt`` lists every item with its written and measured
-value and bound, and ends with the worst playback and capacitance errors.
-``build/reports/kit_CORNER.txt`` holds the kit histogram.
+value, their relative error, the bound and the verdict, and ends with the worst
+playback and capacitance errors as a share of their bounds. A kit row of a state
+gives its error alone, because the gate is the corner's median, which has a row
+of its own (cell ``*``) with its bound and verdict. Read-back rows have the
+bound ``exact``. ``build/reports/kit_CORNER.txt`` holds the kit histogram, in
+bins of 10%.
 
-An AC admittance swept over the DC bias was tried first as the second
-capacitance method. It cannot tell a rising from a falling edge, and in the
-default run it read, for sg13g2_nand3_1 pin A, 2.742 fF against a rise of 2.629 fF, because the
-net between XN0 and XN1 floats when B or C is low and is charged from Y only on
-the rising edge. The step method keeps the edge history of the
-characterisation deck.
+The step method keeps the edge history of the characterisation deck, which an
+AC admittance cannot (row R3 of the design review).
 
 Results at typ_1p20V_25C
 ------------------------
@@ -322,10 +366,14 @@ Outputs
      - the characterisation record
    * - ``build/stage/CORNER/CELL.csv``
      - the staged datasheet rows
+   * - ``build/stage/CORNER/CELL.cache``
+     - the cache entries its characterisation was read from
+   * - ``build/udleaksheet.lock``
+     - the lock of the running command and its process id
    * - ``build/lib/CORNER/CELL.lib``
      - the published Liberty
    * - ``build/datasheet/CELL.rst``
-     - the datasheet of a published cell, one table a corner
+     - the datasheet of a published cell, one table per corner
    * - ``build/datasheet/leakage.csv``
      - every published state and source
    * - ``build/reports/``
@@ -349,6 +397,7 @@ Benchmark
 ---------
 
 ``make bench`` runs the default job with a cold cache, with a warm cache, and
-with one ngspice process a state, and writes ``build/reports/benchmark.rst``.
-The figures of the last run are in ``doc/benchmark.rst``.
+with one ngspice process per state, with the tool held to two cores by
+taskset as on CI, and writes ``build/reports/benchmark.rst``. The figures of
+the last run are in ``doc/benchmark.rst``.
 
