@@ -38,14 +38,14 @@ struct Setup {
     Netlist netlist;
     std::map<std::string, double> areas;
     LibertyHeader header;
-    std::map<std::string, std::shared_ptr<const Group>> kit_libraries;   // by corner, none when not shipped
+    std::map<std::string, std::shared_ptr<const Group>> kit_libraries;   // by corner, if shipped
     std::string digest;
     fs::path stage, lib, datasheet, reports;
     DeckSettings decks;
     PoolSettings pool;
 };
 
-// everything that can fail on bad input is read here, before any file is written
+// all input, before any write
 Setup prepare(const Options& options)
 {
     Setup setup;
@@ -119,7 +119,7 @@ std::string key(const std::string& corner, const std::string& cell)
 
 using Verdicts = std::map<std::string, Verdict>;
 
-// cache use over the whole command
+// cache counts of the command
 struct Tally {
     int read = 0, run = 0, rejected = 0;
 
@@ -155,7 +155,7 @@ std::vector<JobResult> run_batch(const Setup& setup, const Batch& batch, Tally& 
     return results;
 }
 
-// every configured cell and corner, characterised and written to build/stage
+// characterise into build/stage
 std::vector<StagedCell> characterise_all(const Setup& setup, const std::string& command, Tally& tally,
                                          Verdicts& verdicts, std::ostream& out)
 {
@@ -220,8 +220,7 @@ void fail_corner(Verdicts& verdicts, const StageContext& context, const std::str
         verdicts[key(cell->corner, cell->cell)].reasons.push_back(reason);
 }
 
-// Runs every stage at every corner, the jobs of all of them in one pool call. A gate's failures
-// go to the verdicts of its cells, a row without a cell to every cell of its corner.
+// all stages, one pool call
 std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedCell*>& cells, const Stages& stages,
                              bool gates, Tally& tally, Verdicts& verdicts, std::ostream& out, std::ostream& err)
 {
@@ -348,7 +347,7 @@ void remove_file(const fs::path& file, const std::string& why, std::ostream& out
     out << "removed " << file.string() << ": " << why << "\n";
 }
 
-// leftovers of a run that was killed while writing
+// partials of a killed run
 void remove_partials(const Setup& setup, std::ostream& out)
 {
     for (const fs::path& folder : {setup.stage, setup.lib, setup.datasheet, setup.reports}) {
@@ -363,7 +362,7 @@ void remove_partials(const Setup& setup, std::ostream& out)
     }
 }
 
-// every file below folder that keep does not name is removed, and so is every emptied folder
+// remove all but keep
 void keep_only(const fs::path& folder, const std::set<fs::path>& keep, std::ostream& out)
 {
     if (!fs::is_directory(folder))
@@ -513,7 +512,7 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err, co
         write_datasheets(setup, list, staged);
         remove_unconfigured(setup, out);
 
-        // reports see only what was published
+        // reports on published cells only
         std::vector<const StagedCell*> passed;
         for (const StagedCell& cell : staged)
             if (verdicts[key(cell.corner, cell.cell)].pass())

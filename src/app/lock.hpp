@@ -4,10 +4,10 @@
 
 namespace udl {
 
-// flock on BUILD/udleaksheet.lock, which holds the owner's process id
+// exclusive flock on BUILD/udleaksheet.lock
 class BuildLock {
 public:
-    explicit BuildLock(const std::filesystem::path& build);   // throws Error naming the lock and its holder
+    explicit BuildLock(const std::filesystem::path& build);   // throws Error naming the holder
     ~BuildLock();
     BuildLock(const BuildLock&) = delete;
     BuildLock& operator=(const BuildLock&) = delete;
@@ -15,7 +15,7 @@ public:
     const std::filesystem::path& file() const { return file_; }
 
 private:
-    std::filesystem::path file_;
+    std::filesystem::path file_;                  // holds the owner's process id
     int descriptor_ = -1;
 };
 

@@ -11,7 +11,7 @@ int main(int argc, char** argv)
     CLI::App app{"static leakage of sg13g2 standard cells in ngspice"};
     app.require_subcommand(1);
 
-    // options before or after the command
+    // options around the command
     app.fallthrough();
 
     udl::Options options;
@@ -23,7 +23,7 @@ int main(int argc, char** argv)
     app.add_option("--jobs", jobs, "ngspice workers");
     app.add_option("--cache", cache, "cache folder");
     app.add_flag("--no-cache", options.no_cache, "run every job, store nothing");
-    app.add_flag("--split-states", options.split_states, "one ngspice process a state (benchmark)");
+    app.add_flag("--split-states", options.split_states, "one ngspice process per state (benchmark)");
     app.add_option("--launcher", launcher, "prefix for each ngspice process, e.g. \"srun --ntasks=1\"");
 
     CLI::App* run = app.add_subcommand("run", "characterise, check in build/stage, publish to build/lib");

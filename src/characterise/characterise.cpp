@@ -36,7 +36,7 @@ std::string tag(const Row& row, const std::string& key)
     return found == row.tags.end() ? std::string() : found->second;
 }
 
-// rows of another cell, corner or temperature belong to another job
+// rows of this job
 bool belongs(const Row& row, const Context& context, bool check_temperature)
 {
     auto cell = row.tags.find("cell");
@@ -58,7 +58,7 @@ bool belongs(const Row& row, const Context& context, bool check_temperature)
     return true;
 }
 
-// one row a state index; a garbled or repeated index fails
+// one row per state index
 std::vector<const Row*> rows_by_state(const std::vector<Row>& rows, const Context& context,
                                       unsigned count, const std::string& kind, bool check_temperature)
 {
@@ -179,7 +179,7 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
     auto leakage_rows = rows_by_state(leakage, context, count, "leakage", true);
     auto logic_rows = rows_by_state(logic, context, count, "logic", false);
 
-    // per-state currents, power and output
+    // states
     for (unsigned index = 0; index < count; ++index) {
         StateResult state;
         state.index = index;
@@ -226,7 +226,7 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
         result.states.push_back(std::move(state));
     }
 
-    // function and three-state condition
+    // function and three-state
     for (const std::string& output : cell.outputs) {
         std::vector<bool> high(count), floating(count);
         bool any_floating = false;
@@ -241,7 +241,7 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
             result.three_state[output] = sum_of_products(floating, cell.inputs);
     }
 
-    // pin capacitance: inputs on every side, a three-state output in each of its Z states
+    // pin capacitance
     std::map<std::string, std::map<unsigned, const Row*>> charge_rows;
     for (const Row& row : capacitance) {
         if (!belongs(row, context, false))

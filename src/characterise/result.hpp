@@ -7,19 +7,19 @@
 
 namespace udl {
 
-// SI units throughout: V, A, W, F
+// V, A, W, F throughout
 struct SourceCurrent {
-    std::string name;      // VDD, VSS, or an input pin
+    std::string name;      // VDD, VSS or an input
     double volts = 0;
-    double delivered = 0;  // current the source delivers into the cell: minus ngspice's branch current
+    double delivered = 0;  // into the cell, the negated ngspice branch current
 };
 
 struct StateResult {
     unsigned index = 0;                      // bit (n-1-i) is input i
-    std::string when;                        // "!A&B"
-    std::vector<SourceCurrent> sources;      // VDD, VSS, then inputs in port order
+    std::string when;                        // e.g. "!A&B"
+    std::vector<SourceCurrent> sources;      // VDD, VSS, then inputs
     double power = 0;                        // sum of volts times delivered
-    std::map<std::string, double> nets;      // outputs and inner nets, V
+    std::map<std::string, double> nets;      // outputs and inner nets
     std::map<std::string, char> outputs;     // '0', '1' or 'Z'
 
     const SourceCurrent& source(const std::string& name) const;
@@ -28,9 +28,9 @@ struct StateResult {
 };
 
 struct SideCapacitance {
-    unsigned side = 0;                       // state index with the pin's bit clear
-    std::string when;                        // side inputs only, "!B&C"; "" for a one-input cell
-    double rise = 0;                         // F
+    unsigned side = 0;                       // state with the pin clear
+    std::string when;                        // side inputs only, e.g. "!B&C"
+    double rise = 0;
     double fall = 0;
 };
 
@@ -48,15 +48,15 @@ struct CellResult {
     std::string section;
     double vdd = 0;
     double temperature = 0;
-    double area = 0;                         // um2 from the LEF
+    double area = 0;                         // um2
     std::vector<std::string> inputs;
     std::vector<std::string> outputs;
-    std::vector<StateResult> states;         // every state, index order
-    std::map<std::string, std::string> functions;     // output -> minimised sum of products
-    std::map<std::string, std::string> three_state;   // output -> sum of products of its Z states
-    std::vector<PinCapacitance> pins;        // inputs in port order, then a three-state output (driver off)
+    std::vector<StateResult> states;         // index order
+    std::map<std::string, std::string> functions;     // by output
+    std::map<std::string, std::string> three_state;   // Z condition by output
+    std::vector<PinCapacitance> pins;        // inputs, then a three-state output
 
-    double leakage_mean() const;             // W, cell_leakage_power
+    double leakage_mean() const;             // cell_leakage_power
     const StateResult& state(unsigned index) const;
 };
 

@@ -56,7 +56,7 @@ double median(std::vector<double> values)
 
 namespace {
 
-// "p" -> 1e-12; false on anything else
+// SI prefix to scale
 bool prefix_scale(const std::string& prefix, double& scale)
 {
     static const std::pair<const char*, double> prefixes[] = {
@@ -83,7 +83,7 @@ std::string trim(const std::string& text)
     return begin == std::string::npos ? std::string() : text.substr(begin, end - begin + 1);
 }
 
-// "1pW" with unit "w", or the pair ("1", "pf") with unit "f"
+// e.g. "1pW" or ("1", "pf")
 bool unit_scale(const std::string& number, const std::string& rest, char unit, double& scale)
 {
     std::string text = trim(number);

@@ -20,7 +20,7 @@ using kainjow::mustache::data;
 
 namespace {
 
-// pin step with 10 ps edges at 0.5 ns and 2.5 ns, each edge integrated over 2 ns
+// pin step
 constexpr double rise_start = 0.5e-9;
 constexpr double fall_start = 2.5e-9;
 constexpr double edge_seconds = 10e-12;
@@ -42,7 +42,7 @@ std::string side_label(unsigned side, std::size_t pin, const std::vector<std::st
     return when.empty() ? "no side inputs" : when;
 }
 
-// every signal node of one copy gets the copy's suffix, the supplies stay shared
+// suffixed nodes, shared supplies
 std::string copy_nodes(const std::string& nodes, const std::string& copy)
 {
     std::istringstream words(nodes);
@@ -164,7 +164,7 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
             const std::string& name = inputs[pin];
             std::string label = prefix + " pin " + name;
 
-            // mean over the sides of each edge; the current into the pin is positive on the rise
+            // mean over the sides
             std::string problem;
             if (!result.ok)
                 problem = "the run failed: " + result.error;

@@ -16,7 +16,7 @@ namespace udl {
 
 namespace {
 
-// errors beyond +100% share the last bin
+// beyond +100% in last bin
 constexpr int top_bin = 10;
 
 std::string histogram(const std::string& corner, const std::vector<double>& errors, std::size_t states,
@@ -84,7 +84,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
             std::vector<std::string> inputs = input_pins(cell);
             double unit = leakage_unit(library);
 
-            // written functions, for kit when strings that name an output
+            // written functions for kit whens
             std::map<std::string, BoolExpr> functions;
             for (const Group* pin : cell.children("pin")) {
                 const Attribute* function = pin->attribute("function");
@@ -177,7 +177,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
     std::size_t states = report.items.size();
     comparison.median = magnitudes.empty() ? std::numeric_limits<double>::quiet_NaN() : median(magnitudes);
 
-    // the gate is the corner's median
+    // median row gates the corner
     Item& middle = add_item(report, "kit", "", corner, "", "median", "");
     middle.written = comparison.median;
     middle.measured = std::numeric_limits<double>::quiet_NaN();

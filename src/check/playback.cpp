@@ -35,7 +35,7 @@ std::string node_of(const std::string& pin)
     return node;
 }
 
-// one leakage_power group and the single input state its when holds for
+// leakage_power group and state
 struct PlayedState {
     const Group* group = nullptr;
     std::string when;
@@ -234,7 +234,7 @@ Report playback_judge(const Group& library, const std::vector<DatasheetRow>& dat
         double unit = leakage_unit(library);
         std::string prefix = "playback " + cell_name + " " + corner_name;
 
-        // datasheet rows of this cell and corner, by state and source
+        // datasheet rows of this cell
         std::map<std::pair<unsigned, std::string>, std::vector<const DatasheetRow*>> rows;
         std::map<std::string, std::vector<unsigned>> decoded;
         for (const DatasheetRow& row : datasheet) {

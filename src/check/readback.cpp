@@ -20,7 +20,7 @@ std::string fixed(double value, int decimals)
     return fmt::format("{:.{}f}", value, decimals);
 }
 
-// the written value must be the exact value printed at the writer's precision
+// equal at the writer's precision
 bool printed_equal(double written, double exact, int decimals)
 {
     double printed = std::strtod(fixed(exact, decimals).c_str(), nullptr);

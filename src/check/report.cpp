@@ -29,7 +29,7 @@ std::string checks_table(const std::vector<Item>& items)
         std::string error = "-";
         if (std::isfinite(item.measured) && item.measured != 0 && !item.unit.empty())
             error = fmt::format("{:+.3f}%", 100 * (item.written - item.measured) / std::fabs(item.measured));
-        // a failure with no figure, such as a run that failed, leaves its values at zero
+        // a failed run leaves its figures at zero
         auto shown = [&](double value) { return item.failed() && value == 0 ? "-" : figure(value, item.unit); };
         rows.push_back({item.check, item.cell.empty() ? "*" : item.cell, item.corner,
                         item.state.empty() ? "-" : item.state, item.what.empty() ? "-" : item.what,
@@ -43,7 +43,7 @@ std::string checks_table(const std::vector<Item>& items)
         for (std::size_t column = 0; column < row.size(); ++column)
             widths[column] = std::max(widths[column], row[column].size());
 
-    // text columns to the left, figures to the right
+    // text left, figures right
     std::string text;
     for (const auto& row : rows) {
         std::string line;

@@ -7,13 +7,13 @@
 
 namespace udl {
 
-// build/reports/checks.txt: one aligned row per item
+// checks.txt, one row per item
 std::string checks_table(const std::vector<Item>& items);
 
-// worst playback and capacitance error, as a share of the bound
+// worst errors against their bounds
 std::vector<std::string> worst_errors(const std::vector<Item>& items);
 
-// "63.7613 pW", "2.6290 fF", "4.3%", "-" when not finite
+// e.g. "2.6290 fF" or "-"
 std::string figure(double value, const std::string& unit);
 
 }

@@ -12,18 +12,17 @@
 
 namespace udl {
 
-// what a stage sees of one corner
+// stage input for one corner
 struct StageContext {
     const Corner& corner;
     const std::vector<Corner>& corners;
     std::vector<const StagedCell*> cells;
     std::filesystem::path kit_netlist;
-    const Group* kit_library = nullptr;     // the corner's kit Liberty, null when the kit ships none
+    const Group* kit_library = nullptr;     // null when not shipped
     DeckSettings decks;
 };
 
-// A gate decides publishing and runs on build/stage. A report runs after publishing on the
-// published cells and never decides anything.
+// a gate decides publishing on build/stage, and a report sees only published cells
 class Stage {
 public:
     enum class Role { gate, report };
@@ -32,7 +31,7 @@ public:
     virtual std::string name() const = 0;
     virtual Role role() const = 0;
     virtual std::vector<JobGroup> jobs(const StageContext& context) const = 0;
-    // results holds one merged result per job group, in order
+    // one result per job group
     virtual Report judge(const StageContext& context, const std::vector<JobResult>& results) const = 0;
 };
 

@@ -18,7 +18,7 @@ struct StagedCell {
     CellResult result;
     Group library;
     std::vector<DatasheetRow> datasheet;
-    std::vector<std::filesystem::path> cache_entries;   // cached runs its figures came from
+    std::vector<std::filesystem::path> cache_entries;   // cached runs behind its figures
 };
 
 std::filesystem::path staged_path(const std::filesystem::path& stage, const std::string& corner,

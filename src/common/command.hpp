@@ -5,7 +5,7 @@
 
 namespace udl {
 
-// words of a launcher prefix, quotes and backslashes as in sh
+// sh-style word split
 std::vector<std::string> split_command(const std::string& text);
 
 }

@@ -5,7 +5,7 @@
 
 namespace udl {
 
-// every user-facing failure; the message already names the file, line or path
+// user-facing failure
 class Error : public std::runtime_error {
 public:
     explicit Error(const std::string& message) : std::runtime_error(message) {}

@@ -13,8 +13,7 @@ std::string read_file(const std::filesystem::path& file, const std::string& what
     if (!stream)
         throw Error(file.string() + ": cannot read " + what);
 
-    // read in blocks, because a fault (a folder, say) sets badbit here but would pass
-    // for an empty file when copied through rdbuf()
+    // read in blocks, because a copy through rdbuf() passes a folder off as an empty file
     std::string text;
     std::array<char, 65536> buffer;
     do {

@@ -6,13 +6,13 @@
 
 namespace udl {
 
-// whole file; throws Error "PATH: cannot read WHAT" when it cannot be opened or read
+// whole file, or throws Error
 std::string read_file(const std::filesystem::path& file, const std::string& what);
 
-// through FILE.partial and a rename, so a reader never sees half a file
+// through FILE.partial and a rename
 void write_text(const std::filesystem::path& file, const std::string& text);
 
-// without leading and trailing blanks, tabs and line ends
+// strip blanks, tabs, line ends
 std::string trim(std::string_view text);
 
 }

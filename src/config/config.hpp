@@ -7,19 +7,19 @@
 namespace udl {
 
 struct Corner {
-    std::string name;        // typ_1p20V_25C, named after the kit's Liberty
+    std::string name;        // e.g. typ_1p20V_25C
     std::string section;     // mos_tt
     double vdd = 0;          // V
     double temperature = 0;  // degC
-    std::string no_kit_reference;  // why the kit ships no Liberty for this corner, empty when it does
+    std::string no_kit_reference;  // why no kit Liberty
     int line = 0;            // line of the [[corner]] table
 };
 
 struct Limits {
     int itl1 = 200;          // dc iterations
     int itl2 = 100;          // dc transfer iterations
-    int itl4 = 50;           // transient iterations a time point
-    int max_steps = 200000;  // time points a transient
+    int itl4 = 50;           // transient iterations per time point
+    int max_steps = 200000;  // time points per transient
 };
 
 struct Config {
@@ -27,7 +27,7 @@ struct Config {
     std::filesystem::path pdk_root;        // from $PDK_ROOT
     std::string kit = "ihp-sg13g2";
     std::vector<std::string> cells;
-    std::vector<int> cell_lines;           // line of each cell in the file
+    std::vector<int> cell_lines;           // line of each cell
     std::vector<Corner> corners;
     int jobs = 2;
     std::filesystem::path build = "build";
@@ -37,11 +37,11 @@ struct Config {
     std::string ngspice = "ngspice";
     Limits limits;
 
-    const Corner& corner(const std::string& name) const;  // throws Error on an unknown name
+    const Corner& corner(const std::string& name) const;  // throws on an unknown name
     const Corner* find_corner(const std::string& name) const;
 };
 
-// reads the file and $PDK_ROOT; throws Error naming file and line
+// reads the file and $PDK_ROOT
 Config load_config(const std::filesystem::path& file);
 Config parse_config(const std::string& text, const std::filesystem::path& file, const std::string& pdk_root);
 

@@ -22,13 +22,13 @@ struct Kit {
     std::filesystem::path corner_liberty(const std::string& corner) const;  // may not exist
 };
 
-// checks every file above; throws Error naming the missing path
+// checks every path above
 Kit find_kit(const Config& config);
 
-// cell -> area in um2 from SIZE x BY y
+// cell area in um2
 std::map<std::string, double> read_lef_areas(const std::filesystem::path& file);
 
-// first line holding "ngspice-", read by running "ngspice --version" through the launcher
+// version line through the launcher
 std::string ngspice_version(const std::string& launcher, const std::string& ngspice);
 
 // sha-256 of .spiceinit, models/*, osdi/*, the stdcell netlist and the version line

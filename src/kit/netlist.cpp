@@ -44,7 +44,7 @@ char first_char(const std::string& line)
     return '\0';
 }
 
-// 740.00n, 1.12u, 2.516e-13, 10meg
+// e.g. 1.12u or 10meg
 bool spice_number(const std::string& text, double& value)
 {
     if (text.empty())
@@ -87,13 +87,13 @@ bool whole_number(const std::string& text, int& value)
     return true;
 }
 
-// one logical line, with its '+' continuations joined
+// logical line, continuations joined
 struct Statement {
     std::string text;
     int line = 0;
 };
 
-// a subcircuit call: XNAME nodes... model name=value...
+// subcircuit call line
 void parse_device(const Statement& statement, const std::filesystem::path& file, Subckt& cell,
                   std::vector<std::string>& diode_nodes)
 {
@@ -231,7 +231,7 @@ Netlist parse_netlist(const std::string& text, const std::filesystem::path& file
     Netlist netlist;
     netlist.file = file;
 
-    // physical lines, without the line end
+    // physical lines
     std::vector<std::string> lines;
     {
         std::size_t start = 0;
@@ -259,7 +259,7 @@ Netlist parse_netlist(const std::string& text, const std::filesystem::path& file
         if (first_char(line) == '+')
             throw Error(at(file.string(), number) + ": continuation line without a statement");
 
-        // join '+' continuations, skipping comment lines between them
+        // join continuations past comments
         Statement statement{line, number};
         std::size_t last = index;
         for (std::size_t next = index + 1; next < lines.size(); ++next) {

@@ -8,7 +8,7 @@
 namespace udl {
 
 struct Device {
-    std::string name;        // XN0
+    std::string name;        // e.g. XN0
     std::string model;       // sg13_lv_nmos
     char type = 'n';         // 'n' or 'p'
     std::string drain, gate, source, bulk;
@@ -22,11 +22,11 @@ struct Subckt {
     std::string name;
     std::vector<std::string> ports;     // netlist order
     std::vector<Device> devices;
-    std::string text;                   // .subckt ... .ends, verbatim from the kit
+    std::string text;                   // verbatim from the kit
     std::filesystem::path file;
     int line = 0;
 
-    // from the connections: a port that reaches only gates is an input
+    // a port that reaches only gates is an input
     std::vector<std::string> inputs;    // port order
     std::vector<std::string> outputs;
     std::string power = "VDD";

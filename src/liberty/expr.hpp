@@ -9,13 +9,13 @@
 
 namespace udl {
 
-// Liberty boolean expressions: ! ' & * space | + ^ ( ) 0 1
+// boolean expression in Liberty syntax
 class BoolExpr {
 public:
-    // throws Error naming where (file:line) on a syntax fault
+    // throws Error naming where
     static BoolExpr parse(std::string_view text, const std::string& where);
 
-    // throws Error when a variable is missing from values
+    // throws on a missing variable
     bool eval(const std::map<std::string, bool>& values) const;
     std::set<std::string> variables() const;
     const std::string& text() const { return text_; }

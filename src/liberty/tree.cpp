@@ -87,7 +87,7 @@ private:
         return continuation(at_position) > 0;
     }
 
-    // length of a backslash-newline continuation, or 0
+    // backslash-newline length, or 0
     std::size_t continuation(std::size_t at_position) const
     {
         if (text_[at_position] != '\\')
@@ -200,7 +200,7 @@ private:
     void advance() { token_ = lexer_.next(); }
     std::string where() const { return at(file_, token_.line); }
 
-    // from '{' to the matching '}'
+    // up to the matching '}'
     Group group(const Token& name, std::vector<std::string> names)
     {
         Group result;
@@ -246,7 +246,7 @@ private:
         }
     }
 
-    // after ':', a quoted value or bare words on the attribute's own line
+    // value after ':'
     Attribute simple(const Token& name)
     {
         Attribute attribute;
@@ -276,7 +276,7 @@ private:
         return attribute;
     }
 
-    // from '(' to ')', values separated by commas
+    // comma-separated values in parentheses
     std::vector<std::string> list(const Token& name)
     {
         std::vector<std::string> values;

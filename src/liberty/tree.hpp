@@ -7,7 +7,7 @@
 
 namespace udl {
 
-// name : value ;   or   name (v1, v2, ...) ;
+// simple or complex attribute
 struct Attribute {
     std::string name;
     std::vector<std::string> values;   // quotes removed
@@ -15,7 +15,7 @@ struct Attribute {
     int line = 0;
 };
 
-// type (name, ...) { ... }
+// e.g. pin (A) {...}
 struct Group {
     std::string type;
     std::vector<std::string> names;
@@ -25,14 +25,14 @@ struct Group {
     int line = 0;
 
     const Attribute* attribute(std::string_view name) const;   // first match or null
-    std::string value(std::string_view name) const;            // first value; throws Error naming file:line
+    std::string value(std::string_view name) const;            // first value, or throws
     double number(std::string_view name) const;                // throws Error naming file:line
     std::vector<const Group*> children(std::string_view type) const;
     const Group* child(std::string_view type, std::string_view name) const;
     std::string name() const { return names.empty() ? std::string() : names.front(); }
 };
 
-// whole file; throws Error with file:line on a syntax fault
+// throws Error at file:line
 Group parse_liberty(std::string_view text, const std::string& file);
 Group read_liberty(const std::filesystem::path& file);
 

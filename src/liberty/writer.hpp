@@ -8,18 +8,18 @@
 
 namespace udl {
 
-// units, thresholds and delay model of the kit's typical Liberty; nothing else is copied
+// units, thresholds and delay model
 struct LibertyHeader {
-    std::vector<Attribute> attributes;   // simple and complex, in the kit's order
+    std::vector<Attribute> attributes;   // in the kit's order
 };
 
 LibertyHeader kit_header(const Group& kit_library);
 
-// decimals of values in the written Liberty
+// written decimals
 constexpr int power_decimals = 4;        // pW
 constexpr int capacitance_decimals = 7;  // pF
 
-// one library per cell and corner; command names the generator for the header comment
+// one cell at one corner
 std::string write_liberty(const CellResult& result, const LibertyHeader& header, const std::string& command);
 
 }

@@ -10,7 +10,7 @@ namespace udl {
 
 namespace {
 
-// a cube over the state bits: care bits hold the literal, the rest are free
+// cube over the state bits
 struct Cube {
     unsigned bits = 0;
     unsigned free = 0;
@@ -60,7 +60,7 @@ std::vector<Cube> prime_implicants(const std::vector<unsigned>& minterms)
     return primes;
 }
 
-// branch and bound over the primes, least terms first and then least literals
+// fewest terms, then fewest literals
 class Cover {
 public:
     Cover(std::vector<Cube> primes, std::vector<unsigned> minterms, std::size_t count, long budget)
@@ -243,11 +243,11 @@ std::string sum_of_products(const std::vector<bool>& on, const std::vector<std::
     if (minterms.size() == states)
         return "1";
 
-    // exact up to 6 inputs, above that the search stops after a budget with its best cover so far
+    // exact up to 6 inputs, above that the best cover found within a budget
     long budget = count <= 6 ? -1 : 200000;
     std::vector<Cube> terms = Cover(prime_implicants(minterms), minterms, count, budget).solve();
 
-    // per input: negated literal, then plain literal, then absent
+    // negated, plain, then absent
     auto key = [&](const Cube& cube) {
         std::vector<int> codes;
         for (std::size_t i = 0; i < count; ++i) {

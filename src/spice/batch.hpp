@@ -10,11 +10,10 @@
 
 namespace udl {
 
-// one logical job, split into one deck per state in the benchmark's split mode; a deck
-// that cannot be written leaves its error, which the merged result carries
+// one logical job
 struct JobGroup {
     std::vector<Job> jobs;
-    std::string error;
+    std::string error;   // failed deck build
 };
 
 template <typename Build>
@@ -36,7 +35,7 @@ JobGroup per_state(const DeckSettings& settings, unsigned states, Build build)
     return group;
 }
 
-// groups run in one pool call, each merged back into one result
+// groups for one pool call
 class Batch {
 public:
     std::size_t add(JobGroup group);

@@ -6,7 +6,7 @@
 
 namespace udl {
 
-// an entry as read back; content is set only when the entry passed its check
+// content only when good
 struct CacheEntry {
     enum class State { missing, good, failed };
     State state = State::missing;
@@ -14,13 +14,12 @@ struct CacheEntry {
     explicit operator bool() const { return state == State::good; }
 };
 
-// build/cache/KE/KEY holds the line "sha256 DIGEST", then the content the digest covers:
-// the stdout of a passed job, "\n@@stderr\n" and its stderr
+// build/cache/KE/KEY, digest line first
 class Cache {
 public:
     Cache(std::filesystem::path folder, std::string kit_digest, bool enabled);
 
-    std::string key(const std::string& deck) const;     // sha-256 of deck text and kit digest
+    std::string key(const std::string& deck) const;     // deck text and kit digest
     CacheEntry load(const std::string& key) const;      // checks the digest
     std::filesystem::path path(const std::string& key) const;
     void store(const std::string& key, const std::string& content) const;  // temporary file, then rename
@@ -33,7 +32,7 @@ private:
     bool enabled_;
 };
 
-// a cache entry from the two streams of a run, and back; unpack splits at the first separator
+// two streams in one entry
 inline constexpr std::string_view stderr_separator = "\n@@stderr\n";
 std::string pack_output(std::string_view out, std::string_view err);
 bool unpack_output(std::string_view content, std::string& out, std::string& err);

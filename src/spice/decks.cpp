@@ -45,7 +45,7 @@ std::string subckt_text(const Subckt& cell)
     return text;
 }
 
-// nets reached only inside the cell, in order of first appearance
+// inner nets, first appearance order
 std::vector<std::string> inner_nets(const Subckt& cell)
 {
     std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
@@ -225,7 +225,7 @@ Job capacitance_job(const Subckt& cell, const Corner& corner, const DeckSettings
                              " " + vdd + " " + spice_number(fall_start) + " " + vdd + " " +
                              spice_number(fall_start + ramp_seconds) + " 0)";
 
-    // refuse a cell too wide to enumerate
+    // throws on too many inputs
     state_count(cell);
 
     std::vector<ExpectedRow> expected;

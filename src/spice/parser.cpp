@@ -198,7 +198,7 @@ JobResult parse_output(const Job& job, std::string_view out, std::string_view er
     std::vector<ParsedRow> rows;
     std::vector<std::string> blocks;
 
-    // blocks, rows and error lines of stdout
+    // scan stdout
     for (const auto& line : split_lines(out)) {
         std::string_view text = trim(line.text);
         if (text.substr(0, 7) == "@begin " || text == "@begin") {
@@ -255,8 +255,7 @@ JobResult parse_output(const Job& job, std::string_view out, std::string_view er
                                     "row present " + std::to_string(matches[i]) + " times"});
     }
 
-    // ngspice writes its errors to stderr and the block markers to stdout, so the order between them is lost;
-    // a stderr error is put in the block of the first bad row, which is where a failed analysis shows up
+    // stderr errors go to the block of the first bad row, because stderr carries no block markers
     std::string first_bad_state;
     auto first_bad = std::find(bad.begin(), bad.end(), true);
     if (first_bad != bad.end())

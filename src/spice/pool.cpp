@@ -63,6 +63,7 @@ std::vector<std::string> child_environment(const PoolSettings& settings)
         if (text.rfind("OMP_NUM_THREADS=", 0) != 0 && text.rfind("PDK=", 0) != 0)
             variables.emplace_back(text);
     }
+    // every deck also sets num_threads=1, because ngspice 45 takes two threads at setup whatever this says
     variables.push_back("OMP_NUM_THREADS=1");
     variables.push_back("PDK=" + settings.pdk);
     return variables;

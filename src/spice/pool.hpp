@@ -19,15 +19,11 @@ struct PoolSettings {
     std::string pdk = "ihp-sg13g2";              // PDK in ngspice's environment
 };
 
-// Runs each job as "LAUNCHER ngspice -b deck.sp" in its worker's folder with
-// OMP_NUM_THREADS=1 and PDK set, looks in the cache first, stores passed jobs,
-// and prints "[done/total] kind cell corner cached|run" per finished job.
-// An entry that fails its digest check or no longer parses is erased and the
-// job is run again, and the result and the progress line say so.
+// cache first, then ngspice
 std::vector<JobResult> run_jobs(const std::vector<Job>& jobs, const PoolSettings& settings, const Cache& cache,
                                 std::ostream& progress);
 
-// one ngspice process; returns exit status, fills out and err
+// returns the exit status
 int run_ngspice(const std::filesystem::path& folder, const std::string& deck, const PoolSettings& settings,
                 std::string& out, std::string& err);
 

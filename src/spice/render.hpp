@@ -7,10 +7,10 @@
 
 namespace udl {
 
-// kainjow mustache, html escaping off; throws Error naming the template on a fault
+// mustache without html escaping
 std::string render_template(const std::filesystem::path& file, const kainjow::mustache::data& data);
 
-// %.6g without locale, for deck text
+// locale-free %.6g
 std::string spice_number(double value);
 
 }
