@@ -78,13 +78,13 @@ inline std::string replaced(std::string text, const std::string& from, const std
     return text.replace(position, from.size(), to);
 }
 
-// nor2_1 at typ_1p20V_25C as characterised and saved
+// saved nor2_1 result
 inline CellResult saved_nor2()
 {
     return load_result(case_file("liberty_writer/sg13g2_nor2_1_typ_1p20V_25C.json"));
 }
 
-// what a call throws as udl::Error, or "no error"
+// udl::Error text, or "no error"
 template <typename Call>
 std::string error_message(Call call)
 {
@@ -129,7 +129,7 @@ inline PoolSettings pool_settings(const std::filesystem::path& folder, int worke
     return settings;
 }
 
-// jobs in a fresh folder below the build, without the cache
+// fresh folder, no cache
 inline std::vector<JobResult> run_jobs_in(const std::vector<Job>& jobs, const std::string& name, int workers = 1)
 {
     auto folder = scratch_folder(name);

@@ -16,13 +16,13 @@ constexpr double power_floor = playback_floor_amps * 1.2;
 
 TEST_CASE("within_bound takes 3% of the measured value", "[bounds]")
 {
-    // 3% of 1000 pW is 30 pW, above the 12 pW floor
+    // 30 pW relative bound
     CHECK(within_bound(1029.9 * pico, 1000 * pico, power_floor));
     CHECK_FALSE(within_bound(1030.1 * pico, 1000 * pico, power_floor));
     CHECK(within_bound(970.1 * pico, 1000 * pico, power_floor));
     CHECK_FALSE(within_bound(969.9 * pico, 1000 * pico, power_floor));
 
-    // a negative current, as VSS delivers
+    // negative, as for VSS
     CHECK(within_bound(-1029.9 * pico, -1000 * pico, playback_floor_amps));
     CHECK_FALSE(within_bound(-1030.1 * pico, -1000 * pico, playback_floor_amps));
 }
@@ -34,7 +34,7 @@ TEST_CASE("within_bound takes the 10 pA floor at 1.2 V below 400 pW", "[bounds]"
     CHECK(within_bound(88.1 * pico, 100 * pico, power_floor));
     CHECK_FALSE(within_bound(87.9 * pico, 100 * pico, power_floor));
 
-    // current floor around a source that delivers nothing
+    // floor around zero
     CHECK(within_bound(9.9 * pico, 0, playback_floor_amps));
     CHECK_FALSE(within_bound(-10.1 * pico, 0, playback_floor_amps));
 }
@@ -48,13 +48,13 @@ TEST_CASE("within_bound fails on a value that is not finite", "[bounds]")
 
 TEST_CASE("settled judges total power with sources at 0 V", "[bounds]")
 {
-    // VSS and input B at 0 V deliver nothing in either window
+    // 0 V sources add nothing
     double vdd = 1.2;
     double first = vdd * 11.6683 * pico + 0 * 53.1 * pico + vdd * 20.2509 * pico + 0 * 21.2 * pico;
     double second = vdd * 11.6690 * pico + 0 * 53.1 * pico + vdd * 20.2500 * pico + 0 * 21.2 * pico;
     CHECK(settled(first, second, vdd));
 
-    // a state of zero total power
+    // zero total power
     CHECK(settled(0, 0, vdd));
 }
 
@@ -65,7 +65,7 @@ TEST_CASE("settled allows 0.5% or 0.1 pA at VDD", "[bounds]")
     CHECK(settled(99.51 * pico, 100 * pico, 1.2));
     CHECK_FALSE(settled(99.49 * pico, 100 * pico, 1.2));
 
-    // 0.5% of 10 pW is below the 0.12 pW floor
+    // floor of 0.12 pW
     CHECK(settled(10.11 * pico, 10 * pico, 1.2));
     CHECK_FALSE(settled(10.13 * pico, 10 * pico, 1.2));
     CHECK_FALSE(settled(std::nan(""), 10 * pico, 1.2));

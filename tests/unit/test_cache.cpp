@@ -40,7 +40,7 @@ void write_entry(const std::filesystem::path& file, const std::string& text)
     REQUIRE(out);
 }
 
-// the case entry placed under a key of a fresh cache, with its text changed by edit
+// edited entry, fresh cache
 template <typename Edit>
 CacheEntry::State state_of_edited_entry(const std::string& name, Edit edit)
 {
@@ -154,7 +154,7 @@ TEST_CASE("a garbled cache entry is run again and replaced", "[cache]")
     CHECK(second[0].cached);
     CHECK(second[0].rows.at(0).values.at("i_V1") == first[0].rows.at(0).values.at("i_V1"));
 
-    // a truncated entry, and one without the separator
+    // truncated and unseparated entries
     for (const std::string& garbage : {good.substr(0, good.find("@row") + 10), std::string("garbage")}) {
         std::ofstream(entry, std::ios::binary | std::ios::trunc) << garbage;
         auto again = run_jobs({job}, settings, cache, progress);

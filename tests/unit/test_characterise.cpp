@@ -45,7 +45,7 @@ Row row(std::map<std::string, std::string> tags, std::map<std::string, double> v
     return Row{std::move(tags), std::move(values), 0};
 }
 
-// printed by ngspice for the kit netlist at typ_1p20V_25C
+// ngspice rows at typ_1p20V_25C
 struct InverterRows {
     std::vector<Row> leakage{
         row({{"cell", "sg13g2_inv_1"}, {"corner", "typ_1p20V_25C"}, {"temp", "25"}, {"state", "0"}},
@@ -120,7 +120,7 @@ TEST_CASE("inverter states from hand-written rows", "[characterise]")
     CHECK(low.when == "!A");
     CHECK(high.when == "A");
 
-    // 1.2 V * 33.8823 pA, the input at 0 V adds nothing
+    // 1.2 V * 33.8823 pA
     CHECK(low.power == Approx(40.65876e-12).epsilon(1e-9));
     // 1.2 V * (45.0789 pA + 21.1950 pA)
     CHECK(high.power == Approx(79.52868e-12).epsilon(1e-9));
@@ -169,7 +169,7 @@ TEST_CASE("inverter state A recomputed from its printed datasheet currents", "[c
     CHECK(current.at("VDD") == Approx(45.0789e-12));
     CHECK(current.at("VSS") == Approx(-66.2739e-12));
     CHECK(current.at("A") == Approx(21.1950e-12));
-    // 1.2 V * (45.0789 pA + 21.1950 pA) = 79.52868 pW, printed as 79.5287 pW
+    // printed as 79.5287 pW
     CHECK(total == Approx(1.2 * (45.0789e-12 + 21.1950e-12)).margin(1e-16));
     CHECK(total == Approx(79.5287e-12).margin(1e-18));
 }
@@ -192,7 +192,7 @@ TEST_CASE("nor2 rows printed by ngspice", "[characterise]")
     CHECK(result.pins[1].sides.at(1).side == 2);
     CHECK(result.pins[1].sides.at(1).when == "A");
 
-    // the writer's case is this result saved
+    // the writer's case
     CellResult saved = saved_nor2();
     REQUIRE(saved.states.size() == result.states.size());
     for (std::size_t i = 0; i < result.states.size(); ++i)

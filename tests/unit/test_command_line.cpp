@@ -16,7 +16,7 @@ struct Outcome {
     std::string output;
 };
 
-// the built tool with both streams collected
+// run the built tool
 Outcome tool(const std::string& arguments)
 {
     const char* path = std::getenv("UDL_TOOL");

@@ -65,7 +65,7 @@ TEST_CASE("configuration needs PDK_ROOT", "[config]")
 
 namespace {
 
-// a fixture with one piece of text swapped, as parse_config reports it
+// error of an edited fixture
 std::string swapped_failure(const std::string& fixture, const std::string& from, const std::string& to)
 {
     std::string text = replaced(case_text("config/" + fixture), from, to);

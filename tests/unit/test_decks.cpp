@@ -98,7 +98,7 @@ TEST_CASE("leakage of inv_1 runs and gives both states", "[decks]")
     REQUIRE(result.rows.size() == 2);
     for (const auto& row : result.rows) {
         CAPTURE(row.tags.at("state"));
-        // VDD delivers tens of pA, and the current it delivers comes back through VSS and the input
+        // tens of pA from VDD
         double supply = -row.values.at("i_VDD");
         CHECK(supply > 10e-12);
         CHECK(supply < 100e-12);
@@ -109,7 +109,7 @@ TEST_CASE("leakage of inv_1 runs and gives both states", "[decks]")
     CHECK(result.rows[1].values.at("v_Y") < 0.01);
 }
 
-TEST_CASE("leakage sweep runs one state list a temperature", "[decks]")
+TEST_CASE("leakage sweep runs one state list per temperature", "[decks]")
 {
     Job job = leakage_sweep_job(kit_cells().cell("sg13g2_inv_1"), typical, {-40, 125}, deck_settings());
     CHECK(job.kind == "leakage_sweep");
@@ -146,7 +146,7 @@ TEST_CASE("logic deck tells a driven output from a three-state one", "[decks]")
     CHECK(result.rows[0].values.at("v_Z") < 0.01);
 }
 
-TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
+TEST_CASE("capacitance deck has one copy per pin and side state", "[decks]")
 {
     Job job = capacitance_job(kit_cells().cell("sg13g2_nor2_1"), typical, deck_settings());
     REQUIRE(job.expected.size() == 4);
@@ -163,7 +163,7 @@ TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
 
     auto result = run_one(capacitance_job(kit_cells().cell("sg13g2_inv_1"), typical, deck_settings()), "inv_cap");
     REQUIRE(result.rows.size() == 1);
-    // a few fF of input charge at 1.2 V, delivered on the rise and returned on the fall
+    // a few fF per edge
     double rise = result.rows[0].values.at("q_rise");
     double fall = result.rows[0].values.at("q_fall");
     CHECK(-rise / 1.2 > 1e-15);
@@ -173,7 +173,7 @@ TEST_CASE("capacitance deck has one copy a pin and side state", "[decks]")
 
 namespace {
 
-// the line after .control, or empty when the deck has no control block
+// line after .control, or empty
 std::string control_opening(const std::string& deck)
 {
     const std::string mark = "\n.control\n";
@@ -188,7 +188,7 @@ std::string control_opening(const std::string& deck)
 
 TEST_CASE("every characterisation deck holds ngspice to one thread", "[decks]")
 {
-    // ngspice sets two OpenMP threads at circuit setup unless num_threads is set, whatever OMP_NUM_THREADS says
+    // ngspice 45 takes two threads at setup whatever OMP_NUM_THREADS says
     const Subckt& nor2 = kit_cells().cell("sg13g2_nor2_1");
     const std::vector<Job> jobs = {leakage_job(nor2, typical, deck_settings()),
                                    leakage_sweep_job(nor2, typical, {-40, 125}, deck_settings()),

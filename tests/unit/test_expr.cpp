@@ -12,7 +12,7 @@ using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
-// truth table of text over inputs, in state-index order
+// truth table in state order
 std::vector<bool> table(const std::string& text, const std::vector<std::string>& inputs)
 {
     udl::BoolExpr expr = udl::BoolExpr::parse(text, "test");
@@ -30,7 +30,7 @@ std::vector<bool> bits(unsigned pattern, unsigned count)
     return on;
 }
 
-// least terms, then least literals, over every cover by at most four cubes of three inputs
+// brute-force least cover
 std::pair<int, int> least_cover(const std::vector<bool>& on)
 {
     std::vector<std::pair<unsigned, unsigned>> cubes;   // care mask, values
@@ -104,7 +104,7 @@ TEST_CASE("expression parse and eval", "[expr]")
     CHECK(table("1", {"A"}) == std::vector<bool>{true, true});
     CHECK(table("A&0", {"A"}) == std::vector<bool>{false, false});
 
-    // not, then and, then xor, then or
+    // precedence not, and, xor, or
     std::vector<std::string> abc{"A", "B", "C"};
     CHECK(table("A|B&C", abc) == table("A|(B&C)", abc));
     CHECK(table("A^B&C", abc) == table("A^(B&C)", abc));

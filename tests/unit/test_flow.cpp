@@ -47,7 +47,7 @@ Outcome run(const char* config)
     return outcome;
 }
 
-// a kit whose folders are links to the real one, with one stdcell folder left out or copied
+// symlinked kit, one folder changed
 fs::path kit_copy(const std::string& name, const std::string& leave_out, const std::string& copy)
 {
     fs::path real = kit_root();
@@ -113,7 +113,7 @@ TEST_CASE("an edited copy of the kit netlist misses the cache", "[flow][cache]")
     config.pdk_root = root;
     udl::Kit edited = udl::find_kit(config);
 
-    // one device of the playback deck's included netlist made longer
+    // one pmos made longer
     std::string netlist = replaced(read_text(edited.netlist), "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=130.00n",
                                    "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=260.00n");
     fs::remove(edited.netlist);
@@ -238,7 +238,7 @@ TEST_CASE("a second run started during a first one exits at once and the first p
         _exit(127);
     }
 
-    // wait, by count, for the first run to hold the lock
+    // poll for the lock holder
     std::string holder;
     for (int poll = 0; poll < 4000 && holder.empty(); ++poll) {
         usleep(2500);
@@ -296,7 +296,7 @@ TEST_CASE("a run removes files of cells no longer configured and leftovers of a 
 
 namespace {
 
-// file name and text of every file below a folder
+// every file below folder
 std::map<std::string, std::string> snapshot(const fs::path& folder)
 {
     std::map<std::string, std::string> files;
@@ -307,7 +307,7 @@ std::map<std::string, std::string> snapshot(const fs::path& folder)
     return files;
 }
 
-// a stage that fails every cell it is given and keeps what build/lib held when it judged
+// fails every cell, records build/lib
 class FailingStage : public udl::Stage {
 public:
     FailingStage(Role role, fs::path lib) : role_(role), lib_(std::move(lib)) {}
@@ -384,7 +384,7 @@ TEST_CASE("a check that fails on cached figures names the cache entries behind t
     Outcome first = run("tests/cases/config/cached.toml");
     REQUIRE(first.status == 0);
 
-    // the inv_1 leakage entry, its supply current in state A half as large again but its digest good
+    // inv_1 supply in state A raised by half, digest good
     fs::path entry;
     for (const auto& file : fs::recursive_directory_iterator(build / "cache"))
         if (file.is_regular_file() && read_text(file.path()).find("@row cell=sg13g2_inv_1 corner=typ_1p20V_25C temp=25 "
@@ -413,7 +413,7 @@ TEST_CASE("a cache entry edited without its digest is run again and counted in t
     REQUIRE(first.status == 0);
     std::string published = read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib");
 
-    // the value edited by 3% in place, as a stray edit would
+    // a 3% edit in place
     fs::path entry;
     for (const auto& file : fs::recursive_directory_iterator(build / "cache"))
         if (file.is_regular_file() && read_text(file.path()).find("i_VDD=-3.38823E-11") != std::string::npos)

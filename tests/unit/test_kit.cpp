@@ -32,7 +32,7 @@ std::string error_of(const udl::Config& config)
     return error_message([&] { udl::find_kit(config); });
 }
 
-// a kit of symlinks with its own copy of the netlist, removed on scope exit
+// symlinked kit, own netlist copy
 struct KitCopy {
     fs::path root;
 

@@ -32,7 +32,7 @@ Job nor2_job()
     return job;
 }
 
-// one expected row with values x and steps
+// expects x and steps
 Job small_job(int max_steps = 0)
 {
     Job job;
@@ -83,7 +83,7 @@ TEST_CASE("parser fails a truncated output and names the state", "[parser]")
 
 TEST_CASE("parser puts a stderr error in the state whose row it emptied", "[parser]")
 {
-    // a real run whose state 2 probes a net the cell does not have
+    // missing net in state 2
     auto result =
         parse_output(nor2_job(), case_text("spice/nor2_bad_probe.out"), case_text("spice/nor2_bad_probe.err"), 0);
     CHECK_FALSE(result.ok);
@@ -132,7 +132,7 @@ TEST_CASE("parser splits lines on carriage returns", "[parser]")
     CHECK_FALSE(in_stdout.ok);
     CHECK_THAT(in_stdout.error, ContainsSubstring("pin A: Error: node a"));
 
-    // a row after \r still counts
+    // row after \r counts
     CHECK(parse_output(small_job(), begin_line + "50%\r" + row, "", 0).ok);
 }
 
@@ -155,7 +155,7 @@ TEST_CASE("parser fails a missing value", "[parser]")
     CHECK_FALSE(result.ok);
     CHECK_THAT(result.error, ContainsSubstring("pin A: q_rise missing"));
 
-    // any other value key must be a number too
+    // other keys must be numbers
     CHECK_FALSE(parse_output(small_job(), "@row pin=A side=0 q_rise=1 steps=10 extra=\n", "", 0).ok);
     CHECK_FALSE(parse_output(small_job(), "@row pin=A side=0 q_rise=1 steps=10 loose\n", "", 0).ok);
 }
@@ -175,7 +175,7 @@ TEST_CASE("parser fails a missing, repeated or unknown row", "[parser]")
     CHECK_THAT(parse_output(small_job(), row + row, "", 0).error, ContainsSubstring("pin A: row present 2 times"));
     CHECK_FALSE(parse_output(small_job(), row + "@row pin=A side=1 q_rise=1e-15 steps=10\n", "", 0).ok);
 
-    // an error before any block with no row at all
+    // error before any block
     auto early = parse_output(small_job(), "", "Error: Could not find library file cornerMOSlv.lib\n", 1);
     CHECK_THAT(early.error,
                StartsWith("capacitance sg13g2_inv_1 typ_1p20V_25C before any block: Error: Could not find"));

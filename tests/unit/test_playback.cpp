@@ -23,7 +23,7 @@ std::vector<Corner> corners()
     return {typical, {"slow_1p08V_125C", "mos_ss", 1.08, 125, "", 0}};
 }
 
-// rows a passing playback of nor2_playback.lib would give, from the datasheet's op values
+// passing rows from the datasheet
 JobResult datasheet_rows(const std::vector<DatasheetRow>& datasheet)
 {
     const std::map<std::string, std::string> index = {{"!A&!B", "0"}, {"!A&B", "1"}, {"A&!B", "2"}, {"A&B", "3"}};
@@ -118,7 +118,7 @@ TEST_CASE("playback judge finds the state written 37 pW too high", "[playback]")
     JobResult result = datasheet_rows(datasheet);
 
     Report report = playback_judge(library, datasheet, result, corners());
-    // settle, power and four sources for each of four states
+    // six items per state
     CHECK(report.items.size() == 4 * 6);
     CHECK(failed(report) == std::vector<std::string>{"A&B power"});
     CHECK_THAT(report.failures().front().message, ContainsSubstring("sg13g2_nor2_1") && ContainsSubstring("A&B"));
@@ -273,7 +273,7 @@ TEST_CASE("playback job fails on a when it cannot decode", "[playback]")
 
 namespace {
 
-// made-up rows for nor2_capacitance.lib: unequal sides, whose means are the written values
+// sides averaging the written values
 JobResult nor2_rows()
 {
     struct Side {
@@ -506,7 +506,7 @@ TEST_CASE("playback fails a transient over the step limit", "[playback][ngspice]
 
 namespace {
 
-// the line after .control, or empty when the deck has no control block
+// line after .control, or empty
 std::string control_opening(const std::string& deck)
 {
     const std::string mark = "\n.control\n";

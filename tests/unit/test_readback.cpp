@@ -56,7 +56,7 @@ TEST_CASE("read-back passes the written values", "[readback]")
 {
     Report report = check(case_text("check/nor2_readback.lib"));
     CHECK(report.pass());
-    // four states, the mean, three values a pin
+    // four states, the mean, three per pin
     CHECK(report.items.size() == 4 + 1 + 6);
 }
 
@@ -87,7 +87,7 @@ TEST_CASE("read-back fails a when that holds for two states", "[readback]")
     std::string text = replaced(case_text("check/nor2_readback.lib"), "when : \"A&!B\";", "when : \"A\";");
     Report report = check(text);
     CHECK_FALSE(report.pass());
-    // the group itself, and A&!B, which no group now claims
+    // the group and unclaimed A&!B
     CHECK(failed_states(report) == std::vector<std::string>{"A", "A&!B"});
 }
 

@@ -52,12 +52,12 @@ TEST_CASE("kit state rows print their error alone and the corner row its median"
     std::vector<std::string> lines = lines_of(checks_table(comparison.report.items));
     REQUIRE(lines.size() == 4);
 
-    // a state: written, kit value and error, no bound and no verdict
+    // state row without verdict
     CHECK_THAT(lines[1], ContainsSubstring("90.0000 pW  100.0000 pW  -10.000%"));
     CHECK(lines[1].substr(lines[1].size() - 4) == "-  -");
     CHECK(lines[1].find("40.0%") == std::string::npos);
 
-    // the corner: median, bound and verdict
+    // corner row with verdict
     CHECK_THAT(lines[3], ContainsSubstring("kit    *"));
     CHECK_THAT(lines[3], ContainsSubstring("median       10.0%"));
     CHECK(lines[3].substr(lines[3].size() - 11) == "40.0%  pass");

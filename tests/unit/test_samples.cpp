@@ -39,7 +39,7 @@ double state_power(const udl::Group& cell, const std::string& when)
     return 0;
 }
 
-// truth table of the kit's Verilog model, from Icarus
+// truth table from Icarus
 std::vector<char> verilog_table(const std::string& cell, const std::vector<std::string>& inputs,
                                 const std::string& output)
 {
@@ -114,7 +114,7 @@ TEST_CASE("the planted when swap keeps twice the playback bound", "[samples][fau
     const udl::Group* conditions = library.children("operating_conditions").at(0);
     double vdd = conditions->number("voltage");
 
-    // powers in pW, as leakage_power_unit says
+    // powers in pW
     REQUIRE(library.value("leakage_power_unit") == "1pW");
     double low = state_power(cell, "A&B");
     double high = state_power(cell, "!A&B");
