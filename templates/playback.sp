@@ -12,8 +12,7 @@ v{{{node}}} {{{node}}} 0 pwl 0 0
 {{/inputs}}
 x1 {{{nodes}}} {{{cell}}}
 
-* the step may grow to 20 us once the 1 us edge has passed, so a state costs a few hundred
-* points and each 1 ms averaging window still holds at least 50 of them
+* the 20 us step limit keeps at least 50 points in each 1 ms averaging window
 .control
 set num_threads=1
 {{#states}}

@@ -7,8 +7,7 @@
 vvdd vdd 0 dc {{{vdd}}}
 vvss vss 0 dc 0
 
-* the pin is stepped through a series resistor and its charge is taken from the drop
-* across it, so no source branch current enters the measurement
+* the charge is taken across a series resistor, not from a source branch current
 {{#copies}}
 * pin {{{pin}}} side {{{side}}}
 v{{{copy}}} {{{drive}}} 0 pwl({{{step}}})
