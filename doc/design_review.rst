@@ -114,7 +114,10 @@ holds. A row whose part is not built yet names its pending row in
        control block, and ``bench/run`` holds the tool to two cores with
        taskset.
      - "every characterisation deck holds ngspice to one thread"; "both
-       playback decks hold ngspice to one thread"; ``make bench``
+       playback decks hold ngspice to one thread"; ``make bench``. The
+       capacitance deck of sg13g2_a221oi_1 at typ_1p20V_25C, run alone on
+       this machine, took 54.2 s real and 92.1 s user without the setting
+       and 61.5 s real and 61.1 s user with it.
    * - D14
      - Seven cells at seven corners with the sweep cost at least 362 s of CPU,
        so the 3-minute cold budget on two workers cannot be met by splitting

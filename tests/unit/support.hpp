@@ -138,6 +138,17 @@ inline std::vector<JobResult> run_jobs_in(const std::vector<Job>& jobs, const st
     return run_jobs(jobs, pool_settings(folder, workers), cache, progress);
 }
 
+// line after .control, or empty
+inline std::string control_opening(const std::string& deck)
+{
+    const std::string mark = "\n.control\n";
+    auto at = deck.find(mark);
+    if (at == std::string::npos)
+        return "";
+    at += mark.size();
+    return deck.substr(at, deck.find('\n', at) - at);
+}
+
 // a 1k resistor across one source, so i_V1 is -volts mA
 inline Job source_job(const std::string& cell, const std::string& volts)
 {

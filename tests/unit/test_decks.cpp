@@ -171,21 +171,6 @@ TEST_CASE("capacitance deck has one copy per pin and side state", "[decks]")
     CHECK(std::abs(rise + fall) < 0.05 * std::abs(rise));
 }
 
-namespace {
-
-// line after .control, or empty
-std::string control_opening(const std::string& deck)
-{
-    const std::string mark = "\n.control\n";
-    auto at = deck.find(mark);
-    if (at == std::string::npos)
-        return "";
-    at += mark.size();
-    return deck.substr(at, deck.find('\n', at) - at);
-}
-
-}
-
 TEST_CASE("every characterisation deck holds ngspice to one thread", "[decks]")
 {
     // ngspice 45 takes two threads at setup whatever OMP_NUM_THREADS says

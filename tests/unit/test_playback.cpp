@@ -504,21 +504,6 @@ TEST_CASE("playback fails a transient over the step limit", "[playback][ngspice]
     CHECK_FALSE(playback_judge(library, datasheet, results[0], corners()).pass());
 }
 
-namespace {
-
-// line after .control, or empty
-std::string control_opening(const std::string& deck)
-{
-    const std::string mark = "\n.control\n";
-    auto at = deck.find(mark);
-    if (at == std::string::npos)
-        return "";
-    at += mark.size();
-    return deck.substr(at, deck.find('\n', at) - at);
-}
-
-}
-
 TEST_CASE("both playback decks hold ngspice to one thread", "[playback][capacitance]")
 {
     Group nor2 = parse_liberty(case_text("check/nor2_playback.lib"), case_file("check/nor2_playback.lib").string());
