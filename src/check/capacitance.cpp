@@ -237,27 +237,18 @@ public:
     std::vector<JobGroup> jobs(const StageContext& context) const override
     {
         std::vector<JobGroup> groups;
-        for (const StagedCell* cell : context.cells) {
-            JobGroup group;
-            try {
-                group.jobs.push_back(
-                    capacitance_playback_job(cell->library, context.kit_netlist, context.corners, context.decks));
-            } catch (const Error& fault) {
-                group.error = fault.what();
-            }
-            groups.push_back(group);
-        }
+        for (const StagedCell* cell : context.cells)
+            groups.push_back(per_state(context.decks, 1, [&](const DeckSettings& decks) {
+                return capacitance_playback_job(cell->library, context.kit_netlist, context.corners, decks);
+            }));
         return groups;
     }
 
     Report judge(const StageContext& context, const std::vector<JobResult>& results) const override
     {
-        Report report;
-        for (std::size_t index = 0; index < context.cells.size(); ++index) {
-            Report one = capacitance_playback_judge(context.cells[index]->library, results.at(index), context.corners);
-            report.items.insert(report.items.end(), one.items.begin(), one.items.end());
-        }
-        return report;
+        return judge_each(context, results, [&](const StagedCell& cell, const JobResult& result) {
+            return capacitance_playback_judge(cell.library, result, context.corners);
+        });
     }
 };
 

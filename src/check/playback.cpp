@@ -375,13 +375,9 @@ public:
 
     Report judge(const StageContext& context, const std::vector<JobResult>& results) const override
     {
-        Report report;
-        for (std::size_t index = 0; index < context.cells.size(); ++index) {
-            const StagedCell& cell = *context.cells[index];
-            Report one = playback_judge(cell.library, cell.datasheet, results.at(index), context.corners);
-            report.items.insert(report.items.end(), one.items.begin(), one.items.end());
-        }
-        return report;
+        return judge_each(context, results, [&](const StagedCell& cell, const JobResult& result) {
+            return playback_judge(cell.library, cell.datasheet, result, context.corners);
+        });
     }
 };
 

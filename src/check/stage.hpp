@@ -37,6 +37,18 @@ public:
 
 using Stages = std::vector<std::shared_ptr<const Stage>>;
 
+// one job group per cell, each cell judged on its own result
+template <typename Judge>
+Report judge_each(const StageContext& context, const std::vector<JobResult>& results, Judge judge)
+{
+    Report report;
+    for (std::size_t index = 0; index < context.cells.size(); ++index) {
+        Report one = judge(*context.cells[index], results.at(index));
+        report.items.insert(report.items.end(), one.items.begin(), one.items.end());
+    }
+    return report;
+}
+
 // stage list
 std::shared_ptr<const Stage> read_back_stage();
 std::shared_ptr<const Stage> playback_stage();
