@@ -68,7 +68,7 @@ report, and the lists of both are in ``src/check/stages.cpp``.
      - ``build/stage``, before anything is published; a failing item withholds its cell, and an item without a cell withholds its whole corner
    * - report
      - none yet (the temperature sweep and the stack model)
-     - the published cells, after publishing; a miss is printed and never changes ``build/lib``
+     - the published cells, after publishing; a miss is printed and never changes ``build/lib``, and a report that cannot run makes the command exit with 1
 
 Every file is written to ``build/stage`` first. A cell and corner is copied to
 ``build/lib`` only when every one of its states ran and every gate passed on

@@ -230,9 +230,6 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
         std::vector<std::size_t> members;
         bool broken = false;
     };
-    Verdicts misses;
-    Verdicts& record = gates ? verdicts : misses;
-
     Batch batch;
     std::vector<Planned> plan;
     for (const auto& stage : stages)
@@ -252,7 +249,7 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                 for (JobGroup& group : stage->jobs(context))
                     planned.members.push_back(batch.add(std::move(group)));
             } catch (const Error& fault) {
-                fail_corner(record, context, stage->name() + " at " + corner.name + ": " + fault.what());
+                fail_corner(verdicts, context, stage->name() + " at " + corner.name + ": " + fault.what());
                 planned.broken = true;
             }
             plan.push_back(std::move(planned));
@@ -278,15 +275,15 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                     continue;
                 for (const StagedCell* cell : planned.context.cells)
                     if (item.cell.empty() || item.cell == cell->cell)
-                        record[key(cell->corner, cell->cell)].failures.push_back(item);
+                        verdicts[key(cell->corner, cell->cell)].failures.push_back(item);
             }
         } catch (const Error& fault) {
-            fail_corner(record, planned.context,
+            fail_corner(verdicts, planned.context,
                         planned.stage->name() + " at " + planned.context.corner.name + ": " + fault.what());
         }
     }
 
-    for (const auto& [name, verdict] : record) {
+    for (const auto& [name, verdict] : verdicts) {
         for (const std::string& reason : verdict.reasons)
             err << (gates ? "FAIL " : "MISS ") << reason << "\n";
         for (const Item& item : verdict.failures)

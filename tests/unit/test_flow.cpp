@@ -310,7 +310,7 @@ std::map<std::string, std::string> snapshot(const fs::path& folder)
 // fails every cell, records build/lib
 class FailingStage : public udl::Stage {
 public:
-    FailingStage(Role role, fs::path lib) : role_(role), lib_(std::move(lib)) {}
+    FailingStage(Role role, fs::path lib, bool throws = false) : role_(role), lib_(std::move(lib)), throws_(throws) {}
     std::string name() const override { return "failing"; }
     Role role() const override { return role_; }
     std::vector<udl::JobGroup> jobs(const udl::StageContext&) const override { return {}; }
@@ -318,6 +318,8 @@ public:
     udl::Report judge(const udl::StageContext& context, const std::vector<udl::JobResult>&) const override
     {
         seen = snapshot(lib_);
+        if (throws_)
+            throw udl::Error("failing stage cannot run");
         udl::Report report;
         for (const udl::StagedCell* cell : context.cells) {
             udl::Item& item = udl::add_item(report, "failing", cell->cell, cell->corner, "A", "power");
@@ -331,6 +333,7 @@ public:
 private:
     Role role_;
     fs::path lib_;
+    bool throws_;
 };
 
 Outcome run_with(const char* config, const udl::Stages& gates, const udl::Stages& reports)
@@ -360,6 +363,19 @@ TEST_CASE("a failing report runs after publishing, withholds nothing and leaves 
     CHECK_THAT(outcome.err, ContainsSubstring("MISS failing stage on sg13g2_inv_1"));
     REQUIRE(report->seen.count("typ_1p20V_25C/sg13g2_inv_1.lib"));
     CHECK(report->seen == snapshot(build / "lib"));
+}
+
+TEST_CASE("a report that cannot run fails the command but withholds nothing", "[flow][stages]")
+{
+    fs::path build = "build/test-stages-broken";
+    auto report = std::make_shared<FailingStage>(udl::Stage::Role::report, build / "lib", true);
+    Outcome outcome = run_with("tests/cases/config/stages_broken.toml", udl::gate_stages(), {report});
+    INFO(outcome.out << outcome.err);
+
+    CHECK(outcome.status == 1);
+    CHECK_THAT(outcome.err, ContainsSubstring("MISS failing at typ_1p20V_25C: failing stage cannot run"));
+    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C published"));
+    CHECK(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
 }
 
 TEST_CASE("a failing gate withholds the cell it fails", "[flow][stages]")
