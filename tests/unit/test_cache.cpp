@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 #include <thread>
+#include <tuple>
 
 #include "common/error.hpp"
 #include "common/hash.hpp"
@@ -30,6 +31,25 @@ std::vector<std::filesystem::path> files_below(const std::filesystem::path& fold
             files.push_back(entry.path());
     return files;
 }
+
+// a divider deck with its pool and an enabled cache in a fresh folder
+struct CachedRun {
+    explicit CachedRun(const std::string& name)
+        : folder(scratch_folder(name)), settings(pool_settings(folder)), cache(folder / "cache", "digest", true),
+          job(source_job("divider", "1"))
+    {
+    }
+    std::tuple<PoolSettings&, Cache&, Job&, std::ostringstream&> parts()
+    {
+        return {settings, cache, job, progress};
+    }
+
+    std::filesystem::path folder;
+    PoolSettings settings;
+    Cache cache;
+    Job job;
+    std::ostringstream progress;
+};
 
 void write_entry(const std::filesystem::path& file, const std::string& text)
 {
@@ -136,16 +156,13 @@ TEST_CASE("entry packing splits at the separator", "[cache]")
 
 TEST_CASE("a garbled cache entry is run again and replaced", "[cache]")
 {
-    auto folder = scratch_folder("test-cache/garbled");
-    auto settings = pool_settings(folder);
-    Cache cache(folder / "cache", "digest", true);
-    Job job = source_job("divider", "1");
-    std::ostringstream progress;
+    CachedRun run("test-cache/garbled");
+    auto [settings, cache, job, progress] = run.parts();
 
     auto first = run_jobs({job}, settings, cache, progress);
     REQUIRE(first[0].ok);
     CHECK_FALSE(first[0].cached);
-    auto entry = folder / "cache" / cache.key(job.deck).substr(0, 2) / cache.key(job.deck);
+    auto entry = run.folder / "cache" / cache.key(job.deck).substr(0, 2) / cache.key(job.deck);
     REQUIRE(std::filesystem::exists(entry));
     const std::string good = read_text(entry);
 
@@ -259,11 +276,8 @@ TEST_CASE("an entry truncated by one byte fails the check", "[cache]")
 
 TEST_CASE("a cache entry edited by 3% is rejected, run again and rewritten", "[cache]")
 {
-    auto folder = scratch_folder("test-cache/edited-run");
-    auto settings = pool_settings(folder);
-    Cache cache(folder / "cache", "digest", true);
-    Job job = source_job("divider", "1");
-    std::ostringstream progress;
+    CachedRun run("test-cache/edited-run");
+    auto [settings, cache, job, progress] = run.parts();
 
     auto first = run_jobs({job}, settings, cache, progress);
     REQUIRE(first[0].ok);
@@ -295,11 +309,8 @@ TEST_CASE("a cache entry edited by 3% is rejected, run again and rewritten", "[c
 
 TEST_CASE("an entry that passes its check but no longer parses is rejected and rewritten", "[cache]")
 {
-    auto folder = scratch_folder("test-cache/unparsed");
-    auto settings = pool_settings(folder);
-    Cache cache(folder / "cache", "digest", true);
-    Job job = source_job("divider", "1");
-    std::ostringstream progress;
+    CachedRun run("test-cache/unparsed");
+    auto [settings, cache, job, progress] = run.parts();
 
     REQUIRE(run_jobs({job}, settings, cache, progress)[0].ok);
     const auto key = cache.key(job.deck);

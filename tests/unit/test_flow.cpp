@@ -336,6 +336,15 @@ private:
     bool throws_;
 };
 
+// the cache entry whose text holds a line, or empty
+fs::path entry_holding(const fs::path& cache, const std::string& text)
+{
+    for (const auto& file : fs::recursive_directory_iterator(cache))
+        if (file.is_regular_file() && read_text(file.path()).find(text) != std::string::npos)
+            return file.path();
+    return {};
+}
+
 Outcome run_with(const char* config, const udl::Stages& gates, const udl::Stages& reports)
 {
     udl::Options options;
@@ -401,11 +410,8 @@ TEST_CASE("a check that fails on cached figures names the cache entries behind t
     REQUIRE(first.status == 0);
 
     // inv_1 supply in state A raised by half, digest good
-    fs::path entry;
-    for (const auto& file : fs::recursive_directory_iterator(build / "cache"))
-        if (file.is_regular_file() && read_text(file.path()).find("@row cell=sg13g2_inv_1 corner=typ_1p20V_25C temp=25 "
-                                                                 "state=1 i_VDD=-4.50789E-11") != std::string::npos)
-            entry = file.path();
+    fs::path entry = entry_holding(build / "cache", "@row cell=sg13g2_inv_1 corner=typ_1p20V_25C temp=25 "
+                                                    "state=1 i_VDD=-4.50789E-11");
     REQUIRE_FALSE(entry.empty());
     udl::Cache cache(build / "cache", "", true);
     udl::CacheEntry stored = cache.load(entry.filename().string());
@@ -430,10 +436,7 @@ TEST_CASE("a cache entry edited without its digest is run again and counted in t
     std::string published = read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib");
 
     // a 3% edit in place
-    fs::path entry;
-    for (const auto& file : fs::recursive_directory_iterator(build / "cache"))
-        if (file.is_regular_file() && read_text(file.path()).find("i_VDD=-3.38823E-11") != std::string::npos)
-            entry = file.path();
+    fs::path entry = entry_holding(build / "cache", "i_VDD=-3.38823E-11");
     REQUIRE_FALSE(entry.empty());
     std::string text = replaced(read_text(entry), "i_VDD=-3.38823E-11", "i_VDD=-3.48823E-11");
     fs::remove(entry);
