@@ -143,6 +143,8 @@ Configuration
      - prefix of every ngspice command, e.g. ``srun --ntasks=1``
    * - ``run.ngspice``
      - ngspice program (``ngspice``)
+   * - ``run.yosys``, ``run.sta``
+     - Yosys and OpenSTA programs of the sta check (``yosys``, ``sta``)
    * - ``limits.itl1``, ``itl2``, ``itl4``
      - ngspice's iteration limits (200, 100, 50)
    * - ``limits.max_steps``

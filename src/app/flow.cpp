@@ -234,15 +234,19 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
     std::vector<Planned> plan;
     for (const auto& stage : stages)
         for (const Corner& corner : setup.config.corners) {
-            StageContext context{corner, setup.config.corners, {}, setup.kit.netlist, nullptr, setup.decks};
+            StageContext context{corner, setup.config.corners, {}, setup.kit.netlist, nullptr, setup.decks, {}, {},
+                                 setup.config.yosys, setup.config.sta};
+            context.work = setup.config.build / stage->name() / corner.name;
             for (const StagedCell* cell : cells)
                 if (cell->corner == corner.name)
                     context.cells.push_back(cell);
             if (context.cells.empty())
                 continue;
             auto library = setup.kit_libraries.find(corner.name);
-            if (library != setup.kit_libraries.end())
+            if (library != setup.kit_libraries.end()) {
                 context.kit_library = library->second.get();
+                context.kit_liberty = setup.kit.corner_liberty(corner.name);
+            }
 
             Planned planned{stage.get(), context, {}, false};
             try {

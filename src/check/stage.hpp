@@ -20,6 +20,10 @@ struct StageContext {
     std::filesystem::path kit_netlist;
     const Group* kit_library = nullptr;     // null when not shipped
     DeckSettings decks;
+    std::filesystem::path kit_liberty;      // file of kit_library, empty when not shipped
+    std::filesystem::path work;             // the stage's own folder for this corner, build/NAME/CORNER
+    std::string yosys = "yosys";
+    std::string sta = "sta";
 };
 
 // a gate decides publishing on build/stage, and a report sees only published cells

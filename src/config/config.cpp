@@ -182,7 +182,7 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
     // run
     if (const toml::node* run = root.get("run")) {
         const auto& table = reader.table(*run, "run");
-        reader.only(table, {"jobs", "cache", "launcher", "ngspice", "build"}, " in [run]");
+        reader.only(table, {"jobs", "cache", "launcher", "ngspice", "yosys", "sta", "build"}, " in [run]");
         if (const toml::node* node = table.get("jobs"))
             config.jobs = reader.count(*node, "jobs", 1);
         if (const toml::node* node = table.get("build"))
@@ -196,6 +196,14 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
             config.ngspice = reader.text(*node, "ngspice");
         if (config.ngspice.empty())
             reader.fail(*table.get("ngspice"), "'ngspice' is empty");
+        if (const toml::node* node = table.get("yosys"))
+            config.yosys = reader.text(*node, "yosys");
+        if (config.yosys.empty())
+            reader.fail(*table.get("yosys"), "'yosys' is empty");
+        if (const toml::node* node = table.get("sta"))
+            config.sta = reader.text(*node, "sta");
+        if (config.sta.empty())
+            reader.fail(*table.get("sta"), "'sta' is empty");
     }
 
     // limits

@@ -35,6 +35,8 @@ struct Config {
     bool use_cache = true;
     std::string launcher;                  // e.g. "srun --ntasks=1 --cpus-per-task=1"
     std::string ngspice = "ngspice";
+    std::string yosys = "yosys";
+    std::string sta = "sta";               // OpenSTA
     Limits limits;
 
     const Corner& corner(const std::string& name) const;  // throws on an unknown name

@@ -1,0 +1,75 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <string_view>
+#include <utility>
+#include <vector>
+
+#include "liberty/expr.hpp"
+#include "liberty/tree.hpp"
+
+namespace udl {
+
+// structural Verilog, as Yosys write_verilog -noattr gives it and as generated below
+struct Instance {
+    std::string cell;
+    std::string name;
+    std::vector<std::pair<std::string, std::string>> pins;   // pin, net
+    int line = 0;
+};
+
+struct VerilogNetlist {
+    std::string file;
+    std::string module;
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::vector<Instance> instances;
+    std::vector<std::pair<std::string, std::string>> assigns;   // target, source net or 1'b0, 1'b1
+};
+
+// one module, scalar ports, throws Error at file:line
+VerilogNetlist parse_netlist(std::string_view text, const std::string& file);
+VerilogNetlist read_netlist(const std::filesystem::path& file);
+
+// a staged cell as the evaluation sees it
+struct CellLogic {
+    std::string cell;
+    std::vector<std::string> inputs;                 // Liberty order, the state index order
+    std::vector<std::string> outputs;
+    std::map<std::string, BoolExpr> functions;       // by output
+    std::map<std::string, BoolExpr> three_state;     // by output, where written
+};
+
+// throws Error naming file:line
+CellLogic cell_logic(const Group& library);
+
+struct InstanceState {
+    std::string instance;
+    std::string cell;
+    unsigned state = 0;                              // index over CellLogic::inputs
+};
+
+// instance order, throws Error naming the instance and pin on a Z or unknown input,
+// an undefined cell or a loop
+std::vector<InstanceState> evaluate(const VerilogNetlist& netlist, const std::map<std::string, CellLogic>& cells,
+                                    const std::map<std::string, bool>& inputs);
+
+// committed vectors, primary input pK takes bit K and nK its complement
+struct InputVector {
+    std::string name;
+    std::vector<bool> bits;
+    int line = 0;
+};
+std::vector<InputVector> read_vectors(const std::filesystem::path& file);
+// throws on an input of any other name or beyond the vector
+std::map<std::string, bool> vector_inputs(const InputVector& vector, const VerilogNetlist& netlist);
+
+// every cell twice, the second copy on the complement inputs, every output a primary output
+std::string generate_netlist(const std::vector<CellLogic>& cells, std::size_t width, const std::string& module);
+
+// staged files merged into one library for Yosys and ABC
+std::string mapping_library(const std::vector<std::filesystem::path>& staged, const std::string& name);
+
+}
