@@ -58,6 +58,7 @@ std::shared_ptr<const Stage> read_back_stage();
 std::shared_ptr<const Stage> playback_stage();
 std::shared_ptr<const Stage> capacitance_stage();
 std::shared_ptr<const Stage> kit_stage();
+std::shared_ptr<const Stage> sta_stage();
 
 Stages gate_stages();
 Stages report_stages();
