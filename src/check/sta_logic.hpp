@@ -27,11 +27,14 @@ struct VerilogNetlist {
     std::vector<std::string> outputs;
     std::vector<Instance> instances;
     std::vector<std::pair<std::string, std::string>> assigns;   // target, source net or 1'b0, 1'b1
+    std::vector<int> assign_lines;                               // line of each assign
 };
 
-// one module, scalar ports, throws Error at file:line
-VerilogNetlist parse_netlist(std::string_view text, const std::string& file);
-VerilogNetlist read_netlist(const std::filesystem::path& file);
+// one module, scalar ports, throws Error at file:line; an escaped name is kept without its
+// backslash and closing blank, and 1'h0, 1'h1 are read as 1'b0, 1'b1
+// named apart from the kit's parse_netlist and read_netlist, whose read_netlist takes the same argument
+VerilogNetlist parse_verilog(std::string_view text, const std::string& file);
+VerilogNetlist read_verilog(const std::filesystem::path& file);
 
 // a staged cell as the evaluation sees it
 struct CellLogic {
