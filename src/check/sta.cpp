@@ -89,7 +89,7 @@ std::string percent(double written, double measured)
 {
     if (!std::isfinite(written) || !std::isfinite(measured) || measured == 0)
         return "-";
-    return fmt::format("{:+.3f}%", 100 * (written - measured) / measured);
+    return fmt::format("{:+.5f}%", 100 * (written - measured) / measured);
 }
 
 // a Tcl list element
@@ -323,7 +323,7 @@ const Item* sta_worst(const std::vector<Item>& items, const std::string& order)
     const Item* worst = nullptr;
     double largest = -1;
     for (const Item& item : items) {
-        if (item.check != "sta" || item.what != "leakage" || !starts_with(item.state, order + " "))
+        if (item.check != "sta" || item.what != "leakage" || !item.judged || !starts_with(item.state, order + " "))
             continue;
         if (!std::isfinite(item.written) || !std::isfinite(item.measured) || !(item.measured > 0))
             continue;
@@ -360,7 +360,7 @@ Report sta_check(const StaInput& input)
         read.error = source.error;
         if (read.error.empty()) {
             try {
-                read.netlist = read_netlist(source.file);
+                read.netlist = read_verilog(source.file);
             } catch (const Error& error) {
                 read.error = error.what();
             }
@@ -461,39 +461,52 @@ Report sta_check(const StaInput& input)
         }
     }
 
+    // a run that cannot be trusted fails once, and its reports stay unjudged
+    for (const Order& order : orders) {
+        if (!order.failure.empty()) {
+            Item& item = add_item(report, "sta", "", corner, order.name, "run", "");
+            item.written = item.measured = item.bound = std::nan("");
+            item.message = "sta " + order.name + " at " + corner + ": " + order.failure;
+        }
+        for (const ReadNetlist& read : netlists)
+            if (!read.error.empty()) {
+                Item& item = add_item(report, "sta", "", corner, order.name + " " + read.source->label, "netlist", "");
+                item.written = item.measured = item.bound = std::nan("");
+                item.message = "sta " + order.name + " " + read.source->label + " at " + corner + ": " + read.error;
+            }
+    }
+
     // items by order, netlist and vector
     for (const Order& order : orders)
-        for (const ReadNetlist& read : netlists)
+        for (const ReadNetlist& read : netlists) {
+            if (!read.error.empty())
+                continue;
             for (const InputVector& vector : vectors) {
                 std::string key = read.source->label + " " + vector.name;
                 Item& item = add_item(report, "sta", "", corner, order.name + " " + key, "leakage");
                 std::string label = "sta " + order.name + " " + key + " at " + corner;
-                item.written = item.measured = std::nan("");
-                if (!read.error.empty()) {
-                    item.message = label + ": " + read.error;
-                    continue;
-                }
                 const Expected& expected = read.expected.at(vector.name);
                 item.measured = expected.power;
                 item.bound = sta_relative * expected.power;
                 auto total = order.totals.totals.find(key);
-                if (total != order.totals.totals.end())
-                    item.written = total->second;
-                if (!expected.error.empty())
+                item.written = total != order.totals.totals.end() ? total->second : std::nan("");
+                if (!expected.error.empty()) {
                     item.message = label + ": " + expected.error;
-                else if (!order.failure.empty())
-                    item.message = label + ": " + order.failure;
-                else if (order.totals.faults.count(key))
+                } else if (!order.failure.empty()) {
+                    item.judged = false;
+                    item.message = label + ": not judged, the run failed";
+                } else if (order.totals.faults.count(key)) {
                     item.message = label + ": " + order.totals.faults.at(key);
-                else if (total == order.totals.totals.end())
+                } else if (total == order.totals.totals.end()) {
                     item.message = label + ": no report_power in " + order.log.string();
-                else {
+                } else {
                     item.pass = sta_within(item.written, item.measured);
                     item.message = label + ": OpenSTA " + picowatts(item.written) + " against " +
                                    picowatts(item.measured) + " expected, " + percent(item.written, item.measured) +
                                    (item.pass ? "" : fmt::format(", over {:.0f}%", 100 * sta_relative));
                 }
             }
+        }
 
     // report text
     std::string text = fmt::format("sta {}: OpenSTA report_power leakage against the datasheet, bound {:.0f}%\n",
@@ -513,24 +526,25 @@ Report sta_check(const StaInput& input)
                             input.no_kit_reason.empty() ? "no reason given" : input.no_kit_reason);
 
     std::vector<std::vector<std::string>> rows{{"netlist", "vector", "expected"}};
-    for (const Order& order : orders) {
-        rows[0].push_back(order.name);
-        rows[0].push_back("error");
-    }
-    for (const ReadNetlist& read : netlists)
+    for (const Order& order : orders)
+        for (const char* column : {"OpenSTA", "error", "verdict"})
+            rows[0].push_back(column == std::string("OpenSTA") ? order.name : column);
+    for (const ReadNetlist& read : netlists) {
+        if (!read.error.empty())
+            continue;
         for (const InputVector& vector : vectors) {
-            std::vector<std::string> row{read.source->label, vector.name};
-            for (const Order& order : orders) {
+            std::vector<std::string> row{read.source->label, vector.name,
+                                         picowatts(read.expected.at(vector.name).power)};
+            for (const Order& order : orders)
                 for (const Item& item : report.items)
-                    if (item.state == order.name + " " + read.source->label + " " + vector.name) {
-                        if (row.size() == 2)
-                            row.push_back(picowatts(item.measured));
+                    if (item.what == "leakage" && item.state == order.name + " " + read.source->label + " " + vector.name) {
                         row.push_back(picowatts(item.written));
-                        row.push_back(percent(item.written, item.measured) + (item.failed() ? " FAIL" : ""));
+                        row.push_back(percent(item.written, item.measured));
+                        row.push_back(!item.judged ? "-" : item.pass ? "pass" : "FAIL");
                     }
-            }
             rows.push_back(row);
         }
+    }
     std::vector<std::size_t> widths(rows[0].size(), 0);
     for (const auto& row : rows)
         for (std::size_t column = 0; column < row.size(); ++column)
@@ -540,16 +554,18 @@ Report sta_check(const StaInput& input)
         std::string line;
         for (std::size_t column = 0; column < row.size(); ++column) {
             std::string padding(widths[column] - row[column].size(), ' ');
-            line += (column ? "  " : "") + (column < 2 ? row[column] + padding : padding + row[column]);
+            bool figure = column == 2 || (column > 2 && (column - 3) % 3 != 2);
+            line += (column ? "  " : "") + (figure ? padding + row[column] : row[column] + padding);
         }
         text += line.substr(0, line.find_last_not_of(' ') + 1) + "\n";
     }
     text += "\n";
     for (const Order& order : orders) {
         const Item* worst = sta_worst(report.items, order.name);
-        text += worst ? fmt::format("worst error {}: {} at {}\n", order.name, percent(worst->written, worst->measured),
-                                    worst->state.substr(order.name.size() + 1))
-                      : fmt::format("worst error {}: none, no report was compared\n", order.name);
+        text += worst ? fmt::format("worst error {}: {}, {} at {}\n", order.name,
+                                    picowatts(std::fabs(worst->written - worst->measured)),
+                                    percent(worst->written, worst->measured), worst->state.substr(order.name.size() + 1))
+                      : fmt::format("worst error {}: none, no report was judged\n", order.name);
     }
     for (const Item& item : report.items)
         if (item.failed())

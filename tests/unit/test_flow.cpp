@@ -47,6 +47,28 @@ Outcome run(const char* config)
     return outcome;
 }
 
+// every gate but sta, because ABC cannot map onto fewer than three cell classes such as inv_1 alone
+udl::Stages gates_without_sta()
+{
+    udl::Stages gates;
+    for (const auto& gate : udl::gate_stages())
+        if (gate->name() != "sta")
+            gates.push_back(gate);
+    return gates;
+}
+
+Outcome run_without_sta(const char* config)
+{
+    udl::Options options;
+    options.config = config;
+    std::ostringstream out, err;
+    Outcome outcome;
+    outcome.status = udl::run_command(options, out, err, gates_without_sta(), udl::report_stages());
+    outcome.out = out.str();
+    outcome.err = err.str();
+    return outcome;
+}
+
 // symlinked kit, one folder changed
 fs::path kit_copy(const std::string& name, const std::string& leave_out, const std::string& copy)
 {
@@ -160,7 +182,7 @@ TEST_CASE("a corner that misses the kit median is not published", "[flow][kit]")
 
     fs::remove_all("build/test-kit-median");
     setenv("PDK_ROOT", root.c_str(), 1);
-    Outcome outcome = run("tests/cases/config/kit_median_miss.toml");
+    Outcome outcome = run_without_sta("tests/cases/config/kit_median_miss.toml");
     setenv("PDK_ROOT", saved.c_str(), 1);
     INFO(outcome.out << outcome.err);
     CHECK(outcome.status != 0);
@@ -272,7 +294,7 @@ TEST_CASE("a run removes files of cells no longer configured and leftovers of a 
                              "stage/typ_1p20V_25C/sg13g2_nand2_1.lib", "reports/checks.txt.partial"})
         plant(name);
 
-    Outcome outcome = run("tests/cases/config/tidy.toml");
+    Outcome outcome = run_without_sta("tests/cases/config/tidy.toml");
     INFO(outcome.out << outcome.err);
     CHECK(outcome.status == 0);
     for (const char* name : {"lib/typ_1p20V_25C/sg13g2_nand2_1.lib", "lib/slow_1p08V_125C/sg13g2_inv_1.lib",
@@ -364,7 +386,7 @@ TEST_CASE("a failing report runs after publishing, withholds nothing and leaves 
     fs::path build = "build/test-stages";
     fs::remove_all(build / "lib");
     auto report = std::make_shared<FailingStage>(udl::Stage::Role::report, build / "lib");
-    Outcome outcome = run_with("tests/cases/config/stages.toml", udl::gate_stages(), {report});
+    Outcome outcome = run_with("tests/cases/config/stages.toml", gates_without_sta(), {report});
     INFO(outcome.out << outcome.err);
 
     CHECK(outcome.status == 0);
@@ -378,7 +400,7 @@ TEST_CASE("a report that cannot run fails the command but withholds nothing", "[
 {
     fs::path build = "build/test-stages-broken";
     auto report = std::make_shared<FailingStage>(udl::Stage::Role::report, build / "lib", true);
-    Outcome outcome = run_with("tests/cases/config/stages_broken.toml", udl::gate_stages(), {report});
+    Outcome outcome = run_with("tests/cases/config/stages_broken.toml", gates_without_sta(), {report});
     INFO(outcome.out << outcome.err);
 
     CHECK(outcome.status == 1);
@@ -391,7 +413,7 @@ TEST_CASE("a failing gate withholds the cell it fails", "[flow][stages]")
 {
     fs::path build = "build/test-gate";
     auto gate = std::make_shared<FailingStage>(udl::Stage::Role::gate, build / "lib");
-    udl::Stages gates = udl::gate_stages();
+    udl::Stages gates = gates_without_sta();
     gates.push_back(gate);
     Outcome outcome = run_with("tests/cases/config/gate.toml", gates, {});
     INFO(outcome.out << outcome.err);
@@ -406,7 +428,7 @@ TEST_CASE("a check that fails on cached figures names the cache entries behind t
 {
     fs::path build = "build/test-cached";
     fs::remove_all(build);
-    Outcome first = run("tests/cases/config/cached.toml");
+    Outcome first = run_without_sta("tests/cases/config/cached.toml");
     REQUIRE(first.status == 0);
 
     // inv_1 supply in state A raised by half, digest good
@@ -418,7 +440,7 @@ TEST_CASE("a check that fails on cached figures names the cache entries behind t
     REQUIRE(stored);
     cache.store(entry.filename().string(), replaced(stored.content, "state=1 i_VDD=-4.50789E-11", "state=1 i_VDD=-6.76184E-11"));
 
-    Outcome second = run("tests/cases/config/cached.toml");
+    Outcome second = run_without_sta("tests/cases/config/cached.toml");
     INFO(second.out << second.err);
     CHECK(second.status == 1);
     CHECK_THAT(second.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: playback fails on A"));
@@ -431,7 +453,7 @@ TEST_CASE("a cache entry edited without its digest is run again and counted in t
 {
     fs::path build = "build/test-cached-edit";
     fs::remove_all(build);
-    Outcome first = run("tests/cases/config/cached_edit.toml");
+    Outcome first = run_without_sta("tests/cases/config/cached_edit.toml");
     REQUIRE(first.status == 0);
     std::string published = read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib");
 
@@ -442,7 +464,7 @@ TEST_CASE("a cache entry edited without its digest is run again and counted in t
     fs::remove(entry);
     std::ofstream(entry, std::ios::binary) << text;
 
-    Outcome second = run("tests/cases/config/cached_edit.toml");
+    Outcome second = run_without_sta("tests/cases/config/cached_edit.toml");
     INFO(second.out << second.err);
     CHECK(second.status == 0);
     CHECK_THAT(second.out, ContainsSubstring("cache: 4 read, 1 run, 1 failed their content check and ran again"));
@@ -471,7 +493,7 @@ TEST_CASE("a corner the kit ships no Liberty of stops the run unless it gives a 
 TEST_CASE("the kit report of a corner without a reference prints its reason", "[flow][kit]")
 {
     fs::remove_all("build/test-unshipped");
-    Outcome outcome = run("tests/cases/config/unshipped_corner.toml");
+    Outcome outcome = run_without_sta("tests/cases/config/unshipped_corner.toml");
     INFO(outcome.out << outcome.err);
     CHECK(outcome.status == 0);
     std::string report = "kit comparison typ_1p20V_125C: not compared, no kit reference (the kit ships typical "

@@ -1,4 +1,4 @@
-cells = ["sg13g2_inv_1"]
+cells = ["sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1"]
 
 [kit]
 name = "ihp-sg13g2"

@@ -1,0 +1,21 @@
+cells = ["sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand2_1"]
+
+[kit]
+name = "ihp-sg13g2"
+
+[[corner]]
+name = "typ_1p20V_25C"
+section = "mos_tt"
+vdd = 1.2
+temperature = 25
+
+[[corner]]
+name = "typ_1p20V_125C"
+section = "mos_tt"
+vdd = 1.2
+temperature = 125
+no_kit_reference = "the kit ships typical Liberty at 25 degC only"
+
+[run]
+build = "build/test-sta-flow"
+cache = "build/test-sta-flow/cache"
