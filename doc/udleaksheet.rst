@@ -328,6 +328,131 @@ bins of 10%.
 The step method keeps the edge history of the characterisation deck, which an
 AC admittance cannot (row R3 of the design review).
 
+OpenSTA power check
+-------------------
+
+The sta gate compares the leakage that OpenSTA reports for whole netlists with
+the sum of the datasheet's state power of their instances. It runs at every
+corner on ``build/stage``, after the other gates and without ngspice, in
+``build/sta/CORNER``, which is emptied first. Its items name no cell, so a miss
+withholds the whole corner.
+
+Two netlists are checked. ``sta/design.v`` is a combinational module
+(``sta_design``) with inputs ``p0`` to ``p15`` and six outputs: a four-input
+parity, a 2:1 multiplexer, an and-or-invert, a three-input NAND, a NOR and a
+multiplexer whose select is an XOR. ``sta/map.tcl`` maps it with Yosys
+(``synth -flatten``, ``abc -liberty`` with the script ``+strash;map``,
+``opt_clean``, ``write_verilog -noattr``). Yosys keeps one library per file,
+ABC stops on a one-cell library and ABC's default script fails on cells
+without timing groups, so the staged files of the corner are first merged into
+``map.lib`` and ABC runs with ``+strash;map`` (row D12 of the design review).
+ABC also refuses a library of fewer than three cell classes and leaves
+three-state cells out, so a corner needs three staged cells of different
+function. A corner of inv_1 alone, or of inv_1 and nor2_1, cannot be mapped and
+is never published. The script turns off the Yosys cache of converted
+libraries, which is otherwise kept in the temporary folder.
+
+The second netlist, ``cells.v``, is generated from the staged cells. Each cell
+is placed twice, the first copy on the inputs ``pK`` and the second on their
+complements ``nK``, and every output is a primary output. ebufn_2 is therefore
+in both enable states in every vector, and its three-state output drives only a
+port, because OpenSTA charges the whole cell_leakage_power to an instance whose
+input is Z (row D16 of the design review).
+
+``sta/vectors.txt`` holds eight vectors of 16 bits, written by
+``sta/make-vectors`` (tclsh, seed 16807), which draws again until every bit is
+0 in one vector and 1 in another. Character K of a vector is the level of
+``pK``, and ``nK`` takes its complement. A unit test runs the generator and
+compares its output with the committed file.
+
+For each netlist and vector, the expected figure is the sum of the datasheet's
+total power of every instance's state. The states come from the project's own
+evaluation of the netlist with the functions and three_state conditions of the
+staged Liberty, never from OpenSTA. An instance input that is Z or unknown, an
+undefined cell or a loop makes the evaluation fail.
+
+``sta -no_init -exit sta/power.tcl`` reads the Liberty files in the order
+given, then links each netlist in turn, sets set_case_analysis on every primary
+input for each vector and runs ``report_power -digits 8`` between the marker
+lines ``@report NETLIST VECTOR`` and ``@end NETLIST VECTOR``. OpenSTA's figure
+is the leakage column of the Total line. A missing report, heading or Total
+line, a figure that does not parse, a log without the closing ``@done``, a
+non-zero exit status or a signal fails the check. OpenSTA runs twice per corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - order
+     - Liberty read
+     - log lines allowed
+   * - own
+     - the staged files of the corner
+     - none, any line starting with ``Warning`` or ``Error`` fails the run
+   * - kit-first
+     - the kit's Liberty of the corner, then the staged files
+     - warnings 1110 and 1111 as listed below, every other line fails the run
+
+OpenSTA 3.1 links an instance to the first library that defines its cell, but
+takes the state leakage from the last library read that has the cell. A user
+who mixes the project's cells with the kit's library must read the kit's file
+first and the project's files after it. In the opposite order, OpenSTA links
+the kit's cells and reports the kit's leakage. On the seven cells at
+typ_1p20V_25C this puts all 16 reports 4.4% to 6.4% above the expected sum,
+outside the bound. A corner with ``no_kit_reference`` has only the own run, and
+its report says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - warning
+     - text
+     - reason
+   * - 1110
+     - ``cell udleaksheet_CORNER_CELL/CELL port VDD not found in cell KIT/CELL``, and the same for VSS
+     - the kit's cells declare no pg_pin, while the project's have VDD and VSS
+   * - 1111
+     - ``cell KIT/CELL PIN -> PIN timing group TYPE not found in cell udleaksheet_CORNER_CELL/CELL``
+     - the project's cells have no timing group yet
+
+KIT is the name of the corner's kit library, and both cells of a line must be
+the same cell. OpenSTA gives each of these lines for every cell in either
+order, so the warnings show the mix but not the order.
+
+Every report must be within 3% of its expected sum, for each netlist, vector
+and order. An item's state names the order, netlist and vector (for example
+``kit-first cells v3``). A run that cannot be trusted fails once (state
+``own`` or ``kit-first``) and its reports are listed unjudged. A staged cell
+that is in neither netlist fails the corner. ``build/reports/sta_CORNER.txt``
+holds the table of every netlist and vector with the expected sum, both
+OpenSTA totals and their errors, the worst error of each order and the
+failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - file in ``build/sta/CORNER``
+     - contents
+   * - ``map.lib``
+     - the staged cells merged for Yosys and ABC
+   * - ``mapped.v``, ``yosys.log``
+     - the mapped test design and the Yosys log
+   * - ``cells.v``
+     - the generated netlist
+   * - ``cases.txt``
+     - the netlists and the case values of every vector, as ``power.tcl`` reads them
+   * - ``sta_own.log``, ``sta_kit-first.log``
+     - the OpenSTA logs
+
+``udleaksheet check sta`` on the seven cells of the default configuration at
+typ_1p20V_25C, staged by a cached ``udleaksheet run``, mapped the design onto 15
+instances (4 inv_1, 3 nor2_1, 1 nand3_1, 1 a221oi_1, 2 mux2_2, 4 xnor2_1) and
+generated 14. The expected sums were 1874.95 to 2317.85 pW, and the worst
+error was 0.0002 pW (+0.00001%, cells v7) in both orders, a relative error of
+about 1e-7, the order of single-precision rounding. The check took 0.8 s.
+
 Results at typ_1p20V_25C
 ------------------------
 

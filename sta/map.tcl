@@ -1,7 +1,7 @@
+# yosys -c sta/map.tcl, with UDL_MAP_LIBERTY, UDL_DESIGN and UDL_MAPPED naming the files
 yosys -import
 
-# the merged SCL cache in the temp folder is keyed by path, so it serves a stale
-# library once map.lib is rewritten at the same path
+# keep ABC's converted library out of the shared temporary folder
 libcache -scl -disable
 
 read_liberty -lib $::env(UDL_MAP_LIBERTY)

@@ -1,6 +1,7 @@
-# run as: sta -no_init -exit sta/power.tcl, from the folder that holds the netlists
+# sta -no_init -exit sta/power.tcl, with
 #   UDL_LIBERTY  Liberty files, one a line, read in that order
-#   UDL_CASES    lines "netlist LABEL MODULE FILE" and "case VECTOR PORT LEVEL ..."
+#   UDL_CASES    a file of lines "netlist LABEL MODULE {FILE}", each followed by its
+#                lines "case VECTOR PORT LEVEL PORT LEVEL ..."
 
 # stop at the first error, with a non-zero exit status
 if {[catch {

@@ -2,6 +2,7 @@
 #include "check/stage.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -107,7 +108,7 @@ struct Expected {
 };
 
 struct ReadNetlist {
-    const StaNetlist* source;
+    const StaNetlist* source = nullptr;
     VerilogNetlist netlist;
     std::string error;
     std::map<std::string, Expected> expected;      // by vector
@@ -420,6 +421,7 @@ Report sta_check(const StaInput& input)
         LeakageTotals totals;
     };
     std::vector<Order> orders;
+    orders.reserve(2);
     Order& own = orders.emplace_back();
     own.name = own_order;
     for (const StagedCell* cell : input.cells)
