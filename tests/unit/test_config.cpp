@@ -27,8 +27,12 @@ TEST_CASE("default configuration", "[config]")
     REQUIRE(std::getenv("PDK_ROOT"));
     udl::Config config = udl::load_config("udleaksheet.toml");
     CHECK(config.kit == "ihp-sg13g2");
-    CHECK(config.cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand3_1"});
-    CHECK(config.cell_lines == std::vector<int>{1, 1, 1});
+    CHECK(config.cells == std::vector<std::string>{"sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand3_1",
+                                                   "sg13g2_a221oi_1", "sg13g2_mux2_2", "sg13g2_xnor2_1",
+                                                   "sg13g2_ebufn_2"});
+    CHECK(config.cell_lines == std::vector<int>{1, 1, 1, 1, 1, 1, 2});
+    CHECK(config.yosys == "yosys");
+    CHECK(config.sta == "sta");
     REQUIRE(config.corners.size() == 1);
     CHECK(config.corner("typ_1p20V_25C").section == "mos_tt");
     CHECK(config.corner("typ_1p20V_25C").vdd == 1.2);
@@ -125,5 +129,24 @@ TEST_CASE("an empty or non-string kit reference reason is rejected at its line",
         std::string message = swapped_failure("no_kit_reference.toml", reason, value);
         CHECK_THAT(message, ContainsSubstring("no_kit_reference.toml:17:"));
         CHECK_THAT(message, ContainsSubstring("no_kit_reference"));
+    }
+}
+
+TEST_CASE("the sta programs are read from [run] and an empty one is rejected at its line", "[config]")
+{
+    const std::string head = "cells = [\"sg13g2_inv_1\"]\n[kit]\nname = \"ihp-sg13g2\"\n"
+                             "[[corner]]\nname = \"typ_1p20V_25C\"\nsection = \"mos_tt\"\nvdd = 1.2\n"
+                             "temperature = 25\n[run]\n";
+    std::string base = head + "yosys = \"/opt/yosys/bin/yosys\"\nsta = \"sta-3.1\"\n";
+    udl::Config config = udl::parse_config(base, "tools.toml", "kit-root");
+    CHECK(config.yosys == "/opt/yosys/bin/yosys");
+    CHECK(config.sta == "sta-3.1");
+
+    for (const char* key : {"yosys", "sta"}) {
+        INFO(key);
+        std::string text = head + key + " = \"\"\n";
+        std::string message = error_message([&] { udl::parse_config(text, "tools.toml", "kit-root"); });
+        CHECK_THAT(message, ContainsSubstring("tools.toml:10:"));
+        CHECK_THAT(message, ContainsSubstring(key));
     }
 }
