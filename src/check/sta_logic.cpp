@@ -770,7 +770,7 @@ std::vector<InputVector> read_vectors(const std::filesystem::path& file)
         bool named = !vector_name.empty() && std::all_of(vector_name.begin(), vector_name.end(), [](char c) {
             return std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-';
         });
-        if (!named || bits.empty())
+        if (!named || bits.empty() || bits.find_first_of(" \t\r") != std::string::npos)
             throw Error(at(name, line) + ": expected a comment starting with '#' or a vector \"NAME BITS\"");
         std::size_t wrong = bits.find_first_not_of("01");
         if (wrong != std::string::npos)

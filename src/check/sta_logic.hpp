@@ -30,9 +30,9 @@ struct VerilogNetlist {
     std::vector<int> assign_lines;                               // line of each assign
 };
 
-// one module, scalar ports, throws Error at file:line; an escaped name is kept without its
-// backslash and closing blank, and 1'h0, 1'h1 are read as 1'b0, 1'b1
-// named apart from the kit's parse_netlist and read_netlist, whose read_netlist takes the same argument
+// one module with scalar ports, or throws Error at file:line. An escaped name is kept without its
+// backslash and closing blank, and 1'h0 and 1'h1 are read as 1'b0 and 1'b1. The names differ from the
+// kit netlist reader's, whose read_netlist takes the same argument.
 VerilogNetlist parse_verilog(std::string_view text, const std::string& file);
 VerilogNetlist read_verilog(const std::filesystem::path& file);
 
@@ -59,20 +59,25 @@ struct InstanceState {
 std::vector<InstanceState> evaluate(const VerilogNetlist& netlist, const std::map<std::string, CellLogic>& cells,
                                     const std::map<std::string, bool>& inputs);
 
-// committed vectors, primary input pK takes bit K and nK its complement
+// committed vectors, one "NAME BITS" line each among comment lines that start with '#'. NAME holds
+// letters, digits, '_' and '-', BITS holds '0' and '1' with bit K the K-th character from the left, and
+// every vector has the same width. A blank line is refused.
 struct InputVector {
     std::string name;
     std::vector<bool> bits;
     int line = 0;
 };
 std::vector<InputVector> read_vectors(const std::filesystem::path& file);
-// throws on an input of any other name or beyond the vector
+// primary input pK takes bit K and nK its complement, any other name or a K beyond the vector throws
 std::map<std::string, bool> vector_inputs(const InputVector& vector, const VerilogNetlist& netlist);
 
-// every cell twice, the second copy on the complement inputs, every output a primary output
+// every cell twice, CELL_p on the p inputs and CELL_n on the n inputs from the same offset, which
+// advances by the cell's input count. Every pK and nK below width is declared whether used or not, and
+// every output drives a primary output of its own, named INSTANCE_PIN.
 std::string generate_netlist(const std::vector<CellLogic>& cells, std::size_t width, const std::string& module);
 
-// staged files merged into one library for Yosys and ABC
+// staged files merged into one library for Yosys and ABC. The header must be the same text in every
+// file and is written once, and the cell groups are copied line by line.
 std::string mapping_library(const std::vector<std::filesystem::path>& staged, const std::string& name);
 
 }
