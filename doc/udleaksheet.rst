@@ -397,9 +397,9 @@ OpenSTA 3.1 links an instance to the first library that defines its cell, but
 takes the state leakage from the last library read that has the cell. A user
 who mixes the project's cells with the kit's library must read the kit's file
 first and the project's files after it. In the opposite order, OpenSTA links
-the kit's cells and reports the kit's leakage. On the seven cells at
-typ_1p20V_25C this puts all 16 reports 4.4% to 6.4% above the expected sum,
-outside the bound. A corner with ``no_kit_reference`` has only the own run, and
+the project's cells but reports the kit's state leakage. Run that way by hand
+on the seven cells at typ_1p20V_25C, all 16 reports were 4.4% to 6.4% above
+the expected sum, outside the bound. A corner with ``no_kit_reference`` has only the own run, and
 its report says so.
 
 .. list-table::
