@@ -287,11 +287,15 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
         }
     }
 
+    // a corner row stands in every cell's verdict, so print each line once
+    std::set<std::string> printed;
     for (const auto& [name, verdict] : verdicts) {
-        for (const std::string& reason : verdict.reasons)
-            err << (gates ? "FAIL " : "MISS ") << reason << "\n";
+        std::vector<std::string> lines = verdict.reasons;
         for (const Item& item : verdict.failures)
-            err << (gates ? "FAIL " : "MISS ") << item.message << "\n";
+            lines.push_back(item.message);
+        for (const std::string& line : lines)
+            if (printed.insert(line).second)
+                err << (gates ? "FAIL " : "MISS ") << line << "\n";
     }
     return items;
 }
