@@ -451,13 +451,16 @@ std::string Verdict::faults() const
     std::vector<std::string> parts = reasons;
     std::vector<std::string> checks;
     std::map<std::string, std::vector<std::string>> states;
+    std::map<std::string, std::vector<const Item*>> corner_rows;
     for (const Item& item : failures) {
         if (!states.count(item.check))
             checks.push_back(item.check);
         auto& list = states[item.check];
+        if (item.cell.empty()) {
+            corner_rows[item.check].push_back(&item);
+            continue;
+        }
         std::string state = item.state.empty() ? item.what : item.state;
-        if (item.cell.empty())
-            state += " " + figure(item.written, item.unit) + " against " + figure(item.bound, item.unit);
         if (std::find(list.begin(), list.end(), state) == list.end())
             list.push_back(state);
     }
@@ -466,6 +469,14 @@ std::string Verdict::faults() const
         std::sort(states[check].begin(), states[check].end());
         for (const std::string& state : states[check])
             part += " " + state;
+
+        // a corner's many rows are listed on its own line
+        const auto& rows = corner_rows[check];
+        if (rows.size() == 1)
+            part += " " + (rows[0]->state.empty() ? rows[0]->what : rows[0]->state) + " " +
+                    figure(rows[0]->written, rows[0]->unit) + " against " + figure(rows[0]->bound, rows[0]->unit);
+        else if (rows.size() > 1)
+            part += fmt::format(" {} rows of the corner", rows.size());
         parts.push_back(part);
     }
     std::string text;
@@ -527,6 +538,8 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err, co
         bool reported = std::none_of(misses.begin(), misses.end(),
                                      [](const auto& entry) { return !entry.second.reasons.empty(); });
 
+        for (const std::string& line : corner_failures(items))
+            out << line << "\n";
         for (const Verdict& verdict : list)
             out << verdict.summary() << "\n";
         out << fmt::format("published {} of {} cells and corners to {}\n", published, list.size(),
@@ -573,6 +586,8 @@ int check_command(const Options& options, const std::string& which, std::ostream
         write_checks(setup, items, out);
 
         bool pass = true;
+        for (const std::string& line : corner_failures(items))
+            out << line << "\n";
         for (const Verdict& verdict : ordered(setup, verdicts)) {
             out << verdict.cell << " " << verdict.corner << (verdict.pass() ? " passes" : " fails:" + verdict.faults())
                 << "\n";

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <map>
 
 #include <fmt/format.h>
@@ -66,7 +67,7 @@ std::vector<std::string> worst_errors(const std::vector<Item>& items)
     };
     std::map<std::string, Worst> worst;
     for (const Item& item : items) {
-        if (item.check != "playback" && item.check != "capacitance")
+        if (item.check != "playback" && item.check != "capacitance" && item.check != "sta")
             continue;
         if (!item.judged || !std::isfinite(item.written) || !std::isfinite(item.measured) || !(item.bound > 0))
             continue;
@@ -84,6 +85,46 @@ std::vector<std::string> worst_errors(const std::vector<Item>& items)
         lines.push_back(fmt::format("{} worst error: {}, {:.3f}% ({:.2f} of its bound) at {} {} {} {}", check,
                                     figure(error, item.unit), 100 * relative, entry.share, item.cell, item.corner,
                                     item.state, item.what));
+    }
+    return lines;
+}
+
+std::vector<std::string> corner_failures(const std::vector<Item>& items)
+{
+    struct Tally {
+        int rows = 0, failed = 0;
+        double share = -1;
+        const Item* worst = nullptr;
+    };
+    std::vector<std::pair<std::string, std::string>> order;
+    std::map<std::pair<std::string, std::string>, Tally> tallies;
+    for (const Item& item : items) {
+        if (!item.cell.empty() || !item.judged)
+            continue;
+        auto key = std::make_pair(item.corner, item.check);
+        if (!tallies.count(key))
+            order.push_back(key);
+        Tally& tally = tallies[key];
+        ++tally.rows;
+        if (item.pass)
+            continue;
+        ++tally.failed;
+
+        // unmeasured rows rank by their written figure
+        double error = std::isfinite(item.measured) ? std::fabs(item.written - item.measured) : std::fabs(item.written);
+        double share = item.bound > 0 && std::isfinite(error) ? error / item.bound
+                                                              : std::numeric_limits<double>::infinity();
+        if (share > tally.share)
+            tally = {tally.rows, tally.failed, share, &item};
+    }
+
+    std::vector<std::string> lines;
+    for (const auto& key : order) {
+        const Tally& tally = tallies[key];
+        if (tally.failed < 2)
+            continue;
+        lines.push_back(fmt::format("{} withheld by {}: {} of {} rows fail, worst {}", key.first, key.second,
+                                    tally.failed, tally.rows, tally.worst->message));
     }
     return lines;
 }

@@ -105,3 +105,27 @@ TEST_CASE("worst errors leave out a check with no figures", "[report]")
     Item failed = item("playback", "A", "power", "W", 0, 0, 0, false);
     CHECK(worst_errors({failed}).empty());
 }
+
+TEST_CASE("a corner withheld by several rows is named once with its worst row, in either order", "[report]")
+{
+    auto corner_row = [](const std::string& state, double written, double measured, bool pass) {
+        Item made = item("sta", state, "leakage", "W", written, measured, 0.03 * measured, pass);
+        made.cell.clear();
+        made.message = "sta " + state + " at typ_1p20V_25C";
+        return made;
+    };
+    Item small = corner_row("own cells v1", 1.05e-9, 1e-9, false);
+    Item large = corner_row("own cells v2", 2.00e-9, 1e-9, false);
+    Item fine = corner_row("own cells v3", 1.01e-9, 1e-9, true);
+
+    for (const auto& items : {std::vector<Item>{small, large, fine}, std::vector<Item>{large, fine, small}}) {
+        std::vector<std::string> lines = corner_failures(items);
+        REQUIRE(lines.size() == 1);
+        CHECK(lines[0] == "typ_1p20V_25C withheld by sta: 2 of 3 rows fail, worst sta own cells v2 at typ_1p20V_25C");
+    }
+
+    // one failing row stays in the cell's line, cell rows never count
+    Item cell_row = item("sta", "own cells v4", "leakage", "W", 2e-9, 1e-9, 3e-11, false);
+    CHECK(corner_failures({small, fine, cell_row}).empty());
+    CHECK(corner_failures({}).empty());
+}
