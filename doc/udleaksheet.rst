@@ -241,7 +241,7 @@ of ngspice's branch current.
      - below 10% of VDD is 0, above 90% is 1, following a 1 MOhm pull to either rail is Z, anything else fails the cell
      -
    * - function
-     - minimised sum of products of the states whose output is 1
+     - minimised sum of products of the states whose output is 1, with the Z states as don't-cares
      -
    * - three_state
      - sum of products of the states whose output is Z
@@ -275,6 +275,75 @@ An input held at 0 V contributes no power, and the gate current that flows out
 of it is counted in the supply. As an example from the default run, state A of
 sg13g2_inv_1 has 45.0789 pA from VDD, 21.1950 pA from A and -66.2738 pA from
 VSS, so its power is 1.2 V times (45.0789 + 21.1950) pA, or 79.5287 pW.
+
+Three-state outputs
+-------------------
+
+The logic deck runs three ops in each state, with the output unloaded and
+pulled to VDD and to VSS through 1 MOhm. The pull is a behavioural conductance
+that is switched off for the unloaded op, so that op draws no current from the
+output. Each voltage is read as a level (0 below 10% of VDD, 1 above 90%), and
+the three levels decide the output value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - unloaded
+     - pulled to VDD
+     - pulled to VSS
+     - output value
+   * - 0
+     - 0
+     - 0
+     - 0
+   * - 1
+     - 1
+     - 1
+     - 1
+   * - any
+     - 1
+     - 0
+     - Z
+   * - any other
+     -
+     -
+     - undecided, which fails the cell with the state and the three voltages
+
+The function of an output is the minimised sum of products of its driven
+states, with the Z states as don't-cares. The prime implicants grow over the
+states where the output is 1 or Z, and the cover must hold every state where it
+is 1 but may leave out a Z state. The cover is exact up to six inputs and the
+best found within 200000 search steps above that. three_state is the sum of
+products of the Z states. For sg13g2_ebufn_2 this gives the function ``A`` and
+three_state ``TE_B``, where the driven states alone would give ``A&!TE_B``. An
+output that is Z in every state fails the cell. The function and three_state
+of every sample Liberty in ``lib/`` are compared in a unit test with the truth
+table of the kit's Verilog in Icarus, and the output must be z there exactly
+where three_state holds.
+
+In a Z state the output carries no source and settles where the leakage
+currents of the cell balance. The datasheet gives that op voltage of the
+leakage run, with 4 decimals, in a table after the state table of every corner
+that has a Z state. At typ_1p20V_25C the Z output of sg13g2_ebufn_2 sits at
+0.6313 V in ``!A&TE_B`` and at 1.0816 V in ``A&TE_B``.
+
+Every op must converge by ngspice's own criteria. ngspice raises an itl1 or
+itl2 below 100 to 100, so ``limits.itl1`` and ``limits.itl2`` take effect only
+above that. When the Newton iteration fails, ngspice 45 tries dynamic gmin
+stepping, true gmin stepping and source stepping, each of which ends with a
+Newton solve of the circuit itself, and at last a transient op. The transient op
+stops after a fixed 10 µs rather than at a DC solution. In ``!A&TE_B`` of
+sg13g2_ebufn_2, with the other methods skipped, it left Z at 0.7325 V instead of
+0.6313 V and the supply current at 61.9 nA instead of 90.1 pA, and ngspice
+exited with status 0. The leakage and logic decks therefore switch the
+transient op off with ``optran 1 1 1 0 1u 0`` and keep the other methods. An op
+that still fails leaves no plot behind, so the ``let`` and ``echo`` after it
+print empty values, and the row of that state fails the parse with the cell,
+corner and state. A job whose output holds ``Note: Transient op started`` fails
+as well, for the decks that keep the transient op, but it names a state only
+when one of its rows is bad, because stderr carries no block markers. A failed
+job gives no value, and its cell is neither staged nor published.
 
 Liberty
 -------

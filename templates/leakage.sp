@@ -11,6 +11,9 @@ xdut {{{nodes}}} {{{cell}}}
 
 .control
 set num_threads=1
+* newton, gmin and source stepping stay on, and a step of 0 turns off the transient op, which stops
+* after a fixed 10 us rather than at a dc solution and would pass a floating node where the ramp left it
+optran 1 1 1 0 1u 0
 {{#temperatures}}
 option temp={{{temp}}}
 {{#states}}

@@ -19,6 +19,9 @@ bpull_{{{index}}} {{{net}}} 0 i = v(pull_on_{{{index}}}) * (v({{{net}}}) - v(pul
 
 .control
 set num_threads=1
+* newton, gmin and source stepping stay on, and a step of 0 turns off the transient op, which stops
+* after a fixed 10 us rather than at a dc solution and would pass a floating node where the ramp left it
+optran 1 1 1 0 1u 0
 * each op is kept in a variable, because destroy all clears every vector before the next op
 option temp={{{temp}}}
 {{#states}}

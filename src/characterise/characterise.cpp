@@ -226,18 +226,20 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
         result.states.push_back(std::move(state));
     }
 
-    // function and three-state
+    // function over the driven states, three-state over the rest
     for (const std::string& output : cell.outputs) {
         std::vector<bool> high(count), floating(count);
-        bool any_floating = false;
+        unsigned floating_count = 0;
         for (unsigned index = 0; index < count; ++index) {
             char logic_value = result.states[index].outputs.at(output);
             high[index] = logic_value == '1';
             floating[index] = logic_value == 'Z';
-            any_floating = any_floating || floating[index];
+            floating_count += floating[index];
         }
-        result.functions[output] = sum_of_products(high, cell.inputs);
-        if (any_floating)
+        if (floating_count == count)
+            throw Error(context.where(fmt::format("output {} is Z in every state, so it has no function", output)));
+        result.functions[output] = sum_of_products(high, floating, cell.inputs);
+        if (floating_count)
             result.three_state[output] = sum_of_products(floating, cell.inputs);
     }
 

@@ -226,6 +226,12 @@ std::string side_when(unsigned side, std::size_t pin, const std::vector<std::str
 
 std::string sum_of_products(const std::vector<bool>& on, const std::vector<std::string>& inputs)
 {
+    return sum_of_products(on, std::vector<bool>(on.size(), false), inputs);
+}
+
+std::string sum_of_products(const std::vector<bool>& on, const std::vector<bool>& dont_care,
+                            const std::vector<std::string>& inputs)
+{
     std::size_t count = inputs.size();
     if (count > 16)
         throw Error("sum of products: " + std::to_string(count) + " inputs is too many");
@@ -233,19 +239,34 @@ std::string sum_of_products(const std::vector<bool>& on, const std::vector<std::
     if (on.size() != states)
         throw Error("sum of products: " + std::to_string(on.size()) + " states given for " + std::to_string(count) +
                     " inputs, expected " + std::to_string(states));
+    if (dont_care.size() != states)
+        throw Error("sum of products: " + std::to_string(dont_care.size()) + " don't-care states given for " +
+                    std::to_string(count) + " inputs, expected " + std::to_string(states));
 
     std::vector<unsigned> minterms;
-    for (unsigned state = 0; state < states; ++state)
+    std::vector<unsigned> allowed;
+    for (unsigned state = 0; state < states; ++state) {
+        if (on[state] && dont_care[state])
+            throw Error("sum of products: state " + when_string(state, inputs) + " is both on and don't-care");
         if (on[state])
             minterms.push_back(state);
+        if (on[state] || dont_care[state])
+            allowed.push_back(state);
+    }
     if (minterms.empty())
         return "0";
-    if (minterms.size() == states)
+    if (allowed.size() == states)
         return "1";
+
+    // primes grow over the don't-cares, but only those that cover an on state can help
+    std::vector<Cube> primes;
+    for (const Cube& prime : prime_implicants(allowed))
+        if (std::any_of(minterms.begin(), minterms.end(), [&](unsigned state) { return prime.covers(state); }))
+            primes.push_back(prime);
 
     // exact up to 6 inputs, above that the best cover found within a budget
     long budget = count <= 6 ? -1 : 200000;
-    std::vector<Cube> terms = Cover(prime_implicants(minterms), minterms, count, budget).solve();
+    std::vector<Cube> terms = Cover(std::move(primes), minterms, count, budget).solve();
 
     // negated, plain, then absent
     auto key = [&](const Cube& cube) {

@@ -23,5 +23,8 @@ std::string side_when(unsigned side, std::size_t pin, const std::vector<std::str
 
 // minimised, in Liberty syntax
 std::string sum_of_products(const std::vector<bool>& on, const std::vector<std::string>& inputs);
+// a don't-care state may be covered or not, and may not also be on
+std::string sum_of_products(const std::vector<bool>& on, const std::vector<bool>& dont_care,
+                            const std::vector<std::string>& inputs);
 
 }

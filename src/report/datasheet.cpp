@@ -160,6 +160,24 @@ std::string corner_section(const CellResult& result)
     }
     text += "\n";
 
+    // floating outputs
+    std::vector<std::vector<std::string>> floating;
+    for (const StateResult& state : result.states)
+        for (const std::string& output : result.outputs) {
+            auto value = state.outputs.find(output);
+            if (value == state.outputs.end() || value->second != 'Z')
+                continue;
+            auto volts = state.nets.find(output);
+            if (volts == state.nets.end())
+                throw Error(fmt::format("{} at {}, state {}: output {} is Z but the leakage run gives no voltage for it",
+                                        result.cell, result.corner, state.when, output));
+            floating.push_back({literal(state.when), output, fmt::format("{:.4f}", volts->second)});
+        }
+    if (!floating.empty())
+        text += "A floating output carries no source and settles where the leakage currents balance. Its voltage "
+                "in each such state, from the op of the leakage run, is given below.\n\n" +
+                table({"State", "Output", "Voltage (V)"}, floating) + "\n";
+
     // pin capacitance
     if (!result.pins.empty()) {
         std::vector<std::vector<std::string>> pins;

@@ -63,6 +63,14 @@ bool is_error_line(std::string_view line)
            starts_with_nocase(line, "warning: singular");
 }
 
+// ngspice's last fallback for an op, a transient that stops after a fixed time rather than at a dc solution
+bool is_transient_op(std::string_view line)
+{
+    return starts_with_nocase(trim(line), "note: transient op started");
+}
+
+const std::string transient_op_message = "the op did not converge, and ngspice fell back to its transient op";
+
 std::vector<std::string_view> words(std::string_view text)
 {
     std::vector<std::string_view> result;
@@ -211,6 +219,8 @@ JobResult parse_output(const Job& job, std::string_view out, std::string_view er
         }
         if (is_error_line(text))
             error_lines.push_back({blocks.empty() ? before_blocks : blocks.back(), std::string(text)});
+        if (is_transient_op(text))
+            error_lines.push_back({blocks.empty() ? before_blocks : blocks.back(), transient_op_message});
     }
 
     // rows against the expected list
@@ -269,6 +279,8 @@ JobResult parse_output(const Job& job, std::string_view out, std::string_view er
     for (const auto& line : split_lines(err)) {
         if (is_error_line(line.text))
             error_lines.push_back({stderr_block, std::string(trim(line.text))});
+        if (is_transient_op(line.text))
+            error_lines.push_back({stderr_block, transient_op_message});
         if (!trim(line.text).empty())
             last_err = std::string(trim(line.text));
     }

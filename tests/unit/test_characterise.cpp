@@ -8,6 +8,8 @@
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "kit/netlist.hpp"
+#include "liberty/expr.hpp"
 #include "logic/logic.hpp"
 #include "report/datasheet.hpp"
 
@@ -92,6 +94,26 @@ std::vector<Row> read_rows(const std::filesystem::path& file)
     }
     return rows;
 }
+
+Subckt ebufn2()
+{
+    Subckt cell;
+    cell.name = "sg13g2_ebufn_2";
+    cell.ports = {"Z", "A", "TE_B", "VDD", "VSS"};
+    cell.inputs = {"A", "TE_B"};
+    cell.outputs = {"Z"};
+    return cell;
+}
+
+// rows printed by ngspice 45 from the three decks at typ_1p20V_25C
+struct Ebufn2Rows {
+    std::filesystem::path folder = case_file("characterise/sg13g2_ebufn_2_typ_1p20V_25C");
+    std::vector<Row> leakage = read_rows(folder / "leakage.rows");
+    std::vector<Row> logic = read_rows(folder / "logic.rows");
+    std::vector<Row> capacitance = read_rows(folder / "capacitance.rows");
+
+    CellResult run() const { return characterise(ebufn2(), typical, 18.144, leakage, logic, capacitance); }
+};
 
 CellResult nor2_result()
 {
@@ -205,9 +227,55 @@ TEST_CASE("a floating output gives the three-state condition", "[characterise]")
     InverterRows rows;
     rows.logic[1] = row({{"state", "1"}}, {{"v_Y", 0.61}, {"v_Y_up", 1.19}, {"v_Y_down", 0.004}});
     CellResult result = rows.run();
+    CHECK(result.state(0).outputs.at("Y") == '1');
     CHECK(result.state(1).outputs.at("Y") == 'Z');
-    CHECK(result.functions.at("Y") == "!A");
+    // the one driven state is high and the Z state is a don't-care
+    CHECK(result.functions.at("Y") == "1");
     CHECK(result.three_state.at("Y") == "A");
+}
+
+TEST_CASE("ebufn_2 rows printed by ngspice float while TE_B is high", "[characterise]")
+{
+    CellResult result = Ebufn2Rows().run();
+    std::string outputs;
+    for (const StateResult& state : result.states)
+        outputs += state.outputs.at("Z");
+    CHECK(outputs == "0Z1Z");
+    CHECK(result.functions.at("Z") == "A");
+    CHECK(result.three_state.at("Z") == "TE_B");
+    CHECK(result.state(1).nets.at("Z") == Approx(0.631345));
+    CHECK(result.state(3).nets.at("Z") == Approx(1.08157));
+
+    // without the Z states as don't-cares the function keeps !TE_B
+    std::vector<bool> high;
+    for (const StateResult& state : result.states)
+        high.push_back(state.outputs.at("Z") == '1');
+    CHECK(sum_of_products(high, result.inputs) == "A&!TE_B");
+    for (const StateResult& state : result.states)
+        if (state.outputs.at("Z") != 'Z')
+            CHECK(BoolExpr::parse("A", "test").eval(levels(state.index, result.inputs)) ==
+                  BoolExpr::parse("A&!TE_B", "test").eval(levels(state.index, result.inputs)));
+}
+
+TEST_CASE("ebufn_2 datasheet gives Z's voltage in the TE_B states", "[characterise][datasheet]")
+{
+    std::string page = datasheet_rst({Ebufn2Rows().run()});
+    CHECK_THAT(page, ContainsSubstring("The function of Z is ``A``, and it floats when ``TE_B``."));
+    CHECK_THAT(page, ContainsSubstring("\n``!A&TE_B``  Z       0.6313\n``A&TE_B``   Z       1.0816\n"));
+}
+
+TEST_CASE("Z takes both pulls just inside the rails' 10%", "[characterise]")
+{
+    InverterRows rows;
+    rows.logic[1] = row({{"state", "1"}}, {{"v_Y", 0.61}, {"v_Y_up", 1.0801}, {"v_Y_down", 0.1199}});
+    CHECK(rows.run().state(1).outputs.at("Y") == 'Z');
+
+    rows.logic[1].values["v_Y_up"] = 1.0799;
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("state 1 (A)") && ContainsSubstring("undecided"));
+
+    rows.logic[1].values["v_Y_up"] = 1.0801;
+    rows.logic[1].values["v_Y_down"] = 0.1201;
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("state 1 (A)") && ContainsSubstring("undecided"));
 }
 
 TEST_CASE("an undecided output fails", "[characterise]")
@@ -216,6 +284,69 @@ TEST_CASE("an undecided output fails", "[characterise]")
     rows.logic[1].values["v_Y_up"] = 0.6;
     CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_inv_1") && ContainsSubstring("typ_1p20V_25C")
                                       && ContainsSubstring("state 1") && ContainsSubstring("0.6 V"));
+}
+
+TEST_CASE("an output that neither follows both pulls nor holds fails and names the state", "[characterise]")
+{
+    // unloaded, pulled up, pulled down
+    const double cases[][3] = {
+        {0.61, 1.19, 0.6},     // follows the pull up only
+        {0.61, 0.6, 0.004},    // follows the pull down only
+        {0.61, 0.6, 0.6},      // follows neither
+        {0.61, 0.05, 0.004},   // held low under the pull up, but mid-rail unloaded
+        {1.19, 1.19, 0.6},     // high, but gives way to the pull down
+        {0.004, 0.6, 0.004},   // low, but gives way to the pull up
+    };
+    for (const auto& volts : cases) {
+        Ebufn2Rows rows;
+        rows.logic[2].values = {{"v_Z", volts[0]}, {"v_Z_up", volts[1]}, {"v_Z_down", volts[2]}};
+        rows.leakage[2].values["v_Z"] = volts[0];
+        CAPTURE(volts[0], volts[1], volts[2]);
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_ebufn_2") && ContainsSubstring("typ_1p20V_25C")
+                                          && ContainsSubstring("state 2 (A&!TE_B)")
+                                          && ContainsSubstring("output Z is undecided"));
+    }
+}
+
+TEST_CASE("an output that is Z in every state fails", "[characterise]")
+{
+    Ebufn2Rows rows;
+    for (unsigned state : {0u, 2u})
+        rows.logic[state].values = {{"v_Z", 0.6}, {"v_Z_up", 1.19}, {"v_Z_down", 0.004}};
+    CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_ebufn_2") && ContainsSubstring("Z in every state"));
+}
+
+TEST_CASE("ebufn_2 logic deck in ngspice gives Z while TE_B is high", "[characterise][ngspice]")
+{
+    Netlist netlist = read_netlist(kit_netlist());
+    const Subckt& cell = netlist.cell("sg13g2_ebufn_2");
+    std::vector<Job> jobs{leakage_job(cell, typical, deck_settings()), logic_job(cell, typical, deck_settings()),
+                          capacitance_job(cell, typical, deck_settings())};
+    auto results = run_jobs_in(jobs, "test-characterise/ebufn2", 2);
+    REQUIRE(results.size() == 3);
+    for (const JobResult& result : results) {
+        INFO(result.error);
+        REQUIRE(result.ok);
+    }
+
+    CellResult result = characterise(cell, typical, 18.144, results[0].rows, results[1].rows, results[2].rows);
+    for (const StateResult& state : result.states) {
+        CAPTURE(state.when);
+        bool enabled = !level(state.index, 1, 2);
+        if (enabled)
+            CHECK(state.outputs.at("Z") == (level(state.index, 0, 2) ? '1' : '0'));
+        else
+            CHECK(state.outputs.at("Z") == 'Z');
+    }
+    CHECK(result.functions.at("Z") == "A");
+    CHECK(result.three_state.at("Z") == "TE_B");
+
+    // the floating output settles between the rails
+    for (unsigned index : {1u, 3u}) {
+        double volts = result.state(index).nets.at("Z");
+        CHECK(volts > 0.05);
+        CHECK(volts < 1.15);
+    }
 }
 
 TEST_CASE("leakage and logic runs that disagree fail", "[characterise]")

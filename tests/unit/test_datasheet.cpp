@@ -105,3 +105,43 @@ TEST_CASE("datasheet table marks only the worst and the least row", "[datasheet]
     CHECK_THAT(even, ContainsSubstring("``!A&!B``  1  67.7658   -30.8518  -18.4564  -18.4564  50.0000     worst, least\n"
                                        "``!A&B``   0  62.7317   -66.2737  -17.6529  21.1950   50.0000\n"));
 }
+
+TEST_CASE("datasheet gives the voltage of every floating output", "[datasheet]")
+{
+    CellResult result = saved_nor2();
+    result.states[1].outputs["Y"] = 'Z';
+    result.states[1].nets["Y"] = 0.631345;
+    result.states[3].outputs["Y"] = 'Z';
+    result.states[3].nets["Y"] = 1.08157;
+    result.three_state["Y"] = "B";
+
+    std::string page = datasheet_rst({result});
+    CHECK_THAT(page, ContainsSubstring("The function of Y is ``!A&!B``, and it floats when ``B``.\n\n"
+                                       "A floating output carries no source and settles where the leakage currents "
+                                       "balance."));
+    CHECK_THAT(page, ContainsSubstring("from the op of the leakage run, is given below.\n\n"
+                                       "========  ======  ===========\n"
+                                       "State     Output  Voltage (V)\n"
+                                       "========  ======  ===========\n"
+                                       "``!A&B``  Y       0.6313\n"
+                                       "``A&B``   Y       1.0816\n"
+                                       "========  ======  ===========\n"));
+    // after the state table, before the pin table
+    CHECK(page.find("Voltage (V)") > page.find("Power (pW)"));
+    CHECK(page.find("Voltage (V)") < page.find("Capacitance (fF)"));
+}
+
+TEST_CASE("datasheet of a cell that never floats has no voltage table", "[datasheet]")
+{
+    std::string page = datasheet_rst({saved_nor2()});
+    CHECK_THAT(page, !ContainsSubstring("floating") && !ContainsSubstring("Voltage (V)"));
+}
+
+TEST_CASE("a floating output without a voltage fails the datasheet", "[datasheet]")
+{
+    CellResult result = saved_nor2();
+    result.states[3].outputs["Y"] = 'Z';
+    result.states[3].nets.erase("Y");
+    CHECK_THROWS_WITH(datasheet_rst({result}), ContainsSubstring("sg13g2_nor2_1") && ContainsSubstring("typ_1p20V_25C")
+                                                   && ContainsSubstring("state A&B") && ContainsSubstring("output Y"));
+}

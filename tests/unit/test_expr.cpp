@@ -30,49 +30,38 @@ std::vector<bool> bits(unsigned pattern, unsigned count)
     return on;
 }
 
-// brute-force least cover
-std::pair<int, int> least_cover(const std::vector<bool>& on)
+// brute-force least cover, cubes as masks of the 8 states
+std::pair<int, int> least_cover(const std::vector<bool>& on, const std::vector<bool>& dont_care = std::vector<bool>(8))
 {
-    std::vector<std::pair<unsigned, unsigned>> cubes;   // care mask, values
+    unsigned wanted = 0, allowed = 0;
+    for (unsigned state = 0; state < 8; ++state) {
+        wanted |= unsigned(on[state]) << state;
+        allowed |= unsigned(on[state] || dont_care[state]) << state;
+    }
+
+    std::vector<std::pair<unsigned, int>> cubes;   // states, literals
     for (unsigned care = 0; care < 8; ++care)
         for (unsigned values = 0; values < 8; ++values) {
             if ((values & ~care) != 0)
                 continue;
-            bool inside = true;
+            unsigned states = 0;
             for (unsigned state = 0; state < 8; ++state)
-                if ((state & care) == values && !on[state])
-                    inside = false;
-            if (inside)
-                cubes.emplace_back(care, values);
+                if ((state & care) == values)
+                    states |= 1u << state;
+            if ((states & ~allowed) == 0)
+                cubes.emplace_back(states, __builtin_popcount(care));
         }
-
-    unsigned wanted = 0;
-    for (unsigned state = 0; state < 8; ++state)
-        if (on[state])
-            wanted |= 1u << state;
 
     std::pair<int, int> best{99, 99};
-    std::vector<std::size_t> chosen;
-    auto search = [&](auto& self, std::size_t first) -> void {
-        unsigned covered = 0;
-        int literals = 0;
-        for (std::size_t c : chosen) {
-            literals += __builtin_popcount(cubes[c].first);
-            for (unsigned state = 0; state < 8; ++state)
-                if ((state & cubes[c].first) == cubes[c].second)
-                    covered |= 1u << state;
-        }
-        if (!chosen.empty() && covered == wanted)
-            best = std::min(best, std::pair<int, int>{static_cast<int>(chosen.size()), literals});
-        if (chosen.size() == 4)
+    auto search = [&](auto& self, std::size_t first, int terms, unsigned covered, int literals) -> void {
+        if (terms && (covered & wanted) == wanted)
+            best = std::min(best, std::pair<int, int>{terms, literals});
+        if (terms == 4)
             return;
-        for (std::size_t c = first; c < cubes.size(); ++c) {
-            chosen.push_back(c);
-            self(self, c + 1);
-            chosen.pop_back();
-        }
+        for (std::size_t c = first; c < cubes.size(); ++c)
+            self(self, c + 1, terms + 1, covered | cubes[c].first, literals + cubes[c].second);
     };
-    search(search, 0);
+    search(search, 0, 0, 0, 0);
     return best;
 }
 
@@ -208,4 +197,97 @@ TEST_CASE("sum of products finds the four-term cover of a cyclic function", "[ex
     CHECK(sum == "!A&B&!D|!A&!C&D|A&!B&!C|!B&C&!D");
     CHECK(table(sum, abcd) == on);
     CHECK(cost(sum) == std::pair<int, int>{4, 12});
+}
+
+TEST_CASE("don't-cares give the driven function of a three-state buffer", "[expr]")
+{
+    // sg13g2_ebufn_2: Z follows A while TE_B is low and floats while it is high
+    std::vector<std::string> inputs{"A", "TE_B"};
+    std::vector<bool> high{false, false, true, false};
+    std::vector<bool> floating{false, true, false, true};
+    CHECK(udl::sum_of_products(high, inputs) == "A&!TE_B");
+    CHECK(udl::sum_of_products(high, floating, inputs) == "A");
+    CHECK(udl::sum_of_products(floating, inputs) == "TE_B");
+}
+
+TEST_CASE("don't-cares widen a term and drop one", "[expr]")
+{
+    std::vector<std::string> abc{"A", "B", "C"};
+    std::vector<bool> none(8, false);
+
+    // A&B&C widens to A&B over the don't-care A&B&!C
+    std::vector<bool> on = table("A&B&C", abc);
+    CHECK(udl::sum_of_products(on, abc) == "A&B&C");
+    CHECK(udl::sum_of_products(on, table("A&B&!C", abc), abc) == "A&B");
+
+    // the don't-care !A&B&C joins two terms into one
+    on = table("A&B&C|!A&!B&C", abc);
+    CHECK(udl::sum_of_products(on, none, abc) == "!A&!B&C|A&B&C");
+    CHECK(udl::sum_of_products(on, table("!A&B&C|A&!B&C", abc), abc) == "C");
+
+    // a don't-care that helps nothing is left out
+    on = table("A&B", abc);
+    CHECK(udl::sum_of_products(on, table("!A&!B&!C", abc), abc) == "A&B");
+
+    // every state on or don't-care
+    on = table("A", abc);
+    CHECK(udl::sum_of_products(on, table("!A", abc), abc) == "1");
+}
+
+TEST_CASE("don't-cares alone or with no on state give 0", "[expr]")
+{
+    std::vector<std::string> ab{"A", "B"};
+    CHECK(udl::sum_of_products({false, false, false, false}, {true, true, true, true}, ab) == "0");
+    CHECK(udl::sum_of_products({false, false, false, false}, {false, true, false, true}, ab) == "0");
+    CHECK(udl::sum_of_products({false, false}, {false, false}, {"A"}) == "0");
+}
+
+TEST_CASE("don't-cares of the wrong size or on as well fail", "[expr]")
+{
+    std::vector<std::string> ab{"A", "B"};
+    std::vector<bool> on{true, false, false, false};
+    CHECK_THROWS_WITH(udl::sum_of_products(on, {false, false, false}, ab), ContainsSubstring("don't-care"));
+    CHECK_THROWS_WITH(udl::sum_of_products(on, {false, false, false, false, false}, ab), ContainsSubstring("5"));
+    CHECK_THROWS_WITH(udl::sum_of_products(on, {true, false, false, false}, ab),
+                      ContainsSubstring("!A&!B") && ContainsSubstring("both"));
+}
+
+TEST_CASE("sum of products with every set of don't-cares of three inputs", "[expr]")
+{
+    // each state is off, on or don't-care, 3^8 functions
+    std::vector<std::string> abc{"A", "B", "C"};
+    for (unsigned code = 0; code < 6561; ++code) {
+        std::vector<bool> on(8), dont_care(8);
+        unsigned rest = code;
+        for (unsigned state = 0; state < 8; ++state, rest /= 3) {
+            on[state] = rest % 3 == 1;
+            dont_care[state] = rest % 3 == 2;
+        }
+        std::string sum = udl::sum_of_products(on, dont_care, abc);
+        std::vector<bool> covered = table(sum, abc);
+        INFO("code " << code << ": " << sum);
+        bool exact = true;
+        for (unsigned state = 0; state < 8; ++state)
+            exact = exact && (dont_care[state] || covered[state] == on[state]);
+        CHECK(exact);
+        if (std::count(on.begin(), on.end(), true) == 0)
+            CHECK(sum == "0");
+        else if (sum != "1")
+            CHECK(cost(sum) == least_cover(on, dont_care));
+    }
+}
+
+TEST_CASE("don't-cares above six inputs take the budgeted search", "[expr]")
+{
+    // seven inputs, on where A..F have odd parity and G is low, don't-care while G is high
+    std::vector<std::string> seven{"A", "B", "C", "D", "E", "F", "G"};
+    std::vector<bool> on = table("(A^B^C^D^E^F)&!G", seven);
+    std::vector<bool> dont_care = table("G", seven);
+    std::string sum = udl::sum_of_products(on, dont_care, seven);
+    CHECK(sum.find('G') == std::string::npos);
+    CHECK(cost(sum) == std::pair<int, int>{32, 192});
+    std::vector<bool> covered = table(sum, seven);
+    for (unsigned state = 0; state < on.size(); ++state)
+        if (!dont_care[state])
+            CHECK(covered[state] == on[state]);
 }

@@ -121,6 +121,29 @@ TEST_CASE("parser fails on every error prefix", "[parser]")
     CHECK(parse_output(small_job(), begin_line + row, notes, 0).ok);
 }
 
+TEST_CASE("parser fails an op that ngspice took from its transient op", "[parser]")
+{
+    const std::string row = "@row pin=A side=0 q_rise=-4.5e-15 steps=1000\n";
+    const std::string notes = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                              "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                              "Note: Starting source stepping\nWarning: source stepping failed\n";
+
+    auto result = parse_output(small_job(), begin_line + row,
+                               notes + "Note: Transient op started\nNote: Transient op finished successfully\n", 0);
+    CHECK_FALSE(result.ok);
+    CHECK(result.rows.empty());
+    CHECK_THAT(result.error, StartsWith("capacitance sg13g2_inv_1 typ_1p20V_25C pin A: the op did not converge, and "
+                                        "ngspice fell back to its transient op"));
+    CHECK_FALSE(parse_output(small_job(), begin_line + "Note: Transient op started\n" + row, "", 0).ok);
+
+    // a fallback that ends in a newton solve passes
+    CHECK(parse_output(small_job(), begin_line + row,
+                       "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 0).ok);
+    CHECK(parse_output(small_job(), begin_line + row,
+                       notes.substr(0, notes.find("Note: Starting source")) +
+                           "Note: Starting source stepping\nNote: Source stepping completed\n", 0).ok);
+}
+
 TEST_CASE("parser splits lines on carriage returns", "[parser]")
 {
     const std::string row = "@row pin=A side=0 q_rise=-4.5e-15 steps=1000\n";

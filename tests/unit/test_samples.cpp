@@ -1,9 +1,11 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -22,12 +24,29 @@ using namespace udl::test;
 
 namespace {
 
-const char* samples = "lib/typ_1p20V_25C";
-const std::vector<std::string> sample_cells = {"sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_nand3_1"};
+// UDL_SAMPLES names another folder, e.g. a run's build/stage/typ_1p20V_25C
+fs::path samples()
+{
+    const char* folder = std::getenv("UDL_SAMPLES");
+    return folder && *folder ? fs::path(folder) : fs::path("lib/typ_1p20V_25C");
+}
+
+std::vector<std::string> sample_cells()
+{
+    std::vector<std::string> cells;
+    REQUIRE(fs::is_directory(samples()));
+    for (const auto& entry : fs::directory_iterator(samples()))
+        if (entry.path().extension() == ".lib")
+            cells.push_back(entry.path().stem().string());
+    std::sort(cells.begin(), cells.end());
+    INFO("no Liberty file in " << samples());
+    REQUIRE_FALSE(cells.empty());
+    return cells;
+}
 
 udl::Group sample(const std::string& cell)
 {
-    return udl::read_liberty(fs::path(samples) / (cell + ".lib"));
+    return udl::read_liberty(samples() / (cell + ".lib"));
 }
 
 double state_power(const udl::Group& cell, const std::string& when)
@@ -87,7 +106,7 @@ std::vector<char> verilog_table(const std::string& cell, const std::vector<std::
 
 TEST_CASE("simulated functions agree with the kit's Verilog", "[samples][function]")
 {
-    for (const std::string& name : sample_cells) {
+    for (const std::string& name : sample_cells()) {
         udl::Group library = sample(name);
         const udl::Group& cell = udl::only_cell(library);
         std::vector<std::string> inputs = udl::input_pins(cell);
@@ -97,11 +116,30 @@ TEST_CASE("simulated functions agree with the kit's Verilog", "[samples][functio
                 continue;
             ++outputs;
             udl::BoolExpr function = udl::BoolExpr::parse(pin->value("function"), name);
-            std::vector<char> table = verilog_table(name, inputs, pin->name());
-            for (unsigned state = 0; state < table.size(); ++state) {
-                INFO(name << " state " << udl::when_string(state, inputs));
-                CHECK((function.eval(udl::levels(state, inputs)) ? '1' : '0') == table[state]);
+
+            // Z where three_state holds, the function elsewhere
+            const udl::Attribute* condition = pin->attribute("three_state");
+            std::optional<udl::BoolExpr> three_state;
+            if (condition) {
+                REQUIRE(condition->values.size() == 1);
+                three_state = udl::BoolExpr::parse(condition->values[0], name);
             }
+
+            std::vector<char> table = verilog_table(name, inputs, pin->name());
+            int floating = 0;
+            for (unsigned state = 0; state < table.size(); ++state) {
+                INFO(name << " " << pin->name() << " state " << udl::when_string(state, inputs) << " Verilog "
+                          << table[state]);
+                auto values = udl::levels(state, inputs);
+                if (three_state && three_state->eval(values)) {
+                    CHECK(table[state] == 'z');
+                    ++floating;
+                    continue;
+                }
+                CHECK((function.eval(values) ? '1' : '0') == table[state]);
+            }
+            if (three_state)
+                CHECK(floating > 0);
         }
         CHECK(outputs == 1);
     }
