@@ -146,7 +146,7 @@ Configuration
    * - ``run.yosys``, ``run.sta``
      - Yosys and OpenSTA programs of the sta check (``yosys``, ``sta``)
    * - ``limits.itl1``, ``itl2``, ``itl4``
-     - ngspice's iteration limits (200, 100, 50)
+     - ngspice's iteration limits (200, 100, 50), itl1 and itl2 at least 100
    * - ``limits.max_steps``
      - time points a transient may take (200000)
 
@@ -329,8 +329,8 @@ that has a Z state. At typ_1p20V_25C the Z output of sg13g2_ebufn_2 sits at
 0.6313 V in ``!A&TE_B`` and at 1.0816 V in ``A&TE_B``.
 
 Every op must converge by ngspice's own criteria. ngspice raises an itl1 or
-itl2 below 100 to 100, so ``limits.itl1`` and ``limits.itl2`` take effect only
-above that. When the Newton iteration fails, ngspice 45 tries dynamic gmin
+itl2 below 100 to 100 without a word, so the configuration refuses
+``limits.itl1`` and ``limits.itl2`` below 100. When the Newton iteration fails, ngspice 45 tries dynamic gmin
 stepping, true gmin stepping and source stepping, each of which ends with a
 Newton solve of the circuit itself, and at last a transient op. The transient op
 stops after a fixed 10 µs rather than at a DC solution. In ``!A&TE_B`` of

@@ -210,10 +210,11 @@ Config parse_config(const std::string& text, const std::filesystem::path& file, 
     if (const toml::node* limits = root.get("limits")) {
         const auto& table = reader.table(*limits, "limits");
         reader.only(table, {"itl1", "itl2", "itl4", "max_steps"}, " in [limits]");
+        // ngspice 45 raises an itl1 or itl2 under 100 to 100 without a word
         if (const toml::node* node = table.get("itl1"))
-            config.limits.itl1 = reader.count(*node, "itl1", 1);
+            config.limits.itl1 = reader.count(*node, "itl1", 100);
         if (const toml::node* node = table.get("itl2"))
-            config.limits.itl2 = reader.count(*node, "itl2", 1);
+            config.limits.itl2 = reader.count(*node, "itl2", 100);
         if (const toml::node* node = table.get("itl4"))
             config.limits.itl4 = reader.count(*node, "itl4", 1);
         if (const toml::node* node = table.get("max_steps"))

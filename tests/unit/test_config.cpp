@@ -150,3 +150,20 @@ TEST_CASE("the sta programs are read from [run] and an empty one is rejected at 
         CHECK_THAT(message, ContainsSubstring(key));
     }
 }
+
+TEST_CASE("op iteration limits under the 100 that ngspice enforces are rejected at their line", "[config]")
+{
+    const std::string head = "cells = [\"sg13g2_inv_1\"]\n[kit]\nname = \"ihp-sg13g2\"\n"
+                             "[[corner]]\nname = \"typ_1p20V_25C\"\nsection = \"mos_tt\"\nvdd = 1.2\n"
+                             "temperature = 25\n[limits]\n";
+    for (const char* key : {"itl1", "itl2"}) {
+        INFO(key);
+        udl::Config config = udl::parse_config(head + key + " = 100\n", "limits.toml", "kit-root");
+        CHECK((std::string(key) == "itl1" ? config.limits.itl1 : config.limits.itl2) == 100);
+
+        std::string message = error_message(
+            [&] { udl::parse_config(head + key + " = 99\n", "limits.toml", "kit-root"); });
+        CHECK_THAT(message, ContainsSubstring("limits.toml:10:"));
+        CHECK_THAT(message, ContainsSubstring(std::string("'") + key + "' must be at least 100"));
+    }
+}
