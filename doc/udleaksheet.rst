@@ -3,8 +3,8 @@ udleaksheet reference manual
 
 udleaksheet characterises the static leakage of IHP SG13G2 standard cells in
 ngspice. For every configured cell and corner it simulates each static input
-state of the kit's transistor netlist, derives the cell's logic function and
-input pin capacitances, writes a per-cell Liberty file and a datasheet, and
+state of the kit's transistor netlist, derives the cell's logic function, three-state
+condition and pin capacitances, writes a per-cell Liberty file and a datasheet, and
 checks the written values before it publishes them. Every number in a written
 model comes from the project's own ngspice runs. The kit's Liberty is read for
 its header conventions and as a reference for comparison, never as a source of
@@ -39,8 +39,8 @@ A run goes through the stages below. Each stage has its own folder under
      - ``src/liberty``, ``src/report``
      - Liberty and datasheet
    * - checks
-     - ``src/check``
-     - read-back, playback, capacitance playback, kit
+     - ``src/check``, ``sta/``
+     - read-back, playback, capacitance playback, kit, sta
    * - publishing
      - ``src/app``
      - ``build/lib``, ``build/datasheet``
@@ -64,7 +64,7 @@ report, and the lists of both are in ``src/check/stages.cpp``.
      - stages
      - runs on
    * - gate
-     - read-back, playback, capacitance playback, kit
+     - read-back, playback, capacitance playback, kit, sta
      - ``build/stage``, before anything is published; a failing item withholds its cell, and an item without a cell withholds its whole corner
    * - report
      - none yet (the temperature sweep and the stack model)
@@ -91,7 +91,7 @@ Commands
    * - ``udleaksheet run``
      - characterise into ``build/stage``, check there, publish
    * - ``udleaksheet check [WHICH]``
-     - run the gates again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit`` or ``all``)
+     - run the gates again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit``, ``sta`` or ``all``)
 
 Both take ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
 ``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``, before or after the
