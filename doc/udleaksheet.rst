@@ -4,7 +4,7 @@ udleaksheet reference manual
 udleaksheet characterises the static leakage of IHP SG13G2 standard cells in
 ngspice. For every configured cell and corner it simulates each static input
 state of the kit's transistor netlist, derives the cell's logic function and
-input pin capacitances, writes a per-cell Liberty file and a datasheet, and
+pin capacitances, writes a per-cell Liberty file and a datasheet, and
 checks the written values before it publishes them. Every number in a written
 model comes from the project's own ngspice runs. The kit's Liberty is read for
 its header conventions and as a reference for comparison, never as a source of
@@ -180,11 +180,33 @@ earlier state behind.
    * - ``logic.sp``
      - one cell and corner: three ops per state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
    * - ``capacitance.sp``
-     - one cell and corner: one copy of the cell per pin and side state, a 100 ps ramp at 0.5 ns and back at 2.5 ns, 2 ps maximum step
+     - one cell, corner and pin: one copy of the cell per side state of an input, or per Z state of a three-state output, with the pin ramped in 100 ps at 0.5 ns and back at 2.5 ns
    * - ``playback.sp``
      - one staged Liberty: a 5 ms Gear transient per state
    * - ``playback_capacitance.sp``
-     - one staged Liberty: a step through 10 kOhm per pin and side state
+     - one staged Liberty and pin: a 10 ps step through 10 kOhm per side state of an input, or per state where a three-state output's written three_state holds
+
+The capacitance jobs are split by pin, so that the workers share the copies of
+a wide cell (sg13g2_a221oi_1 has 16 per pin). For a three-state output the
+inputs are held at the levels of each Z state and the output itself is ramped,
+so its charge is that of the output with the driver off. Which states are Z is
+known only from the logic run, so the logic jobs go to the pool first, and
+each output's Z states are decided from their rows as the characterisation
+decides them. The capacitance jobs then follow, the widest cells first, ahead
+of the leakage jobs. A driven output never gets a capacitance job.
+
+ngspice's tran has a single maximum step, and a 2 ps step over the whole
+4.5 ns costs about 2300 time points per copy. Both capacitance decks therefore
+hold a source ``vedges`` at 0 V whose pwl corners serve as breakpoints: one
+every 5 ps through the 100 ps ramp (2 ps through the playback's 10 ps edge),
+then gaps that grow by a factor of 1.5 up to the 100 ps maximum step. ngspice
+lands on every breakpoint and cuts its step after each one, so the steps are
+small near each edge and grow between edges, and a copy takes about 320 time
+points in ``capacitance.sp`` and 200 in ``playback_capacitance.sp``. Against a
+2 ps step over the whole transient, the written capacitances of the seven
+default cells at typ_1p20V_25C moved by at most 0.09% and the playback's
+measurements by at most 0.12%. A unit test compares both methods on
+sg13g2_nand3_1 and on the output of sg13g2_ebufn_2 with a bound of 0.5%.
 
 Each result line is ``@row`` followed by tags (cell, corner, temp, state, pin,
 side) and named values, and each block starts with an ``@begin`` line. A job
@@ -250,7 +272,7 @@ of ngspice's branch current.
      - mean of the state powers
      - pW
    * - rise capacitance
-     - charge delivered by the pin source over the rising edge's 2 ns window, over VDD, mean over the side states
+     - charge delivered by the pin source over the rising edge's 2 ns window, over VDD, mean over the side states of an input or over the Z states of a three-state output
      - pF
    * - fall capacitance
      - the same for the falling edge
@@ -271,6 +293,10 @@ of ngspice's branch current.
      - median of the absolute kit errors over every state of a corner
      -
 
+Every side state of an input and every Z state of a three-state output must
+have its capacitance row, and a row for a state in which the output is driven
+fails the cell.
+
 An input held at 0 V contributes no power, and the gate current that flows out
 of it is counted in the supply. As an example from the default run, state A of
 sg13g2_inv_1 has 45.0789 pA from VDD, 21.1950 pA from A and -66.2738 pA from
@@ -289,8 +315,9 @@ section through the configuration's corner table. The cell has its area from
 the LEF, pg_pin groups VDD and VSS, one leakage_power group per state with a when
 string naming every input and ``related_pg_pin : VDD``, cell_leakage_power, and
 pins with direction, related power and ground pins, capacitance, rise and fall
-capacitance, and function. Powers carry 4 decimals in pW and capacitances 7 in
-pF. The first line of the file says that it is generated and by which command.
+capacitance, and function. A three-state output carries its capacitance, rise
+and fall capacitance measured with the driver off, and a driven output carries
+none. Powers carry 4 decimals in pW and capacitances 7 in pF. The first line of the file says that it is generated and by which command.
 
 Checks
 ------
@@ -311,7 +338,7 @@ The checks run on ``build/stage`` before anything is published.
      - ``playback.sp`` is written from the Liberty alone. Each state is driven from its complementary state with a step at 1 us, and a 5 ms Gear transient follows. ``meas tran avg`` on ngspice's own points gives the total power over 3 to 4 ms and 4 to 5 ms, and each source's current over 4 to 5 ms. The state must have settled (0.5% or 0.1 pA at VDD on total power). The written power and the datasheet's current of every source are compared with the average.
      - 3% or 10 pA at VDD (12 pW at 1.2 V) for power, 3% or 10 pA for each source
    * - capacitance playback
-     - ``playback_capacitance.sp`` is written from the Liberty alone. Each pin is stepped through 10 kOhm with the same edge times as the characterisation, and the charge of each edge is integrated from the resistor's node voltages.
+     - ``playback_capacitance.sp`` is written from the Liberty alone, one job per pin. Each input is stepped through 10 kOhm in each side state with the same edge times as the characterisation, and the charge of each edge is integrated from the resistor's node voltages. The three_state condition of a three-state output is decoded into every input state where it holds, the inputs are held there, and the output is stepped in the same way. A three-state output without capacitance, or whose three_state never holds, fails.
      - 3% for each of rise, fall and capacitance
    * - kit
      - Each written state is matched to the kit's leakage_power group whose when string holds for it. A state that no kit group or two groups hold for fails. A corner with ``no_kit_reference`` is not compared, and its report gives the reason.

@@ -7,6 +7,9 @@
 vVDD {{{power}}} 0 dc {{{vdd}}}
 vVSS {{{ground}}} 0 dc 0
 
+* tran has one maximum step, so the corners of vedges hold the steps small near each edge
+vedges edges 0 pwl({{{edges}}})
+
 {{#copies}}
 * pin {{{pin}}} side {{{side}}}
 x{{{copy}}} {{{nodes}}} {{{cell}}}

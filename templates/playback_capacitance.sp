@@ -7,6 +7,10 @@
 vvdd vdd 0 dc {{{vdd}}}
 vvss vss 0 dc 0
 
+* tran has one maximum step, so the corners of vedges resolve the 10 ps edge and the RC of the resistor with
+* the pin (about 30 ps) and let the steps grow between edges
+vedges edges 0 pwl({{{edges}}})
+
 * the charge is taken across a series resistor, not from a source branch current
 {{#copies}}
 * pin {{{pin}}} side {{{side}}}
@@ -18,12 +22,11 @@ v{{{node}}} {{{node}}} 0 dc {{{volts}}}
 x{{{copy}}} {{{nodes}}} {{{cell}}}
 
 {{/copies}}
-* a 2 ps step limit resolves the 10 ps edge and the RC of the resistor with the pin, about 30 ps
 .control
 set num_threads=1
 destroy all
 echo @begin cell={{{cell}}} corner={{{corner}}} analysis=tran
-tran 1p {{{stop}}} 0 {{{max_step}}}
+tran {{{tran_step}}} {{{stop}}} 0 {{{max_step}}}
 let steps = length(time)
 {{#copies}}
 echo @begin cell={{{cell}}} corner={{{corner}}} pin={{{pin}}} side={{{side}}}

@@ -161,28 +161,73 @@ std::vector<StagedCell> characterise_all(const Setup& setup, const std::string& 
 {
     const Config& config = setup.config;
     struct Owner {
-        const Corner* corner;
-        const Subckt* cell;
-        std::size_t leakage, logic, capacitance;
+        const Corner* corner = nullptr;
+        const Subckt* cell = nullptr;
+        std::size_t logic = 0, leakage = 0, capacitance = 0;
+        JobResult logic_result;
+        std::string problem;   // no leakage or capacitance jobs
     };
-    Batch batch;
     std::vector<Owner> owners;
     for (const Corner& corner : config.corners)
         for (const std::string& name : config.cells) {
-            const Subckt& cell = setup.netlist.cell(name);
-            unsigned states = state_count(cell.inputs.size());
-            Owner owner{&corner, &cell, 0, 0, 0};
-            owner.leakage = batch.add(per_state(setup.decks, states, [&](const DeckSettings& decks) {
-                return leakage_job(cell, corner, decks);
-            }));
-            owner.logic = batch.add(per_state(setup.decks, states, [&](const DeckSettings& decks) {
-                return logic_job(cell, corner, decks);
-            }));
-            owner.capacitance = batch.add(per_state(setup.decks, 1, [&](const DeckSettings& decks) {
-                return capacitance_job(cell, corner, decks);
-            }));
+            Owner owner;
+            owner.corner = &corner;
+            owner.cell = &setup.netlist.cell(name);
             owners.push_back(owner);
         }
+
+    // logic first, because the driver-off capacitance jobs need each output's Z states
+    Batch logic_batch;
+    for (Owner& owner : owners) {
+        const Subckt& cell = *owner.cell;
+        owner.logic = logic_batch.add(per_state(setup.decks, state_count(cell.inputs.size()),
+                                                [&](const DeckSettings& decks) {
+                                                    return logic_job(cell, *owner.corner, decks);
+                                                }));
+    }
+    std::vector<JobResult> logic_results = run_batch(setup, logic_batch, tally, verdicts, out);
+
+    // capacitance groups
+    std::vector<JobGroup> capacitance(owners.size());
+    std::vector<std::size_t> order;
+    for (std::size_t index = 0; index < owners.size(); ++index) {
+        Owner& owner = owners[index];
+        owner.logic_result = logic_batch.merged(logic_results, owner.logic);
+        if (!owner.logic_result.ok) {
+            owner.problem = owner.logic_result.error;
+            continue;
+        }
+        try {
+            auto floating = floating_states(*owner.cell, *owner.corner, owner.logic_result.rows);
+            capacitance[index].jobs = capacitance_jobs(*owner.cell, *owner.corner, floating, setup.decks);
+        } catch (const Error& fault) {
+            owner.problem = fault.what();
+            continue;
+        }
+        order.push_back(index);
+    }
+
+    // the widest cells' capacitance ahead of every leakage job, so no long job starts last
+    auto cost = [&](std::size_t index) {
+        std::size_t copies = 0;
+        for (const Job& job : capacitance[index].jobs)
+            copies += job.expected.size();
+        return copies * owners[index].cell->devices.size();
+    };
+    std::vector<std::size_t> widest = order;
+    std::stable_sort(widest.begin(), widest.end(),
+                     [&](std::size_t left, std::size_t right) { return cost(left) > cost(right); });
+    Batch batch;
+    for (std::size_t index : widest)
+        owners[index].capacitance = batch.add(std::move(capacitance[index]));
+    for (std::size_t index : order) {
+        Owner& owner = owners[index];
+        const Subckt& cell = *owner.cell;
+        owner.leakage = batch.add(per_state(setup.decks, state_count(cell.inputs.size()),
+                                            [&](const DeckSettings& decks) {
+                                                return leakage_job(cell, *owner.corner, decks);
+                                            }));
+    }
     std::vector<JobResult> results = run_batch(setup, batch, tally, verdicts, out);
 
     std::vector<StagedCell> staged;
@@ -190,10 +235,14 @@ std::vector<StagedCell> characterise_all(const Setup& setup, const std::string& 
         const Corner& corner = *owner.corner;
         const std::string& name = owner.cell->name;
         Verdict& verdict = verdicts[key(corner.name, name)];
+        if (!owner.problem.empty()) {
+            verdict.reasons.push_back(owner.problem);
+            remove_staged(setup.stage, corner.name, name);
+            continue;
+        }
         JobResult leakage = batch.merged(results, owner.leakage);
-        JobResult logic = batch.merged(results, owner.logic);
         JobResult capacitance = batch.merged(results, owner.capacitance);
-        for (const JobResult* result : {&leakage, &logic, &capacitance})
+        for (const JobResult* result : {&leakage, &capacitance})
             if (!result->ok)
                 verdict.reasons.push_back(result->error);
         if (!verdict.reasons.empty()) {
@@ -201,8 +250,14 @@ std::vector<StagedCell> characterise_all(const Setup& setup, const std::string& 
             continue;
         }
         try {
-            CellResult result = characterise(*owner.cell, corner, setup.areas.at(name), leakage.rows, logic.rows,
-                                              capacitance.rows);
+            CellResult result = characterise(*owner.cell, corner, setup.areas.at(name), leakage.rows,
+                                              owner.logic_result.rows, capacitance.rows);
+            // characterise() passes a three-state output without rows, so a plan that left one out fails here
+            for (const auto& [output, condition] : result.three_state)
+                if (std::none_of(result.pins.begin(), result.pins.end(),
+                                 [&](const PinCapacitance& pin) { return pin.pin == output; }))
+                    throw Error(name + " at " + corner.name + ": output " + output + " floats when " + condition +
+                                " but has no driver-off capacitance rows");
             write_staged(setup.stage, result, write_liberty(result, setup.header, command),
                          datasheet_csv_header() + datasheet_csv_rows(result), verdict.cache_entries);
             staged.push_back(load_staged(setup.stage, corner.name, name));

@@ -309,4 +309,27 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
     return result;
 }
 
+std::map<std::string, std::vector<unsigned>> floating_states(const Subckt& cell, const Corner& corner,
+                                                             const std::vector<Row>& logic)
+{
+    Context context{cell, corner};
+    if (!(corner.vdd > 0))
+        throw Error(context.where(fmt::format("VDD {} V is not positive", corner.vdd)));
+    if (cell.inputs.size() > 16)
+        throw Error(context.where(fmt::format("{} inputs are too many to enumerate", cell.inputs.size())));
+    const unsigned count = 1u << cell.inputs.size();
+    auto logic_rows = rows_by_state(logic, context, count, "logic", false);
+
+    std::map<std::string, std::vector<unsigned>> floating;
+    for (unsigned index = 0; index < count; ++index) {
+        std::string what = fmt::format("state {} ({})", index, when_string(index, cell.inputs));
+        if (!logic_rows[index])
+            throw Error(context.where(what + ": logic row is missing"));
+        for (const std::string& output : cell.outputs)
+            if (output_value(*logic_rows[index], output, context, what) == 'Z')
+                floating[output].push_back(index);
+    }
+    return floating;
+}
+
 }

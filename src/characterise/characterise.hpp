@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -17,5 +18,10 @@ char logic_level(double volts, double vdd);
 CellResult characterise(const Subckt& cell, const Corner& corner, double area,
                         const std::vector<Row>& leakage, const std::vector<Row>& logic,
                         const std::vector<Row>& capacitance);
+
+// Z states of each output that ever floats, decided as characterise() decides, to plan the driver-off
+// capacitance jobs; throws Error naming cell, corner and state on a missing row or an undecided output
+std::map<std::string, std::vector<unsigned>> floating_states(const Subckt& cell, const Corner& corner,
+                                                             const std::vector<Row>& logic);
 
 }

@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <map>
+#include <set>
 #include <sstream>
 #include <utility>
 
@@ -11,6 +12,7 @@
 #include <kainjow/mustache.hpp>
 
 #include "common/error.hpp"
+#include "liberty/expr.hpp"
 #include "logic/logic.hpp"
 #include "spice/render.hpp"
 
@@ -26,7 +28,10 @@ constexpr double fall_start = 2.5e-9;
 constexpr double edge_seconds = 10e-12;
 constexpr double window_seconds = 2e-9;
 constexpr double series_ohms = 10e3;
-constexpr double max_step_seconds = 2e-12;
+constexpr double step_seconds = 1e-12;
+constexpr double edge_step = 2e-12;
+constexpr double step_growth = 1.5;
+constexpr double widest_step = 100e-12;
 
 std::string node_of(const std::string& pin)
 {
@@ -34,12 +39,6 @@ std::string node_of(const std::string& pin)
     for (char& c : node)
         c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return node;
-}
-
-std::string side_label(unsigned side, std::size_t pin, const std::vector<std::string>& inputs)
-{
-    std::string when = side_when(side, pin, inputs);
-    return when.empty() ? "no side inputs" : when;
 }
 
 // suffixed nodes, shared supplies
@@ -52,27 +51,134 @@ std::string copy_nodes(const std::string& nodes, const std::string& copy)
     return result;
 }
 
+// a stepped pin and the input states it is stepped in
+struct SteppedPin {
+    std::string name;
+    std::size_t input = 0;            // index, for an input
+    bool output = false;
+    std::vector<unsigned> states;     // sides of an input, or the states where the output floats
+};
+
+std::string state_label(const SteppedPin& pin, unsigned state, const std::vector<std::string>& inputs)
+{
+    if (pin.output)
+        return "state " + when_string(state, inputs);
+    std::string when = side_when(state, pin.input, inputs);
+    return "side " + (when.empty() ? std::string("no side inputs") : when);
 }
 
-Job capacitance_playback_job(const Group& library, const std::filesystem::path& kit_netlist,
-                             const std::vector<Corner>& corners, const DeckSettings& settings)
+// states where the written three_state holds, every input named
+std::vector<unsigned> driver_off_states(const Group& pin, const std::vector<std::string>& inputs)
+{
+    const Attribute* condition = pin.attribute("three_state");
+    std::string place = at(pin.file, condition->line);
+    if (condition->values.size() != 1)
+        throw Error(place + ": three_state of pin " + pin.name() + " is not one string");
+    BoolExpr expression = BoolExpr::parse(condition->values[0], place);
+    std::set<std::string> known(inputs.begin(), inputs.end());
+    for (const std::string& name : expression.variables())
+        if (!known.count(name))
+            throw Error(place + ": three_state \"" + condition->values[0] + "\" names " + name +
+                        ", which is not an input pin");
+
+    std::vector<unsigned> states;
+    for (unsigned state = 0; state < state_count(inputs.size()); ++state)
+        if (expression.eval(levels(state, inputs)))
+            states.push_back(state);
+    if (states.empty())
+        throw Error(place + ": three_state \"" + condition->values[0] + "\" of pin " + pin.name() +
+                    " is never true, so the output cannot be stepped with its driver off");
+    return states;
+}
+
+// inputs in Liberty order, then each three-state output
+std::vector<SteppedPin> stepped_pins(const Group& cell, const std::vector<std::string>& inputs)
+{
+    std::vector<SteppedPin> pins;
+    for (std::size_t input = 0; input < inputs.size(); ++input)
+        pins.push_back({inputs[input], input, false, sides_of(input, inputs.size())});
+    for (const Group* pin : cell.children("pin"))
+        if (pin->value("direction") != "input" && pin->attribute("three_state"))
+            pins.push_back({pin->name(), 0, true, driver_off_states(*pin, inputs)});
+    return pins;
+}
+
+Job pin_job(const SteppedPin& pin, const std::string& cell, const Corner& corner,
+            const std::vector<std::string>& inputs, const std::string& nodes, const data& common,
+            const DeckSettings& settings)
+{
+    Job job;
+    job.kind = "capacitance_playback";
+    job.cell = cell;
+    job.corner = corner.name;
+    job.max_steps = settings.limits.max_steps;
+
+    std::string vdd = spice_number(corner.vdd);
+    data copies{data::type::list};
+    int count = 0;
+    for (unsigned state : pin.states) {
+        std::string copy = "c" + std::to_string(count++);
+
+        data levels{data::type::list};
+        for (std::size_t i = 0; i < inputs.size(); ++i) {
+            if (!pin.output && i == pin.input)
+                continue;
+            data item;
+            item.set("node", node_of(inputs[i]) + "_" + copy);
+            item.set("volts", level(state, i, inputs.size()) ? vdd : std::string("0"));
+            levels.push_back(item);
+        }
+
+        data item;
+        item.set("copy", copy);
+        item.set("pin", pin.name);
+        item.set("side", std::to_string(state));
+        item.set("drive", copy + "_drive");
+        item.set("pin_node", node_of(pin.name) + "_" + copy);
+        item.set("nodes", copy_nodes(nodes, copy));
+        item.set("levels", levels);
+        copies.push_back(item);
+
+        ExpectedRow row;
+        row.tags = {{"cell", cell}, {"corner", corner.name}, {"pin", pin.name}, {"side", std::to_string(state)}};
+        row.values = {"q_rise", "q_fall", "steps"};
+        row.label = "pin " + pin.name + " " + state_label(pin, state, inputs);
+        job.expected.push_back(row);
+    }
+
+    data deck = common;
+    deck.set("copies", copies);
+    job.deck = render_template(settings.templates / "playback_capacitance.sp", deck);
+    return job;
+}
+
+}
+
+std::vector<Job> capacitance_playback_jobs(const Group& library, const std::filesystem::path& kit_netlist,
+                                           const std::vector<Corner>& corners, const DeckSettings& settings)
 {
     const Group& cell = only_cell(library);
     const Corner& corner = corner_of(library, corners);
     std::vector<std::string> inputs = input_pins(cell);
+    std::vector<SteppedPin> pins = stepped_pins(cell, inputs);
     std::filesystem::path netlist = std::filesystem::absolute(kit_netlist);
     std::string nodes = instance_nodes(cell, inputs, netlist);
-
-    Job job;
-    job.kind = "capacitance_playback";
-    job.cell = cell.name();
-    job.corner = corner.name;
-    job.max_steps = settings.limits.max_steps;
+    for (const SteppedPin& pin : pins) {
+        std::string node = node_of(pin.name);
+        std::istringstream words(nodes);
+        bool found = false;
+        for (std::string word; words >> word && !found;)
+            found = word == node;
+        if (!found)
+            throw Error(at(cell.file, cell.line) + ": pin " + pin.name + " of " + cell.name() +
+                        " is not a port of its subcircuit in " + netlist.string());
+    }
 
     std::string vdd = spice_number(corner.vdd);
     std::string step = fmt::format("0 0 {} 0 {} {} {} {} {} 0", spice_number(rise_start),
                                    spice_number(rise_start + edge_seconds), vdd, spice_number(fall_start), vdd,
                                    spice_number(fall_start + edge_seconds));
+    double stop = fall_start + window_seconds;
 
     data deck;
     deck.set("cell", cell.name());
@@ -86,51 +192,21 @@ Job capacitance_playback_job(const Group& library, const std::filesystem::path& 
     deck.set("itl4", std::to_string(settings.limits.itl4));
     deck.set("step", step);
     deck.set("ohms", spice_number(series_ohms));
-    deck.set("stop", spice_number(fall_start + window_seconds));
-    deck.set("max_step", spice_number(max_step_seconds));
+    deck.set("tran_step", spice_number(step_seconds));
+    deck.set("stop", spice_number(stop));
+    deck.set("max_step", spice_number(widest_step));
+    std::vector<double> edges = edge_times({rise_start, fall_start}, edge_seconds, edge_step, step_growth, widest_step,
+                                           stop);
+    deck.set("edges", corner_pwl(edges));
     deck.set("rise_from", spice_number(rise_start));
     deck.set("rise_to", spice_number(rise_start + window_seconds));
     deck.set("fall_from", spice_number(fall_start));
-    deck.set("fall_to", spice_number(fall_start + window_seconds));
+    deck.set("fall_to", spice_number(stop));
 
-    data copies{data::type::list};
-    int count = 0;
-    for (std::size_t pin = 0; pin < inputs.size(); ++pin) {
-        for (unsigned side : sides_of(pin, inputs.size())) {
-            std::string copy = "c" + std::to_string(count++);
-
-            data levels{data::type::list};
-            for (std::size_t i = 0; i < inputs.size(); ++i) {
-                if (i == pin)
-                    continue;
-                data item;
-                item.set("node", node_of(inputs[i]) + "_" + copy);
-                item.set("volts", level(side, i, inputs.size()) ? vdd : std::string("0"));
-                levels.push_back(item);
-            }
-
-            data item;
-            item.set("copy", copy);
-            item.set("pin", inputs[pin]);
-            item.set("side", std::to_string(side));
-            item.set("drive", copy + "_drive");
-            item.set("pin_node", node_of(inputs[pin]) + "_" + copy);
-            item.set("nodes", copy_nodes(nodes, copy));
-            item.set("levels", levels);
-            copies.push_back(item);
-
-            ExpectedRow row;
-            row.tags = {{"cell", cell.name()}, {"corner", corner.name}, {"pin", inputs[pin]},
-                        {"side", std::to_string(side)}};
-            row.values = {"q_rise", "q_fall", "steps"};
-            row.label = "pin " + inputs[pin] + " side " + side_label(side, pin, inputs);
-            job.expected.push_back(row);
-        }
-    }
-    deck.set("copies", copies);
-
-    job.deck = render_template(settings.templates / "playback_capacitance.sp", deck);
-    return job;
+    std::vector<Job> jobs;
+    for (const SteppedPin& pin : pins)
+        jobs.push_back(pin_job(pin, cell.name(), corner, inputs, nodes, deck, settings));
+    return jobs;
 }
 
 Report capacitance_playback_judge(const Group& library, const JobResult& result, const std::vector<Corner>& corners)
@@ -160,22 +236,21 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
                 found[{pin->second, side->second}].push_back(&row);
         }
 
-        for (std::size_t pin = 0; pin < inputs.size(); ++pin) {
-            const std::string& name = inputs[pin];
-            std::string label = prefix + " pin " + name;
+        for (const SteppedPin& pin : stepped_pins(cell, inputs)) {
+            const std::string& name = pin.name;
+            std::string label = prefix + " pin " + name + (pin.output ? " with its driver off" : "");
 
-            // mean over the sides
+            // mean over the states
             std::string problem;
             if (!result.ok)
                 problem = "the run failed: " + result.error;
             double rise = 0;
             double fall = 0;
-            std::vector<unsigned> sides = sides_of(pin, inputs.size());
-            for (unsigned side : sides) {
+            for (unsigned state : pin.states) {
                 if (!problem.empty())
                     break;
-                std::string where = "side " + side_label(side, pin, inputs);
-                const auto& rows = found[{name, std::to_string(side)}];
+                std::string where = state_label(pin, state, inputs);
+                const auto& rows = found[{name, std::to_string(state)}];
                 if (rows.size() != 1) {
                     problem = fmt::format("{} result rows at {}, expected one", rows.size(), where);
                     break;
@@ -187,15 +262,15 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
                     problem = "the result row at " + where + " has no finite q_rise and q_fall";
                     break;
                 }
-                double side_rise = q_rise->second / corner.vdd;
-                double side_fall = -q_fall->second / corner.vdd;
-                if (!(side_rise > 0) || !(side_fall > 0)) {
+                double state_rise = q_rise->second / corner.vdd;
+                double state_fall = -q_fall->second / corner.vdd;
+                if (!(state_rise > 0) || !(state_fall > 0)) {
                     problem = fmt::format("capacitance is not positive at {} (rise {:.4g} fF, fall {:.4g} fF)", where,
-                                          side_rise * 1e15, side_fall * 1e15);
+                                          state_rise * 1e15, state_fall * 1e15);
                     break;
                 }
-                rise += side_rise / sides.size();
-                fall += side_fall / sides.size();
+                rise += state_rise / pin.states.size();
+                fall += state_fall / pin.states.size();
             }
 
             const Group* group = cell.child("pin", name);
@@ -227,6 +302,7 @@ Report capacitance_playback_judge(const Group& library, const JobResult& result,
     return report;
 }
 
+
 namespace {
 
 class CapacitanceStage : public Stage {
@@ -237,10 +313,16 @@ public:
     std::vector<JobGroup> jobs(const StageContext& context) const override
     {
         std::vector<JobGroup> groups;
-        for (const StagedCell* cell : context.cells)
-            groups.push_back(per_state(context.decks, 1, [&](const DeckSettings& decks) {
-                return capacitance_playback_job(cell->library, context.kit_netlist, context.corners, decks);
-            }));
+        for (const StagedCell* cell : context.cells) {
+            JobGroup group;
+            try {
+                group.jobs = capacitance_playback_jobs(cell->library, context.kit_netlist, context.corners,
+                                                       context.decks);
+            } catch (const Error& fault) {
+                group.error = fault.what();
+            }
+            groups.push_back(std::move(group));
+        }
         return groups;
     }
 

@@ -72,9 +72,9 @@ Job playback_job(const Group& library, const std::filesystem::path& kit_netlist,
 Report playback_judge(const Group& library, const std::vector<DatasheetRow>& datasheet,
                       const JobResult& result, const std::vector<Corner>& corners);
 
-// pin capacitance through 10 kohm
-Job capacitance_playback_job(const Group& library, const std::filesystem::path& kit_netlist,
-                             const std::vector<Corner>& corners, const DeckSettings& settings);
+// pin capacitance through 10 kohm, one job per input and per three-state output
+std::vector<Job> capacitance_playback_jobs(const Group& library, const std::filesystem::path& kit_netlist,
+                                           const std::vector<Corner>& corners, const DeckSettings& settings);
 Report capacitance_playback_judge(const Group& library, const JobResult& result,
                                   const std::vector<Corner>& corners);
 constexpr double capacitance_relative = 0.03;

@@ -1,6 +1,7 @@
 #include "spice/decks.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 
 #include "common/error.hpp"
@@ -18,6 +19,10 @@ using kainjow::mustache::object;
 constexpr double rise_start = 0.5e-9;
 constexpr double fall_start = 2.5e-9;
 constexpr double integration_window = 2e-9;
+constexpr double step_seconds = 10e-12;
+constexpr double edge_step = 5e-12;
+constexpr double step_growth = 1.5;
+constexpr double widest_step = 100e-12;
 constexpr double pull_ohms = 1e6;
 
 unsigned state_count(const Subckt& cell)
@@ -215,67 +220,146 @@ Job logic_job(const Subckt& cell, const Corner& corner, const DeckSettings& sett
     return job;
 }
 
-Job capacitance_job(const Subckt& cell, const Corner& corner, const DeckSettings& settings)
+Job capacitance_job(const Subckt& cell, const Corner& corner, const std::string& pin, const DeckSettings& settings,
+                    const std::vector<unsigned>& floating)
 {
+    const std::string where = at(cell.file.string(), cell.line) + ": " + cell.name;
     if (cell.inputs.empty())
-        throw Error(at(cell.file.string(), cell.line) + ": " + cell.name + " has no input");
+        throw Error(where + " has no input");
+    const unsigned count = state_count(cell);
+    const std::size_t n = cell.inputs.size();
+    const auto input = std::find(cell.inputs.begin(), cell.inputs.end(), pin);
+    const bool is_input = input != cell.inputs.end();
+    const bool is_output = std::find(cell.outputs.begin(), cell.outputs.end(), pin) != cell.outputs.end();
+    if (!is_input && !is_output)
+        throw Error(where + " has no input or output " + pin);
+
+    // input sides, or the output's Z states
+    std::vector<unsigned> states;
+    if (is_input) {
+        if (!floating.empty())
+            throw Error(where + ": input " + pin + " is measured in its side states, not in a list of states");
+        states = sides_of(static_cast<std::size_t>(input - cell.inputs.begin()), n);
+    } else {
+        if (floating.empty())
+            throw Error(where + ": output " + pin + " is driven in every state, so it has no driver-off capacitance");
+        for (unsigned state : floating) {
+            if (state >= count)
+                throw Error(where + ": state " + std::to_string(state) + " of output " + pin + " is out of range");
+            if (std::find(states.begin(), states.end(), state) != states.end())
+                throw Error(where + ": state " + std::to_string(state) + " of output " + pin + " is listed twice");
+            states.push_back(state);
+        }
+    }
+
     data deck = common_data(cell, corner, settings);
     const std::string vdd = spice_number(corner.vdd);
     const std::string ramp = "pwl(0 0 " + spice_number(rise_start) + " 0 " + spice_number(rise_start + ramp_seconds) +
                              " " + vdd + " " + spice_number(fall_start) + " " + vdd + " " +
                              spice_number(fall_start + ramp_seconds) + " 0)";
-
-    // throws on too many inputs
-    state_count(cell);
+    const double stop = fall_start + integration_window;
 
     std::vector<ExpectedRow> expected;
     list copies;
-    const std::size_t n = cell.inputs.size();
-    for (std::size_t pin = 0; pin < n; ++pin) {
-        for (unsigned side : sides_of(pin, n)) {
-            const std::string copy = "c" + std::to_string(copies.size());
+    for (unsigned state : states) {
+        const std::string copy = "c" + std::to_string(copies.size());
 
-            std::vector<std::string> nodes;
-            for (const auto& port : cell.ports)
-                nodes.push_back(port == cell.power || port == cell.ground ? port : port + "_" + copy);
+        std::vector<std::string> nodes;
+        for (const auto& port : cell.ports)
+            nodes.push_back(port == cell.power || port == cell.ground ? port : port + "_" + copy);
 
-            list drives;
-            for (std::size_t i = 0; i < n; ++i) {
-                std::string value = i == pin ? ramp : "dc " + (level(side, i, n) ? vdd : std::string("0"));
-                drives.push_back(object{{"source", "v" + cell.inputs[i] + "_" + copy},
-                                        {"node", cell.inputs[i] + "_" + copy},
-                                        {"value", value}});
-            }
-
-            copies.push_back(object{{"copy", copy},
-                                    {"pin", cell.inputs[pin]},
-                                    {"side", std::to_string(side)},
-                                    {"nodes", joined(nodes)},
-                                    {"drives", drives},
-                                    {"pin_source", "v" + cell.inputs[pin] + "_" + copy}});
-
-            ExpectedRow row;
-            row.tags = {{"cell", cell.name}, {"corner", corner.name}, {"pin", cell.inputs[pin]},
-                        {"side", std::to_string(side)}};
-            row.values = {"q_rise", "q_fall", "steps"};
-            row.label = "pin " + cell.inputs[pin];
-            if (n > 1)
-                row.label += " side " + side_when(side, pin, cell.inputs);
-            expected.push_back(row);
+        list drives;
+        for (std::size_t i = 0; i < n; ++i) {
+            std::string value = cell.inputs[i] == pin ? ramp : "dc " + (level(state, i, n) ? vdd : std::string("0"));
+            drives.push_back(object{{"source", "v" + cell.inputs[i] + "_" + copy},
+                                    {"node", cell.inputs[i] + "_" + copy},
+                                    {"value", value}});
         }
+        if (is_output)
+            drives.push_back(object{{"source", "v" + pin + "_" + copy}, {"node", pin + "_" + copy}, {"value", ramp}});
+
+        copies.push_back(object{{"copy", copy},
+                                {"pin", pin},
+                                {"side", std::to_string(state)},
+                                {"nodes", joined(nodes)},
+                                {"drives", drives},
+                                {"pin_source", "v" + pin + "_" + copy}});
+
+        ExpectedRow row;
+        row.tags = {{"cell", cell.name}, {"corner", corner.name}, {"pin", pin}, {"side", std::to_string(state)}};
+        row.values = {"q_rise", "q_fall", "steps"};
+        row.label = "pin " + pin;
+        if (is_output)
+            row.label += " state " + when_string(state, cell.inputs);
+        else if (n > 1)
+            row.label += " side " + side_when(state, static_cast<std::size_t>(input - cell.inputs.begin()),
+                                              cell.inputs);
+        expected.push_back(row);
     }
     deck.set("copies", copies);
-    deck.set("step", spice_number(1e-12));
-    deck.set("max_step", spice_number(2e-12));
-    deck.set("stop", spice_number(fall_start + integration_window));
+    deck.set("step", spice_number(step_seconds));
+    deck.set("max_step", spice_number(widest_step));
+    std::vector<double> edges = edge_times({rise_start, fall_start}, ramp_seconds, edge_step, step_growth, widest_step,
+                                           stop);
+    deck.set("edges", corner_pwl(edges));
+    deck.set("stop", spice_number(stop));
     deck.set("rise_from", spice_number(rise_start));
     deck.set("rise_to", spice_number(rise_start + integration_window));
     deck.set("fall_from", spice_number(fall_start));
-    deck.set("fall_to", spice_number(fall_start + integration_window));
+    deck.set("fall_to", spice_number(stop));
 
     Job job = make_job("capacitance", cell, corner, settings, deck);
     job.expected = expected;
     return job;
+}
+
+std::vector<Job> capacitance_jobs(const Subckt& cell, const Corner& corner,
+                                  const std::map<std::string, std::vector<unsigned>>& floating,
+                                  const DeckSettings& settings)
+{
+    std::vector<Job> jobs;
+    for (const auto& input : cell.inputs)
+        jobs.push_back(capacitance_job(cell, corner, input, settings));
+    for (const auto& [output, states] : floating) {
+        if (std::find(cell.outputs.begin(), cell.outputs.end(), output) == cell.outputs.end())
+            throw Error(at(cell.file.string(), cell.line) + ": " + cell.name + " has no output " + output);
+        jobs.push_back(capacitance_job(cell, corner, output, settings, states));
+    }
+    return jobs;
+}
+
+std::vector<double> edge_times(const std::vector<double>& starts, double edge, double spacing, double growth,
+                               double widest, double stop)
+{
+    if (!(spacing > 0) || !(growth > 1) || !(widest >= spacing) || !std::isfinite(widest) || !(edge >= 0))
+        throw Error("edge times need a positive spacing, a growth above 1 and a widest gap of at least the spacing");
+    std::vector<double> times;
+    for (double start : starts) {
+        for (int k = 0; k * spacing < edge - 1e-6 * spacing; ++k)
+            times.push_back(start + k * spacing);
+        double time = start + edge;
+        times.push_back(time);
+        for (double gap = spacing; gap < widest; gap *= growth) {
+            time += gap;
+            times.push_back(time);
+        }
+    }
+
+    // corners of overlapping edges closer than half the spacing merge, so the printed times stay apart
+    std::sort(times.begin(), times.end());
+    std::vector<double> kept;
+    for (double time : times)
+        if (time > 0 && time < stop && (kept.empty() || time - kept.back() >= spacing / 2))
+            kept.push_back(time);
+    return kept;
+}
+
+std::string corner_pwl(const std::vector<double>& times)
+{
+    std::string text = "0 0";
+    for (double time : times)
+        text += " " + spice_number(time) + " 0";
+    return text;
 }
 
 }

@@ -2,12 +2,14 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 
 #include "characterise/characterise.hpp"
 #include "common/error.hpp"
+#include "liberty/writer.hpp"
 #include "logic/logic.hpp"
 #include "report/datasheet.hpp"
 
@@ -317,4 +319,147 @@ TEST_CASE("a garbled or missing result file fails", "[characterise]")
     CHECK_THROWS_WITH(load_result(file), ContainsSubstring("garbled.json"));
 
     CHECK_THROWS_WITH(load_result(output_file("characterise/absent.json")), ContainsSubstring("absent.json"));
+}
+
+namespace {
+
+Subckt ebufn2()
+{
+    Subckt cell;
+    cell.name = "sg13g2_ebufn_2";
+    cell.ports = {"Z", "A", "TE_B", "VDD", "VSS"};
+    cell.inputs = {"A", "TE_B"};
+    cell.outputs = {"Z"};
+    return cell;
+}
+
+// ngspice rows at typ_1p20V_25C, Z stepped with its driver off in states 1 and 3
+struct EbufnRows {
+    std::filesystem::path folder = case_file("characterise/sg13g2_ebufn_2_typ_1p20V_25C");
+    std::vector<Row> leakage = read_rows(folder / "leakage.rows");
+    std::vector<Row> logic = read_rows(folder / "logic.rows");
+    std::vector<Row> capacitance = read_rows(folder / "capacitance.rows");
+
+    CellResult run() const { return characterise(ebufn2(), typical, 18.144, leakage, logic, capacitance); }
+
+    Row& charge(const std::string& pin, const std::string& side)
+    {
+        for (Row& entry : capacitance)
+            if (entry.tags.at("pin") == pin && entry.tags.at("side") == side)
+                return entry;
+        FAIL("no capacitance row for pin " + pin + " side " + side);
+        return capacitance.front();
+    }
+};
+
+}
+
+TEST_CASE("floating states follow the logic run's decision", "[characterise]")
+{
+    EbufnRows rows;
+    auto floating = floating_states(ebufn2(), typical, rows.logic);
+    CHECK(floating == std::map<std::string, std::vector<unsigned>>{{"Z", {1, 3}}});
+    CellResult result = rows.run();
+    for (const StateResult& state : result.states) {
+        CAPTURE(state.when);
+        bool listed = std::find(floating["Z"].begin(), floating["Z"].end(), state.index) != floating["Z"].end();
+        CHECK((state.outputs.at("Z") == 'Z') == listed);
+    }
+    CHECK(floating_states(inverter(), typical, InverterRows().logic).empty());
+
+    SECTION("a pull just inside and just outside the rail's 10%")
+    {
+        InverterRows inverter_rows;
+        inverter_rows.logic[1] = row({{"state", "1"}}, {{"v_Y", 0.61}, {"v_Y_up", 1.0801}, {"v_Y_down", 0.004}});
+        CHECK(floating_states(inverter(), typical, inverter_rows.logic) ==
+              std::map<std::string, std::vector<unsigned>>{{"Y", {1}}});
+        inverter_rows.logic[1].values["v_Y_up"] = 1.0799;
+        CHECK_THROWS_WITH(floating_states(inverter(), typical, inverter_rows.logic),
+                          ContainsSubstring("sg13g2_inv_1") && ContainsSubstring("state 1") &&
+                              ContainsSubstring("undecided"));
+    }
+    SECTION("a missing, doubled or garbled logic row")
+    {
+        rows.logic.pop_back();
+        CHECK_THROWS_WITH(floating_states(ebufn2(), typical, rows.logic),
+                          ContainsSubstring("sg13g2_ebufn_2") && ContainsSubstring("state 3") &&
+                              ContainsSubstring("logic row is missing"));
+        rows.logic.push_back(rows.logic.front());
+        CHECK_THROWS_WITH(floating_states(ebufn2(), typical, rows.logic), ContainsSubstring("twice"));
+        rows.logic.back().tags["state"] = "3x";
+        CHECK_THROWS_AS(floating_states(ebufn2(), typical, rows.logic), Error);
+        rows.logic.back().tags["state"] = "3";
+        rows.logic.back().values.erase("v_Z_down");
+        CHECK_THROWS_WITH(floating_states(ebufn2(), typical, rows.logic), ContainsSubstring("v_Z_down"));
+    }
+}
+
+TEST_CASE("a three-state output's rows give its driver-off capacitance", "[characterise]")
+{
+    CellResult result = EbufnRows().run();
+    CHECK(result.three_state.at("Z") == "TE_B");
+    REQUIRE(result.pins.size() == 3);
+    const PinCapacitance& output = result.pins[2];
+    CHECK(output.pin == "Z");
+    REQUIRE(output.sides.size() == 2);
+    CHECK(output.sides[0].side == 1);
+    CHECK(output.sides[0].when == "!A&TE_B");
+    CHECK(output.sides[1].when == "A&TE_B");
+    CHECK(output.rise == Approx((5.38345e-15 + 6.86604e-15) / 2.4));
+    CHECK(output.fall == Approx((5.38697e-15 + 6.30895e-15) / 2.4));
+    CHECK(output.capacitance == Approx((output.rise + output.fall) / 2));
+}
+
+TEST_CASE("a driven state never takes an output capacitance row", "[characterise]")
+{
+    SECTION("a row in a driven state")
+    {
+        EbufnRows rows;
+        rows.capacitance.push_back(rows.charge("Z", "1"));
+        rows.capacitance.back().tags["side"] = "2";
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("sg13g2_ebufn_2") && ContainsSubstring("pin Z side 2") &&
+                                          ContainsSubstring("driven"));
+    }
+    SECTION("a row for an output that never floats")
+    {
+        InverterRows rows;
+        rows.capacitance.push_back(row({{"pin", "Y"}, {"side", "1"}}, {{"q_rise", -5e-15}, {"q_fall", 5e-15}}));
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("pin Y") && ContainsSubstring("never Z"));
+    }
+    SECTION("a missing Z state")
+    {
+        EbufnRows rows;
+        rows.capacitance.pop_back();
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("pin Z side 3") && ContainsSubstring("missing"));
+    }
+    SECTION("a charge of the wrong sign")
+    {
+        EbufnRows rows;
+        rows.charge("Z", "3").values["q_fall"] = -1e-21;
+        CHECK_THROWS_WITH(rows.run(), ContainsSubstring("pin Z side 3") && ContainsSubstring("not positive"));
+    }
+}
+
+TEST_CASE("the driver-off capacitance is written on the three-state pin", "[characterise][writer]")
+{
+    CellResult result = EbufnRows().run();
+    LibertyHeader header = kit_header(read_liberty(kit_liberty()));
+    Group library = parse_liberty(write_liberty(result, header, "udleaksheet run"), "sg13g2_ebufn_2.lib");
+    const Group* cell = library.child("cell", "sg13g2_ebufn_2");
+    REQUIRE(cell);
+    const Group* output = cell->child("pin", "Z");
+    REQUIRE(output);
+    CHECK(output->value("three_state") == "TE_B");
+    // pF, seven decimals
+    CHECK(output->number("rise_capacitance") == Approx(result.pins[2].rise * 1e12).margin(0.6e-7));
+    CHECK(output->number("fall_capacitance") == Approx(result.pins[2].fall * 1e12).margin(0.6e-7));
+    CHECK(output->number("capacitance") == Approx(result.pins[2].capacitance * 1e12).margin(0.6e-7));
+    CHECK(output->number("rise_capacitance") != output->number("fall_capacitance"));
+
+    // a driven output carries none
+    Group inverter_library = parse_liberty(write_liberty(InverterRows().run(), header, "udleaksheet run"), "inv.lib");
+    const Group* driven = inverter_library.child("cell", "sg13g2_inv_1")->child("pin", "Y");
+    REQUIRE(driven);
+    CHECK_FALSE(driven->attribute("capacitance"));
+    CHECK_FALSE(driven->attribute("three_state"));
 }

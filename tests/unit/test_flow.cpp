@@ -422,7 +422,7 @@ TEST_CASE("a check that fails on cached figures names the cache entries behind t
     INFO(second.out << second.err);
     CHECK(second.status == 1);
     CHECK_THAT(second.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C not published: playback fails on A"));
-    CHECK_THAT(second.out, ContainsSubstring("from cache entries " + entry.string()));
+    CHECK_THAT(second.out, ContainsSubstring("from cache entries ") && ContainsSubstring(" " + entry.string()));
     CHECK_THAT(second.out, ContainsSubstring("cache: 5 read, 0 run, 0 failed their content check"));
     fs::remove_all(build);
 }

@@ -439,19 +439,39 @@ TEST_CASE("capacitance judge fails a missing or garbled result", "[capacitance]"
     }
 }
 
+namespace {
+
+// every pin's job, rows merged as the stage merges them
+JobResult run_merged(const std::vector<Job>& jobs, const std::string& name)
+{
+    std::vector<JobResult> results = run_jobs_in(jobs, name, 2);
+    JobResult merged;
+    merged.ok = true;
+    for (const JobResult& result : results) {
+        INFO(result.error);
+        CHECK(result.ok);
+        merged.ok = merged.ok && result.ok;
+        merged.rows.insert(merged.rows.end(), result.rows.begin(), result.rows.end());
+    }
+    return merged;
+}
+
+}
+
 TEST_CASE("capacitance playback of inv_1 agrees with the ramp values", "[capacitance][ngspice]")
 {
     Group library =
         parse_liberty(case_text("check/inv_capacitance.lib"), case_file("check/inv_capacitance.lib").string());
-    Job job = capacitance_playback_job(library, kit_netlist(), corners(), deck_settings());
-    CHECK(job.expected.size() == 1);
-    CHECK(job.max_steps == deck_settings().limits.max_steps);
-    CHECK_THAT(job.deck, ContainsSubstring("gmin=1e-15") && ContainsSubstring(".lib cornerMOSlv.lib mos_tt") &&
-                             ContainsSubstring("destroy all"));
+    std::vector<Job> jobs = capacitance_playback_jobs(library, kit_netlist(), corners(), deck_settings());
+    REQUIRE(jobs.size() == 1);
+    CHECK(jobs[0].expected.size() == 1);
+    CHECK(jobs[0].max_steps == deck_settings().limits.max_steps);
+    CHECK_THAT(jobs[0].deck, ContainsSubstring("gmin=1e-15") && ContainsSubstring(".lib cornerMOSlv.lib mos_tt") &&
+                                 ContainsSubstring("destroy all"));
 
-    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-capacitance-inv");
-    REQUIRE(results[0].ok);
-    Report report = capacitance_playback_judge(library, results[0], corners());
+    JobResult result = run_merged(jobs, "test-runs/check-capacitance-inv");
+    REQUIRE(result.ok);
+    Report report = capacitance_playback_judge(library, result, corners());
     for (const Item& item : report.items)
         UNSCOPED_INFO(item.message);
     CHECK(report.pass());
@@ -462,12 +482,14 @@ TEST_CASE("capacitance playback of nand3_1 tells rise from fall on pin A", "[cap
 {
     Group library =
         parse_liberty(case_text("check/nand3_capacitance.lib"), case_file("check/nand3_capacitance.lib").string());
-    Job job = capacitance_playback_job(library, kit_netlist(), corners(), deck_settings());
-    CHECK(job.expected.size() == 12);
+    std::vector<Job> jobs = capacitance_playback_jobs(library, kit_netlist(), corners(), deck_settings());
+    REQUIRE(jobs.size() == 3);
+    for (const Job& job : jobs)
+        CHECK(job.expected.size() == 4);
 
-    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-capacitance-nand3");
-    REQUIRE(results[0].ok);
-    Report report = capacitance_playback_judge(library, results[0], corners());
+    JobResult result = run_merged(jobs, "test-runs/check-capacitance-nand3");
+    REQUIRE(result.ok);
+    Report report = capacitance_playback_judge(library, result, corners());
     for (const Item& item : report.items)
         UNSCOPED_INFO(item.message);
     CHECK(report.pass());
@@ -475,17 +497,26 @@ TEST_CASE("capacitance playback of nand3_1 tells rise from fall on pin A", "[cap
     CHECK(report.items[1].measured - report.items[0].measured > 0.03 * report.items[0].measured);
 }
 
-TEST_CASE("capacitance playback fails a transient over the step limit", "[capacitance][ngspice]")
+TEST_CASE("capacitance playback fails a transient just over the step limit", "[capacitance][ngspice]")
 {
     Group library =
         parse_liberty(case_text("check/inv_capacitance.lib"), case_file("check/inv_capacitance.lib").string());
-    DeckSettings settings = deck_settings();
-    settings.limits.max_steps = 1000;
-    Job job = capacitance_playback_job(library, kit_netlist(), corners(), settings);
+    JobResult first = run_merged(capacitance_playback_jobs(library, kit_netlist(), corners(), deck_settings()),
+                                 "test-runs/check-capacitance-steps");
+    REQUIRE(first.rows.size() == 1);
+    const int steps = static_cast<int>(first.rows[0].values.at("steps"));
+    CHECK(steps > 100);
 
-    std::vector<JobResult> results = run_jobs_in({job}, "test-runs/check-capacitance-steps");
-    CHECK_FALSE(results[0].ok);
-    CHECK_THAT(results[0].error, ContainsSubstring("steps"));
+    DeckSettings settings = deck_settings();
+    settings.limits.max_steps = steps;
+    Job at_limit = capacitance_playback_jobs(library, kit_netlist(), corners(), settings).at(0);
+    settings.limits.max_steps = steps - 1;
+    Job over = capacitance_playback_jobs(library, kit_netlist(), corners(), settings).at(0);
+
+    std::vector<JobResult> results = run_jobs_in({at_limit, over}, "test-runs/check-capacitance-steps", 2);
+    CHECK(results[0].ok);
+    CHECK_FALSE(results[1].ok);
+    CHECK_THAT(results[1].error, ContainsSubstring("steps"));
 }
 
 TEST_CASE("playback fails a transient over the step limit", "[playback][ngspice]")
@@ -510,11 +541,214 @@ TEST_CASE("both playback decks hold ngspice to one thread", "[playback][capacita
     Group inv =
         parse_liberty(case_text("check/inv_capacitance.lib"), case_file("check/inv_capacitance.lib").string());
     const std::vector<Job> jobs = {playback_job(nor2, kit_netlist(), corners(), deck_settings()),
-                                   capacitance_playback_job(inv, kit_netlist(), corners(), deck_settings())};
+                                   capacitance_playback_jobs(inv, kit_netlist(), corners(), deck_settings()).at(0)};
     for (const Job& job : jobs) {
         CAPTURE(job.kind);
         CHECK(control_opening(job.deck) == "set num_threads=1");
     }
 
     CHECK(control_opening("* no control block\nr1 a 0 1k\n.end\n").empty());
+}
+
+namespace {
+
+// input sides and Z states averaging the made-up values
+JobResult ebufn_rows()
+{
+    struct State {
+        const char* pin;
+        const char* side;
+        double rise;
+        double fall;
+    };
+    const State states[] = {{"A", "0", 3.3e-15, 3.3e-15},   {"A", "1", 3.3e-15, 3.3e-15},
+                            {"TE_B", "0", 6.1e-15, 6.2e-15}, {"TE_B", "2", 6.2e-15, 6.1e-15},
+                            {"Z", "1", 5.5e-15, 4.5e-15},    {"Z", "3", 5.3e-15, 4.7e-15}};
+    JobResult result;
+    result.ok = true;
+    for (const State& state : states) {
+        Row row;
+        row.tags = {{"cell", "sg13g2_ebufn_2"}, {"corner", "typ_1p20V_25C"}, {"pin", state.pin}, {"side", state.side}};
+        row.values = {{"q_rise", state.rise * 1.2}, {"q_fall", -state.fall * 1.2}, {"steps", 204}};
+        result.rows.push_back(row);
+    }
+    return result;
+}
+
+Group ebufn_with(const std::vector<std::pair<std::string, std::string>>& changes)
+{
+    std::string text = case_text("check/ebufn_capacitance.lib");
+    for (const auto& [from, to] : changes)
+        text = replaced(text, from, to);
+    return parse_liberty(text, "ebufn_capacitance.lib");
+}
+
+const std::string z_rise = "rise_capacitance : 0.0054000;";
+const std::string z_fall = "fall_capacitance : 0.0046000;";
+const std::string z_mean = "capacitance : 0.0050000;";
+const std::vector<std::string> all_of_z = {"Z rise_capacitance", "Z fall_capacitance", "Z capacitance"};
+
+}
+
+TEST_CASE("capacitance playback steps a three-state output with its driver off", "[capacitance]")
+{
+    std::vector<Job> jobs = capacitance_playback_jobs(ebufn_with({}), kit_netlist(), corners(), deck_settings());
+    REQUIRE(jobs.size() == 3);
+    CHECK(jobs[0].expected.size() == 2);
+    CHECK(jobs[1].expected.size() == 2);
+    const Job& output = jobs[2];
+    REQUIRE(output.expected.size() == 2);
+    CHECK(output.expected[0].label == "pin Z state !A&TE_B");
+    CHECK(output.expected[1].label == "pin Z state A&TE_B");
+    CHECK(output.expected[1].tags.at("side") == "3");
+    // every input held, the output driven through the resistor
+    CHECK_THAT(output.deck, ContainsSubstring("rc0 c0_drive z_c0 10000\nva_c0 a_c0 0 dc 0\nvte_b_c0 te_b_c0 0 dc 1.2\n"
+                                              "xc0 z_c0 a_c0 te_b_c0 vdd vss sg13g2_ebufn_2\n"));
+    CHECK_THAT(output.deck, ContainsSubstring("va_c1 a_c1 0 dc 1.2\nvte_b_c1 te_b_c1 0 dc 1.2\n"));
+    CHECK_THAT(output.deck, ContainsSubstring("\nvedges edges 0 pwl(0 0 5e-10 0 5.02e-10 0 "));
+
+    SECTION("the condition is decoded, not copied")
+    {
+        std::vector<Job> same = capacitance_playback_jobs(ebufn_with({{"three_state : \"TE_B\";",
+                                                                       "three_state : \"A&TE_B|TE_B&!A\";"}}),
+                                                          kit_netlist(), corners(), deck_settings());
+        CHECK(same[2].deck == output.deck);
+        std::vector<Job> other = capacitance_playback_jobs(
+            ebufn_with({{"three_state : \"TE_B\";", "three_state : \"!TE_B\";"}}), kit_netlist(), corners(),
+            deck_settings());
+        CHECK(other[2].expected[0].label == "pin Z state !A&!TE_B");
+        CHECK(other[2].expected[1].label == "pin Z state A&!TE_B");
+    }
+}
+
+TEST_CASE("capacitance judge covers the three-state output", "[capacitance]")
+{
+    Report report = capacitance_playback_judge(ebufn_with({}), ebufn_rows(), corners());
+    for (const Item& item : report.items)
+        UNSCOPED_INFO(item.message);
+    CHECK(report.pass());
+    REQUIRE(report.items.size() == 9);
+    CHECK(report.items[6].state == "Z");
+    CHECK_THAT(report.items[6].measured, WithinRel(5.4e-15, 1e-9));
+    CHECK_THAT(report.items[7].measured, WithinRel(4.6e-15, 1e-9));
+    CHECK_THAT(report.items[8].measured, WithinRel(5.0e-15, 1e-9));
+    CHECK_THAT(report.items[6].message, ContainsSubstring("pin Z with its driver off"));
+}
+
+TEST_CASE("capacitance judge fails a factor of 2 on the driver-off capacitance", "[capacitance]")
+{
+    Group doubled = ebufn_with({{z_rise, "rise_capacitance : 0.0108000;"},
+                                {z_fall, "fall_capacitance : 0.0092000;"},
+                                {z_mean, "capacitance : 0.0100000;"}});
+    CHECK(failed(capacitance_playback_judge(doubled, ebufn_rows(), corners())) == all_of_z);
+    Group halved = ebufn_with({{z_rise, "rise_capacitance : 0.0027000;"},
+                               {z_fall, "fall_capacitance : 0.0023000;"},
+                               {z_mean, "capacitance : 0.0025000;"}});
+    CHECK(failed(capacitance_playback_judge(halved, ebufn_rows(), corners())) == all_of_z);
+}
+
+TEST_CASE("capacitance judge fails swapped rise and fall of the three-state output", "[capacitance]")
+{
+    Group swapped = ebufn_with({{z_rise, "rise_capacitance : 0.0046000;"}, {z_fall, "fall_capacitance : 0.0054000;"}});
+    CHECK(failed(capacitance_playback_judge(swapped, ebufn_rows(), corners())) ==
+          std::vector<std::string>{"Z rise_capacitance", "Z fall_capacitance"});
+}
+
+TEST_CASE("capacitance judge limits on the three-state output in both directions", "[capacitance]")
+{
+    JobResult rows = ebufn_rows();
+
+    SECTION("rise, bound 0.162 fF")
+    {
+        CHECK(capacitance_playback_judge(ebufn_with({{z_rise, "rise_capacitance : 0.0055610;"}}), rows, corners())
+                  .pass());
+        CHECK(capacitance_playback_judge(ebufn_with({{z_rise, "rise_capacitance : 0.0052390;"}}), rows, corners())
+                  .pass());
+        CHECK(failed(capacitance_playback_judge(ebufn_with({{z_rise, "rise_capacitance : 0.0055630;"}}), rows,
+                                                corners())) == std::vector<std::string>{"Z rise_capacitance"});
+        CHECK(failed(capacitance_playback_judge(ebufn_with({{z_rise, "rise_capacitance : 0.0052370;"}}), rows,
+                                                corners())) == std::vector<std::string>{"Z rise_capacitance"});
+    }
+    SECTION("fall, bound 0.138 fF")
+    {
+        CHECK(capacitance_playback_judge(ebufn_with({{z_fall, "fall_capacitance : 0.0047370;"}}), rows, corners())
+                  .pass());
+        CHECK(capacitance_playback_judge(ebufn_with({{z_fall, "fall_capacitance : 0.0044630;"}}), rows, corners())
+                  .pass());
+        CHECK(failed(capacitance_playback_judge(ebufn_with({{z_fall, "fall_capacitance : 0.0047390;"}}), rows,
+                                                corners())) == std::vector<std::string>{"Z fall_capacitance"});
+        CHECK(failed(capacitance_playback_judge(ebufn_with({{z_fall, "fall_capacitance : 0.0044610;"}}), rows,
+                                                corners())) == std::vector<std::string>{"Z fall_capacitance"});
+    }
+    SECTION("capacitance, bound 0.15 fF")
+    {
+        CHECK(capacitance_playback_judge(ebufn_with({{z_mean, "capacitance : 0.0051490;"}}), rows, corners()).pass());
+        CHECK(capacitance_playback_judge(ebufn_with({{z_mean, "capacitance : 0.0048510;"}}), rows, corners()).pass());
+        CHECK(failed(capacitance_playback_judge(ebufn_with({{z_mean, "capacitance : 0.0051510;"}}), rows, corners())) ==
+              std::vector<std::string>{"Z capacitance"});
+        CHECK(failed(capacitance_playback_judge(ebufn_with({{z_mean, "capacitance : 0.0048490;"}}), rows, corners())) ==
+              std::vector<std::string>{"Z capacitance"});
+    }
+}
+
+TEST_CASE("a three-state output without capacitance, a condition never true or a missing row fails",
+          "[capacitance]")
+{
+    JobResult result = ebufn_rows();
+
+    SECTION("no capacitance written")
+    {
+        Group bare = ebufn_with({{z_rise, ""}, {z_fall, ""}, {"  " + z_mean, ""}});
+        Report report = capacitance_playback_judge(bare, result, corners());
+        CHECK(failed(report) == all_of_z);
+        CHECK_THAT(report.failures().front().message,
+                   ContainsSubstring("ebufn_capacitance.lib:") && ContainsSubstring("the pin has no"));
+    }
+    SECTION("a condition never true")
+    {
+        Group never = ebufn_with({{"three_state : \"TE_B\";", "three_state : \"TE_B&!TE_B\";"}});
+        CHECK_THROWS_WITH(capacitance_playback_jobs(never, kit_netlist(), corners(), deck_settings()),
+                          ContainsSubstring("ebufn_capacitance.lib:") && ContainsSubstring("never true"));
+        Report report = capacitance_playback_judge(never, result, corners());
+        CHECK_FALSE(report.pass());
+        CHECK_THAT(report.failures().front().message, ContainsSubstring("never true"));
+    }
+    SECTION("a condition on a pin the cell lacks, or garbled")
+    {
+        Group unknown = ebufn_with({{"three_state : \"TE_B\";", "three_state : \"EN\";"}});
+        CHECK_THROWS_WITH(capacitance_playback_jobs(unknown, kit_netlist(), corners(), deck_settings()),
+                          ContainsSubstring("EN"));
+        CHECK_FALSE(capacitance_playback_judge(unknown, result, corners()).pass());
+        Group garbled = ebufn_with({{"three_state : \"TE_B\";", "three_state : \"TE_B&\";"}});
+        CHECK_THROWS_WITH(capacitance_playback_jobs(garbled, kit_netlist(), corners(), deck_settings()),
+                          ContainsSubstring("ebufn_capacitance.lib:"));
+        CHECK_FALSE(capacitance_playback_judge(garbled, result, corners()).pass());
+    }
+    SECTION("a missing Z state")
+    {
+        result.rows.pop_back();
+        Report report = capacitance_playback_judge(ebufn_with({}), result, corners());
+        CHECK(failed(report) == all_of_z);
+        CHECK_THAT(report.failures().front().message, ContainsSubstring("state A&TE_B"));
+    }
+    SECTION("a driven state in place of a Z state")
+    {
+        capacitance_row(result, "Z", "3").tags["side"] = "2";
+        CHECK(failed(capacitance_playback_judge(ebufn_with({}), result, corners())) == all_of_z);
+    }
+}
+
+TEST_CASE("capacitance playback of ebufn_2 agrees with the driver-off values", "[capacitance][ngspice]")
+{
+    Group library =
+        parse_liberty(case_text("check/ebufn_measured.lib"), case_file("check/ebufn_measured.lib").string());
+    JobResult result = run_merged(capacitance_playback_jobs(library, kit_netlist(), corners(), deck_settings()),
+                                  "test-runs/check-capacitance-ebufn");
+    REQUIRE(result.ok);
+    CHECK(result.rows.size() == 6);
+    Report report = capacitance_playback_judge(library, result, corners());
+    for (const Item& item : report.items)
+        UNSCOPED_INFO(item.message);
+    CHECK(report.pass());
+    CHECK(report.items.size() == 9);
 }
