@@ -4,8 +4,10 @@ Design review
 Each row is a case in which the design, as first planned, would write a wrong
 model, pass one that is wrong, or lose or misplace a file. Rows D1 to D16 come
 from the reviews of the architecture, R1 and R2 from a second reading of the
-plan, R3 to R6 from building the first cells, and R7 to R15 from probing the
-landed tool (at commit 9acc09b). Each test of R7 to R15 fails on 9acc09b. The
+plan, R3 to R6 from building the first cells, R7 to R15 from probing the
+landed tool (at commit 9acc09b), and R16 to R22 from building the other four
+cells, the three-state method and the sta check. Each test of R7 to R15 fails
+on 9acc09b. The
 last column names the test (by its Catch2 name) or the run that shows the fix
 holds. A row whose part is not built yet names its pending row in
 ``signoff/pending``.
@@ -42,10 +44,13 @@ holds. A row whose part is not built yet names its pending row in
        OpenSTA, and a failing cell stayed in build/lib.
      - medium
      - Characterise into build/stage, check there, publish whole cells only,
-       and remove the published file of a cell that fails.
+       and remove the published file of a cell that fails. The sta check
+       generates its netlist from the staged cells of the corner, so it
+       always links, and a cell left out of it fails the corner.
      - "a staged cell with one failing state is not published while the
-       others are"; the STA netlist from published cells is not built yet
-       (``spec:stage:sta``)
+       others are"; "the generated netlist puts the two copies in
+       complementary states"; "a staged cell that is in neither netlist fails
+       the corner"
    * - D4
      - The cache key left out the stdcell netlist that playback.sp includes,
        and the ngspice version was read from the local binary.
@@ -104,7 +109,9 @@ holds. A row whose part is not built yet names its pending row in
      - high
      - A mapping library per corner in one file, and ABC with
        ``+strash;map``.
-     - not built yet: ``spec:stage:sta``
+     - "the committed samples map with Yosys and ABC"; "the sta stage maps
+       the test design onto the committed samples and passes in both
+       orders"; the default run (15 instances of six cells)
    * - D13
      - ngspice 45 picks two threads at circuit setup whatever
        OMP_NUM_THREADS says, so two workers on CI's two cores run four
@@ -125,7 +132,10 @@ holds. A row whose part is not built yet names its pending row in
      - medium
      - Small capacitance steps only around each edge, the capacitance
        playback split per pin, and the budget measured on two cores.
-     - not built yet: ``spec:budget:default_run``
+     - "edge times are dense through each edge and grow between edges";
+       "small steps near the edges keep the charge within 0.5% of a 2 ps
+       step"; the seven corners are not built yet
+       (``spec:budget:default_run``)
    * - D15
      - A stage list that publishes only when every stage passed would let a
        report (the sweep or the model) withhold a passing cell.
@@ -142,7 +152,9 @@ holds. A row whose part is not built yet names its pending row in
      - medium
      - Three-state outputs drive primary outputs only, and the evaluator
        fails on an input that is Z or unknown.
-     - not built yet: ``spec:stage:sta``
+     - "a Z on an instance input fails and a driven enable passes"; "an
+       unknown instance input fails naming the instance and pin"; "the
+       generated netlist puts the two copies in complementary states"
    * - R1
      - ``run`` published a corner once read-back and playback passed, so a
        corner 55% off the kit stayed in build/lib.
@@ -175,9 +187,10 @@ holds. A row whose part is not built yet names its pending row in
      - capacitance.sp ran with a 10 ps maximum step, which wrote sg13g2_inv_1's
        rise 1.4% high in the default run (3.801 against 3.749 fF).
      - low
-     - A 2 ps maximum step. Its rise is now 3.7494 fF.
+     - A 2 ps maximum step, since replaced by breakpoints every 5 ps through
+       each edge (R20). Its rise is now 3.7470 fF.
      - "capacitance playback of inv_1 agrees with the ramp values"; the
-       default run, worst capacitance error 0.15%
+       default run, worst capacitance error 0.25%
    * - R5
      - With stdout and stderr in one file, ngspice notes land inside result
        rows, which then fail to parse.
@@ -282,3 +295,64 @@ holds. A row whose part is not built yet names its pending row in
        comparison histogram bins signed errors by tens of percent"; "a slash
        or star that opens no comment is part of a word"; "a wait for ngspice
        that a signal interrupts goes on"
+   * - R16
+     - The first run of the seven cells wrote sg13g2_ebufn_2's function as
+       ``A&!TE_B``, because the sum of products took no don't-cares, so the
+       enable stood in both function and three_state.
+     - medium
+     - The function is minimised over the driven states with the Z states as
+       don't-cares, and gives ``A``.
+     - "don't-cares give the driven function of a three-state buffer";
+       "ebufn_2 rows printed by ngspice float while TE_B is high";
+       "simulated functions agree with the kit's Verilog"
+   * - R17
+     - When every other method fails, ngspice 45 takes the op from a 10 us
+       transient and exits with status 0. Forced in ebufn_2's
+       ``!A&TE_B``, it left Z at 0.7325 V against 0.6313 V and the supply
+       current at 61.9 nA against 90.1 pA.
+     - high
+     - The leakage and logic decks switch the transient op off, and a job
+       whose output says it started one fails.
+     - "a floating state that only the transient op could solve fails";
+       "parser fails an op that ngspice took from its transient op"
+   * - R18
+     - ngspice raises an itl1 or itl2 under 100 to 100 without a word, so a
+       configured limit of 1 changed nothing.
+     - low
+     - The configuration refuses itl1 and itl2 under 100 at their line.
+     - "iteration limits under 100 leave the op unchanged"; "op iteration
+       limits under the 100 that ngspice enforces are rejected at their
+       line"
+   * - R19
+     - A three-state output whose driver-off capacitance rows were all
+       missing was characterised without a capacitance.
+     - medium
+     - Characterisation fails an output that floats and has no rows.
+     - "a floating output gives the three-state condition"
+   * - R20
+     - sg13g2_a221oi_1's capacitance deck, one job with a 2 ps step over
+       every window, took 62.8 s and its playback 61.5 s, two thirds of the
+       2 min 6 s seven-cell run.
+     - medium
+     - One job per pin for both decks, with breakpoints every 5 ps (2 ps in
+       the playback) through each edge and gaps growing by 1.5 up to 100 ps.
+       The cold seven-cell run takes 27 s on two cores, and every figure
+       moved by at most 0.084%.
+     - "small steps near the edges keep the charge within 0.5% of a 2 ps
+       step"; "capacitance jobs add one job for each output that floats"
+   * - R21
+     - ABC refuses a library of fewer than three cell classes and leaves
+       three-state cells out, so a corner of inv_1 alone, or of inv_1 and
+       nor2_1, cannot be mapped.
+     - low
+     - None in the tool. Such a corner fails the sta check and publishes
+       nothing. The test configurations that publish use three cells.
+     - "a corner whose cells ABC cannot map publishes nothing"
+   * - R22
+     - A failing sta corner printed each of its 32 rows once per cell, 224
+       lines for seven cells, and every cell's summary listed all 32.
+     - low
+     - Each FAIL line is printed once, the cell's summary counts the
+       corner's rows, and one line per corner and check names the worst.
+     - "a corner withheld by several rows is named once with its worst row,
+       in either order"

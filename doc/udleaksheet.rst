@@ -542,18 +542,19 @@ failures.
    * - ``sta_own.log``, ``sta_kit-first.log``
      - the OpenSTA logs
 
-``udleaksheet check sta`` on the seven cells of the default configuration at
-typ_1p20V_25C, staged by a cached ``udleaksheet run``, mapped the design onto 15
+``udleaksheet run`` on the seven cells of the default configuration at
+typ_1p20V_25C (the run of the results below) mapped the design onto 15
 instances (4 inv_1, 3 nor2_1, 1 nand3_1, 1 a221oi_1, 2 mux2_2, 4 xnor2_1) and
 generated 14. The expected sums were 1874.95 to 2317.85 pW, and the worst
 error was 0.0002 pW (+0.00001%, cells v7) in both orders, a relative error of
-about 1e-7, the order of single-precision rounding. The check took 0.8 s.
+about 1e-7, the order of single-precision rounding.
 
 Results at typ_1p20V_25C
 ------------------------
 
-The figures below come from ``make run`` on the default configuration (three
-cells, 14 states) and are printed by that run and written to ``build/reports``.
+The figures below come from ``udleaksheet --no-cache run`` on the default
+configuration (seven cells, 62 states), held to two cores by taskset, which
+took 27 s. They are printed by that run and written to ``build/reports``.
 
 .. list-table::
    :header-rows: 1
@@ -562,11 +563,20 @@ cells, 14 states) and are printed by that run and written to ``build/reports``.
    * - figure
      - value
    * - kit median
-     - 4.3% (14 states, all between -20% and 0%)
+     - 4.0% over 62 states, 61 between -20% and 0% (worst -18.5%, sg13g2_a221oi_1
+       ``!A1&!A2&B1&!B2&!C1`` and ``A1&!A2&!B1&!B2&!C1``) and one at +10.2%
+       (sg13g2_a221oi_1 ``!A1&A2&!B1&B2&!C1``)
    * - playback worst error
-     - 0.0003 pW (sg13g2_nand3_1, A&B&C)
+     - 0.0010 pA, 0.001% (sg13g2_a221oi_1 ``!A1&!A2&!B1&!B2&C1``, VDD)
    * - capacitance worst error
-     - 0.0044 fF, 0.15% (sg13g2_nand3_1 pin C, fall)
+     - 0.0155 fF, 0.25% (sg13g2_ebufn_2 pin TE_B, rise)
+   * - sta worst error
+     - 0.0002 pW, 0.00001% (cells v7), in both orders
+   * - Z of sg13g2_ebufn_2
+     - 0.6313 V in ``!A&TE_B`` (129.2347 pW, -6.6% against the kit) and 1.0816 V
+       in ``A&TE_B`` (178.8331 pW, -4.3%)
+   * - Z with the driver off
+     - capacitance 4.9886 fF, rise 5.1040 fF, fall 4.8733 fF
    * - ``!A&B`` to ``A&B`` of nor2_1
      - 36.95 pW (100.7120 and 63.7613 pW), over twice the 12 pW playback bound
 
@@ -610,9 +620,24 @@ Sign-off
 ``signoff run signoff/udleaksheet.toml`` judges the published library with
 OpenSTA, Yosys and its own ngspice runs. The configuration includes
 ``signoff/udleaksheet.limits.toml``, an unchanged copy of the locked file, and
-holds one planted fault. ``nor2_when_swap`` applies ``tests/faults/nor2_when_swap.patch``,
-which makes the writer swap the when strings of sg13g2_nor2_1's ``!A&B`` and
-``A&B``, and must fail both the read-back and the playback on those two states.
+holds two planted faults, each a patch under ``tests/faults`` that the sign-off
+applies to a copy of the project before it runs ``make fault-check`` there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - fault
+     - patch
+     - must fail
+   * - ``nor2_when_swap``
+     - the writer swaps the when strings of sg13g2_nor2_1's ``!A&B`` and
+       ``A&B``
+     - read-back and playback on those two states
+   * - ``leakage_unit_1000``
+     - the writer writes ``leakage_power_unit`` as 1nW while the values stay
+       in pW
+     - the sta check at typ_1p20V_25C (``typ_1p20V_25C withheld by sta``)
 Only a last line of ``SIGNOFF PASS`` is signed off. Everything not built yet
 stands in ``signoff/pending``.
 

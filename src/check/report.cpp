@@ -82,9 +82,12 @@ std::vector<std::string> worst_errors(const std::vector<Item>& items)
         const Item& item = *entry.item;
         double error = std::fabs(item.written - item.measured);
         double relative = item.measured != 0 ? error / std::fabs(item.measured) : 0;
-        lines.push_back(fmt::format("{} worst error: {}, {:.3f}% ({:.2f} of its bound) at {} {} {} {}", check,
-                                    figure(error, item.unit), 100 * relative, entry.share, item.cell, item.corner,
-                                    item.state, item.what));
+        std::string place;
+        for (const std::string* part : {&item.cell, &item.corner, &item.state, &item.what})
+            if (!part->empty())
+                place += (place.empty() ? "" : " ") + *part;
+        lines.push_back(fmt::format("{} worst error: {}, {:.3f}% ({:.2f} of its bound) at {}", check,
+                                    figure(error, item.unit), 100 * relative, entry.share, place));
     }
     return lines;
 }

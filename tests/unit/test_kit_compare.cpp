@@ -155,3 +155,32 @@ TEST_CASE("kit comparison histogram bins signed errors by tens of percent", "[ki
                                   "     90% to  100%    0\n"
                                   "    100% and up      1 #\n");
 }
+
+TEST_CASE("kit comparison pairs every ebufn_2 state with the kit's TE_B state", "[kit]")
+{
+    Group sample = read_liberty("lib/typ_1p20V_25C/sg13g2_ebufn_2.lib");
+    Group reference = read_liberty(kit_liberty());
+    KitComparison comparison = compare_with_kit({sample}, reference, "typ_1p20V_25C");
+    CHECK(comparison.report.failures().empty());
+
+    const Group* kit_cell = reference.child("cell", "sg13g2_ebufn_2");
+    REQUIRE(kit_cell);
+    int matched = 0;
+    for (const Group* leakage : only_cell(sample).children("leakage_power")) {
+        std::string when = leakage->value("when");
+        const Item* state = item_of(comparison, "sg13g2_ebufn_2", when);
+        REQUIRE(state);
+        INFO(when);
+
+        // the kit names TE_B in every when, so each state has its own kit group
+        const Group* twin = nullptr;
+        for (const Group* group : kit_cell->children("leakage_power"))
+            if (group->value("when") == when)
+                twin = group;
+        REQUIRE(twin);
+        CHECK_THAT(state->measured, WithinAbs(twin->number("value") * 1e-12, 1e-18));
+        CHECK_THAT(state->written, WithinAbs(leakage->number("value") * 1e-12, 1e-18));
+        ++matched;
+    }
+    CHECK(matched == 4);
+}
