@@ -576,23 +576,6 @@ private:
     std::vector<unsigned> states_;
 };
 
-// text split at line ends, line 1 first
-std::vector<std::string> text_lines(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::size_t start = 0;
-    while (start < text.size()) {
-        std::size_t end = text.find('\n', start);
-        if (end == std::string::npos)
-            end = text.size();
-        std::string line = text.substr(start, end - start);
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        lines.push_back(line);
-        start = end + 1;
-    }
-    return lines;
-}
 
 // line of the brace that closes the group opened at or after the given line
 int closing_line(const std::vector<std::string>& lines, int first, const std::string& file)

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <string>
 #include <string_view>
+#include <vector>
 
 namespace udl {
 
@@ -14,5 +15,8 @@ void write_text(const std::filesystem::path& file, const std::string& text);
 
 // strip blanks, tabs, line ends
 std::string trim(std::string_view text);
+
+// line 1 first, a carriage return before the line feed dropped
+std::vector<std::string> text_lines(const std::string& text);
 
 }

@@ -231,21 +231,7 @@ Netlist parse_netlist(const std::string& text, const std::filesystem::path& file
     Netlist netlist;
     netlist.file = file;
 
-    // physical lines
-    std::vector<std::string> lines;
-    {
-        std::size_t start = 0;
-        while (start < text.size()) {
-            std::size_t end = text.find('\n', start);
-            if (end == std::string::npos)
-                end = text.size();
-            std::string line = text.substr(start, end - start);
-            if (!line.empty() && line.back() == '\r')
-                line.pop_back();
-            lines.push_back(line);
-            start = end + 1;
-        }
-    }
+    std::vector<std::string> lines = text_lines(text);
 
     Subckt* open = nullptr;
     std::size_t open_first = 0;
