@@ -1,0 +1,44 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace udl {
+
+// model range of the kit's devices, degC
+constexpr double model_coldest = -40;
+constexpr double model_hottest = 125;
+bool extrapolated(double temperature);   // outside the model range
+
+// the sweep temperatures, degC
+const std::vector<double>& sweep_temperatures();
+
+struct SweepPoint {
+    double temperature = 0;              // degC
+    bool ok = false;
+    double power = 0;                    // W, when ok
+    std::string error;                   // why the point is missing
+};
+
+struct SweepState {
+    std::string when;                    // every input named
+    std::vector<SweepPoint> points;      // in temperature order
+};
+
+// one cell at one corner's section and supply
+struct CellSweep {
+    std::string cell;
+    std::string corner;
+    double vdd = 0;
+    double corner_temperature = 0;       // degC
+    std::vector<SweepState> states;      // index order
+};
+
+// gnuplot script that draws the sweep into svg
+std::string plot_script(const CellSweep& sweep, const std::filesystem::path& svg);
+
+// runs gnuplot on the script in folder, throws Error naming the script and gnuplot's message
+void draw_plot(const CellSweep& sweep, const std::filesystem::path& svg, const std::string& gnuplot = "gnuplot");
+
+}
