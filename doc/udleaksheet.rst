@@ -92,12 +92,19 @@ Commands
      - characterise into ``build/stage``, check there, publish
    * - ``udleaksheet check [WHICH]``
      - run the gates again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit``, ``sta`` or ``all``)
+   * - ``udleaksheet leakage``
+     - run the leakage decks of every cell and corner alone and print the wall time of the pool, for the benchmark
 
-Both take ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
+Every command takes ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
 ``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``, before or after the
-command. ``run`` also takes ``--split-states``, which runs each leakage, logic
-and playback state in an ngspice process of its own and is used only by the
-benchmark. A command exits with 0 when every cell and corner passed, 1 when a
+command. ``run`` and ``leakage`` also take ``--split-states``, which runs each
+leakage, logic and playback state in an ngspice process of its own and is used
+only by the benchmark. ``leakage`` writes no result, only the run folders and
+the cache, and prints
+``leakage stage: 7 cells and corners, 7 jobs, 7 ngspice processes, 2 workers, wall 0.75 s``.
+The wall time covers the job pool alone, not the reading of the kit. When a
+leakage job fails, the command names it, prints no wall time and exits with 1.
+A command exits with 0 when every cell and corner passed, 1 when a
 run, parse or check failed or the build folder is locked, and 2 when the
 configuration or the kit cannot be read. A configuration or kit fault is found
 before any file is written.
@@ -163,7 +170,10 @@ Each deck is written from a Mustache template in ``templates/``. It has a title
 line, sets ``.option gmin=1e-15`` and the iteration limits, loads the model
 section with ``.lib cornerMOSlv.lib``, and holds a copy of the cell's subcircuit
 from ``sg13g2_stdcell.spice``, so that the deck text alone determines the
-circuit. The playback decks include the kit netlist by path instead. The first
+circuit. The playback decks include the kit netlist instead, as
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``.
+ngspice expands an environment variable at the start of an ``.include`` path,
+so the deck finds the file while its text holds no absolute path. The first
 line of every control block is ``set num_threads=1``, because ngspice 45 picks
 two threads at circuit setup whatever ``OMP_NUM_THREADS`` says. Every op or
 tran follows ``destroy all``, so a failed analysis leaves no vector of an
@@ -225,10 +235,14 @@ inside result rows.
 The cache key is the SHA-256 of the deck text and the kit digest. The digest
 covers ``.spiceinit``, every file under ``libs.tech/ngspice/models`` and
 ``libs.tech/ngspice/osdi``, ``sg13g2_stdcell.spice`` and the version line of the
-ngspice that the launcher runs. Only passed jobs are stored, by writing a
-temporary file and renaming it. An entry (``build/cache/KE/KEY``) is the line
-``sha256 DIGEST`` followed by the ngspice output it covers, and it is checked
-on every read. An entry that fails the check or no longer parses is deleted and
+ngspice that the launcher runs. Each file enters the digest under its path
+relative to the kit folder. Neither the deck text nor the digest holds the
+place of the kit, so a cache copied to another machine, or read after
+``PDK_ROOT`` has moved, still hits when the kit's content is the same. A change
+in any of these files changes the digest and misses every entry. Only passed
+jobs are stored, by writing a temporary file and renaming it. An entry
+(``build/cache/KE/KEY``) is the line ``sha256 DIGEST`` followed by the ngspice
+output it covers, and it is checked on every read. An entry that fails the check or no longer parses is deleted and
 run again, and the run's summary counts it
 (``cache: 15 read, 0 run, 0 failed their content check and ran again``). When a
 cell fails, its summary line names every cache entry behind its figures, so
@@ -644,8 +658,39 @@ stands in ``signoff/pending``.
 Benchmark
 ---------
 
-``make bench`` runs the default job with a cold cache, with a warm cache, and
-with one ngspice process per state, with the tool held to two cores by
-taskset as on CI, and writes ``build/reports/benchmark.rst``. The figures of
-the last run are in ``doc/benchmark.rst``.
+``make bench`` (``bench/run TOOL [CONFIG]``) holds the tool and its ngspice
+processes to cores 0 and 1 with taskset, as on CI, and measures two things
+with the configuration's worker count.
+
+The leakage stage is measured by ``udleaksheet --no-cache leakage`` against the
+same command with ``--split-states``. Both sides run the same alter, op and
+print lines for each state, so they differ only in the number of ngspice
+processes and with it the model loads. The two sides run three times in turn,
+and the median wall time of each is taken. The leakage jobs are not timed
+inside a normal run, because there they share the workers with the
+capacitance jobs and their summed times are not a wall time.
+
+The default job is timed as a whole, once with an empty cache and once with
+the cache that the first run filled. The number of ngspice processes is the
+count of jobs that ran, and the memory is the cold run's peak resident size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure
+     - target
+   * - leakage stage, one process per state over one per cell and corner
+     - at least 3
+   * - default job, cold cache
+     - under 180 s
+   * - default job, cold over warm
+     - at least 20
+   * - peak resident memory of the tool
+     - under 1 GB
+
+The report goes to ``build/reports/benchmark.rst`` with the 1-minute load
+average of the machine beside each figure, and the script exits with 1 when a
+target is missed or a run fails. The figures of the last run are in
+``doc/benchmark.rst``.
 

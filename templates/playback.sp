@@ -1,5 +1,6 @@
 * udleaksheet playback {{{cell}}} {{{corner}}}
 .lib cornerMOSlv.lib {{{section}}}
+* ngspice expands the leading $PDK_ROOT, which keeps the kit's place out of the deck and its cache key
 .include "{{{netlist}}}"
 * gear integration, because the trapezoidal rule leaves the supply current ringing after the edge
 .option method=gear gmin=1e-15 itl1={{{itl1}}} itl2={{{itl2}}} itl4={{{itl4}}}

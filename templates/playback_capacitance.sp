@@ -1,5 +1,6 @@
 * udleaksheet capacitance playback {{{cell}}} {{{corner}}}
 .lib cornerMOSlv.lib {{{section}}}
+* ngspice expands the leading $PDK_ROOT, which keeps the kit's place out of the deck and its cache key
 .include "{{{netlist}}}"
 .option gmin=1e-15 itl1={{{itl1}}} itl2={{{itl2}}} itl4={{{itl4}}}
 .temp {{{temperature}}}

@@ -26,6 +26,9 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err);
 int run_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& gates,
                 const Stages& reports);
 
+// leakage decks of every cell and corner alone, timed, nothing written but the cache (benchmark)
+int leakage_command(const Options& options, std::ostream& out, std::ostream& err);
+
 // gates again on build/stage
 int check_command(const Options& options, const std::string& which, std::ostream& out, std::ostream& err);
 

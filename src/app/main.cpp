@@ -28,6 +28,7 @@ int main(int argc, char** argv)
 
     CLI::App* run = app.add_subcommand("run", "characterise, check in build/stage, publish to build/lib");
     CLI::App* check = app.add_subcommand("check", "the checks again on the staged files");
+    CLI::App* leakage = app.add_subcommand("leakage", "the leakage decks alone, timed, for the benchmark");
     std::string which = "all";
     check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
 
@@ -48,6 +49,8 @@ int main(int argc, char** argv)
     try {
         if (*run)
             return udl::run_command(options, std::cout, std::cerr);
+        if (*leakage)
+            return udl::leakage_command(options, std::cout, std::cerr);
         return udl::check_command(options, which, std::cout, std::cerr);
     } catch (const std::exception& fault) {
         std::cerr << "udleaksheet: " << fault.what() << "\n";

@@ -14,6 +14,7 @@
 #include "common/error.hpp"
 #include "liberty/expr.hpp"
 #include "logic/logic.hpp"
+#include "spice/cache.hpp"
 #include "spice/render.hpp"
 
 namespace udl {
@@ -184,7 +185,7 @@ std::vector<Job> capacitance_playback_jobs(const Group& library, const std::file
     deck.set("cell", cell.name());
     deck.set("corner", corner.name);
     deck.set("section", corner.section);
-    deck.set("netlist", netlist.string());
+    deck.set("netlist", pdk_path(netlist));
     deck.set("vdd", vdd);
     deck.set("temperature", spice_number(corner.temperature));
     deck.set("itl1", std::to_string(settings.limits.itl1));

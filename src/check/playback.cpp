@@ -14,6 +14,7 @@
 #include "kit/netlist.hpp"
 #include "liberty/expr.hpp"
 #include "logic/logic.hpp"
+#include "spice/cache.hpp"
 #include "spice/render.hpp"
 
 namespace udl {
@@ -150,7 +151,7 @@ Job playback_job(const Group& library, const std::filesystem::path& kit_netlist,
     deck.set("cell", cell.name());
     deck.set("corner", corner.name);
     deck.set("section", corner.section);
-    deck.set("netlist", netlist.string());
+    deck.set("netlist", pdk_path(netlist));
     deck.set("nodes", instance_nodes(cell, inputs, netlist));
     deck.set("vdd", spice_number(corner.vdd));
     deck.set("temperature", spice_number(corner.temperature));

@@ -1,6 +1,7 @@
 #include "spice/cache.hpp"
 
 #include <atomic>
+#include <cstdlib>
 #include <fstream>
 #include <sstream>
 
@@ -105,6 +106,25 @@ void Cache::erase(const std::string& key) const
     std::filesystem::remove(entry_path(folder_, key), code);
     if (code)
         throw Error(entry_path(folder_, key).string() + ": cannot erase cache entry: " + code.message());
+}
+
+std::string pdk_path(const std::filesystem::path& file, const std::filesystem::path& pdk_root)
+{
+    if (pdk_root.empty())
+        throw Error("PDK_ROOT is not set, so a deck cannot name " + file.string());
+    std::filesystem::path root = std::filesystem::absolute(pdk_root).lexically_normal();
+    if (root.filename().empty())
+        root = root.parent_path();
+    std::filesystem::path relative = std::filesystem::absolute(file).lexically_normal().lexically_relative(root);
+    if (relative.empty() || relative == "." || *relative.begin() == "..")
+        throw Error(file.string() + " does not lie under PDK_ROOT " + pdk_root.string());
+    return "$PDK_ROOT/" + relative.generic_string();
+}
+
+std::string pdk_path(const std::filesystem::path& file)
+{
+    const char* root = std::getenv("PDK_ROOT");
+    return pdk_path(file, root ? root : "");
 }
 
 std::string pack_output(std::string_view out, std::string_view err)

@@ -32,6 +32,11 @@ private:
     bool enabled_;
 };
 
+// a kit file as a deck names it, "$PDK_ROOT/..." for ngspice to expand, so that the deck text and its key stay the
+// same wherever the kit lies; the second form takes PDK_ROOT from the environment, as ngspice does
+std::string pdk_path(const std::filesystem::path& file, const std::filesystem::path& pdk_root);
+std::string pdk_path(const std::filesystem::path& file);
+
 // two streams in one entry
 inline constexpr std::string_view stderr_separator = "\n@@stderr\n";
 std::string pack_output(std::string_view out, std::string_view err);

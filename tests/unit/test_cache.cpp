@@ -2,14 +2,19 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cctype>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <thread>
 #include <tuple>
 
+#include "check/check.hpp"
 #include "common/error.hpp"
 #include "common/hash.hpp"
+#include "config/config.hpp"
+#include "kit/kit.hpp"
+#include "liberty/tree.hpp"
 #include "spice/cache.hpp"
 #include "spice/pool.hpp"
 
@@ -69,6 +74,51 @@ CacheEntry::State state_of_edited_entry(const std::string& name, Edit edit)
     auto key = cache.key("deck");
     write_entry(cache.path(key), edit(case_text("cache/divider_entry")));
     return cache.load(key).state;
+}
+
+// PDK_ROOT for one scope
+class PdkRoot {
+public:
+    explicit PdkRoot(const std::filesystem::path& root) : saved_(pdk_root().string())
+    {
+        ::setenv("PDK_ROOT", root.c_str(), 1);
+    }
+    ~PdkRoot() { ::setenv("PDK_ROOT", saved_.c_str(), 1); }
+    PdkRoot(const PdkRoot&) = delete;
+    PdkRoot& operator=(const PdkRoot&) = delete;
+
+private:
+    std::string saved_;
+};
+
+// the real kit reached through a symlink in a fresh folder
+std::filesystem::path moved_root(const std::string& name)
+{
+    auto root = std::filesystem::temp_directory_path() / name;
+    std::filesystem::remove_all(root);
+    std::filesystem::create_directories(root);
+    std::filesystem::create_directory_symlink(kit_root(), root / "ihp-sg13g2");
+    return root;
+}
+
+Kit kit_under(const std::filesystem::path& root)
+{
+    Config config;
+    config.file = "inline.toml";
+    config.pdk_root = root;
+    return find_kit(config);
+}
+
+const std::string version = "** ngspice-45 : Circuit level simulation program";
+
+Group library_case(const std::string& name)
+{
+    return parse_liberty(case_text(name), case_file(name).string());
+}
+
+std::vector<Corner> typical_only()
+{
+    return {typical};
 }
 
 }
@@ -326,4 +376,145 @@ TEST_CASE("an entry that passes its check but no longer parses is rejected and r
         CHECK(read_text(cache.path(key)) == good);
     }
     CHECK_THAT(progress.str(), ContainsSubstring("cache entry no longer parsed"));
+}
+
+TEST_CASE("pdk_path names a kit file from PDK_ROOT", "[cache]")
+{
+    CHECK(pdk_path("/tools/pdk/ihp-sg13g2/libs.ref/x.spice", "/tools/pdk") == "$PDK_ROOT/ihp-sg13g2/libs.ref/x.spice");
+    CHECK(pdk_path("/tools/pdk/ihp-sg13g2/x.spice", "/tools/pdk/") == "$PDK_ROOT/ihp-sg13g2/x.spice");
+    CHECK(pdk_path("/tools/pdk/./ihp-sg13g2/../ihp-sg13g2/x.spice", "/tools//pdk") == "$PDK_ROOT/ihp-sg13g2/x.spice");
+    CHECK(pdk_path(std::filesystem::current_path() / "pdk/k/x.spice", "pdk") == "$PDK_ROOT/k/x.spice");
+    CHECK(pdk_path("/tools/pdk/x", "/tools/pdk") == "$PDK_ROOT/x");
+
+    // just outside the root
+    CHECK_THAT(error_message([] { pdk_path("/tools/pdk2/ihp-sg13g2/x.spice", "/tools/pdk"); }),
+               ContainsSubstring("/tools/pdk2/ihp-sg13g2/x.spice does not lie under PDK_ROOT /tools/pdk"));
+    CHECK_THAT(error_message([] { pdk_path("/tools/x.spice", "/tools/pdk"); }), ContainsSubstring("does not lie"));
+    CHECK_THAT(error_message([] { pdk_path("/tools/pdk", "/tools/pdk"); }), ContainsSubstring("does not lie"));
+    CHECK_THAT(error_message([] { pdk_path("/tools/pdk/x.spice", ""); }),
+               ContainsSubstring("PDK_ROOT is not set, so a deck cannot name /tools/pdk/x.spice"));
+}
+
+TEST_CASE("pdk_path takes PDK_ROOT from the environment", "[cache]")
+{
+    auto root = std::filesystem::temp_directory_path() / "udleaksheet-pdk-path";
+    const auto netlist = kit_netlist();
+    CHECK(pdk_path(netlist) == "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
+    PdkRoot scope(root);
+    CHECK(pdk_path(root / "ihp-sg13g2/x.spice") == "$PDK_ROOT/ihp-sg13g2/x.spice");
+    CHECK_THAT(error_message([&] { pdk_path(netlist); }), ContainsSubstring("does not lie under PDK_ROOT"));
+    ::unsetenv("PDK_ROOT");
+    CHECK_THAT(error_message([&] { pdk_path(root / "ihp-sg13g2/x.spice"); }), ContainsSubstring("PDK_ROOT is not set"));
+}
+
+TEST_CASE("the kit digest is the same through a moved PDK_ROOT", "[cache][kit]")
+{
+    auto moved = moved_root("udleaksheet-digest-moved");
+    Kit real = kit_under(pdk_root());
+    Kit through = kit_under(moved);
+    REQUIRE(real.netlist != through.netlist);
+    CHECK(kit_digest(real, version) == kit_digest(through, version));
+    CHECK(kit_digest(real, version) != kit_digest(real, version + " "));
+    std::filesystem::remove_all(moved);
+}
+
+TEST_CASE("playback decks name the kit netlist from PDK_ROOT, so a moved kit keeps their keys", "[cache][playback]")
+{
+    auto moved = moved_root("udleaksheet-key-moved");
+    const Group nor2 = library_case("check/nor2_one_state.lib");
+    const Group inv = library_case("check/inv_capacitance.lib");
+    const auto decks = deck_settings();
+
+    Kit real = kit_under(pdk_root());
+    Job playback = playback_job(nor2, real.netlist, typical_only(), decks);
+    Job capacitance = capacitance_playback_jobs(inv, real.netlist, typical_only(), decks).at(0);
+    Cache real_cache("unused", kit_digest(real, version), true);
+
+    PdkRoot scope(moved);
+    Kit through = kit_under(moved);
+    Job moved_playback = playback_job(nor2, through.netlist, typical_only(), decks);
+    Job moved_capacitance = capacitance_playback_jobs(inv, through.netlist, typical_only(), decks).at(0);
+    Cache moved_cache("unused", kit_digest(through, version), true);
+
+    for (const Job* job : {&playback, &capacitance, &moved_playback, &moved_capacitance}) {
+        CHECK_THAT(job->deck, ContainsSubstring(
+                                  "\n.include \"$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice\"\n"));
+        CHECK(job->deck.find(pdk_root().string() + "/") == std::string::npos);
+        CHECK(job->deck.find(moved.string()) == std::string::npos);
+    }
+    CHECK(moved_playback.deck == playback.deck);
+    CHECK(moved_capacitance.deck == capacitance.deck);
+    CHECK(moved_cache.key(moved_playback.deck) == real_cache.key(playback.deck));
+    CHECK(moved_cache.key(moved_capacitance.deck) == real_cache.key(capacitance.deck));
+    std::filesystem::remove_all(moved);
+}
+
+TEST_CASE("a cache filled through one PDK_ROOT and moved is read through another without ngspice",
+          "[cache][playback][ngspice]")
+{
+    auto moved = moved_root("udleaksheet-cache-moved");
+    auto folder = scratch_folder("test-cache/moved");
+    const Group nor2 = library_case("check/nor2_one_state.lib");
+    std::ostringstream progress;
+
+    // filled on the moved root, where ngspice must find the netlist through $PDK_ROOT
+    JobResult filled;
+    {
+        PdkRoot scope(moved);
+        Kit kit = kit_under(moved);
+        Job job = playback_job(nor2, kit.netlist, typical_only(), deck_settings());
+        PoolSettings settings = pool_settings(folder / "there");
+        settings.spiceinit = kit.spiceinit;
+        Cache cache(folder / "there/cache", kit_digest(kit, version), true);
+        filled = run_jobs({job}, settings, cache, progress).at(0);
+        REQUIRE(filled.ok);
+        CHECK_FALSE(filled.cached);
+        CHECK(std::filesystem::exists(cache.path(cache.key(job.deck))));
+    }
+    std::filesystem::rename(folder / "there/cache", folder / "cache");
+
+    Kit kit = kit_under(pdk_root());
+    Job job = playback_job(nor2, kit.netlist, typical_only(), deck_settings());
+    Cache cache(folder / "cache", kit_digest(kit, version), true);
+    auto read = run_jobs({job}, pool_settings(folder / "here"), cache, progress).at(0);
+    REQUIRE(read.ok);
+    CHECK(read.cached);
+    CHECK(read.cache_entry == cache.path(cache.key(job.deck)));
+    CHECK_FALSE(std::filesystem::exists(folder / "here/runs"));
+    REQUIRE(read.rows.size() == filled.rows.size());
+    CHECK(read.rows.at(0).values == filled.rows.at(0).values);
+    std::filesystem::remove_all(moved);
+}
+
+TEST_CASE("an edited kit netlist misses the cache although the playback deck is unchanged", "[cache][playback]")
+{
+    // a copy of the kit with its own stdcell netlist, one pmos of nor2_1 made longer
+    auto copy = std::filesystem::temp_directory_path() / "udleaksheet-key-edited";
+    std::filesystem::remove_all(copy);
+    auto kit_copy = copy / "ihp-sg13g2";
+    auto cells = kit_copy / "libs.ref/sg13g2_stdcell";
+    std::filesystem::create_directories(cells / "spice");
+    std::filesystem::create_directory_symlink(kit_root() / "libs.tech", kit_copy / "libs.tech");
+    for (const char* folder : {"lef", "lib", "verilog"})
+        std::filesystem::create_directory_symlink(kit_root() / "libs.ref/sg13g2_stdcell" / folder, cells / folder);
+    std::ofstream(cells / "spice/sg13g2_stdcell.spice")
+        << replaced(read_text(kit_netlist()), "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=130.00n",
+                    "XP1 Y B net1 VDD sg13_lv_pmos w=1.12u l=260.00n");
+
+    const Group nor2 = library_case("check/nor2_one_state.lib");
+    auto folder = scratch_folder("test-cache/edited-netlist");
+    Kit real = kit_under(pdk_root());
+    Job job = playback_job(nor2, real.netlist, typical_only(), deck_settings());
+    Cache before(folder, kit_digest(real, version), true);
+    before.store(before.key(job.deck), pack_output("@row state=3 p=1\n", ""));
+    REQUIRE(before.load(before.key(job.deck)));
+
+    PdkRoot scope(copy);
+    Kit edited = kit_under(copy);
+    Job edited_job = playback_job(nor2, edited.netlist, typical_only(), deck_settings());
+    Cache after(folder, kit_digest(edited, version), true);
+    CHECK(edited_job.deck == job.deck);
+    CHECK(after.key(edited_job.deck) != before.key(job.deck));
+    CHECK(after.load(after.key(edited_job.deck)).state == CacheEntry::State::missing);
+    std::filesystem::remove_all(copy);
 }
