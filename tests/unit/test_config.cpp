@@ -33,14 +33,23 @@ TEST_CASE("default configuration", "[config]")
     CHECK(config.cell_lines == std::vector<int>{1, 1, 1, 1, 1, 1, 2});
     CHECK(config.yosys == "yosys");
     CHECK(config.sta == "sta");
-    REQUIRE(config.corners.size() == 1);
+    std::vector<std::string> names;
+    for (const udl::Corner& corner : config.corners)
+        names.push_back(corner.name);
+    CHECK(names == std::vector<std::string>{"typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C", "typ_1p50V_25C",
+                                            "slow_1p35V_125C", "fast_1p65V_m40C", "typ_1p20V_125C"});
+    CHECK(config.corner("slow_1p08V_125C").section == "mos_ss");
+    CHECK(config.corner("fast_1p65V_m40C").vdd == 1.65);
+    CHECK(config.corner("fast_1p32V_m40C").temperature == -40);
+    CHECK_FALSE(config.corner("typ_1p20V_125C").no_kit_reference.empty());
+    CHECK(config.corner("typ_1p20V_125C").temperature == 125);
     CHECK(config.corner("typ_1p20V_25C").section == "mos_tt");
     CHECK(config.corner("typ_1p20V_25C").vdd == 1.2);
     CHECK(config.corner("typ_1p20V_25C").temperature == 25);
     CHECK(config.jobs == 2);
     CHECK(config.cache == "build/cache");
     CHECK(config.launcher.empty());
-    CHECK_THROWS_AS(config.corner("typ_1p20V_125C"), udl::Error);
+    CHECK_THROWS_AS(config.corner("sf_1p20V_25C"), udl::Error);
 }
 
 TEST_CASE("configuration faults name file and line", "[config]")
