@@ -13,6 +13,7 @@
 #include <catch2/catch_test_macros.hpp>
 
 #include "check/check.hpp"
+#include "config/config.hpp"
 #include "liberty/expr.hpp"
 #include "logic/logic.hpp"
 #include "liberty/tree.hpp"
@@ -161,4 +162,30 @@ TEST_CASE("the planted when swap keeps twice the playback bound", "[samples][fau
     INFO("!A&B " << high << " pW, A&B " << low << " pW, bound " << bound << " pW");
     CHECK(std::fabs(bound - 12.0) < 1e-9);
     CHECK(std::fabs(high - low) >= 2 * bound);
+}
+
+TEST_CASE("every committed sample carries its own corner's section, supply and temperature", "[samples][corner]")
+{
+    udl::Config config = udl::load_config("udleaksheet.toml");
+    REQUIRE(config.corners.size() == 7);
+    for (const udl::Corner& corner : config.corners) {
+        fs::path folder = fs::path("lib") / corner.name;
+        int files = 0;
+        for (const std::string& cell : config.cells) {
+            INFO(corner.name << " " << cell);
+            udl::Group library = udl::read_liberty(folder / (cell + ".lib"));
+            ++files;
+
+            // the checks take the model section from this name
+            CHECK(&udl::corner_of(library, config.corners) == &corner);
+            const udl::Group* conditions = library.child("operating_conditions", corner.name);
+            REQUIRE(conditions);
+            CHECK(conditions->number("temperature") == corner.temperature);
+            CHECK(conditions->number("voltage") == corner.vdd);
+            CHECK(library.number("nom_temperature") == corner.temperature);
+            CHECK(library.number("nom_voltage") == corner.vdd);
+            CHECK(library.value("default_operating_conditions") == corner.name);
+        }
+        CHECK(files == 7);
+    }
 }
