@@ -84,14 +84,19 @@ holds. A row whose part is not built yet names its pending row in
      - operating_conditions is named after the corner and mapped through the
        configuration, an unknown name fails.
      - "corner_of maps the operating conditions to the model section";
-       "corner_of fails on an unknown or inconsistent corner"
+       "corner_of fails on an unknown or inconsistent corner"; "every
+       committed sample carries its own corner's section, supply and
+       temperature"; the default run at seven corners, where the playback
+       of the slow and fast corners agrees within 0.001%
    * - D9
      - For typ_1p20V_125C, copying nominal conditions from the typical file
        writes nom_temperature 25.
      - medium
      - Only units, thresholds and delay model are copied.
      - "a corner the kit does not ship takes its own conditions"; "header
-       copies only units, thresholds and delay model"
+       copies only units, thresholds and delay model"; "every committed
+       sample carries its own corner's section, supply and temperature"
+       (``lib/typ_1p20V_125C``, nom_temperature 125)
    * - D10
      - Doubling l of one device of nor2_1's pMOS stack moves the state by
        6.5 pA, under the 10 pA floor.

@@ -584,6 +584,122 @@ Every written state agrees with its op value because the Gear transient settles
 to the same DC solution, so the playback tests the writer, the when strings, the
 units and the source split rather than a second model of leakage.
 
+Corners
+-------
+
+The default configuration holds the kit's six shipped corners and one it does
+not ship. Each corner is characterised, checked and published on its own, with
+its own model section and supply, and every gate runs on that corner's staged
+files against that corner's kit Liberty. A cell that fails at one corner is
+left out at that corner alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 12 44
+
+   * - corner
+     - section
+     - VDD (V)
+     - degC
+     - kit reference
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.20
+     - 25
+     - ``sg13g2_stdcell_typ_1p20V_25C.lib``
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08
+     - 125
+     - ``sg13g2_stdcell_slow_1p08V_125C.lib``
+   * - fast_1p32V_m40C
+     - mos_ff
+     - 1.32
+     - -40
+     - ``sg13g2_stdcell_fast_1p32V_m40C.lib``
+   * - typ_1p50V_25C
+     - mos_tt
+     - 1.50
+     - 25
+     - ``sg13g2_stdcell_typ_1p50V_25C.lib``
+   * - slow_1p35V_125C
+     - mos_ss
+     - 1.35
+     - 125
+     - ``sg13g2_stdcell_slow_1p35V_125C.lib``
+   * - fast_1p65V_m40C
+     - mos_ff
+     - 1.65
+     - -40
+     - ``sg13g2_stdcell_fast_1p65V_m40C.lib``
+   * - typ_1p20V_125C
+     - mos_tt
+     - 1.20
+     - 125
+     - none, given as ``no_kit_reference``
+
+typ_1p20V_125C has no kit comparison and no kit-first sta run, and both
+reports say so with the reason from the configuration. Its nominal and
+operating temperature is 125 degC, because the header copies only units,
+thresholds and the delay model from the kit's typical file. The first three
+corners are the locked corners of ``signoff/udleaksheet.limits.toml``, and
+``signoff/udleaksheet.toml`` defines the other four beside them. Every corner
+has committed samples in ``lib/CORNER`` and a ``[[rebuilt]]`` entry.
+
+The table below comes from ``udleaksheet run`` of the default configuration
+with a warm cache, after a cold run of the same seven cells at seven corners
+with four workers (1 min 33 s, 5 min 30 s of CPU). Every one of the 49 cells
+and corners was published. The playback column gives the largest error of any
+power or source current, and the sta column the larger of both orders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 25 22 23
+
+   * - corner
+     - kit median
+     - playback worst
+     - capacitance worst
+     - sta worst
+   * - typ_1p20V_25C
+     - 4.0%
+     - 0.001 pA (a221oi_1)
+     - 0.25% (ebufn_2 TE_B rise)
+     - 0.0002 pW
+   * - slow_1p08V_125C
+     - 0.8%
+     - 0.010 pA (mux2_2)
+     - 0.37% (mux2_2 A0 fall)
+     - 0.0010 pW
+   * - fast_1p32V_m40C
+     - 2.2%
+     - 0.001 pA (a221oi_1)
+     - 0.33% (ebufn_2 TE_B rise)
+     - 0.0009 pW
+   * - typ_1p50V_25C
+     - 2.0%
+     - 0.004 pW (ebufn_2)
+     - 0.31% (ebufn_2 TE_B rise)
+     - 0.0006 pW
+   * - slow_1p35V_125C
+     - 0.7%
+     - 0.006 pA (a221oi_1)
+     - 0.26% (ebufn_2 TE_B rise)
+     - 0.0025 pW
+   * - fast_1p65V_m40C
+     - 0.7%
+     - 0.010 pA (mux2_2)
+     - 0.30% (ebufn_2 TE_B rise)
+     - 0.0036 pW
+   * - typ_1p20V_125C
+     - not compared
+     - 0.010 pA (a221oi_1)
+     - 0.24% (ebufn_2 TE_B rise)
+     - 0.0054 pW
+
+Every kit histogram holds all 62 states. The widest spread is at
+fast_1p65V_m40C, from -40% to +60%, with 56 states between -10% and 0%.
+
 Outputs
 -------
 
