@@ -1,9 +1,11 @@
 #include "app/flow.hpp"
 
 #include <algorithm>
+#include <atomic>
 #include <map>
 #include <memory>
 #include <set>
+#include <thread>
 
 #include <sys/resource.h>
 
@@ -309,15 +311,44 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
         }
     std::vector<JobResult> results = run_batch(setup, batch, tally, verdicts, out);
 
+    // judges run side by side on the workers, because the sta judge waits on Yosys and OpenSTA
+    struct Judged {
+        Report report;
+        std::string error;
+    };
+    std::vector<Judged> judged(plan.size());
+    std::atomic<std::size_t> next{0};
+    auto judge = [&] {
+        for (std::size_t index = next++; index < plan.size(); index = next++) {
+            const Planned& planned = plan[index];
+            if (planned.broken)
+                continue;
+            std::vector<JobResult> merged;
+            for (std::size_t member : planned.members)
+                merged.push_back(batch.merged(results, member));
+            try {
+                judged[index].report = planned.stage->judge(planned.context, merged);
+            } catch (const std::exception& fault) {
+                judged[index].error = fault.what();
+            }
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int worker = 1; worker < setup.config.jobs; ++worker)
+        threads.emplace_back(judge);
+    judge();
+    for (std::thread& thread : threads)
+        thread.join();
+
     std::vector<Item> items;
-    for (const Planned& planned : plan) {
+    for (std::size_t index = 0; index < plan.size(); ++index) {
+        const Planned& planned = plan[index];
         if (planned.broken)
             continue;
-        std::vector<JobResult> merged;
-        for (std::size_t member : planned.members)
-            merged.push_back(batch.merged(results, member));
         try {
-            Report report = planned.stage->judge(planned.context, merged);
+            if (!judged[index].error.empty())
+                throw Error(judged[index].error);
+            const Report& report = judged[index].report;
             for (const auto& [file, text] : report.texts) {
                 write_text(setup.reports / file, text);
                 out << text;
