@@ -1,7 +1,9 @@
 #pragma once
 
+#include <cstddef>
 #include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace udl {
@@ -34,6 +36,10 @@ struct CellSweep {
     double corner_temperature = 0;       // degC
     std::vector<SweepState> states;      // index order
 };
+
+// highest and lowest state power at the corner's temperature, or else at the hottest temperature
+// where every state has a point; the first index wins a tie
+std::pair<std::size_t, std::size_t> sweep_worst_least(const CellSweep& sweep);
 
 // gnuplot script that draws the sweep into svg
 std::string plot_script(const CellSweep& sweep, const std::filesystem::path& svg);
