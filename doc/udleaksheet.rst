@@ -649,3 +649,60 @@ with one ngspice process per state, with the tool held to two cores by
 taskset as on CI, and writes ``build/reports/benchmark.rst``. The figures of
 the last run are in ``doc/benchmark.rst``.
 
+
+Plots
+-----
+
+The temperature sweep of each cell and corner is drawn by gnuplot into an SVG
+of 800 by 500 pixels in ``build/plots``. The script is written beside the plot
+with the extension ``.gp`` and holds its data inline, so ``gnuplot FILE.gp``
+draws the same plot again on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - element
+     - shows
+   * - title
+     - cell, corner and VDD
+   * - x axis
+     - temperature in °C over the sweep, with a tic at each sweep temperature
+   * - y axis
+     - state power in pW on a logarithmic scale, over the whole decades that
+       hold the data
+   * - curve
+     - one state, lines and points, grey for every state but the worst (red)
+       and the least (blue)
+   * - key
+     - the worst and the least state only, with the temperature they were
+       ranked at
+   * - dashed line
+     - the temperature the worst and least state were ranked at
+   * - filled circle
+     - a point within the model range of -40 to 125 °C
+   * - open circle
+     - a point outside the model range, which is model extrapolation
+   * - shaded band
+     - the temperatures outside the model range
+   * - gap
+     - a failed sweep point
+
+The worst and least state are those of highest and lowest power at the corner's
+own temperature. When a state has no point there, they are ranked at the
+hottest temperature at which every state has a point, and the first state wins
+a tie.
+
+A failed point is left out of its curve, which is broken on both sides of it,
+so a failure is never drawn as zero or bridged by a line. The script lists each
+failed point and its error in a comment. A power of zero or less cannot be
+shown on a logarithmic axis, and gnuplot would drop it without a message, so
+such a point fails the plot. The plot also fails when the sweep has no states,
+when a state has no point at all, or when no temperature has a point in every
+state. Quotes and backslashes in a name are drawn as they are, and a name that
+holds a control character is refused.
+
+gnuplot is run without a shell and writes to ``FILE.svg.partial``, which is
+renamed once gnuplot has exited with status 0, printed nothing and left a
+complete SVG. Otherwise the plot fails with an error that names the script and
+repeats gnuplot's message, and an earlier plot of the same name is kept.

@@ -51,6 +51,9 @@ bool powers_at(const CellSweep& sweep, double temperature, std::vector<double>& 
                                   [&](const SweepPoint& candidate) { return candidate.temperature == temperature; });
         if (point == state.points.end() || !point->ok)
             return false;
+        if (!std::isfinite(point->power))
+            throw Error(label(sweep) + ", state " + state.when + ": power at " + fmt::format("{:g}", temperature) +
+                        " degC is not finite");
         powers.push_back(point->power);
     }
     return true;
@@ -120,7 +123,7 @@ void check(const CellSweep& sweep)
                             " degC");
             if (!point.ok)
                 continue;
-            // a log axis cannot draw zero or less, and a clipped point would pass for a value
+            // gnuplot drops zero or less on a log axis without a word, which would pass for a failed point
             if (!std::isfinite(point.power) || point.power <= 0)
                 throw Error(name + ": power " + number(point.power) + " W at " + number(point.temperature) +
                             " degC cannot be drawn on a log axis");

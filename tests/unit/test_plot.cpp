@@ -2,6 +2,8 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <map>
@@ -135,7 +137,7 @@ std::string gnuplot_case(const std::string& name)
 
 }
 
-TEST_CASE("sweep temperatures and model range", "[plot]")
+TEST_CASE("plot model range and sweep temperatures", "[plot]")
 {
     CHECK(sweep_temperatures() == std::vector<double>{-55, -40, 0, 25, 55, 85, 105, 125, 150});
     CHECK(extrapolated(-55));
@@ -186,6 +188,11 @@ TEST_CASE("sweep worst and least need a temperature every state has", "[plot]")
                ContainsSubstring("made_up_2 at typ_1p20V_25C: no temperature of the sweep has a point in every state"));
     CHECK_THAT(error_message([] { plot_script(read_sweep("no_common.sweep"), "made_up_2.svg"); }),
                ContainsSubstring("no temperature of the sweep has a point in every state"));
+
+    CellSweep garbled = read_sweep("three_states.sweep");
+    garbled.states[1].points[3].power = std::nan("");
+    CHECK_THAT(error_message([&] { sweep_worst_least(garbled); }),
+               ContainsSubstring("made_up_3 at typ_1p20V_25C, state A&!B: power at 25 degC is not finite"));
 
     CellSweep empty = read_sweep("three_states.sweep");
     empty.states.clear();
@@ -371,6 +378,33 @@ TEST_CASE("draw plot runs gnuplot", "[plot]")
     fs::remove(svg);
     REQUIRE(std::system(("gnuplot '" + (folder / "made_up_3.gp").string() + "'").c_str()) == 0);
     CHECK(read_text(svg) == drawn);
+}
+
+TEST_CASE("draw plot of sparse sweeps", "[plot]")
+{
+    auto folder = scratch_folder("plot-sparse");
+
+    // within the model range, so there is no open marker to draw
+    CellSweep inside = read_sweep("three_states.sweep");
+    for (SweepState& state : inside.states)
+        state.points = std::vector<SweepPoint>(state.points.begin() + 1, state.points.end() - 1);
+    draw_plot(inside, folder / "inside.svg");
+    std::string drawn = read_text(folder / "inside.svg");
+    CHECK(count(drawn, "xlink:href='#gpPt5' transform") == 0);
+    CHECK(count(drawn, "xlink:href='#gpPt6' transform") == 3 * 7 - 1 + 2);
+
+    // one point left in a state, and every extrapolated point failed in another
+    CellSweep sparse = read_sweep("three_states.sweep");
+    for (std::size_t i = 0; i < sparse.states[0].points.size(); ++i)
+        if (sparse.states[0].points[i].temperature != 25)
+            sparse.states[0].points[i].ok = false;
+    for (SweepPoint& point : sparse.states[2].points)
+        if (extrapolated(point.temperature))
+            point.ok = false;
+    draw_plot(sparse, folder / "sparse.svg");
+    drawn = read_text(folder / "sparse.svg");
+    CHECK(count(drawn, "xlink:href='#gpPt5' transform") == 2);
+    CHECK(count(drawn, "xlink:href='#gpPt6' transform") == 1 + 6 + 7 + 2);
 }
 
 TEST_CASE("draw plot writes quoted names as they are", "[plot]")
