@@ -754,6 +754,7 @@ applies to a copy of the project before it runs ``make fault-check`` there.
      - the writer writes ``leakage_power_unit`` as 1nW while the values stay
        in pW
      - the sta check at typ_1p20V_25C (``typ_1p20V_25C withheld by sta``)
+
 Only a last line of ``SIGNOFF PASS`` is signed off. Everything not built yet
 stands in ``signoff/pending``.
 
