@@ -1,3 +1,4 @@
+#include <cstdlib>
 #include <filesystem>
 #include <regex>
 #include <sstream>
@@ -6,12 +7,15 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <sys/wait.h>
+
 #include "app/flow.hpp"
 
 #include "support.hpp"
 
 namespace fs = std::filesystem;
 using Catch::Matchers::ContainsSubstring;
+using namespace udl::test;
 
 namespace {
 
@@ -35,6 +39,30 @@ udl::Options stage_options(const std::string& config = "leakage")
     udl::Options options;
     options.config = "tests/cases/bench/" + config + ".toml";
     return options;
+}
+
+// bench/run on the stand-in tool, with FAKE_ settings in the environment
+struct Bench {
+    int status = -1;
+    std::string log, report;
+    bool reported = false;
+};
+
+Bench bench(const std::string& name, const std::string& settings, const std::string& tool = "fake_udleaksheet")
+{
+    fs::path folder = scratch_folder("test-bench/" + name);
+    fs::path report = folder / "benchmark.rst";
+    std::string command = "BENCH_FOLDER=" + (folder / "logs").string() + " BENCH_REPORT=" + report.string() + " " +
+                          settings + " bench/run tests/cases/bench/" + tool +
+                          " tests/cases/bench/leakage.toml > " + (folder / "out.txt").string() + " 2>&1";
+    Bench result;
+    int raw = std::system(command.c_str());
+    result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    result.log = read_text(folder / "out.txt");
+    result.reported = fs::exists(report);
+    if (result.reported)
+        result.report = read_text(report);
+    return result;
 }
 
 // seconds of the stage line, or -1
@@ -117,4 +145,67 @@ TEST_CASE("the leakage command stops on a bad configuration before it runs", "[b
     outcome = leakage(options);
     CHECK(outcome.status == 2);
     CHECK_THAT(outcome.err, ContainsSubstring("absent.toml"));
+}
+
+TEST_CASE("bench/run meets the leakage target at a ratio of exactly 3 and misses it just under", "[bench]")
+{
+    Bench at = bench("ratio-at", "FAKE_WALL=1.000 FAKE_SPLIT_WALL=3.000");
+    INFO(at.log);
+    REQUIRE(at.reported);
+    CHECK_THAT(at.report, ContainsSubstring("Per state over per cell and corner: 3.00 (target at least 3, met)."));
+    CHECK_THAT(at.report, ContainsSubstring("per state                      3.00            1"));
+
+    // cut, not rounded, so 2.999 does not show as 3.00
+    Bench under = bench("ratio-under", "FAKE_WALL=1.000 FAKE_SPLIT_WALL=2.999");
+    INFO(under.log);
+    REQUIRE(under.reported);
+    CHECK_THAT(under.report, ContainsSubstring("Per state over per cell and corner: 2.99 (target at least 3, missed)."));
+
+    // the stand-in's cold and warm runs take equal time, so the warm target is missed on both
+    CHECK(at.status == 1);
+    CHECK_THAT(at.log, ContainsSubstring("bench/run: 1 of 4 targets missed"));
+    CHECK(under.status == 1);
+    CHECK_THAT(under.log, ContainsSubstring("bench/run: 2 of 4 targets missed"));
+}
+
+TEST_CASE("bench/run divides the per-state wall by the per-cell wall, not the other way", "[bench]")
+{
+    Bench faster = bench("ratio-order", "FAKE_WALL=8.000 FAKE_SPLIT_WALL=1.000");
+    INFO(faster.log);
+    REQUIRE(faster.reported);
+    CHECK_THAT(faster.report, ContainsSubstring("Per state over per cell and corner: 0.12 (target at least 3, missed)."));
+    Bench slower = bench("ratio-order-2", "FAKE_WALL=1.000 FAKE_SPLIT_WALL=8.000");
+    REQUIRE(slower.reported);
+    CHECK_THAT(slower.report, ContainsSubstring("Per state over per cell and corner: 8.00 (target at least 3, met)."));
+    CHECK_THAT(slower.report, ContainsSubstring("(target under 1 GB for the\ntool, met)."));
+    CHECK_THAT(slower.report, ContainsSubstring("Cold over warm: "));
+}
+
+TEST_CASE("bench/run writes no report when a run fails or a figure is missing or garbled", "[bench]")
+{
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"FAKE_FAIL=leakage", "failed, see"},
+        {"FAKE_FAIL=split", "--split-states leakage' failed, see"},
+        {"FAKE_FAIL=run", "run' failed, see"},
+        {"FAKE_DROP=stage", "has no leakage stage line"},
+        {"FAKE_GARBLE=stage", "has no leakage stage line"},
+        {"FAKE_WALL=0.000", "a leakage stage wall time is zero"},
+        {"FAKE_DROP=published", "cold.log has no published line"},
+        {"FAKE_DROP=memory", "cold.log has no memory line"},
+        {"FAKE_GARBLE=memory", "cannot read the tool's memory"},
+    };
+    int index = 0;
+    for (const auto& [settings, message] : cases) {
+        CAPTURE(settings);
+        Bench failed = bench("failed-" + std::to_string(index++), settings);
+        INFO(failed.log);
+        CHECK(failed.status == 1);
+        CHECK_THAT(failed.log, ContainsSubstring("bench/run: ") && ContainsSubstring(message));
+        CHECK_FALSE(failed.reported);
+    }
+
+    Bench missing = bench("no-tool", "", "absent_tool");
+    CHECK(missing.status == 1);
+    CHECK_THAT(missing.log, ContainsSubstring("tests/cases/bench/absent_tool is not an executable tool"));
+    CHECK_FALSE(missing.reported);
 }

@@ -14,6 +14,7 @@
 #include "common/hash.hpp"
 #include "config/config.hpp"
 #include "kit/kit.hpp"
+#include "kit/netlist.hpp"
 #include "liberty/tree.hpp"
 #include "spice/cache.hpp"
 #include "spice/pool.hpp"
@@ -446,6 +447,35 @@ TEST_CASE("playback decks name the kit netlist from PDK_ROOT, so a moved kit kee
     CHECK(moved_capacitance.deck == capacitance.deck);
     CHECK(moved_cache.key(moved_playback.deck) == real_cache.key(playback.deck));
     CHECK(moved_cache.key(moved_capacitance.deck) == real_cache.key(capacitance.deck));
+    std::filesystem::remove_all(moved);
+}
+
+TEST_CASE("characterisation decks hold no kit path, so a moved kit keeps their keys", "[cache]")
+{
+    auto moved = moved_root("udleaksheet-decks-moved");
+    const auto decks = deck_settings();
+    auto build = [&](const std::filesystem::path& root) {
+        const Netlist netlist = read_netlist(kit_under(root).netlist);
+        std::vector<Job> jobs;
+        for (const char* name : {"sg13g2_nor2_1", "sg13g2_ebufn_2"}) {
+            const Subckt& cell = netlist.cell(name);
+            jobs.push_back(leakage_job(cell, typical, decks));
+            jobs.push_back(leakage_sweep_job(cell, typical, {-40, 25, 125}, decks));
+            jobs.push_back(logic_job(cell, typical, decks));
+            for (Job& job : capacitance_jobs(cell, typical, {}, decks))
+                jobs.push_back(std::move(job));
+        }
+        return jobs;
+    };
+    std::vector<Job> real = build(pdk_root());
+    std::vector<Job> through = build(moved);
+    REQUIRE(real.size() == through.size());
+    for (std::size_t index = 0; index < real.size(); ++index) {
+        CAPTURE(real[index].kind, real[index].cell);
+        CHECK(real[index].deck == through[index].deck);
+        CHECK(real[index].deck.find(pdk_root().string() + "/") == std::string::npos);
+        CHECK(real[index].deck.find("$PDK_ROOT") == std::string::npos);
+    }
     std::filesystem::remove_all(moved);
 }
 
