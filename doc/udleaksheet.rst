@@ -101,7 +101,7 @@ command. ``run`` and ``leakage`` also take ``--split-states``, which runs each
 leakage, logic and playback state in an ngspice process of its own and is used
 only by the benchmark. ``leakage`` writes no result, only the run folders and
 the cache, and prints
-``leakage stage: 7 cells and corners, 7 jobs, 7 ngspice processes, 2 workers, wall 0.75 s``.
+``leakage stage: 49 cells and corners, 49 jobs, 49 ngspice processes, 2 workers, wall 6.498 s``.
 The wall time covers the job pool alone, not the reading of the kit. When a
 leakage job fails, the command names it, prints no wall time and exits with 1.
 A command exits with 0 when every cell and corner passed, 1 when a
@@ -775,9 +775,9 @@ stands in ``signoff/pending``.
 Benchmark
 ---------
 
-``make bench`` (``bench/run TOOL [CONFIG]``) holds the tool and its ngspice
+``make bench`` (``bench/run [TOOL [CONFIG]]``) holds the tool and its ngspice
 processes to cores 0 and 1 with taskset, as on CI, and measures two things
-with the configuration's worker count.
+with the configuration's worker count. Its logs go to ``build/bench``.
 
 The leakage stage is measured by ``udleaksheet --no-cache leakage`` against the
 same command with ``--split-states``. Both sides run the same alter, op and
