@@ -112,6 +112,7 @@ Setup prepare(const Options& options)
     setup.pool.launcher = config.launcher;
     setup.pool.ngspice = config.ngspice;
     setup.pool.pdk = config.kit;
+    setup.pool.pdk_root = config.pdk_root;
     return setup;
 }
 

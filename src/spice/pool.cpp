@@ -55,19 +55,26 @@ void prepare_folder(const std::filesystem::path& folder, const PoolSettings& set
     write_file(folder / "deck.sp", deck);
 }
 
+}
+
 std::vector<std::string> child_environment(const PoolSettings& settings)
 {
     std::vector<std::string> variables;
     for (char** entry = environ; *entry; ++entry) {
         std::string_view text(*entry);
-        if (text.rfind("OMP_NUM_THREADS=", 0) != 0 && text.rfind("PDK=", 0) != 0)
+        bool root = !settings.pdk_root.empty() && text.rfind("PDK_ROOT=", 0) == 0;
+        if (text.rfind("OMP_NUM_THREADS=", 0) != 0 && text.rfind("PDK=", 0) != 0 && !root)
             variables.emplace_back(text);
     }
     // every deck also sets num_threads=1, because ngspice 45 takes two threads at setup whatever this says
     variables.push_back("OMP_NUM_THREADS=1");
     variables.push_back("PDK=" + settings.pdk);
+    if (!settings.pdk_root.empty())
+        variables.push_back("PDK_ROOT=" + std::filesystem::absolute(settings.pdk_root).lexically_normal().string());
     return variables;
 }
+
+namespace {
 
 std::vector<char*> pointers(std::vector<std::string>& words)
 {

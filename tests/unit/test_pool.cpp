@@ -1,6 +1,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <atomic>
 #include <chrono>
 #include <csignal>
@@ -163,4 +164,25 @@ TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
     CHECK(failure.empty());
     CHECK(status == 0);
     CHECK_THAT(out, ContainsSubstring("@row state=0 i_V1=-0.001"));
+}
+
+TEST_CASE("ngspice is given PDK_ROOT as an absolute path, because it runs in a worker folder", "[pool]")
+{
+    udl::PoolSettings settings;
+    settings.pdk = "ihp-sg13g2";
+    settings.pdk_root = "kits/../pdk";
+    std::vector<std::string> environment = udl::child_environment(settings);
+    std::string expected = "PDK_ROOT=" + (std::filesystem::current_path() / "pdk").string();
+    CHECK(std::count(environment.begin(), environment.end(), expected) == 1);
+    CHECK(std::count_if(environment.begin(), environment.end(),
+                        [](const std::string& entry) { return entry.rfind("PDK_ROOT=", 0) == 0; }) == 1);
+    CHECK(std::count(environment.begin(), environment.end(), "PDK=ihp-sg13g2") == 1);
+    CHECK(std::count(environment.begin(), environment.end(), "OMP_NUM_THREADS=1") == 1);
+
+    // without a root the caller's stays as it is
+    settings.pdk_root.clear();
+    const char* root = std::getenv("PDK_ROOT");
+    REQUIRE(root);
+    environment = udl::child_environment(settings);
+    CHECK(std::count(environment.begin(), environment.end(), std::string("PDK_ROOT=") + root) == 1);
 }
