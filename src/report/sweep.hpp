@@ -41,4 +41,14 @@ std::string plot_script(const CellSweep& sweep, const std::filesystem::path& svg
 // runs gnuplot on the script in folder, throws Error naming the script and gnuplot's message
 void draw_plot(const CellSweep& sweep, const std::filesystem::path& svg, const std::string& gnuplot = "gnuplot");
 
+// the sweep temperatures and the corner's own, once each and in order
+std::vector<double> corner_sweep_temperatures(double corner_temperature);
+
+// a judged sweep and its plot, for the datasheet
+struct SweepResult {
+    CellSweep sweep;
+    std::filesystem::path plot;          // empty when it was not drawn
+    std::string plot_error;
+};
+
 }

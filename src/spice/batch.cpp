@@ -32,6 +32,8 @@ JobResult Batch::merged(const std::vector<JobResult>& results, std::size_t membe
         if (!result.ok) {
             merged.ok = false;
             merged.error = result.error;
+            merged.output = result.output;
+            merged.exit_status = result.exit_status;
             merged.rows.clear();
             return merged;
         }

@@ -37,6 +37,7 @@ struct JobResult {
     std::string error;                          // names kind, cell, corner, state
     std::vector<Row> rows;
     std::string output;                         // ngspice stdout and stderr
+    int exit_status = 0;                        // ngspice's
     double seconds = 0;
 };
 

@@ -200,6 +200,7 @@ JobResult parse_output(const Job& job, std::string_view out, std::string_view er
 {
     JobResult result;
     result.output = pack_output(out, err);
+    result.exit_status = exit_status;
 
     const std::string before_blocks = "before any block";
     std::vector<Problem> error_lines;
@@ -307,6 +308,110 @@ JobResult parse_output(const Job& job, std::string_view out, std::string_view er
         result.error += " (" + std::to_string(problems.size() - 1) + " more problem" +
                         (problems.size() > 2 ? "s" : "") + ")";
     return result;
+}
+
+std::vector<RowOutcome> parse_rows(const Job& job, std::string_view out, std::string_view err, int exit_status)
+{
+    const std::size_t count = job.expected.size();
+    std::vector<RowOutcome> outcomes(count);
+    std::vector<std::vector<std::string>> errors(count), faults(count);
+    std::vector<std::string> shared;
+    std::vector<int> matches(count, 0);
+
+    auto expected_of = [&](const std::map<std::string, std::string>& tags) -> std::optional<std::size_t> {
+        for (std::size_t i = 0; i < count; ++i)
+            if (tags_match(job.expected[i].tags, tags))
+                return i;
+        return std::nullopt;
+    };
+
+    // stdout, block by block
+    std::optional<std::size_t> block;
+    std::string outside = "before any block";
+    for (const auto& line : split_lines(out)) {
+        std::string_view text = trim(line.text);
+        if (text.substr(0, 7) == "@begin " || text == "@begin") {
+            block = expected_of(begin_tags(text.substr(6)));
+            outside = "in block \"" + std::string(text) + "\"";
+            continue;
+        }
+        if (text.substr(0, 5) == "@row " || text == "@row") {
+            ParsedRow parsed = parse_row(line, text.substr(4));
+            auto found = expected_of(parsed.row.tags);
+            if (!found) {
+                shared.push_back("line " + std::to_string(line.number) + ": row matches no expected row: " +
+                                 parsed.text);
+                continue;
+            }
+            const ExpectedRow& expected = job.expected[*found];
+            auto& own = faults[*found];
+            own.insert(own.end(), parsed.faults.begin(), parsed.faults.end());
+            for (const auto& name : expected.values)
+                if (!parsed.row.values.count(name) && !parsed.bad_values.count(name))
+                    own.push_back(name + " missing at line " + std::to_string(line.number));
+            auto steps = parsed.row.values.find("steps");
+            if (job.max_steps > 0 && steps != parsed.row.values.end() && steps->second > job.max_steps)
+                own.push_back("transient took " + std::to_string(std::lround(steps->second)) +
+                              " steps, over the limit of " + std::to_string(job.max_steps));
+            if (++matches[*found] == 1)
+                outcomes[*found].row = std::move(parsed.row);
+            continue;
+        }
+        std::string problem = is_error_line(text)      ? std::string(text)
+                              : is_transient_op(text) ? transient_op_message
+                                                      : std::string();
+        if (problem.empty())
+            continue;
+        if (block)
+            errors[*block].push_back(problem);
+        else
+            shared.push_back(outside + ": " + problem);
+    }
+    for (std::size_t i = 0; i < count; ++i) {
+        if (matches[i] == 0)
+            faults[i].push_back("row missing");
+        else if (matches[i] > 1)
+            faults[i].push_back("row present " + std::to_string(matches[i]) + " times");
+    }
+
+    // stderr and the exit status
+    std::string last_err;
+    for (const auto& line : split_lines(err)) {
+        std::string_view text = trim(line.text);
+        if (is_error_line(text))
+            shared.push_back("stderr: " + std::string(text));
+        if (is_transient_op(text))
+            shared.push_back("stderr: " + transient_op_message);
+        if (!text.empty())
+            last_err = std::string(text);
+    }
+    if (exit_status != 0)
+        shared.push_back("ngspice exit status " + std::to_string(exit_status) +
+                         (last_err.empty() ? "" : " after \"" + last_err + "\""));
+
+    bool any_own = false;
+    for (std::size_t i = 0; i < count; ++i)
+        any_own = any_own || !errors[i].empty() || !faults[i].empty();
+
+    for (std::size_t i = 0; i < count; ++i) {
+        bool own = !errors[i].empty() || !faults[i].empty();
+        std::vector<std::string> problems = errors[i];
+        if (own || !any_own)
+            problems.insert(problems.end(), shared.begin(), shared.end());
+        problems.insert(problems.end(), faults[i].begin(), faults[i].end());
+        RowOutcome& outcome = outcomes[i];
+        if (problems.empty()) {
+            outcome.ok = true;
+            continue;
+        }
+        outcome.row = Row();
+        outcome.error = job.kind + " " + job.cell + " " + job.corner + " " + row_label(job.expected[i]) + ": " +
+                        problems.front();
+        if (problems.size() > 1)
+            outcome.error += " (" + std::to_string(problems.size() - 1) + " more problem" +
+                             (problems.size() > 2 ? "s" : "") + ")";
+    }
+    return outcomes;
 }
 
 }
