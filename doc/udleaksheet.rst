@@ -67,8 +67,8 @@ report, and the lists of both are in ``src/check/stages.cpp``.
      - read-back, playback, capacitance playback, kit, sta
      - ``build/stage``, before anything is published; a failing item withholds its cell, and an item without a cell withholds its whole corner
    * - report
-     - none yet (the temperature sweep and the stack model)
-     - the published cells, after publishing; a miss is printed and never changes ``build/lib``, and a report that cannot run makes the command exit with 1
+     - sweep (the stack model to follow)
+     - the published cells, after publishing and before the datasheets are written; a miss is printed, withholds nothing and never changes ``build/lib``, and a miss or a report that cannot run makes the command exit with 1
 
 Every file is written to ``build/stage`` first. A cell and corner is copied to
 ``build/lib`` only when every one of its states ran and every gate passed on
@@ -92,8 +92,10 @@ Commands
      - characterise into ``build/stage``, check there, publish
    * - ``udleaksheet check [WHICH]``
      - run the gates again on the staged files (``readback``, ``playback``, ``capacitance``, ``kit``, ``sta`` or ``all``)
+   * - ``udleaksheet sweep``
+     - run the temperature sweep again on the published cells, with its reports, plots and datasheets
 
-Both take ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
+All take ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
 ``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``, before or after the
 command. ``run`` also takes ``--split-states``, which runs each leakage, logic
 and playback state in an ngspice process of its own and is used only by the
@@ -699,6 +701,141 @@ power or source current, and the sta column the larger of both orders.
 
 Every kit histogram holds all 62 states. The widest spread is at
 fast_1p65V_m40C, from -40% to +60%, with 56 states between -10% and 0%.
+
+Temperature sweep
+-----------------
+
+The sweep is a report stage. It runs after publishing, on the published cells
+only, and writes nothing in ``build/lib``. For each published cell and corner
+it runs one ``leakage_sweep`` job, which is ``leakage.sp`` at the corner's model
+section and supply with the temperature loop filled in: ``option temp`` is set
+for -55, -40, 0, 25, 55, 85, 105, 125 and 150 degC in turn, and every state is
+solved at each. The corner's own temperature is added when it is not one of
+the nine. The whole sweep of a cell and corner is therefore one ngspice process
+with one model load. It is a job of its own beside the leakage job at the
+corner's temperature, so that a point that fails in the sweep never changes the
+Liberty, a gate or the publishing of a cell.
+
+A point is one state at one temperature. Its power is summed from the row's
+source currents exactly as the characterisation sums them. A point is good only
+when its row appears once, every value parses and is finite, no error line
+stands in its own ``@begin`` block and its power is positive. When the job as a
+whole fails the parse, the output is read again row by row, so the good rows
+are kept. stderr carries no block markers, so its error lines and a non-zero
+exit status are given to the rows that failed on their own, or to every row
+when none did. A job that did not run leaves every point missing with the job's
+error. A failed job is not cached, and it runs again at the next command.
+
+A missing point is drawn as a break in its curve, printed on standard error as
+a ``MISS`` line that names the cell, corner, state, temperature and error,
+listed in the sweep report, and shown as missing in the datasheet. Any miss of
+a report makes the command exit with 1, but withholds nothing.
+
+Note that an op that follows a failed one in the same process starts from what
+the failed op left behind. In the unit test that forces one op of
+sg13g2_inv_1 at typ_1p20V_25C to fail, the later points moved by up to
+3.6e-5 of their power, while the points before the failure were unchanged.
+
+Extrapolation
+~~~~~~~~~~~~~
+
+The device models are given for -40 to 125 degC. A point outside that range is
+model extrapolation. It is marked with ``*`` in the sweep report and in the
+datasheet's column heading, drawn as an open circle on a shaded range in the
+plot, and named on standard error in one line per cell and corner:
+
+.. code-block:: text
+
+   sweep sg13g2_nor2_1 typ_1p20V_25C: -55 and 150 degC lie outside the models' -40 to 125 degC, so those points are model extrapolation
+
+-40 and 125 degC themselves are inside the range, and -40.001 and 125.001 degC
+are outside.
+
+Comparison with the Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The point at the corner's own temperature is the same circuit at the same
+temperature as the leakage job. It is compared with the published Liberty value
+of every state, which must equal it at the Liberty's four decimals of pW, the
+rule of the read-back check. A state beyond that bound is a listed miss, and a
+state whose point is missing is listed as not compared. The report prints the
+largest difference to the Liberty and the largest difference to the unrounded
+power of the characterisation record. In the run below the record's power and
+the sweep point were equal in all 62 states at every corner, so the difference
+to the Liberty is only its rounding, at most 0.00005 pW.
+
+A second route for the temperature is tested at one point. A deck of
+sg13g2_nand3_1 at mos_ss and 1.08 V that sets ``.temp 85`` in the netlist, with
+no ``option temp``, is compared in every state with the sweep's rows at 85
+degC. Both printed the same digits. The bound is 1e-4 of the power, while the
+sweep at 25 degC is at least 35% lower in every state (12.30 against 18.91 pW
+in ``!A&!B&!C``) and a deck at -188.15 degC, where 85 K read as degC would
+land, at least 92% lower.
+
+Worst and least
+~~~~~~~~~~~~~~~
+
+The worst and least state of a sweep are the states of highest and lowest power
+at the corner's own temperature. When a point is missing there, they are taken
+at the hottest temperature where every state has a point, and when no
+temperature has every state, none is named. The first state wins a tie. The
+plot's key, the report and the datasheet name both states and the temperature
+they were ranked at.
+
+Report, plots and datasheet
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 62
+
+   * - path
+     - contents
+   * - ``build/reports/sweep_CORNER.txt``
+     - per cell a table of state power in pW by temperature, the worst and least state, the plot, then the missing points and the comparison with the Liberty
+   * - ``build/plots/CELL_CORNER.svg``
+     - state power against temperature on a logarithmic axis, one curve per state
+   * - ``build/plots/CELL_CORNER.gp``
+     - the gnuplot script that drew it
+   * - ``build/datasheet/CELL.rst``
+     - per corner a section ``Temperature sweep at CORNER`` with the table, the worst and least state and the plot
+
+The report is also printed on standard output. A plot that gnuplot cannot draw,
+because gnuplot is missing, fails or prints a warning, is a miss that names the
+plot file, and the datasheet says that the plot could not be drawn. An earlier
+plot of the same name is kept. After the reports, every file in ``build/plots``
+that belongs to no published cell and corner is removed. The datasheets are
+written after the reports, so that they hold the sweep of the same command.
+
+``udleaksheet sweep`` runs the sweep alone, under the build lock, on every cell
+and corner that has a file in ``build/lib``, with the staged record from
+``build/stage``. The staged Liberty must equal the published one byte for byte,
+otherwise the command stops and names both files. It writes the same reports,
+plots and datasheets as ``run``, and exits with 1 when nothing is published or
+on any miss.
+
+The figures below come from ``udleaksheet --jobs 2 --no-cache sweep`` on the
+default configuration (seven cells at seven corners), after a ``run`` that
+published all 49 cells and corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - figure
+     - value
+   * - sweep jobs
+     - 49, summed job time 30.3 s, 16.8 s on two workers
+   * - longest job
+     - sg13g2_a221oi_1 at slow_1p35V_125C, 1.8 s (32 states at 9 temperatures)
+   * - the same with a warm cache
+     - 1.7 s, most of it the 49 gnuplot runs
+   * - points
+     - 3906, none missing
+   * - largest difference to the Liberty
+     - 0.000050 pW (sg13g2_nand3_1 ``A&B&C`` at typ_1p50V_25C, and three more corners at 0.000050 pW)
+   * - largest difference to the record
+     - 0 at every corner
 
 Outputs
 -------

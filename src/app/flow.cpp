@@ -42,7 +42,7 @@ struct Setup {
     LibertyHeader header;
     std::map<std::string, std::shared_ptr<const Group>> kit_libraries;   // by corner, if shipped
     std::string digest;
-    fs::path stage, lib, datasheet, reports;
+    fs::path stage, lib, datasheet, reports, plots;
     DeckSettings decks;
     PoolSettings pool;
 };
@@ -103,6 +103,7 @@ Setup prepare(const Options& options)
     setup.lib = config.build / "lib";
     setup.datasheet = config.build / "datasheet";
     setup.reports = config.build / "reports";
+    setup.plots = config.build / "plots";
     setup.decks.limits = config.limits;
     setup.decks.split_states = options.split_states;
     setup.pool.workers = config.jobs;
@@ -273,7 +274,8 @@ void fail_corner(Verdicts& verdicts, const StageContext& context, const std::str
 
 // all stages, one pool call
 std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedCell*>& cells, const Stages& stages,
-                             bool gates, Tally& tally, Verdicts& verdicts, std::ostream& out, std::ostream& err)
+                             bool gates, Tally& tally, Verdicts& verdicts, std::ostream& out, std::ostream& err,
+                             std::vector<SweepResult>* sweeps = nullptr)
 {
     struct Planned {
         const Stage* stage;
@@ -286,7 +288,7 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
     for (const auto& stage : stages)
         for (const Corner& corner : setup.config.corners) {
             StageContext context{corner, setup.config.corners, {}, setup.kit.netlist, nullptr, setup.decks, {}, {},
-                                 setup.config.yosys, setup.config.sta};
+                                 setup.config.yosys, setup.config.sta, setup.plots};
             context.work = setup.config.build / stage->name() / corner.name;
             for (const StagedCell* cell : cells)
                 if (cell->corner == corner.name)
@@ -353,6 +355,10 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                 write_text(setup.reports / file, text);
                 out << text;
             }
+            for (const std::string& note : report.notes)
+                err << note << "\n";
+            if (sweeps)
+                sweeps->insert(sweeps->end(), report.sweeps.begin(), report.sweeps.end());
             for (const Item& item : report.items) {
                 items.push_back(item);
                 if (!item.failed())
@@ -403,8 +409,17 @@ std::vector<Verdict> ordered(const Setup& setup, Verdicts& verdicts)
     return list;
 }
 
-void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<StagedCell>& staged)
+void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<StagedCell>& staged,
+                      const std::vector<SweepResult>& sweeps)
 {
+    // plots linked from the datasheet's own folder
+    std::map<std::string, std::vector<SweepResult>> sweeps_of;
+    for (SweepResult sweep : sweeps) {
+        if (!sweep.plot.empty())
+            sweep.plot = sweep.plot.lexically_relative(setup.datasheet);
+        sweeps_of[sweep.sweep.cell].push_back(std::move(sweep));
+    }
+
     std::map<std::string, std::vector<CellResult>> by_cell;
     std::string csv = datasheet_csv_header();
     for (const Verdict& verdict : verdicts) {
@@ -419,7 +434,7 @@ void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, 
     for (const std::string& cell : setup.config.cells) {
         fs::path file = setup.datasheet / (cell + ".rst");
         if (by_cell.count(cell))
-            write_text(file, datasheet_rst(by_cell[cell]));
+            write_text(file, datasheet_rst(by_cell[cell], sweeps_of[cell]));
         else
             fs::remove(file);
     }
@@ -435,7 +450,7 @@ void remove_file(const fs::path& file, const std::string& why, std::ostream& out
 // partials of a killed run
 void remove_partials(const Setup& setup, std::ostream& out)
 {
-    for (const fs::path& folder : {setup.stage, setup.lib, setup.datasheet, setup.reports}) {
+    for (const fs::path& folder : {setup.stage, setup.lib, setup.datasheet, setup.reports, setup.plots}) {
         if (!fs::is_directory(folder))
             continue;
         std::vector<fs::path> partials;
@@ -448,7 +463,8 @@ void remove_partials(const Setup& setup, std::ostream& out)
 }
 
 // remove all but keep
-void keep_only(const fs::path& folder, const std::set<fs::path>& keep, std::ostream& out)
+void keep_only(const fs::path& folder, const std::set<fs::path>& keep, std::ostream& out,
+               const std::string& why = "not a configured cell and corner")
 {
     if (!fs::is_directory(folder))
         return;
@@ -460,7 +476,7 @@ void keep_only(const fs::path& folder, const std::set<fs::path>& keep, std::ostr
             files.push_back(entry.path());
     }
     for (const fs::path& file : files)
-        remove_file(file, "not a configured cell and corner", out);
+        remove_file(file, why, out);
     std::sort(folders.rbegin(), folders.rend());
     for (const fs::path& inner : folders)
         if (fs::is_empty(inner))
@@ -481,6 +497,39 @@ void remove_unconfigured(const Setup& setup, std::ostream& out)
     keep_only(setup.lib, lib, out);
     keep_only(setup.stage, stage, out);
     keep_only(setup.datasheet, datasheet, out);
+}
+
+// reports on the published cells, then the datasheets with their sweeps; false on any miss
+bool report_published(const Setup& setup, const std::vector<Verdict>& list, const std::vector<StagedCell>& staged,
+                      const Stages& reports, Tally& tally, std::ostream& out, std::ostream& err)
+{
+    std::vector<const StagedCell*> passed;
+    std::set<fs::path> plots;
+    for (const Verdict& verdict : list) {
+        if (!verdict.pass())
+            continue;
+        for (const StagedCell& cell : staged)
+            if (cell.cell == verdict.cell && cell.corner == verdict.corner)
+                passed.push_back(&cell);
+        for (const char* extension : {".svg", ".gp"})
+            plots.insert(setup.plots / (verdict.cell + "_" + verdict.corner + extension));
+    }
+
+    // a report that throws still leaves the datasheets written
+    Verdicts misses;
+    std::vector<SweepResult> sweeps;
+    bool reported = true;
+    try {
+        run_stages(setup, passed, reports, false, tally, misses, out, err, &sweeps);
+        for (const auto& entry : misses)
+            reported = reported && entry.second.pass();
+    } catch (const Error& fault) {
+        err << "MISS reports: " << fault.what() << "\n";
+        reported = false;
+    }
+    write_datasheets(setup, list, staged, sweeps);
+    keep_only(setup.plots, plots, out, "not a published cell and corner");
+    return reported;
 }
 
 std::vector<const StagedCell*> pointers(const std::vector<StagedCell>& cells)
@@ -605,18 +654,8 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err, co
 
         std::vector<Verdict> list = ordered(setup, verdicts);
         int published = publish(setup.stage, setup.lib, list);
-        write_datasheets(setup, list, staged);
         remove_unconfigured(setup, out);
-
-        // reports on published cells only
-        std::vector<const StagedCell*> passed;
-        for (const StagedCell& cell : staged)
-            if (verdicts[key(cell.corner, cell.cell)].pass())
-                passed.push_back(&cell);
-        Verdicts misses;
-        run_stages(setup, passed, reports, false, tally, misses, out, err);
-        bool reported = std::none_of(misses.begin(), misses.end(),
-                                     [](const auto& entry) { return !entry.second.reasons.empty(); });
+        bool reported = report_published(setup, list, staged, reports, tally, out, err);
 
         for (const std::string& line : corner_failures(items))
             out << line << "\n";
@@ -675,6 +714,57 @@ int check_command(const Options& options, const std::string& which, std::ostream
         }
         out << tally.line() << "\n";
         return pass ? 0 : 1;
+    } catch (const Error& fault) {
+        err << "udleaksheet: " << fault.what() << "\n";
+        return 1;
+    }
+}
+
+int sweep_command(const Options& options, std::ostream& out, std::ostream& err)
+{
+    Stages sweep;
+    for (const auto& stage : report_stages())
+        if (stage->name() == "sweep")
+            sweep.push_back(stage);
+    return sweep_command(options, out, err, sweep);
+}
+
+int sweep_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& reports)
+{
+    Setup setup;
+    if (int status = prepared(options, setup, err))
+        return status;
+
+    try {
+        BuildLock lock(setup.config.build);
+
+        // the staged record must be the one that was published
+        std::vector<StagedCell> staged;
+        std::vector<Verdict> list;
+        for (const Corner& corner : setup.config.corners)
+            for (const std::string& cell : setup.config.cells) {
+                Verdict& verdict = list.emplace_back();
+                verdict.cell = cell;
+                verdict.corner = corner.name;
+                fs::path published = setup.lib / corner.name / (cell + ".lib");
+                if (!fs::is_regular_file(published)) {
+                    verdict.reasons.push_back("not published");
+                    out << cell << " " << corner.name << " is not published in " << setup.lib.string()
+                        << ", so it is not swept\n";
+                    continue;
+                }
+                StagedCell& record = staged.emplace_back(load_staged(setup.stage, corner.name, cell));
+                if (read_file(record.lib, "staged library") != read_file(published, "published library"))
+                    throw Error(record.lib.string() + " differs from the published " + published.string() +
+                                ", so the staged record is not the published one; run udleaksheet run");
+            }
+        if (staged.empty())
+            throw Error("no cell is published in " + setup.lib.string() + "; run udleaksheet run first");
+
+        Tally tally;
+        bool reported = report_published(setup, list, staged, reports, tally, out, err);
+        out << tally.line() << "\n";
+        return reported ? 0 : 1;
     } catch (const Error& fault) {
         err << "udleaksheet: " << fault.what() << "\n";
         return 1;

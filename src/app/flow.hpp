@@ -29,6 +29,10 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err, co
 // gates again on build/stage
 int check_command(const Options& options, const std::string& which, std::ostream& out, std::ostream& err);
 
+// the temperature sweep alone on the published cells, with its reports, plots and datasheets
+int sweep_command(const Options& options, std::ostream& out, std::ostream& err);
+int sweep_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& reports);
+
 // cell and corner outcome
 struct Verdict {
     std::string cell;

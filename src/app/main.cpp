@@ -30,6 +30,7 @@ int main(int argc, char** argv)
     CLI::App* check = app.add_subcommand("check", "the checks again on the staged files");
     std::string which = "all";
     check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
+    CLI::App* sweep = app.add_subcommand("sweep", "the temperature sweep of the published cells, its report and plots");
 
     CLI11_PARSE(app, argc, argv);
 
@@ -48,6 +49,8 @@ int main(int argc, char** argv)
     try {
         if (*run)
             return udl::run_command(options, std::cout, std::cerr);
+        if (*sweep)
+            return udl::sweep_command(options, std::cout, std::cerr);
         return udl::check_command(options, which, std::cout, std::cerr);
     } catch (const std::exception& fault) {
         std::cerr << "udleaksheet: " << fault.what() << "\n";

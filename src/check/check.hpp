@@ -9,6 +9,7 @@
 #include "config/config.hpp"
 #include "liberty/tree.hpp"
 #include "report/datasheet.hpp"
+#include "report/sweep.hpp"
 #include "spice/decks.hpp"
 #include "spice/job.hpp"
 
@@ -34,6 +35,8 @@ struct Item {
 struct Report {
     std::vector<Item> items;
     std::vector<std::pair<std::string, std::string>> texts;   // build/reports file and its text
+    std::vector<std::string> notes;                          // printed on standard error
+    std::vector<SweepResult> sweeps;                         // for the datasheet
     bool pass() const;                     // false when empty
     std::vector<Item> failures() const;
 };

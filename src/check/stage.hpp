@@ -24,6 +24,7 @@ struct StageContext {
     std::filesystem::path work;             // the stage's own folder for this corner, build/NAME/CORNER
     std::string yosys = "yosys";
     std::string sta = "sta";
+    std::filesystem::path plots = {};       // build/plots
 };
 
 // a gate decides publishing on build/stage, and a report sees only published cells
@@ -59,6 +60,7 @@ std::shared_ptr<const Stage> playback_stage();
 std::shared_ptr<const Stage> capacitance_stage();
 std::shared_ptr<const Stage> kit_stage();
 std::shared_ptr<const Stage> sta_stage();
+std::shared_ptr<const Stage> sweep_stage(const std::string& gnuplot = "gnuplot");
 
 Stages gate_stages();
 Stages report_stages();

@@ -9,7 +9,7 @@ Stages gate_stages()
 
 Stages report_stages()
 {
-    return {};
+    return {sweep_stage()};
 }
 
 }

@@ -45,21 +45,28 @@ bool parse_number(const std::string& text, double& value)
     return *end == '\0' && errno == 0 && std::isfinite(value);
 }
 
+// characters, not bytes, so a heading with ° lines up
+std::size_t width(const std::string& text)
+{
+    return static_cast<std::size_t>(
+        std::count_if(text.begin(), text.end(), [](char c) { return (static_cast<unsigned char>(c) & 0xc0) != 0x80; }));
+}
+
 // reStructuredText simple table
 std::string table(const std::vector<std::string>& heading, const std::vector<std::vector<std::string>>& rows)
 {
     std::vector<std::size_t> widths;
     for (const std::string& cell : heading)
-        widths.push_back(cell.size());
+        widths.push_back(width(cell));
     for (const auto& row : rows)
         for (std::size_t column = 0; column < row.size(); ++column)
-            widths[column] = std::max(widths[column], row[column].size());
+            widths[column] = std::max(widths[column], width(row[column]));
 
     auto format_row = [&](const std::vector<std::string>& row) {
         std::string text;
         for (std::size_t column = 0; column < widths.size(); ++column) {
             std::string cell = column < row.size() ? row[column] : std::string();
-            text += cell + std::string(widths[column] - cell.size() + 2, ' ');
+            text += cell + std::string(widths[column] - width(cell) + 2, ' ');
         }
         text.erase(text.find_last_not_of(' ') + 1);
         return text + "\n";
@@ -91,7 +98,52 @@ std::string picowatts(double watts)
     return fmt::format("{:.4f}", watts / pico);
 }
 
-std::string corner_section(const CellResult& result)
+std::string sweep_section(const SweepResult& swept)
+{
+    const CellSweep& sweep = swept.sweep;
+    std::string text = heading("Temperature sweep at " + sweep.corner, '~');
+    text += fmt::format("State power in pW at the corner's model section and supply, VDD {} V. A column marked * "
+                        "lies outside the models' range of −40 to 125 °C and is model extrapolation.",
+                        number(sweep.vdd));
+
+    std::size_t missing = 0;
+    std::vector<std::string> columns{"State"};
+    if (!sweep.states.empty())
+        for (const SweepPoint& point : sweep.states.front().points)
+            columns.push_back(number(point.temperature) + " °C" + (extrapolated(point.temperature) ? " *" : ""));
+    std::vector<std::vector<std::string>> rows;
+    for (const SweepState& state : sweep.states) {
+        std::vector<std::string> row{literal(state.when)};
+        for (const SweepPoint& point : state.points) {
+            row.push_back(point.ok ? picowatts(point.power) : "missing");
+            missing += point.ok ? 0 : 1;
+        }
+        rows.push_back(row);
+    }
+    if (missing)
+        text += fmt::format(" {} {} did not run and {} shown as missing, and the sweep report gives the error of each.",
+                            missing, missing == 1 ? "point" : "points", missing == 1 ? "is" : "are");
+    text += "\n\n" + table(columns, rows) + "\n";
+
+    try {
+        auto [worst, least] = sweep_worst_least(sweep);
+        text += fmt::format("Ranked at {} °C, the worst state of the sweep is {} and the least is {}.\n\n",
+                            number(ranking_temperature(sweep)), literal(sweep.states.at(worst).when),
+                            literal(sweep.states.at(least).when));
+    } catch (const Error&) {
+        text += "No temperature of the sweep has a point in every state, so it names no worst or least state.\n\n";
+    }
+
+    if (swept.plot.empty())
+        text += "The plot could not be drawn, and the sweep report gives the reason.\n\n";
+    else
+        text += fmt::format(".. image:: {0}\n   :target: {0}\n   :alt: state power of {1} at {2} against "
+                            "temperature\n\n",
+                            swept.plot.generic_string(), sweep.cell, sweep.corner);
+    return text;
+}
+
+std::string corner_section(const CellResult& result, const SweepResult* sweep)
 {
     std::string text = heading(result.corner, '-');
     text += fmt::format("Model section {}, VDD {} V, {} °C.", result.section, number(result.vdd),
@@ -187,6 +239,9 @@ std::string corner_section(const CellResult& result)
                             fmt::format("{:.4f}", pin.capacitance / 1e-15)});
         text += table({"Pin", "Rise (fF)", "Fall (fF)", "Capacitance (fF)"}, pins) + "\n";
     }
+
+    if (sweep)
+        text += sweep_section(*sweep);
     return text;
 }
 
@@ -278,7 +333,7 @@ std::vector<DatasheetRow> read_datasheet_csv(const std::filesystem::path& file)
     return rows;
 }
 
-std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell)
+std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell, const std::vector<SweepResult>& sweeps)
 {
     if (corners_of_one_cell.empty())
         throw Error("datasheet of no corners");
@@ -300,8 +355,16 @@ std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell)
             "of the cell. The state power is the sum over every source of its voltage times that current, "
             "so an input held at 0 V adds nothing.\n\n";
 
-    for (const CellResult& result : corners_of_one_cell)
-        text += corner_section(result);
+    for (const SweepResult& sweep : sweeps)
+        if (sweep.sweep.cell != first.cell)
+            throw Error(fmt::format("datasheet of {} given a sweep of {}", first.cell, sweep.sweep.cell));
+    for (const CellResult& result : corners_of_one_cell) {
+        const SweepResult* sweep = nullptr;
+        for (const SweepResult& candidate : sweeps)
+            if (candidate.sweep.corner == result.corner)
+                sweep = &candidate;
+        text += corner_section(result, sweep);
+    }
 
     while (text.size() > 1 && text[text.size() - 1] == '\n' && text[text.size() - 2] == '\n')
         text.pop_back();

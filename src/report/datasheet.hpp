@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "characterise/result.hpp"
+#include "report/sweep.hpp"
 
 namespace udl {
 
@@ -28,7 +29,8 @@ struct DatasheetRow {
 // throws Error naming file:line
 std::vector<DatasheetRow> read_datasheet_csv(const std::filesystem::path& file);
 
-// CELL.rst, one table per corner
-std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell);
+// CELL.rst, one section per corner with its sweep when given, each sweep's plot relative to the datasheet
+std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell,
+                          const std::vector<SweepResult>& sweeps = {});
 
 }

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 
+#include "common/error.hpp"
+
 namespace udl {
 
 bool extrapolated(double temperature)
@@ -23,6 +25,26 @@ std::vector<double> corner_sweep_temperatures(double corner_temperature)
         std::sort(temperatures.begin(), temperatures.end());
     }
     return temperatures;
+}
+
+double ranking_temperature(const CellSweep& sweep)
+{
+    auto whole = [&](double temperature) {
+        for (const SweepState& state : sweep.states) {
+            auto point = std::find_if(state.points.begin(), state.points.end(),
+                                      [&](const SweepPoint& candidate) { return candidate.temperature == temperature; });
+            if (point == state.points.end() || !point->ok)
+                return false;
+        }
+        return !sweep.states.empty();
+    };
+    if (whole(sweep.corner_temperature))
+        return sweep.corner_temperature;
+    if (!sweep.states.empty())
+        for (auto point = sweep.states.front().points.rbegin(); point != sweep.states.front().points.rend(); ++point)
+            if (whole(point->temperature))
+                return point->temperature;
+    throw Error(sweep.cell + " at " + sweep.corner + ": no temperature of the sweep has a point in every state");
 }
 
 }

@@ -47,6 +47,9 @@ std::string plot_script(const CellSweep& sweep, const std::filesystem::path& svg
 // runs gnuplot on the script in folder, throws Error naming the script and gnuplot's message
 void draw_plot(const CellSweep& sweep, const std::filesystem::path& svg, const std::string& gnuplot = "gnuplot");
 
+// the temperature sweep_worst_least ranks at, throws Error when no temperature has every state
+double ranking_temperature(const CellSweep& sweep);
+
 // the sweep temperatures and the corner's own, once each and in order
 std::vector<double> corner_sweep_temperatures(double corner_temperature);
 

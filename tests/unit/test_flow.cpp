@@ -358,12 +358,16 @@ private:
     bool throws_;
 };
 
-// the cache entry whose text holds a line, or empty
+// the cache entry whose text holds a line, or empty; the sweep's entry repeats the rows at 25 degC, so it is skipped
 fs::path entry_holding(const fs::path& cache, const std::string& text)
 {
-    for (const auto& file : fs::recursive_directory_iterator(cache))
-        if (file.is_regular_file() && read_text(file.path()).find(text) != std::string::npos)
+    for (const auto& file : fs::recursive_directory_iterator(cache)) {
+        if (!file.is_regular_file())
+            continue;
+        std::string content = read_text(file.path());
+        if (content.find(text) != std::string::npos && content.find(" temp=-55 ") == std::string::npos)
             return file.path();
+    }
     return {};
 }
 
@@ -381,7 +385,8 @@ Outcome run_with(const char* config, const udl::Stages& gates, const udl::Stages
 
 }
 
-TEST_CASE("a failing report runs after publishing, withholds nothing and leaves build/lib alone", "[flow][stages]")
+TEST_CASE("a failing report runs after publishing, withholds nothing, leaves build/lib alone and fails the command",
+          "[flow][stages]")
 {
     fs::path build = "build/test-stages";
     fs::remove_all(build / "lib");
@@ -389,7 +394,7 @@ TEST_CASE("a failing report runs after publishing, withholds nothing and leaves 
     Outcome outcome = run_with("tests/cases/config/stages.toml", gates_without_sta(), {report});
     INFO(outcome.out << outcome.err);
 
-    CHECK(outcome.status == 0);
+    CHECK(outcome.status == 1);
     CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C published"));
     CHECK_THAT(outcome.err, ContainsSubstring("MISS failing stage on sg13g2_inv_1"));
     REQUIRE(report->seen.count("typ_1p20V_25C/sg13g2_inv_1.lib"));
@@ -467,7 +472,7 @@ TEST_CASE("a cache entry edited without its digest is run again and counted in t
     Outcome second = run_without_sta("tests/cases/config/cached_edit.toml");
     INFO(second.out << second.err);
     CHECK(second.status == 0);
-    CHECK_THAT(second.out, ContainsSubstring("cache: 4 read, 1 run, 1 failed their content check and ran again"));
+    CHECK_THAT(second.out, ContainsSubstring("cache: 5 read, 1 run, 1 failed their content check and ran again"));
     CHECK(read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib") == published);
     CHECK(read_text(entry).find("i_VDD=-3.38823E-11") != std::string::npos);
     fs::remove_all(build);
