@@ -772,16 +772,6 @@ sweep at 25 degC is at least 35% lower in every state (12.30 against 18.91 pW
 in ``!A&!B&!C``) and a deck at -188.15 degC, where 85 K read as degC would
 land, at least 92% lower.
 
-Worst and least
-~~~~~~~~~~~~~~~
-
-The worst and least state of a sweep are the states of highest and lowest power
-at the corner's own temperature. When a point is missing there, they are taken
-at the hottest temperature where every state has a point, and when no
-temperature has every state, none is named. The first state wins a tie. The
-plot's key, the report and the datasheet name both states and the temperature
-they were ranked at.
-
 Report, plots and datasheet
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -800,12 +790,14 @@ Report, plots and datasheet
    * - ``build/datasheet/CELL.rst``
      - per corner a section ``Temperature sweep at CORNER`` with the table, the worst and least state and the plot
 
-The report is also printed on standard output. A plot that gnuplot cannot draw,
-because gnuplot is missing, fails or prints a warning, is a miss that names the
-plot file, and the datasheet says that the plot could not be drawn. An earlier
-plot of the same name is kept. After the reports, every file in ``build/plots``
-that belongs to no published cell and corner is removed. The datasheets are
-written after the reports, so that they hold the sweep of the same command.
+The report is also printed on standard output. The worst and least state of
+each sweep are ranked as described under Plots, and the report, the plot's key
+and the datasheet name both with the temperature they were ranked at. When no
+temperature has a point in every state, none is named. A plot that cannot be
+drawn is a miss that names the plot file, and the datasheet then says that the
+plot could not be drawn. After the reports, every file in ``build/plots`` that
+belongs to no published cell and corner is removed. The datasheets are written
+after the reports, so that they hold the sweep of the same command.
 
 ``udleaksheet sweep`` runs the sweep alone, under the build lock, on every cell
 and corner that has a file in ``build/lib``, with the staged record from

@@ -516,6 +516,7 @@ bool report_published(const Setup& setup, const std::vector<Verdict>& list, cons
     }
 
     // a report that throws still leaves the datasheets written
+    fs::create_directories(setup.plots);
     Verdicts misses;
     std::vector<SweepResult> sweeps;
     bool reported = true;
