@@ -753,8 +753,8 @@ sg13g2_inv_1 at typ_1p20V_25C to fail, the later points moved by up to
 Extrapolation
 ~~~~~~~~~~~~~
 
-The device models are given for -40 to 125 degC. A point outside that range is
-model extrapolation. It is marked with ``*`` in the sweep report and in the
+The range of the device models is taken as -40 to 125 degC, and a point
+outside it is model extrapolation. It is marked with ``*`` in the sweep report and in the
 datasheet's column heading, drawn as an open circle on a shaded range in the
 plot, and named on standard error in one line per cell and corner:
 
@@ -821,8 +821,9 @@ plots and datasheets as ``run``, and exits with 1 when nothing is published or
 on any miss.
 
 The figures below come from ``udleaksheet --jobs 2 --no-cache sweep`` on the
-default configuration (seven cells at seven corners), after a ``run`` that
-published all 49 cells and corners.
+default configuration (seven cells at seven corners, with the build folder
+moved), after a ``run`` that published all 49 cells and corners. The warm
+figure is the same command without ``--no-cache``.
 
 .. list-table::
    :header-rows: 1
@@ -835,11 +836,11 @@ published all 49 cells and corners.
    * - longest job
      - sg13g2_a221oi_1 at slow_1p35V_125C, 1.8 s (32 states at 9 temperatures)
    * - the same with a warm cache
-     - 1.7 s, most of it the 49 gnuplot runs
+     - 1.7 s
    * - points
      - 3906, none missing
    * - largest difference to the Liberty
-     - 0.000050 pW (sg13g2_nand3_1 ``A&B&C`` at typ_1p50V_25C, and three more corners at 0.000050 pW)
+     - 0.000040 to 0.000050 pW by corner (printed to six decimals), the Liberty's rounding
    * - largest difference to the record
      - 0 at every corner
 
