@@ -844,6 +844,63 @@ figure is the same command without ``--no-cache``.
    * - largest difference to the record
      - 0 at every corner
 
+Plots
+~~~~~
+
+The temperature sweep of each cell and corner is drawn by gnuplot into an SVG
+of 800 by 500 pixels in ``build/plots``. The script is written beside the plot
+with the extension ``.gp`` and holds its data inline, so ``gnuplot FILE.gp``
+draws the same plot again on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - element
+     - shows
+   * - title
+     - cell, corner and VDD
+   * - x axis
+     - temperature in °C over the sweep, with a tic at each sweep temperature
+   * - y axis
+     - state power in pW on a logarithmic scale, over the whole decades that
+       hold the data
+   * - curve
+     - one state, lines and points, grey for every state but the worst (red)
+       and the least (blue)
+   * - key
+     - the worst and the least state only, with the temperature they were
+       ranked at
+   * - dashed line
+     - the temperature the worst and least state were ranked at
+   * - filled circle
+     - a point within the model range of -40 to 125 °C
+   * - open circle
+     - a point outside the model range, which is model extrapolation
+   * - shaded band
+     - the temperatures outside the model range
+   * - gap
+     - a failed sweep point
+
+The worst and least state are those of highest and lowest power at the corner's
+own temperature. When a state has no point there, they are ranked at the
+hottest temperature at which every state has a point, and the first state wins
+a tie.
+
+A failed point is left out of its curve, which is broken on both sides of it,
+so a failure is never drawn as zero or bridged by a line. The script lists each
+failed point and its error in a comment. A power of zero or less cannot be
+shown on a logarithmic axis, and gnuplot would drop it without a message, so
+such a point fails the plot. The plot also fails when the sweep has no states,
+when a state has no point at all, or when no temperature has a point in every
+state. Quotes and backslashes in a name are drawn as they are, and a name that
+holds a control character is refused.
+
+gnuplot is run without a shell and writes to ``FILE.svg.partial``, which is
+renamed once gnuplot has exited with status 0, printed nothing and left a
+complete SVG. Otherwise the plot fails with an error that names the script and
+repeats gnuplot's message, and an earlier plot of the same name is kept.
+
 Outputs
 -------
 
@@ -866,11 +923,16 @@ Outputs
    * - ``build/lib/CORNER/CELL.lib``
      - the published Liberty
    * - ``build/datasheet/CELL.rst``
-     - the datasheet of a published cell, one table per corner
+     - the datasheet of a published cell, per corner the state table, the
+       floating output and the sweep
    * - ``build/datasheet/leakage.csv``
      - every published state and source
    * - ``build/reports/``
-     - check items, kit histograms, benchmark
+     - check items, kit histograms, sta and sweep reports, benchmark
+   * - ``build/sta/CORNER/``
+     - the sta check's mapping library, netlists, case file and tool logs
+   * - ``build/plots/CELL_CORNER.svg``, ``.gp``
+     - the sweep plot of a published cell and corner, and its gnuplot script
    * - ``lib/CORNER/CELL.lib``
      - committed samples, equal to the published files
 
@@ -940,61 +1002,3 @@ The report goes to ``build/reports/benchmark.rst`` with the 1-minute load
 average of the machine beside each figure, and the script exits with 1 when a
 target is missed or a run fails. The figures of the last run are in
 ``doc/benchmark.rst``.
-
-
-Plots
------
-
-The temperature sweep of each cell and corner is drawn by gnuplot into an SVG
-of 800 by 500 pixels in ``build/plots``. The script is written beside the plot
-with the extension ``.gp`` and holds its data inline, so ``gnuplot FILE.gp``
-draws the same plot again on its own.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 78
-
-   * - element
-     - shows
-   * - title
-     - cell, corner and VDD
-   * - x axis
-     - temperature in °C over the sweep, with a tic at each sweep temperature
-   * - y axis
-     - state power in pW on a logarithmic scale, over the whole decades that
-       hold the data
-   * - curve
-     - one state, lines and points, grey for every state but the worst (red)
-       and the least (blue)
-   * - key
-     - the worst and the least state only, with the temperature they were
-       ranked at
-   * - dashed line
-     - the temperature the worst and least state were ranked at
-   * - filled circle
-     - a point within the model range of -40 to 125 °C
-   * - open circle
-     - a point outside the model range, which is model extrapolation
-   * - shaded band
-     - the temperatures outside the model range
-   * - gap
-     - a failed sweep point
-
-The worst and least state are those of highest and lowest power at the corner's
-own temperature. When a state has no point there, they are ranked at the
-hottest temperature at which every state has a point, and the first state wins
-a tie.
-
-A failed point is left out of its curve, which is broken on both sides of it,
-so a failure is never drawn as zero or bridged by a line. The script lists each
-failed point and its error in a comment. A power of zero or less cannot be
-shown on a logarithmic axis, and gnuplot would drop it without a message, so
-such a point fails the plot. The plot also fails when the sweep has no states,
-when a state has no point at all, or when no temperature has a point in every
-state. Quotes and backslashes in a name are drawn as they are, and a name that
-holds a control character is refused.
-
-gnuplot is run without a shell and writes to ``FILE.svg.partial``, which is
-renamed once gnuplot has exited with status 0, printed nothing and left a
-complete SVG. Otherwise the plot fails with an error that names the script and
-repeats gnuplot's message, and an earlier plot of the same name is kept.
