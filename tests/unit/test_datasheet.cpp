@@ -2,8 +2,10 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 
 #include "common/error.hpp"
 #include "report/datasheet.hpp"
@@ -144,4 +146,55 @@ TEST_CASE("a floating output without a voltage fails the datasheet", "[datasheet
     result.states[3].nets.erase("Y");
     CHECK_THROWS_WITH(datasheet_rst({result}), ContainsSubstring("sg13g2_nor2_1") && ContainsSubstring("typ_1p20V_25C")
                                                    && ContainsSubstring("state A&B") && ContainsSubstring("output Y"));
+}
+
+TEST_CASE("every datasheet table is as wide as its widest cell in characters, degree signs included",
+          "[datasheet][sweep]")
+{
+    CellResult result = saved_nor2();
+    SweepResult sweep;
+    sweep.sweep.cell = result.cell;
+    sweep.sweep.corner = result.corner;
+    sweep.sweep.vdd = result.vdd;
+    sweep.sweep.corner_temperature = result.temperature;
+    for (const StateResult& state : result.states) {
+        SweepState curve;
+        curve.when = state.when;
+        for (double temperature : sweep_temperatures())
+            curve.points.push_back({temperature, true, state.power * (1 + (temperature + 60) / 100), ""});
+        sweep.sweep.states.push_back(curve);
+    }
+    std::string page = datasheet_rst({result}, {sweep});
+    REQUIRE(page.find("°") != std::string::npos);
+
+    // code points, so a two-byte degree sign counts once
+    auto characters = [](const std::string& text) {
+        std::u32string points;
+        for (char c : text)
+            if ((static_cast<unsigned char>(c) & 0xC0) != 0x80)
+                points.push_back(static_cast<unsigned char>(c));
+        return points;
+    };
+    std::vector<std::string> lines;
+    std::istringstream stream(page);
+    for (std::string line; std::getline(stream, line);)
+        lines.push_back(line);
+
+    int tables = 0;
+    for (std::size_t index = 0; index + 1 < lines.size(); ++index) {
+        const std::string& rule = lines[index];
+        if (rule.empty() || rule.find_first_not_of("= ") != std::string::npos || rule.front() != '=')
+            continue;
+        ++tables;
+        // no row puts text in a gap between the rule's columns or past its end
+        for (std::size_t row = index + 1; row < lines.size() && !lines[row].empty() && lines[row].front() != '='; ++row) {
+            INFO(lines[row]);
+            std::u32string text = characters(lines[row]);
+            CHECK(text.size() <= rule.size());
+            for (std::size_t column = 0; column < std::min(text.size(), rule.size()); ++column)
+                if (rule[column] == ' ')
+                    CHECK(text[column] == U' ');
+        }
+    }
+    CHECK(tables >= 4);
 }
