@@ -5,10 +5,10 @@ Each row is a case in which the design, as first planned, would write a wrong
 model, pass one that is wrong, or lose or misplace a file. Rows D1 to D16 come
 from the reviews of the architecture, R1 and R2 from a second reading of the
 plan, R3 to R6 from building the first cells, R7 to R15 from probing the
-landed tool (at commit 9acc09b), and R16 to R22 from building the other four
-cells, the three-state method and the sta check. Each test of R7 to R15 fails
-on 9acc09b. The
-last column names the test (by its Catch2 name) or the run that shows the fix
+landed tool (at commit 9acc09b), R16 to R22 from building the other four
+cells, the three-state method and the sta check, and R23 to R27 from building
+the corners, the sweep, its plots and the benchmark. Each test of R7 to R15
+fails on 9acc09b. The last column names the test (by its Catch2 name) or the run that shows the fix
 holds. A row whose part is not built yet names its pending row in
 ``signoff/pending``.
 
@@ -62,9 +62,12 @@ holds. A row whose part is not built yet names its pending row in
    * - D5
      - A failed sweep point at -55 degC removed the -40 degC Liberty.
      - medium
-     - The sweep is a job of its own (``leakage_sweep``).
-     - "leakage sweep runs one state list per temperature"; the sweep stage is
-       not built yet (``spec:stage:temperature_sweep``)
+     - The sweep is a job of its own (``leakage_sweep``) in a report stage
+       that runs after publishing. A failed point is missing, printed and
+       listed, and the good rows of a failed job are kept.
+     - "leakage sweep runs one state list per temperature"; "a garbled sweep
+       point in a run is missing and listed, and build/lib is untouched"; "an
+       op that fails at one sweep point leaves the other points"
    * - D6
      - A relative settle test per source divides zero by zero for every source
        at 0 V.
@@ -136,11 +139,17 @@ holds. A row whose part is not built yet names its pending row in
        alone.
      - medium
      - Small capacitance steps only around each edge, the capacitance
-       playback split per pin, and the budget measured on two cores.
+       playback split per pin, stage judges side by side on the workers, and
+       the budget measured on two cores. ``bench/run`` times the leakage
+       stage apart (``udleaksheet leakage`` with and without
+       ``--split-states``).
      - "edge times are dense through each edge and grow between edges";
        "small steps near the edges keep the charge within 0.5% of a 2 ps
-       step"; the seven corners are not built yet
-       (``spec:budget:default_run``)
+       step"; ``make bench`` on cores 0 and 1: the default job of seven
+       cells at seven corners with the sweep took 135.6 s cold in 462
+       ngspice processes and 4.54 s warm (29.8 times faster), and the
+       leakage stage 6.24 s in 49 processes against 47.08 s in 434 (7.54
+       times faster)
    * - D15
      - A stage list that publishes only when every stage passed would let a
        report (the sweep or the model) withhold a passing cell.
@@ -148,8 +157,8 @@ holds. A row whose part is not built yet names its pending row in
      - Each stage is a gate or a report. Gates run on build/stage and decide
        publishing. Reports run after publishing on the published cells, and
        the flow gives them no path to build/lib.
-     - "a failing report runs after publishing, withholds nothing and leaves
-       build/lib alone"; "a failing gate withholds the cell it fails"
+     - "a failing report runs after publishing, withholds nothing, leaves
+       build/lib alone and fails the command"; "a failing gate withholds the cell it fails"
    * - D16
      - A disabled sg13g2_ebufn_2 driving an input makes OpenSTA charge the
        whole cell_leakage_power, and the project's evaluator has no state for
@@ -361,3 +370,46 @@ holds. A row whose part is not built yet names its pending row in
        corner's rows, and one line per corner and check names the worst.
      - "a corner withheld by several rows is named once with its worst row,
        in either order"
+   * - R23
+     - A relative ``PDK_ROOT`` made every ngspice job fail, because ngspice
+       runs in its worker folder and the kit's ``.spiceinit`` builds its
+       paths from the variable.
+     - low
+     - ngspice is given ``PDK_ROOT`` as an absolute path.
+     - "ngspice is given PDK_ROOT as an absolute path, because it runs in a
+       worker folder"
+   * - R24
+     - The playback decks included the kit netlist by its absolute path, so a
+       cache moved with the kit to another folder missed on every playback.
+     - low
+     - The decks include ``$PDK_ROOT/ihp-sg13g2/...``, which ngspice 45
+       expands, so no deck text holds an absolute path.
+     - "a cache filled through one PDK_ROOT and moved is read through another
+       without ngspice"; "playback decks name the kit netlist from PDK_ROOT,
+       so a moved kit keeps their keys"
+   * - R25
+     - A report miss (a missing sweep point, a plot that could not be drawn)
+       left the command's exit status at 0, although every verb must exit
+       non-zero when a run or comparison fails.
+     - medium
+     - A report miss makes the command exit with 1 and still withholds
+       nothing.
+     - "a failing report runs after publishing, withholds nothing, leaves
+       build/lib alone and fails the command"
+   * - R26
+     - The datasheet's tables counted bytes, so the degree sign in the sweep
+       table's headings shifted its columns and broke the reStructuredText.
+     - low
+     - Widths are counted in characters.
+     - "every datasheet table is as wide as its widest cell in characters,
+       degree signs included"
+   * - R27
+     - gnuplot drops a point of zero power from a logarithmic axis without a
+       message and breaks the curve, so it would look like a failed point,
+       and a warning with exit status 0 would pass a plot with data left out.
+     - low
+     - A power of zero or less is refused, and any gnuplot output fails the
+       plot.
+     - "plot script refuses a state without points and powers a log axis
+       cannot draw"; "draw plot fails on gnuplot's error, warning or missing
+       output"

@@ -568,9 +568,10 @@ about 1e-7, the order of single-precision rounding.
 Results at typ_1p20V_25C
 ------------------------
 
-The figures below come from ``udleaksheet --no-cache run`` on the default
-configuration (seven cells, 62 states), held to two cores by taskset, which
-took 27 s. They are printed by that run and written to ``build/reports``.
+The figures below come from ``udleaksheet --no-cache run`` on the seven cells
+(62 states) at typ_1p20V_25C alone, before the other corners joined the
+default configuration, held to two cores by taskset, which took 27 s. The run
+at seven corners gave the same figures at this corner (see Corners). They are printed by that run and written to ``build/reports``.
 
 .. list-table::
    :header-rows: 1
