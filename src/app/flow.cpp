@@ -11,6 +11,7 @@
 #include <sys/resource.h>
 
 #include <fmt/format.h>
+#include <nlohmann/json.hpp>
 
 #include "app/lock.hpp"
 #include "characterise/characterise.hpp"
@@ -32,6 +33,7 @@
 namespace udl {
 
 namespace fs = std::filesystem;
+using nlohmann::json;
 
 namespace {
 
@@ -268,6 +270,74 @@ std::vector<StagedCell> characterise_all(const Setup& setup, const std::string& 
     return staged;
 }
 
+// what a report stage gave the datasheets at one corner, for the commands that do not run that stage
+const char* const datasheet_inputs = "datasheet.json";
+
+void save_datasheet_inputs(const fs::path& file, const Report& report)
+{
+    json sweeps = json::array(), factors = json::array();
+    for (const SweepResult& result : report.sweeps) {
+        const CellSweep& sweep = result.sweep;
+        json states = json::array();
+        for (const SweepState& state : sweep.states) {
+            json points = json::array();
+            for (const SweepPoint& point : state.points)
+                points.push_back({{"temperature", point.temperature}, {"ok", point.ok}, {"power", point.power},
+                                  {"error", point.error}});
+            states.push_back({{"when", state.when}, {"points", points}});
+        }
+        sweeps.push_back({{"cell", sweep.cell}, {"corner", sweep.corner}, {"vdd", sweep.vdd},
+                          {"corner_temperature", sweep.corner_temperature}, {"states", states},
+                          {"plot", result.plot.generic_string()}, {"plot_error", result.plot_error}});
+    }
+    for (const StackFactor& factor : report.stack_factors)
+        factors.push_back({{"cell", factor.cell}, {"corner", factor.corner}, {"state", factor.state},
+                           {"predicted", factor.predicted}, {"model", factor.model},
+                           {"simulated", factor.simulated}, {"spice", factor.spice}});
+    write_text(file, json{{"sweeps", sweeps}, {"stack_factors", factors}}.dump(1) + "\n");
+}
+
+// throws Error naming the file
+void load_datasheet_inputs(const fs::path& file, std::vector<SweepResult>& sweeps, std::vector<StackFactor>& factors)
+{
+    try {
+        json data = json::parse(read_file(file, "kept datasheet input"));
+        for (const json& entry : data.at("sweeps")) {
+            SweepResult& result = sweeps.emplace_back();
+            CellSweep& sweep = result.sweep;
+            sweep.cell = entry.at("cell").get<std::string>();
+            sweep.corner = entry.at("corner").get<std::string>();
+            sweep.vdd = entry.at("vdd").get<double>();
+            sweep.corner_temperature = entry.at("corner_temperature").get<double>();
+            for (const json& state_entry : entry.at("states")) {
+                SweepState& state = sweep.states.emplace_back();
+                state.when = state_entry.at("when").get<std::string>();
+                for (const json& point_entry : state_entry.at("points")) {
+                    SweepPoint& point = state.points.emplace_back();
+                    point.temperature = point_entry.at("temperature").get<double>();
+                    point.ok = point_entry.at("ok").get<bool>();
+                    point.power = point_entry.at("power").get<double>();
+                    point.error = point_entry.at("error").get<std::string>();
+                }
+            }
+            result.plot = entry.at("plot").get<std::string>();
+            result.plot_error = entry.at("plot_error").get<std::string>();
+        }
+        for (const json& entry : data.at("stack_factors")) {
+            StackFactor& factor = factors.emplace_back();
+            factor.cell = entry.at("cell").get<std::string>();
+            factor.corner = entry.at("corner").get<std::string>();
+            factor.state = entry.at("state").get<std::string>();
+            factor.predicted = entry.at("predicted").get<bool>();
+            factor.model = entry.at("model").get<double>();
+            factor.simulated = entry.at("simulated").get<bool>();
+            factor.spice = entry.at("spice").get<double>();
+        }
+    } catch (const json::exception& fault) {
+        throw Error(file.string() + ": " + fault.what());
+    }
+}
+
 void fail_corner(Verdicts& verdicts, const StageContext& context, const std::string& reason)
 {
     for (const StagedCell* cell : context.cells)
@@ -277,7 +347,7 @@ void fail_corner(Verdicts& verdicts, const StageContext& context, const std::str
 // all stages, one pool call
 std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedCell*>& cells, const Stages& stages,
                              bool gates, Tally& tally, Verdicts& verdicts, std::ostream& out, std::ostream& err,
-                             std::vector<SweepResult>* sweeps = nullptr)
+                             std::vector<SweepResult>* sweeps = nullptr, std::vector<StackFactor>* factors = nullptr)
 {
     struct Planned {
         const Stage* stage;
@@ -347,12 +417,17 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
     std::vector<Item> items;
     for (std::size_t index = 0; index < plan.size(); ++index) {
         const Planned& planned = plan[index];
+        const fs::path kept = planned.context.work / datasheet_inputs;
+        if (!gates)
+            fs::remove(kept);
         if (planned.broken)
             continue;
         try {
             if (!judged[index].error.empty())
                 throw Error(judged[index].error);
             const Report& report = judged[index].report;
+            if (!gates)
+                save_datasheet_inputs(kept, report);
             for (const auto& [file, text] : report.texts) {
                 write_text(setup.reports / file, text);
                 out << text;
@@ -361,6 +436,8 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                 err << note << "\n";
             if (sweeps)
                 sweeps->insert(sweeps->end(), report.sweeps.begin(), report.sweeps.end());
+            if (factors)
+                factors->insert(factors->end(), report.stack_factors.begin(), report.stack_factors.end());
             for (const Item& item : report.items) {
                 items.push_back(item);
                 if (!item.failed())
@@ -412,7 +489,7 @@ std::vector<Verdict> ordered(const Setup& setup, Verdicts& verdicts)
 }
 
 void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<StagedCell>& staged,
-                      const std::vector<SweepResult>& sweeps)
+                      const std::vector<SweepResult>& sweeps, const std::vector<StackFactor>& factors)
 {
     // plots linked from the datasheet's own folder
     std::map<std::string, std::vector<SweepResult>> sweeps_of;
@@ -436,7 +513,7 @@ void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, 
     for (const std::string& cell : setup.config.cells) {
         fs::path file = setup.datasheet / (cell + ".rst");
         if (by_cell.count(cell))
-            write_text(file, datasheet_rst(by_cell[cell], sweeps_of[cell]));
+            write_text(file, datasheet_rst(by_cell[cell], sweeps_of[cell], factors));
         else
             fs::remove(file);
     }
@@ -521,16 +598,53 @@ bool report_published(const Setup& setup, const std::vector<Verdict>& list, cons
     fs::create_directories(setup.plots);
     Verdicts misses;
     std::vector<SweepResult> sweeps;
+    std::vector<StackFactor> factors;
     bool reported = true;
     try {
-        run_stages(setup, passed, reports, false, tally, misses, out, err, &sweeps);
+        run_stages(setup, passed, reports, false, tally, misses, out, err, &sweeps, &factors);
         for (const auto& entry : misses)
             reported = reported && entry.second.pass();
     } catch (const Error& fault) {
         err << "MISS reports: " << fault.what() << "\n";
         reported = false;
     }
-    write_datasheets(setup, list, staged, sweeps);
+
+    // the other reports as their last run left them, for the published cells alone
+    std::set<std::string> ran, corners;
+    for (const auto& stage : reports)
+        ran.insert(stage->name());
+    for (const StagedCell* cell : passed)
+        corners.insert(cell->corner);
+    auto published = [&](const std::string& cell, const std::string& corner) {
+        return std::any_of(passed.begin(), passed.end(), [&](const StagedCell* one) {
+            return one->cell == cell && one->corner == corner;
+        });
+    };
+    for (const auto& stage : report_stages()) {
+        if (ran.count(stage->name()))
+            continue;
+        for (const std::string& corner : corners) {
+            fs::path file = setup.config.build / stage->name() / corner / datasheet_inputs;
+            if (!fs::exists(file))
+                continue;
+            std::vector<SweepResult> kept_sweeps;
+            std::vector<StackFactor> kept_factors;
+            try {
+                load_datasheet_inputs(file, kept_sweeps, kept_factors);
+            } catch (const Error& fault) {
+                err << "MISS " << stage->name() << " at " << corner << ": " << fault.what() << "\n";
+                reported = false;
+                continue;
+            }
+            for (SweepResult& sweep : kept_sweeps)
+                if (published(sweep.sweep.cell, sweep.sweep.corner))
+                    sweeps.push_back(std::move(sweep));
+            for (StackFactor& factor : kept_factors)
+                if (published(factor.cell, factor.corner))
+                    factors.push_back(std::move(factor));
+        }
+    }
+    write_datasheets(setup, list, staged, sweeps, factors);
     keep_only(setup.plots, plots, out, "not a published cell and corner");
     return reported;
 }
@@ -784,6 +898,21 @@ int sweep_command(const Options& options, std::ostream& out, std::ostream& err)
 
 int sweep_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& reports)
 {
+    return report_command(options, out, err, reports, "swept");
+}
+
+int model_command(const Options& options, std::ostream& out, std::ostream& err)
+{
+    Stages model;
+    for (const auto& stage : report_stages())
+        if (stage->name() == "model")
+            model.push_back(stage);
+    return report_command(options, out, err, model, "modelled");
+}
+
+int report_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& reports,
+                   const std::string& done)
+{
     Setup setup;
     if (int status = prepared(options, setup, err))
         return status;
@@ -803,7 +932,7 @@ int sweep_command(const Options& options, std::ostream& out, std::ostream& err, 
                 if (!fs::is_regular_file(published)) {
                     verdict.reasons.push_back("not published");
                     out << cell << " " << corner.name << " is not published in " << setup.lib.string()
-                        << ", so it is not swept\n";
+                        << ", so it is not " << done << "\n";
                     continue;
                 }
                 StagedCell& record = staged.emplace_back(load_staged(setup.stage, corner.name, cell));

@@ -36,6 +36,13 @@ int check_command(const Options& options, const std::string& which, std::ostream
 int sweep_command(const Options& options, std::ostream& out, std::ostream& err);
 int sweep_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& reports);
 
+// the stack model alone on the published cells, with its reports and datasheets
+int model_command(const Options& options, std::ostream& out, std::ostream& err);
+
+// report stages alone on the published cells; done names what a cell left out misses, e.g. "swept"
+int report_command(const Options& options, std::ostream& out, std::ostream& err, const Stages& reports,
+                   const std::string& done);
+
 // cell and corner outcome
 struct Verdict {
     std::string cell;

@@ -30,6 +30,7 @@ int main(int argc, char** argv)
     CLI::App* check = app.add_subcommand("check", "the checks again on the staged files");
     CLI::App* leakage = app.add_subcommand("leakage", "the leakage decks alone, timed, for the benchmark");
     CLI::App* sweep = app.add_subcommand("sweep", "the temperature sweep of the published cells, its report and plots");
+    CLI::App* model = app.add_subcommand("model", "fit the devices, predict every published state and list the misses");
     std::string which = "all";
     check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
 
@@ -52,6 +53,8 @@ int main(int argc, char** argv)
             return udl::run_command(options, std::cout, std::cerr);
         if (*sweep)
             return udl::sweep_command(options, std::cout, std::cerr);
+        if (*model)
+            return udl::model_command(options, std::cout, std::cerr);
         if (*leakage)
             return udl::leakage_command(options, std::cout, std::cerr);
         return udl::check_command(options, which, std::cout, std::cerr);

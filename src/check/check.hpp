@@ -37,6 +37,7 @@ struct Report {
     std::vector<std::pair<std::string, std::string>> texts;   // build/reports file and its text
     std::vector<std::string> notes;                          // printed on standard error
     std::vector<SweepResult> sweeps;                         // for the datasheet
+    std::vector<StackFactor> stack_factors;                  // for the datasheet
     bool pass() const;                     // false when empty
     std::vector<Item> failures() const;
 };

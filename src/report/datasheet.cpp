@@ -4,6 +4,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <map>
 #include <sstream>
 
 #include <fmt/format.h>
@@ -143,7 +144,8 @@ std::string sweep_section(const SweepResult& swept)
     return text;
 }
 
-std::string corner_section(const CellResult& result, const SweepResult* sweep)
+std::string corner_section(const CellResult& result, const SweepResult* sweep,
+                           const std::vector<StackFactor>& stack_factors)
 {
     std::string text = heading(result.corner, '-');
     text += fmt::format("Model section {}, VDD {} V, {} °C.", result.section, number(result.vdd),
@@ -171,6 +173,18 @@ std::string corner_section(const CellResult& result, const SweepResult* sweep)
     columns.push_back("Power (pW)");
     columns.push_back("Mark");
 
+    // stack factors of this corner, by state
+    std::map<std::string, const StackFactor*> factor_of;
+    for (const StackFactor& factor : stack_factors)
+        if (factor.cell == result.cell && factor.corner == result.corner)
+            factor_of[factor.state] = &factor;
+    const bool factors = !factor_of.empty();
+    if (factors) {
+        columns.push_back("Stack factor, model");
+        columns.push_back("Stack factor, ngspice");
+    }
+    std::size_t unfactored = 0;
+
     std::vector<std::vector<std::string>> rows;
     for (std::size_t i = 0; i < result.states.size(); ++i) {
         const StateResult& state = result.states[i];
@@ -186,9 +200,23 @@ std::string corner_section(const CellResult& result, const SweepResult* sweep)
         if (i == least)
             mark += mark.empty() ? "least" : ", least";
         row.push_back(mark);
+        if (factors) {
+            auto found = factor_of.find(state.when);
+            const StackFactor* factor = found == factor_of.end() ? nullptr : found->second;
+            row.push_back(factor && factor->predicted ? fmt::format("{:.4f}", factor->model) : "-");
+            row.push_back(factor && factor->simulated ? fmt::format("{:.4f}", factor->spice) : "-");
+            unfactored += factor && factor->predicted && factor->simulated ? 0 : 1;
+        }
         rows.push_back(row);
     }
     text += table(columns, rows) + "\n";
+    if (factors) {
+        text += "The stack factor is the current through the off network of each stage over the ioff of one of its "
+                "off devices, from the stack model and from ngspice's operating points.";
+        if (unfactored)
+            text += " A dash marks a state without a factor, and the model report gives the reason.";
+        text += "\n\n";
+    }
 
     const StateResult& high = result.states[worst];
     const StateResult& low = result.states[least];
@@ -333,7 +361,8 @@ std::vector<DatasheetRow> read_datasheet_csv(const std::filesystem::path& file)
     return rows;
 }
 
-std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell, const std::vector<SweepResult>& sweeps)
+std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell, const std::vector<SweepResult>& sweeps,
+                          const std::vector<StackFactor>& stack_factors)
 {
     if (corners_of_one_cell.empty())
         throw Error("datasheet of no corners");
@@ -363,7 +392,7 @@ std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell, co
         for (const SweepResult& candidate : sweeps)
             if (candidate.sweep.corner == result.corner)
                 sweep = &candidate;
-        text += corner_section(result, sweep);
+        text += corner_section(result, sweep, stack_factors);
     }
 
     while (text.size() > 1 && text[text.size() - 1] == '\n' && text[text.size() - 2] == '\n')

@@ -29,8 +29,19 @@ struct DatasheetRow {
 // throws Error naming file:line
 std::vector<DatasheetRow> read_datasheet_csv(const std::filesystem::path& file);
 
-// CELL.rst, one section per corner with its sweep when given, each sweep's plot relative to the datasheet
+// stack current over one off device's ioff, from the stack model and from ngspice's operating points
+struct StackFactor {
+    std::string cell, corner, state;            // state is the when string
+    bool predicted = false;
+    double model = 0;
+    bool simulated = false;
+    double spice = 0;
+};
+
+// CELL.rst, one section per corner with its sweep when given, each sweep's plot relative to the datasheet, and
+// the stack factors beside the states of a corner that has them
 std::string datasheet_rst(const std::vector<CellResult>& corners_of_one_cell,
-                          const std::vector<SweepResult>& sweeps = {});
+                          const std::vector<SweepResult>& sweeps = {},
+                          const std::vector<StackFactor>& stack_factors = {});
 
 }

@@ -10,7 +10,9 @@
 
 #include "kit/netlist.hpp"
 #include "logic/logic.hpp"
+#include "check/model.hpp"
 #include "model/solver.hpp"
+#include "report/datasheet.hpp"
 
 #include "support.hpp"
 
@@ -412,4 +414,201 @@ TEST_CASE("nodes joined by a fully-on device are one node, and a weakly-on one i
     REQUIRE(split.outcome == Outcome::predicted);
     CHECK(split.nodes.at("net2") > split.nodes.at("net3") + 1e-3);
     CHECK(split.nodes.at("net3") > 0.6);
+}
+
+TEST_CASE("a current misses just past 25% or 1 pA, whichever is larger, on either side", "[model][bound]")
+{
+    const double pA = 1e-12;
+    // 25% of 100 pA
+    CHECK(current_within(124.999 * pA, 100 * pA));
+    CHECK_FALSE(current_within(125.001 * pA, 100 * pA));
+    CHECK(current_within(75.001 * pA, 100 * pA));
+    CHECK_FALSE(current_within(74.999 * pA, 100 * pA));
+    CHECK_THAT(current_bound(100 * pA), WithinRel(25 * pA, 1e-12));
+
+    // 1 pA over 25% of 2 pA
+    CHECK(current_within(2.999 * pA, 2 * pA));
+    CHECK_FALSE(current_within(3.001 * pA, 2 * pA));
+    CHECK(current_within(1.001 * pA, 2 * pA));
+    CHECK_FALSE(current_within(0.999 * pA, 2 * pA));
+    CHECK_THAT(current_bound(2 * pA), WithinRel(1 * pA, 1e-12));
+
+    // the floor holds for a current that ngspice gives as zero
+    CHECK(current_within(0.999 * pA, 0));
+    CHECK_FALSE(current_within(-1.001 * pA, 0));
+}
+
+TEST_CASE("an inner node misses just past 20 mV on either side", "[model][bound]")
+{
+    CHECK(node_within(0.5199, 0.5));
+    CHECK_FALSE(node_within(0.5201, 0.5));
+    CHECK(node_within(0.4801, 0.5));
+    CHECK_FALSE(node_within(0.4799, 0.5));
+}
+
+namespace {
+
+StateComparison compared(const std::string& when, double stack, double simulated_stack, double gate,
+                         double simulated_gate)
+{
+    StatePrediction prediction;
+    prediction.when = when;
+    prediction.stack = stack;
+    prediction.gate = gate;
+    SimulatedState simulated;
+    simulated.ok = true;
+    simulated.stack = simulated_stack;
+    simulated.gate = simulated_gate;
+    return compare_state("sg13g2_nor2_1", "typ_1p20V_25C", prediction, simulated);
+}
+
+}
+
+TEST_CASE("the worst stack and gate current errors are the largest over their bound in either order", "[model][worst]")
+{
+    const double pA = 1e-12;
+    // 30% of 100 pA is 1.2 bounds, 3 pA off 2 pA is 3 bounds
+    StateComparison small = compared("!A&!B", 5 * pA, 2 * pA, 100 * pA, 100 * pA);
+    StateComparison large = compared("A&B", 130 * pA, 100 * pA, 120 * pA, 100 * pA);
+    for (bool swapped : {false, true}) {
+        CAPTURE(swapped);
+        std::vector<StateComparison> states = swapped ? std::vector{large, small} : std::vector{small, large};
+        WorstError stack = worst_stack_error(states);
+        REQUIRE(stack.found);
+        CHECK(states[stack.index].prediction.when == "!A&!B");
+        WorstError gate = worst_gate_error(states);
+        REQUIRE(gate.found);
+        CHECK(states[gate.index].prediction.when == "A&B");
+        CHECK(gate.predicted == 120 * pA);
+    }
+
+    // equal errors: the first
+    StateComparison twin = compared("A&!B", 5 * pA, 2 * pA, 100 * pA, 100 * pA);
+    CHECK(worst_stack_error({small, twin}).index == 0);
+    CHECK(worst_stack_error({twin, small}).index == 0);
+
+    StateComparison unsolved = compared("!A&B", 0, 0, 0, 0);
+    unsolved.compared = false;
+    CHECK_FALSE(worst_stack_error({unsolved}).found);
+}
+
+TEST_CASE("each miss names its quantity and error, and an unsolved state is a miss with its reason", "[model]")
+{
+    const double pA = 1e-12;
+    StateComparison stack = compared("A&B", 15 * pA, 11 * pA, 50 * pA, 50 * pA);
+    REQUIRE(stack.misses.size() == 1);
+    CHECK(stack.misses[0] == "stack current 15.0000 pA against ngspice's 11.0000 pA, +4.0000 pA (+36.4%), bound "
+                             "2.7500 pA");
+    CHECK(compared("A&B", 13 * pA, 11 * pA, 62 * pA, 50 * pA).misses.empty());
+
+    StatePrediction prediction;
+    prediction.when = "A&B";
+    prediction.nodes["net1"] = 1.13;
+    SimulatedState simulated;
+    simulated.ok = true;
+    simulated.nodes["net1"] = 1.1568;
+    StateComparison node = compare_state("sg13g2_nor2_1", "typ_1p20V_25C", prediction, simulated);
+    REQUIRE(node.misses.size() == 1);
+    CHECK(node.misses[0] == "net1 1.1300 V against ngspice's 1.1568 V, -26.8 mV, bound 20 mV");
+
+    prediction.outcome = Outcome::not_converged;
+    prediction.reason = "net1 not solved: the counts ran out";
+    StateComparison unsolved = compare_state("sg13g2_nor2_1", "typ_1p20V_25C", prediction, simulated);
+    CHECK_FALSE(unsolved.compared);
+    REQUIRE(unsolved.misses.size() == 1);
+    CHECK(unsolved.misses[0] == "not converged, net1 not solved: the counts ran out");
+}
+
+TEST_CASE("ngspice's stack current is the |ids| of the prediction's stack terms, and a missing device stops it",
+          "[model]")
+{
+    const Subckt& cell = kit_cell("sg13g2_nor2_1");
+    const CellResult result = saved_nor2();
+    StatePrediction prediction = predict_state(cell, 3, 1.2, 25, fits_for(cell, kit_like_fit));
+    REQUIRE(prediction.outcome == Outcome::predicted);
+    REQUIRE(prediction.stack_terms.size() == 1);
+    CHECK(prediction.stack_terms[0].device == "XP1");
+
+    std::map<std::string, DeviceCurrents> points{{"XN0", {1e-13, 10e-12, 9e-12, 1e-12}},
+                                                 {"XN1", {-1e-13, 10e-12, 9e-12, 1e-12}},
+                                                 {"XP0", {12.5e-12, 0, -0.1e-12, 0}},
+                                                 {"XP1", {-12.4e-12, 0, -2e-12, 0}}};
+    SimulatedState simulated = simulated_state(cell, prediction, result.state(3), points);
+    REQUIRE(simulated.ok);
+    CHECK_THAT(simulated.stack, WithinRel(12.4e-12, 1e-12));
+    CHECK_THAT(simulated.gate, WithinRel(42.1e-12, 1e-12));
+    CHECK(simulated.nodes.at("net1") == result.state(3).nets.at("net1"));
+    CHECK(simulated.power == result.state(3).power);
+    REQUIRE(simulated.factored);
+    CHECK_THAT(simulated.stack_factor, WithinRel(12.4e-12 / prediction.reference_ioff, 1e-12));
+
+    points.erase("XP0");
+    SimulatedState missing = simulated_state(cell, prediction, result.state(3), points);
+    CHECK_FALSE(missing.ok);
+    CHECK(missing.error == "ngspice gives no operating point of XP0");
+}
+
+TEST_CASE("the corner report lists every miss and fails on none, but fails when a device fit failed", "[model]")
+{
+    const double pA = 1e-12;
+    std::vector<StateComparison> states{compared("!A&!B", 10 * pA, 10.5 * pA, 30 * pA, 31 * pA),
+                                        compared("A&B", 15 * pA, 11 * pA, 50 * pA, 50 * pA)};
+    StatePrediction unsolved;
+    unsolved.when = "A&!B";
+    unsolved.outcome = Outcome::unpredicted;
+    unsolved.reason = "XP0 (p w=1.12u l=0.13u ng=1) has no fit";
+    states.push_back(compare_state("sg13g2_nor2_1", "typ_1p20V_25C", unsolved, SimulatedState{}));
+    DeviceFit fit = kit_like_fit('n');
+    fit.points = 480;
+
+    Report report = model_corner_report(typical, {fit}, states, {});
+    CHECK(report.failures().empty());
+    CHECK(std::none_of(report.items.begin(), report.items.end(), [](const Item& item) { return item.failed(); }));
+    REQUIRE(report.texts.size() == 1);
+    CHECK(report.texts[0].first == "model_typ_1p20V_25C.txt");
+    const std::string& text = report.texts[0].second;
+    INFO(text);
+    CHECK_THAT(text, ContainsSubstring("1 cells, 3 states, 2 predicted, 2 compared with ngspice, 2 missed"));
+    CHECK_THAT(text, ContainsSubstring("misses at typ_1p20V_25C\n"
+                                       "  sg13g2_nor2_1 typ_1p20V_25C A&B: stack current 15.0000 pA against "
+                                       "ngspice's 11.0000 pA"));
+    CHECK_THAT(text, ContainsSubstring("  sg13g2_nor2_1 typ_1p20V_25C A&!B: unpredicted, XP0 (p w=1.12u l=0.13u ng=1) "
+                                       "has no fit\n"));
+    CHECK_THAT(text, ContainsSubstring("worst stack current error: +4.0000 pA (+36.4%) of 11.0000 pA, sg13g2_nor2_1 "
+                                       "A&B\n"));
+    CHECK_THAT(text, ContainsSubstring("worst gate current error: -1.0000 pA (-3.2%) of 31.0000 pA, sg13g2_nor2_1 "
+                                       "!A&!B\n"));
+    CHECK(report.stack_factors.size() == 3);
+
+    Report failed = model_corner_report(typical, {fit}, states, {"device_sweep typ_1p20V_25C: ngspice exited 1"});
+    CHECK(failed.failures().size() == 1);
+    CHECK_THAT(failed.texts[0].second, ContainsSubstring("failures\n  device_sweep typ_1p20V_25C: ngspice exited 1\n"));
+}
+
+TEST_CASE("the datasheet gives the stack factor from the model and from ngspice beside each state", "[model][datasheet]")
+{
+    const CellResult result = saved_nor2();
+    std::vector<StackFactor> factors;
+    for (const StateResult& state : result.states) {
+        StackFactor& factor = factors.emplace_back();
+        factor.cell = result.cell;
+        factor.corner = result.corner;
+        factor.state = state.when;
+        factor.predicted = factor.simulated = true;
+        factor.model = 0.1234 + state.index;
+        factor.spice = 0.2345 + state.index;
+    }
+    factors[1].predicted = false;
+
+    std::string page = datasheet_rst({result}, {}, factors);
+    INFO(page);
+    CHECK_THAT(page, ContainsSubstring("Stack factor, model  Stack factor, ngspice"));
+    CHECK_THAT(page, ContainsSubstring("least  3.1234               3.2345\n"));
+    CHECK_THAT(page, ContainsSubstring("worst  -                    1.2345\n"));
+    CHECK_THAT(page, ContainsSubstring("A dash marks a state without a factor"));
+
+    // another corner's factors leave the table as it was
+    for (StackFactor& factor : factors)
+        factor.corner = "slow_1p08V_125C";
+    CHECK(datasheet_rst({result}, {}, factors) == datasheet_rst({result}));
 }
