@@ -26,7 +26,10 @@ op
 {{#nets}}
 let {{{vector}}} = v({{{probe}}})
 {{/nets}}
-echo @row cell={{{cell}}} corner={{{corner}}} temp={{{temp}}} state={{{state}}}{{#sources}} i_{{{port}}}=$&{{{source}}}#branch{{/sources}}{{#nets}} v_{{{net}}}=$&{{{vector}}}{{/nets}}
+{{#device_values}}
+let {{{vector}}} = @{{{instance}}}[{{{quantity}}}]
+{{/device_values}}
+echo @row cell={{{cell}}} corner={{{corner}}} temp={{{temp}}} state={{{state}}}{{#sources}} i_{{{port}}}=$&{{{source}}}#branch{{/sources}}{{#nets}} v_{{{net}}}=$&{{{vector}}}{{/nets}}{{#device_values}} {{{key}}}=$&{{{vector}}}{{/device_values}}
 {{/states}}
 {{/temperatures}}
 .endc

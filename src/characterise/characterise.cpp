@@ -212,6 +212,16 @@ CellResult characterise(const Subckt& cell, const Corner& corner, double area,
             state.nets[key.substr(2)] = volts;
         }
 
+        for (const Device& device : cell.devices) {
+            DeviceOperatingPoint point;
+            point.name = device.name;
+            point.ids = value(row, "ids_" + device.name, context, what);
+            point.igs = value(row, "igs_" + device.name, context, what);
+            point.igd = value(row, "igd_" + device.name, context, what);
+            point.igb = value(row, "igb_" + device.name, context, what);
+            state.devices.push_back(point);
+        }
+
         for (const std::string& output : cell.outputs) {
             char logic_value = output_value(*logic_rows[index], output, context, what);
             if (logic_value != 'Z') {

@@ -51,6 +51,7 @@ const StateResult& CellResult::state(unsigned index) const
 // json mapping
 
 NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(SourceCurrent, name, volts, delivered)
+NLOHMANN_DEFINE_TYPE_NON_INTRUSIVE(DeviceOperatingPoint, name, ids, igs, igd, igb)
 
 static void to_json(json& out, const StateResult& state)
 {
@@ -58,7 +59,7 @@ static void to_json(json& out, const StateResult& state)
     for (const auto& [name, value] : state.outputs)
         outputs[name] = std::string(1, value);
     out = json{{"index", state.index}, {"when", state.when}, {"sources", state.sources},
-               {"power", state.power}, {"nets", state.nets}, {"outputs", outputs}};
+               {"power", state.power}, {"nets", state.nets}, {"outputs", outputs}, {"devices", state.devices}};
 }
 
 static void from_json(const json& in, StateResult& state)
@@ -68,6 +69,7 @@ static void from_json(const json& in, StateResult& state)
     in.at("sources").get_to(state.sources);
     in.at("power").get_to(state.power);
     in.at("nets").get_to(state.nets);
+    in.at("devices").get_to(state.devices);
     for (const auto& [name, value] : in.at("outputs").items()) {
         auto text = value.get<std::string>();
         if (text != "0" && text != "1" && text != "Z")

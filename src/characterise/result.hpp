@@ -14,6 +14,16 @@ struct SourceCurrent {
     double delivered = 0;  // into the cell, the negated ngspice branch current
 };
 
+// PSP's operating point of one device. A pMOS is given in its own sense, as PSP reports it, so every current is
+// mirrored: ids is positive from source to drain and a positive gate current leaves the gate.
+struct DeviceOperatingPoint {
+    std::string name;      // as in the netlist, e.g. XN0
+    double ids = 0;        // channel current, drain to source
+    double igs = 0;        // gate to source
+    double igd = 0;        // gate to drain
+    double igb = 0;        // gate to bulk
+};
+
 struct StateResult {
     unsigned index = 0;                      // bit (n-1-i) is input i
     std::string when;                        // e.g. "!A&B"
@@ -21,6 +31,7 @@ struct StateResult {
     double power = 0;                        // sum of volts times delivered
     std::map<std::string, double> nets;      // outputs and inner nets
     std::map<std::string, char> outputs;     // '0', '1' or 'Z'
+    std::vector<DeviceOperatingPoint> devices;   // netlist order
 
     const SourceCurrent& source(const std::string& name) const;
     double supply() const;                   // delivered by VDD

@@ -1,10 +1,14 @@
 #include "spice/decks.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <set>
+#include <sstream>
+#include <tuple>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "logic/logic.hpp"
 #include "spice/render.hpp"
 
@@ -24,6 +28,22 @@ constexpr double edge_step = 5e-12;
 constexpr double step_growth = 1.5;
 constexpr double widest_step = 100e-12;
 constexpr double pull_ohms = 1e6;
+constexpr double vgs_step = 0.05;
+
+const char* const operating_values[] = {"ids", "igs", "igd", "igb"};
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+// the OSDI instance inside the kit's wrapper subcircuit, which names it after itself
+std::string psp_instance(const std::string& path, const std::string& model)
+{
+    return "n." + lower(path) + ".n" + lower(model);
+}
 
 unsigned state_count(const Subckt& cell)
 {
@@ -155,6 +175,18 @@ Job leakage_deck(const std::string& kind, const Subckt& cell, const Corner& corn
     for (const auto& net : inner_nets(cell))
         add_net(net, "xdut." + net);
     deck.set("nets", nets);
+
+    list device_values;
+    for (const auto& device : cell.devices)
+        for (const char* quantity : operating_values) {
+            std::string key = std::string(quantity) + "_" + device.name;
+            device_values.push_back(object{{"vector", "device_" + std::to_string(device_values.size())},
+                                           {"instance", psp_instance("xdut." + device.name, device.model)},
+                                           {"quantity", quantity},
+                                           {"key", key}});
+            values.push_back(key);
+        }
+    deck.set("device_values", device_values);
     deck.set("states", state_list(cell, corner, settings));
 
     list temperature_list;
@@ -360,6 +392,195 @@ std::string corner_pwl(const std::vector<double>& times)
     for (double time : times)
         text += " " + spice_number(time) + " 0";
     return text;
+}
+
+
+namespace {
+
+// the words after the model on the device's own line, continuations joined
+std::string instance_parameters(const Subckt& cell, const Device& device)
+{
+    std::vector<std::string> lines = text_lines(cell.text);
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        std::istringstream first(lines[i]);
+        std::string name;
+        if (!(first >> name) || lower(name) != lower(device.name))
+            continue;
+        std::string statement = lines[i];
+        for (std::size_t next = i + 1; next < lines.size(); ++next) {
+            std::string lead = trim(lines[next]);
+            if (lead.empty() || lead[0] == '*')
+                continue;
+            if (lead[0] != '+')
+                break;
+            statement += " " + lead.substr(1);
+        }
+
+        std::istringstream words(statement);
+        std::vector<std::string> kept;
+        std::string word;
+        bool after_model = false;
+        while (words >> word) {
+            if (after_model)
+                kept.push_back(word);
+            else if (lower(word) == lower(device.model))
+                after_model = true;
+        }
+        if (!after_model || kept.empty())
+            break;
+        return joined(kept);
+    }
+    throw Error(at(cell.file.string(), device.line) + ": " + cell.name + " device " + device.name +
+                " has no parameters after its model " + device.model);
+}
+
+}
+
+DeviceGrid device_grid(double vdd)
+{
+    if (!(vdd > 0.1) || !std::isfinite(vdd))
+        throw Error("device sweep: VDD " + std::to_string(vdd) + " V is too low for the sweep's drain steps");
+    DeviceGrid grid;
+    grid.vgs_step = vgs_step;
+    grid.vgs = {0, 0.05, 0.1, 0.15, 0.2, 0.25};
+    grid.vds = {0.005, 0.01, 0.025, 0.05, 0.1, vdd / 3, 2 * vdd / 3, vdd};
+    grid.vsb = {0, 0.1, 0.2, 0.3, 0.4};
+    return grid;
+}
+
+DeviceKey device_key(const Device& device)
+{
+    DeviceKey key;
+    key.type = device.type;
+    key.w = device.w;
+    key.l = device.l;
+    key.ng = device.ng;
+    return key;
+}
+
+std::vector<SweptDevice> swept_devices(const Netlist& netlist, const std::vector<std::string>& cells)
+{
+    std::vector<SweptDevice> devices;
+    for (const auto& name : cells) {
+        const Subckt& cell = netlist.cell(name);
+        for (const auto& device : cell.devices) {
+            DeviceKey key = device_key(device);
+            auto known = std::find_if(devices.begin(), devices.end(),
+                                      [&](const SweptDevice& swept) { return swept.key == key; });
+            if (known != devices.end())
+                continue;
+            if (device.m != 1)
+                throw Error(at(cell.file.string(), device.line) + ": " + cell.name + " device " + device.name +
+                            " has m=" + std::to_string(device.m) + ", and the sweep places single devices");
+            devices.push_back({key, device.model, instance_parameters(cell, device), cell.name + " " + device.name});
+        }
+    }
+    return devices;
+}
+
+std::string device_tag(const DeviceKey& key)
+{
+    return std::string(1, key.type) + "_w" + spice_number(key.w * 1e6) + "u_l" + spice_number(key.l * 1e6) +
+           "u_ng" + std::to_string(key.ng);
+}
+
+Job device_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corner, const DeckSettings& settings)
+{
+    if (devices.empty())
+        throw Error(corner.name + ": the device sweep has no devices");
+    const DeviceGrid grid = device_grid(corner.vdd);
+
+    data deck;
+    deck.set("corner", corner.name);
+    deck.set("section", corner.section);
+    deck.set("itl1", std::to_string(settings.limits.itl1));
+    deck.set("itl2", std::to_string(settings.limits.itl2));
+    deck.set("itl4", std::to_string(settings.limits.itl4));
+    deck.set("temp", spice_number(corner.temperature));
+    deck.set("vgs_start", spice_number(grid.vgs.front()));
+    deck.set("vgs_stop", spice_number(grid.vgs.back()));
+    deck.set("vgs_step", spice_number(grid.vgs_step));
+
+    list placed;
+    std::string saved;
+    for (std::size_t k = 0; k < devices.size(); ++k) {
+        const SweptDevice& device = devices[k];
+        if (device.key.type != 'n' && device.key.type != 'p')
+            throw Error(corner.name + ": device " + device.origin + " is neither nMOS nor pMOS");
+        const std::string index = std::to_string(k);
+        placed.push_back(object{{"index", index},
+                                {"side", std::string(1, device.key.type)},
+                                {"model", device.model},
+                                {"parameters", device.parameters},
+                                {"label", device.key.name()},
+                                {"origin", device.origin}});
+        saved += " vd" + index + "#branch vg" + index + "#branch @" + psp_instance("x" + index, device.model) +
+                 "[ids]";
+    }
+    deck.set("devices", placed);
+    deck.set("saved", saved);
+
+    Job job;
+    job.kind = "device_sweep";
+    job.cell = "devices";
+    job.corner = corner.name;
+    job.max_steps = settings.limits.max_steps;
+
+    // one dc sweep of vgs per drain and bulk bias, every device at once
+    list lines;
+    for (std::size_t j = 0; j < grid.vds.size(); ++j)
+        for (std::size_t m = 0; m < grid.vsb.size(); ++m) {
+            const std::string point = std::to_string(j * grid.vsb.size() + m);
+            list rows;
+            for (std::size_t k = 0; k < devices.size(); ++k) {
+                const std::string index = std::to_string(k);
+                const std::string ids = "@" + psp_instance("x" + index, devices[k].model) + "[ids]";
+                list values;
+                ExpectedRow row;
+                for (std::size_t i = 0; i < grid.vgs.size(); ++i) {
+                    const std::string step = std::to_string(i);
+                    values.push_back(object{{"vector", "x" + index + "_ids_" + step},
+                                            {"expression", ids + "[" + step + "]"},
+                                            {"key", "ids_" + step}});
+                    values.push_back(object{{"vector", "x" + index + "_id_" + step},
+                                            {"expression", "vd" + index + "#branch[" + step + "]"},
+                                            {"key", "id_" + step}});
+                    row.values.push_back("ids_" + step);
+                    row.values.push_back("id_" + step);
+                }
+                rows.push_back(object{{"tag", device_tag(devices[k].key)}, {"point", point}, {"values", values}});
+                row.tags = {{"corner", corner.name}, {"device", device_tag(devices[k].key)}, {"point", point}};
+                row.label = "device " + devices[k].key.name() + " at vds " + spice_number(grid.vds[j]) +
+                            " V vsb " + spice_number(grid.vsb[m]) + " V";
+                job.expected.push_back(row);
+            }
+            lines.push_back(object{{"vds", spice_number(grid.vds[j])},
+                                   {"vsb", spice_number(grid.vsb[m])},
+                                   {"vbulk", spice_number(-grid.vsb[m])},
+                                   {"rows", rows}});
+        }
+    deck.set("lines", lines);
+
+    // gate current with the channel on, then with the gate below the drain
+    list gates;
+    for (const auto& [bias, vgs, vds] : {std::tuple<const char*, double, double>{"on", corner.vdd, 0.0},
+                                         std::tuple<const char*, double, double>{"off", 0.0, corner.vdd}}) {
+        list rows;
+        for (std::size_t k = 0; k < devices.size(); ++k) {
+            rows.push_back(object{{"tag", device_tag(devices[k].key)}, {"index", std::to_string(k)}});
+            ExpectedRow row;
+            row.tags = {{"corner", corner.name}, {"device", device_tag(devices[k].key)}, {"point", bias}};
+            row.values = {"ig"};
+            row.label = "device " + devices[k].key.name() + " gate current " + bias;
+            job.expected.push_back(row);
+        }
+        gates.push_back(object{{"bias", bias}, {"vgs", spice_number(vgs)}, {"vds", spice_number(vds)},
+                               {"rows", rows}});
+    }
+    deck.set("gates", gates);
+
+    job.deck = render_template(settings.templates / "device_sweep.sp", deck);
+    return job;
 }
 
 }

@@ -7,6 +7,7 @@
 
 #include "config/config.hpp"
 #include "kit/netlist.hpp"
+#include "model/model.hpp"
 #include "spice/job.hpp"
 
 namespace udl {
@@ -32,6 +33,36 @@ Job capacitance_job(const Subckt& cell, const Corner& corner, const std::string&
 std::vector<Job> capacitance_jobs(const Subckt& cell, const Corner& corner,
                                   const std::map<std::string, std::vector<unsigned>>& floating,
                                   const DeckSettings& settings);
+
+// one geometry of the device sweep, placed with the parameters of its first instance in the cells
+struct SweptDevice {
+    DeviceKey key;
+    std::string model;          // sg13_lv_nmos or sg13_lv_pmos
+    std::string parameters;     // as in the cell, e.g. "w=740.00n l=130.00n ng=1 ad=2.516e-13 ..."
+    std::string origin;         // e.g. "sg13g2_inv_1 XN0"
+};
+
+// biases of the device sweep in the device's own sense (vsg, vsd and vbs for pMOS), V
+struct DeviceGrid {
+    double vgs_step = 0;
+    std::vector<double> vgs;    // from 0 in vgs_step
+    std::vector<double> vds;
+    std::vector<double> vsb;
+};
+
+DeviceGrid device_grid(double vdd);
+DeviceKey device_key(const Device& device);
+
+// distinct geometries of the named cells, in their first appearance order
+std::vector<SweptDevice> swept_devices(const Netlist& netlist, const std::vector<std::string>& cells);
+
+// row tag of a geometry, e.g. n_w0.74u_l0.13u_ng1
+std::string device_tag(const DeviceKey& key);
+
+// every geometry in one deck, kind device_sweep: a row per device, vds and vsb holding ids_k (PSP's channel
+// current) and id_k (the drain source's branch current) for each vgs step k, and rows "on" and "off" holding ig,
+// the gate source's branch current
+Job device_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corner, const DeckSettings& settings);
 
 // capacitance.sp pin ramp
 constexpr double ramp_seconds = 100e-12;

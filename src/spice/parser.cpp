@@ -190,7 +190,7 @@ std::string begin_label(const Job& job, std::string_view body)
 
 bool is_tag(std::string_view key)
 {
-    for (const char* tag : {"cell", "corner", "temp", "state", "pin", "side", "edge", "point"})
+    for (const char* tag : {"cell", "corner", "temp", "state", "pin", "side", "edge", "point", "device"})
         if (key == tag)
             return true;
     return false;

@@ -89,7 +89,13 @@ TEST_CASE("leakage deck of nor2_1 names every state, source and net", "[decks]")
     CHECK(job.expected[2].label == "state A&!B");
     CHECK(job.expected[2].tags.at("state") == "2");
     CHECK(job.expected[2].tags.at("temp") == "25");
-    CHECK(job.expected[0].values == std::vector<std::string>{"i_VDD", "i_VSS", "i_A", "i_B", "v_Y", "v_net1"});
+    std::vector<std::string> values{"i_VDD", "i_VSS", "i_A", "i_B", "v_Y", "v_net1"};
+    for (const char* device : {"XN0", "XN1", "XP0", "XP1"})
+        for (const char* quantity : {"ids_", "igs_", "igd_", "igb_"})
+            values.push_back(quantity + std::string(device));
+    CHECK(job.expected[0].values == values);
+    CHECK(count(job.deck, "let device_0 = @n.xdut.xn0.nsg13_lv_nmos[ids]\n") == 4);
+    CHECK(count(job.deck, "let device_15 = @n.xdut.xp1.nsg13_lv_pmos[igb]\n") == 4);
 }
 
 TEST_CASE("leakage of inv_1 runs and gives both states", "[decks]")
