@@ -387,6 +387,255 @@ as well, for the decks that keep the transient op, but it names a state only
 when one of its rows is bad, because stderr carries no block markers. A failed
 job gives no value, and its cell is neither staged nor published.
 
+Device operating points and device fit
+--------------------------------------
+
+The stack model is judged on ngspice's own quantities, so the leakage deck
+prints, for every state, the PSP operating point of every transistor of the
+cell next to the source currents and net voltages. The kit wraps each OSDI
+instance in its ``sg13_lv_nmos`` or ``sg13_lv_pmos`` subcircuit and names the
+instance after that subcircuit, so the deck reads, for example,
+``@n.xdut.xn0.nsg13_lv_nmos[ids]`` after each op. The values go into the
+leakage row as ``ids_XN0``, ``igs_XN0``, ``igd_XN0`` and ``igb_XN0``, and into
+the ``devices`` list of each state in the staged JSON, in netlist order. A
+missing or garbled value fails the cell like any other value of its row, and a
+staged file without the list fails to load with an error that names the file.
+
+PSP reports a pMOS in its own sense, and the values are kept that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - value
+     - nMOS
+     - pMOS
+   * - ids
+     - channel current from drain to source
+     - from source to drain
+   * - igs, igd, igb
+     - current into the gate that leaves through the source, drain or bulk
+     - current from the source, drain or bulk that leaves through the gate
+
+In state ``A&B`` of sg13g2_nor2_1 at typ_1p20V_25C, the two devices of the pMOS
+stack carry 11.497 pA (XP0) and 11.540 pA (XP1), and VDD delivers 11.668 pA.
+Input A delivers 20.251 pA, which is the gate current of XN0 (20.231 pA) and
+XP0 (0.020 pA), and input B delivers 21.215 pA, the gate current of XN1
+(20.231 pA) and XP1 (0.984 pA). The gates of the two on nMOS devices take
+48.6 pW of the state's 63.8 pW, and the stack takes 13.8 pW. A unit test holds
+these relations. The values cost one ``let`` each and keep one ngspice process
+and one model load per cell and corner. The sg13g2_a221oi_1 leakage deck at
+typ_1p20V_25C (32 states, 10 devices), run 40 times with ``ngspice -b`` in
+alternation with the deck without them, took a median of 0.48 s of CPU time
+against 0.37 s.
+
+The device sweep
+~~~~~~~~~~~~~~~~
+
+``device_sweep.sp`` places every distinct device geometry (type, w, l and ng)
+of the configured cells in one deck per corner, at the corner's model section
+and temperature. The seven default cells have eight geometries. Each device is
+placed through the kit's wrapper with the parameter text of its first instance
+in the cells, including ``ad``, ``as``, ``pd`` and ``ps``, and a geometry with
+``m`` other than 1 is refused. All nMOS devices share gate, drain and bulk
+sources against a source at 0 V, and the pMOS nodes follow them mirrored
+through controlled sources, so a pMOS sees the same Vsg, Vsd and Vbs. Each
+device has 0 V sources of its own in its drain and gate lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - bias
+     - values
+   * - Vgs
+     - 0 to 0.25 V in steps of 50 mV, a dc sweep
+   * - Vds
+     - 5, 10, 25, 50 and 100 mV, VDD/3, 2 VDD/3 and VDD
+   * - Vsb
+     - 0, 0.1, 0.2, 0.3 and 0.4 V
+   * - gate on
+     - Vgs = VDD, Vds = 0, Vsb = 0
+   * - gate off
+     - Vgs = 0, Vds = VDD, Vsb = 0
+
+A row per device, Vds and Vsb holds PSP's ids and the current of the drain
+source at each Vgs step, and the two gate rows hold the current of the gate
+source. The rows go through the same parser as every deck, so a missing,
+repeated or garbled row fails the job with the corner and the device, for
+example ``device_sweep devices typ_1p20V_25C device p w=1.12u l=0.13u ng=1 at
+vds 0.05 V vsb 0.2 V: ids_0 is not a finite number``. The deck sets
+``abstol=1e-15``, because the smallest drain currents are near 0.1 pA and a dc
+step at the default abstol of 1 pA left the drain source of the inv_1 nMOS at
+0.36 pA where ids was 0.60 pA.
+
+The fit uses ids and not the drain source current, because the drain terminal
+also carries the gate-drain current, which the model counts apart. At Vgs = 0,
+Vds = VDD and typ_1p20V_25C the drain source of the 0.74 um nMOS delivers
+16.23 pA while ids is 15.42 pA.
+
+The fit
+~~~~~~~
+
+The law of the stacked-device method (Estimating Static Power, slide times
+00:21 to 12:50) is fitted with the factor for small Vds that the lecture drops::
+
+    I = Ioff · 10^((Vgs + η·(Vds − VDD) − kγ·Vsb) / S) · (1 − e^(−Vds/vT))
+
+Ioff is the current at Vgs = 0, Vds = VDD and Vsb = 0, and it is taken as the
+measured ids at that point. S, η and kγ are then fitted by linear least squares
+(Eigen, column-pivoting QR) on log10(ids / (1 − e^(−Vds/vT))) − log10(Ioff) =
+c1·Vgs + c2·(Vds − VDD) + c3·Vsb over the 240 points, with S = 1/c1,
+η = c2/c1 and kγ = −c3/c1. The residual is the rms error of log10(ids) over
+all points. A fit fails, and its device has no parameters, when a point has
+Vds of 0 or below or an ids that is not positive, when the point of Ioff is
+missing, when fewer than three other points remain, when the points do not
+span Vgs, Vds and Vsb (rank below 3), or when S is not positive or a result is
+not finite. A current that is not positive is an error of the sweep and is
+never dropped, because every point has its drain above its source and so a
+forward channel current.
+
+Ioff is pinned to its point because the law cannot follow PSP's drain
+dependence over the whole range. For the 0.74 um nMOS at typ_1p20V_25C, ids
+over the drain factor rises by 1.0 decade per volt of Vds below 0.1 V but by
+only 0.31 decade per volt between 0.8 and 1.2 V. A least-squares fit with a free
+intercept on the same points, computed apart from the tool, put that device's
+Ioff 25% above its own point (5% for the 1.12 um pMOS), so every lone off nMOS
+would have been predicted about as far off as the 25% bound of the model. A unit test compares the
+fitted Ioff of both inv_1 devices with a separate op of the device at that
+bias (the pMOS biased at the rails, not mirrored), within 5%.
+
+The fits below come from ``build/cmake/unit_tests "[.devices-table]"``, which
+runs the device sweep at every configured corner and writes
+``build/cmake/test-output/model/device_fits.txt``. At typ_1p20V_25C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 10 10 10 10 10
+
+   * - device
+     - Ioff (pA)
+     - S (mV/dec)
+     - η
+     - kγ
+     - residual
+     - gate on (pA)
+     - gate off (pA)
+   * - n w=0.74u l=0.13u ng=1
+     - 15.42
+     - 82.20
+     - 0.0508
+     - 0.1303
+     - 0.0644
+     - 20.23
+     - -0.803
+   * - n w=0.64u l=0.13u ng=1
+     - 12.77
+     - 82.30
+     - 0.0501
+     - 0.1319
+     - 0.0630
+     - 16.75
+     - -0.698
+   * - n w=0.55u l=0.13u ng=1
+     - 10.48
+     - 82.41
+     - 0.0492
+     - 0.1337
+     - 0.0613
+     - 13.64
+     - -0.603
+   * - n w=1.48u l=0.13u ng=2
+     - 30.84
+     - 82.20
+     - 0.0508
+     - 0.1303
+     - 0.0644
+     - 41.01
+     - -1.607
+   * - p w=1.12u l=0.13u ng=1
+     - 44.91
+     - 87.07
+     - 0.0432
+     - 0.1689
+     - 0.0262
+     - 17.65
+     - -0.964
+   * - p w=1u l=0.13u ng=1
+     - 41.03
+     - 87.40
+     - 0.0432
+     - 0.1692
+     - 0.0264
+     - 15.59
+     - -0.858
+   * - p w=0.84u l=0.13u ng=1
+     - 35.72
+     - 87.98
+     - 0.0432
+     - 0.1698
+     - 0.0268
+     - 12.83
+     - -0.717
+   * - p w=2.24u l=0.13u ng=2
+     - 89.82
+     - 87.07
+     - 0.0432
+     - 0.1689
+     - 0.0262
+     - 34.83
+     - -1.929
+
+The gate currents are in the device's own sense: into the gate at the on bias,
+out of it at the off bias. The residual is in decades, so 0.064 is an rms
+error of about 16%. Every geometry fits at every corner, with these ranges of
+residual and swing over the eight geometries:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - corner
+     - residual nMOS
+     - residual pMOS
+     - S nMOS (mV/dec)
+     - S pMOS (mV/dec)
+   * - typ_1p20V_25C
+     - 0.061 to 0.064
+     - 0.026 to 0.027
+     - 82.2 to 82.4
+     - 87.1 to 88.0
+   * - slow_1p08V_125C
+     - 0.045 to 0.048
+     - 0.019
+     - 98.7 to 99.1
+     - 106.5 to 107.2
+   * - fast_1p32V_m40C
+     - 0.075 to 0.079
+     - 0.038 to 0.039
+     - 69.4 to 69.5
+     - 76.1 to 77.3
+   * - typ_1p50V_25C
+     - 0.076 to 0.080
+     - 0.030 to 0.031
+     - 81.9 to 82.1
+     - 86.8 to 87.8
+   * - slow_1p35V_125C
+     - 0.058 to 0.061
+     - 0.022
+     - 98.2 to 98.6
+     - 106.3 to 106.9
+   * - fast_1p65V_m40C
+     - 0.091 to 0.095
+     - 0.043 to 0.044
+     - 69.2 to 69.3
+     - 75.9 to 77.1
+   * - typ_1p20V_125C
+     - 0.055 to 0.058
+     - 0.023
+     - 105.8 to 106.2
+     - 112.6 to 113.5
+
 Liberty
 -------
 

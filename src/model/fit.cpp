@@ -91,10 +91,12 @@ std::vector<DeviceSweep> read_device_sweep(const std::vector<SweptDevice>& devic
                     sweep.points.push_back(point);
                 }
             }
-        for (const char* point : {"on", "off"}) {
-            auto [row, where] = row_of(point, std::string("gate current ") + point);
-            (point == std::string("on") ? sweep.gate_on : sweep.gate_off) = sign * value(row, "ig", where);
-        }
+        auto gate = [&](const std::string& bias) {
+            auto [row, where] = row_of(bias, "gate current " + bias);
+            return sign * value(row, "ig", where);
+        };
+        sweep.gate_on = gate("on");
+        sweep.gate_off = gate("off");
         sweeps.push_back(std::move(sweep));
     }
     return sweeps;

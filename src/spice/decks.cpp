@@ -394,7 +394,6 @@ std::string corner_pwl(const std::vector<double>& times)
     return text;
 }
 
-
 namespace {
 
 // the words after the model on the device's own line, continuations joined

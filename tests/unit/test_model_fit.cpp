@@ -283,11 +283,30 @@ TEST_CASE("a fit without enough independent points has no parameters", "[model]"
         tiny.points[6].ids = std::nan("");
         check_failed(fit_device(tiny, 1.2, 25), "not a positive current");
     }
-    SECTION("a drain at the source")
+    SECTION("a drain just above the source passes and one at the source fails")
     {
         DeviceSweep shorted = sweep;
+        shorted.points[3].vds = 1e-6;
+        shorted.points[3].ids = subthreshold_current(law, shorted.points[3].vgs, 1e-6, shorted.points[3].vsb);
+        DeviceFit fit = fit_device(shorted, 1.2, 25);
+        INFO(fit.error);
+        CHECK(fit.ok);
+        CHECK(fit.eta == Approx(0.08).epsilon(1e-6));
         shorted.points[3].vds = 0;
         check_failed(fit_device(shorted, 1.2, 25), "drain is not above the source");
+    }
+    SECTION("Ioff's point within 1 uV of VDD counts and one further off does not")
+    {
+        DeviceSweep shifted = sweep;
+        DevicePoint& anchor = shifted.points[35 * 6];
+        REQUIRE(anchor.vds == 1.2);
+        anchor.vds = 1.2 + 0.9e-6;
+        DeviceFit fit = fit_device(shifted, 1.2, 25);
+        INFO(fit.error);
+        CHECK(fit.ok);
+        CHECK(fit.ioff == anchor.ids);
+        anchor.vds = 1.2 + 1.1e-6;
+        check_failed(fit_device(shifted, 1.2, 25), "where Ioff is defined");
     }
     SECTION("a swing that is not positive")
     {
@@ -331,6 +350,8 @@ TEST_CASE("device sweep deck places each geometry of the seven cells once", "[mo
     CHECK(grid.vds.front() == 0.005);
     CHECK(grid.vds.back() == 1.2);
     CHECK(grid.vsb.back() == 0.4);
+    CHECK(device_grid(0.1001).vds.back() == 0.1001);
+    CHECK_THROWS_WITH(device_grid(0.1), ContainsSubstring("too low"));
     const std::size_t lines = grid.vds.size() * grid.vsb.size();
     std::size_t sweeps = 0;
     for (auto at = job.deck.find("\ndc vgate 0 0.25 0.05\n"); at != std::string::npos;
