@@ -7,6 +7,11 @@
 #include <fmt/format.h>
 
 #include "common/error.hpp"
+#include "kit/netlist.hpp"
+#include "logic/logic.hpp"
+#include "model/fit.hpp"
+#include "model/gate.hpp"
+#include "spice/decks.hpp"
 
 namespace udl {
 
@@ -85,6 +90,90 @@ std::string worst_line(const std::string& what, const WorstError& worst, const s
                        percent(worst.predicted, worst.simulated), picoamps(worst.simulated), state.cell,
                        state.prediction.when);
 }
+
+std::vector<std::string> names_of(const StageContext& context)
+{
+    std::vector<std::string> cells;
+    for (const StagedCell* cell : context.cells)
+        cells.push_back(cell->cell);
+    return cells;
+}
+
+class ModelStage : public Stage {
+public:
+    std::string name() const override { return "model"; }
+    Role role() const override { return Role::report; }
+
+    // the device sweep and the gate sweep of every geometry of the corner's cells
+    std::vector<JobGroup> jobs(const StageContext& context) const override
+    {
+        Netlist netlist = read_netlist(context.kit_netlist);
+        JobGroup device, gate;
+        try {
+            std::vector<SweptDevice> devices = swept_devices(netlist, names_of(context));
+            device.jobs.push_back(device_sweep_job(devices, context.corner, context.decks));
+            gate.jobs.push_back(gate_sweep_job(devices, context.corner, context.decks));
+        } catch (const Error& fault) {
+            device.jobs.clear();
+            gate.jobs.clear();
+            device.error = gate.error = fault.what();
+        }
+        return {device, gate};
+    }
+
+    Report judge(const StageContext& context, const std::vector<JobResult>& results) const override
+    {
+        const Corner& corner = context.corner;
+        Netlist netlist = read_netlist(context.kit_netlist);
+        std::vector<SweptDevice> devices = swept_devices(netlist, names_of(context));
+        std::vector<std::string> failures;
+        std::vector<DeviceFit> fits;
+        const JobResult& device = results.at(0);
+        if (!device.ok)
+            failures.push_back("the device sweep did not run: " + device.error);
+        else
+            try {
+                fits = fit_devices(devices, corner, device.rows);
+            } catch (const Error& fault) {
+                failures.push_back(fault.what());
+            }
+        std::map<DeviceKey, GateLaw> laws;
+        const JobResult& gate = results.at(1);
+        if (!gate.ok)
+            failures.push_back("the gate sweep did not run: " + gate.error);
+        else
+            try {
+                laws = read_gate_sweep(devices, corner, gate.rows);
+            } catch (const Error& fault) {
+                failures.push_back(fault.what());
+            }
+        std::map<DeviceKey, DeviceFit> by_key;
+        for (const DeviceFit& fit : fits) {
+            by_key[fit.key] = fit;
+            if (!fit.ok)
+                failures.push_back(fit.key.name() + " has no fit: " + fit.error);
+        }
+
+        std::vector<StateComparison> states;
+        for (const StagedCell* staged : context.cells) {
+            const Subckt& cell = netlist.cell(staged->cell);
+            const CellResult& record = staged->result;
+            if (record.inputs != cell.inputs)
+                throw Error(staged->cell + " at " + corner.name + ": the staged record's inputs differ from the "
+                            "kit netlist's");
+            for (unsigned index = 0; index < state_count(cell.inputs.size()); ++index) {
+                StatePrediction prediction = predict_state(cell, index, corner.vdd, corner.temperature, by_key, laws);
+                const StateResult& state = record.state(index);
+                std::map<std::string, DeviceCurrents> points;
+                for (const DeviceOperatingPoint& point : state.devices)
+                    points[point.name] = {point.ids, point.igs, point.igd, point.igb};
+                SimulatedState simulated = simulated_state(cell, prediction, state, points);
+                states.push_back(compare_state(cell.name, corner.name, prediction, simulated));
+            }
+        }
+        return model_corner_report(corner, fits, states, failures);
+    }
+};
 
 }
 
@@ -342,6 +431,11 @@ Report model_corner_report(const Corner& corner, const std::vector<DeviceFit>& f
     text += worst_line("gate current", worst_gate_error(states), states);
     report.texts.emplace_back("model_" + corner.name + ".txt", text);
     return report;
+}
+
+std::shared_ptr<const Stage> model_stage()
+{
+    return std::make_shared<ModelStage>();
 }
 
 }

@@ -61,6 +61,7 @@ std::shared_ptr<const Stage> capacitance_stage();
 std::shared_ptr<const Stage> kit_stage();
 std::shared_ptr<const Stage> sta_stage();
 std::shared_ptr<const Stage> sweep_stage(const std::string& gnuplot = "gnuplot");
+std::shared_ptr<const Stage> model_stage();
 
 Stages gate_stages();
 Stages report_stages();

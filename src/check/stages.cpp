@@ -9,7 +9,7 @@ Stages gate_stages()
 
 Stages report_stages()
 {
-    return {sweep_stage()};
+    return {sweep_stage(), model_stage()};
 }
 
 }

@@ -24,7 +24,7 @@ constexpr int halvings = 64;
 constexpr double largest_step = 0.1;       // V per Newton iteration
 constexpr double difference_step = 1e-7;   // V, for the Jacobian
 constexpr double merged_drop = 1e-4;       // V across an on device inside one node
-constexpr double tiny_current = 1e-300;    // A, keeps an idle row finite
+constexpr double idle_current = 1e-21;     // A, the least scale of a row, so a node with no current stays well scaled
 
 bool held(double volts)
 {
@@ -129,7 +129,7 @@ public:
             for (std::size_t node : {device.drain, device.source}) {
                 if (slot_[node] == none)
                     continue;
-                double current = edge_current(device, volts(node, x), network_.vdd);
+                double current = edge_current(device, volts(node, x));
                 flow[slot_[node]] -= current;
                 scale[slot_[node]] += std::fabs(current);
             }
@@ -196,10 +196,10 @@ Attempt newton(const Balance& balance, std::vector<double> x, int limit)
             moved[column] += difference_step;
             balance.residual(moved, shifted, unused);
             for (std::size_t row = 0; row < size; ++row)
-                jacobian(row, column) = (shifted[row] - flow[row]) / difference_step / (scale[row] + tiny_current);
+                jacobian(row, column) = (shifted[row] - flow[row]) / difference_step / (scale[row] + idle_current);
         }
         for (std::size_t row = 0; row < size; ++row)
-            right(row) = -flow[row] / (scale[row] + tiny_current);
+            right(row) = -flow[row] / (scale[row] + idle_current);
         Eigen::FullPivLU<Eigen::MatrixXd> lu(jacobian);
         if (!lu.isInvertible())
             return {false, iteration, x, fmt::format("the Jacobian is singular at iteration {}", iteration + 1)};
@@ -314,8 +314,11 @@ double closed_form_of(const Network& network, const std::vector<std::size_t>& gr
 bool gate_current_present(const Network& network)
 {
     for (const NetworkDevice& device : network.devices)
-        if (device.fit && (device.fit->gate_on != 0 || device.fit->gate_off != 0))
-            return true;
+        if (device.law)
+            for (const auto* amps : {&device.law->on, &device.law->off})
+                for (double value : *amps)
+                    if (value != 0)
+                        return true;
     return false;
 }
 
@@ -356,10 +359,13 @@ double channel_current(const NetworkDevice& device, double drain, double source,
     return drain > source ? magnitude : -magnitude;
 }
 
-double edge_current(const NetworkDevice& device, double terminal, double vdd)
+double edge_current(const NetworkDevice& device, double terminal)
 {
-    const double full = device.on ? std::fabs(device.fit->gate_on) / 2 : std::fabs(device.fit->gate_off);
-    return full * device.multiplier * (device.gate - terminal) / vdd;
+    if (!device.law)
+        throw Error(device.name + " has no gate law");
+    const double across = device.gate - terminal;
+    const double magnitude = device.on ? device.law->on_at(across) / 2 : device.law->off_at(across);
+    return across < 0 ? -magnitude * device.multiplier : magnitude * device.multiplier;
 }
 
 double closed_form(const Network& network, std::size_t node)
@@ -377,6 +383,8 @@ Solution solve_network(const Network& network, const SolverOptions& options)
     for (const NetworkDevice& device : network.devices) {
         if (!device.fit)
             throw Error(device.name + " has no fit");
+        if (options.gate_currents && !device.law)
+            throw Error(device.name + " has no gate law");
         if (device.drain >= network.held.size() || device.source >= network.held.size())
             throw Error(device.name + " names a node outside the network");
     }
@@ -462,16 +470,6 @@ Solution solve_network(const Network& network, const SolverOptions& options)
     }
 }
 
-DeviceKey device_key_of(const Device& device)
-{
-    DeviceKey key;
-    key.type = device.type;
-    key.w = device.w;
-    key.l = device.l;
-    key.ng = device.ng;
-    return key;
-}
-
 std::vector<std::vector<std::size_t>> channel_stages(const Subckt& cell)
 {
     std::set<std::string> fixed(cell.inputs.begin(), cell.inputs.end());
@@ -501,7 +499,8 @@ std::vector<std::vector<std::size_t>> channel_stages(const Subckt& cell)
 }
 
 StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, double temperature,
-                              const std::map<DeviceKey, DeviceFit>& fits, const SolverOptions& options)
+                              const std::map<DeviceKey, DeviceFit>& fits, const std::map<DeviceKey, GateLaw>& laws,
+                              const SolverOptions& options)
 {
     StatePrediction prediction;
     prediction.index = state;
@@ -525,11 +524,12 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
 
     // fits
     std::vector<const DeviceFit*> fit_of(cell.devices.size(), nullptr);
+    std::vector<const GateLaw*> law_of(cell.devices.size(), nullptr);
     for (std::size_t index = 0; index < cell.devices.size(); ++index) {
         const Device& device = cell.devices[index];
         DevicePrediction& outcome = prediction.devices.emplace_back();
         outcome.name = device.name;
-        outcome.key = device_key_of(device);
+        outcome.key = device_key(device);
         auto found = fits.find(outcome.key);
         if (found == fits.end())
             stop(Outcome::unpredicted, fmt::format("{} ({}) has no fit", device.name, outcome.key.name()));
@@ -538,6 +538,11 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
                                                    found->second.error));
         else
             fit_of[index] = &found->second;
+        auto law = laws.find(outcome.key);
+        if (law == laws.end())
+            stop(Outcome::unpredicted, fmt::format("{} ({}) has no gate law", device.name, outcome.key.name()));
+        else
+            law_of[index] = &law->second;
     }
 
     std::map<std::string, double> net_volts;
@@ -668,6 +673,7 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
             entry.name = device.name;
             entry.type = device.type;
             entry.fit = fit_of[index];
+            entry.law = law_of[index];
             entry.drain = node.at(device.drain);
             entry.source = node.at(device.source);
             entry.gate = known.at(device.gate) == '1' ? vdd : 0.0;
@@ -699,7 +705,7 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
             outcome.on = entry.on;
             const double drain = stage.solution.volts[entry.drain], source = stage.solution.volts[entry.source];
             outcome.channel = channel_current(entry, drain, source, options.drain_factor);
-            outcome.gate = std::fabs(edge_current(entry, drain, vdd)) + std::fabs(edge_current(entry, source, vdd));
+            outcome.gate = std::fabs(edge_current(entry, drain)) + std::fabs(edge_current(entry, source));
         }
         for (const StackTerm& term : prediction.stack_terms) {
             auto member = std::find(stage.devices.begin(), stage.devices.end(), term.device);
@@ -728,11 +734,12 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
 
         NetworkDevice entry;
         entry.fit = fit_of[index];
+        entry.law = law_of[index];
         entry.on = outcome.on;
         entry.gate = high(device.gate) ? vdd : 0.0;
         entry.multiplier = device.m;
         for (const std::string& net : {device.drain, device.source}) {
-            double current = edge_current(entry, net_volts.at(net), vdd);
+            double current = edge_current(entry, net_volts.at(net));
             if (high(device.gate) && !high(net))
                 flow += current;
             if (high(net) && !high(device.gate))

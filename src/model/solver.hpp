@@ -6,7 +6,9 @@
 #include <vector>
 
 #include "kit/netlist.hpp"
+#include "model/gate.hpp"
 #include "model/model.hpp"
+#include "spice/decks.hpp"
 
 namespace udl {
 
@@ -27,6 +29,7 @@ struct NetworkDevice {
     std::string name;
     char type = 'n';
     const DeviceFit* fit = nullptr;
+    const GateLaw* law = nullptr;        // needed with gate currents in the balance
     std::size_t drain = 0, source = 0;   // node indices
     double gate = 0, bulk = 0;           // V
     bool on = false;                     // gate at the level that turns it on
@@ -59,9 +62,9 @@ Solution solve_network(const Network& network, const SolverOptions& options = {}
 // signed, drain to source
 double channel_current(const NetworkDevice& device, double drain, double source, bool drain_factor = true);
 
-// signed, from the gate into the terminal: gate_on / 2 per edge of an on device and gate_off per edge of an off
-// device at a full VDD across the edge, in proportion below it
-double edge_current(const NetworkDevice& device, double terminal, double vdd);
+// signed, from the gate into the terminal: half the law's on current per edge of an on device, and its off current
+// per edge of an off device, at the voltage across that edge
+double edge_current(const NetworkDevice& device, double terminal);
 
 // lecture's closed form for one node between two devices, each with its other node held; throws Error otherwise
 double closed_form(const Network& network, std::size_t node);
@@ -109,12 +112,11 @@ struct StatePrediction {
     double stack_factor = 0;
 };
 
-DeviceKey device_key_of(const Device& device);
-
 // devices joined through drain and source nets other than the rails and inputs, in netlist order
 std::vector<std::vector<std::size_t>> channel_stages(const Subckt& cell);
 
 StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, double temperature,
-                              const std::map<DeviceKey, DeviceFit>& fits, const SolverOptions& options = {});
+                              const std::map<DeviceKey, DeviceFit>& fits, const std::map<DeviceKey, GateLaw>& laws,
+                              const SolverOptions& options = {});
 
 }

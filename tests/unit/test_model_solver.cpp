@@ -56,7 +56,7 @@ std::map<DeviceKey, DeviceFit> fits_for(const Subckt& cell, DeviceFit (*make)(ch
     std::map<DeviceKey, DeviceFit> fits;
     for (const Device& device : cell.devices) {
         DeviceFit fit = make(device.type);
-        fit.key = device_key_of(device);
+        fit.key = device_key(device);
         fits[fit.key] = fit;
     }
     return fits;
@@ -77,6 +77,21 @@ DeviceFit kit_like_fit(char type)
     fit.gate_on = type == 'n' ? 20e-12 : 5e-12;
     fit.gate_off = type == 'n' ? 4e-12 : 2e-12;
     return fit;
+}
+
+// straight lines from 0 to the fit's gate currents at VDD
+std::map<DeviceKey, GateLaw> laws_from(const std::map<DeviceKey, DeviceFit>& fits)
+{
+    std::map<DeviceKey, GateLaw> laws;
+    for (const auto& [key, fit] : fits)
+        laws[key] = GateLaw{{0, fit.vdd}, {0, std::fabs(fit.gate_on)}, {0, std::fabs(fit.gate_off)}};
+    return laws;
+}
+
+StatePrediction predict(const Subckt& cell, unsigned state, double vdd, const std::map<DeviceKey, DeviceFit>& fits,
+                        const SolverOptions& options = {})
+{
+    return predict_state(cell, state, vdd, 25, fits, laws_from(fits), options);
 }
 
 const Subckt& lecture_cell(const std::string& name)
@@ -159,7 +174,7 @@ TEST_CASE("the lecture's 2-input NOR at 11 gives Vx = 1.166/1.266 V and 10^-0.92
 {
     // slide times 10:59 and 12:50
     const Subckt& cell = lecture_cell("lecture_nor2");
-    StatePrediction prediction = predict_state(cell, state_of(cell, "11"), 1.0, 25, fits_for(cell, lecture_fit),
+    StatePrediction prediction = predict(cell, state_of(cell, "11"), 1.0, fits_for(cell, lecture_fit),
                                                lecture_form());
     REQUIRE(prediction.outcome == Outcome::predicted);
     REQUIRE(prediction.nodes.count("x"));
@@ -191,7 +206,7 @@ TEST_CASE("the balanced 3-input NAND at 110 holds both inner nodes below VDD and
 {
     // the lecture puts VDD - Vt on the drain of C; the solver balances the weakly-on A and B against C instead
     const Subckt& cell = lecture_cell("lecture_nand3");
-    StatePrediction prediction = predict_state(cell, state_of(cell, "110"), 1.0, 25, fits_for(cell, lecture_fit),
+    StatePrediction prediction = predict(cell, state_of(cell, "110"), 1.0, fits_for(cell, lecture_fit),
                                                lecture_form());
     REQUIRE(prediction.outcome == Outcome::predicted);
     std::string line = fmt::format("3-input NAND at 110 balanced: x1 {:.4f} V, x2 {:.4f} V, {:.4f} Ioff", prediction.nodes.at("x1"),
@@ -254,13 +269,13 @@ TEST_CASE("a Newton count of one hands a three-device stack to bisection, which 
 {
     const Subckt& cell = kit_cell("sg13g2_nand3_1");
     const auto fits = fits_for(cell, kit_like_fit);
-    StatePrediction newton = predict_state(cell, 0, 1.2, 25, fits);
+    StatePrediction newton = predict(cell, 0, 1.2, fits);
     REQUIRE(newton.outcome == Outcome::predicted);
     CHECK(newton.stages.at(0).solution.method == Method::newton);
 
     SolverOptions short_count;
     short_count.limits.newton = 1;
-    StatePrediction fallback = predict_state(cell, 0, 1.2, 25, fits, short_count);
+    StatePrediction fallback = predict(cell, 0, 1.2, fits, short_count);
     REQUIRE(fallback.outcome == Outcome::predicted);
     const Solution& solution = fallback.stages.at(0).solution;
     CHECK(solution.newton_failed);
@@ -278,7 +293,7 @@ TEST_CASE("a solve that exhausts both counts is reported not converged and gets 
     SolverOptions tiny;
     tiny.limits.newton = 1;
     tiny.limits.bisection = 1;
-    StatePrediction prediction = predict_state(cell, 0, 1.2, 25, fits_for(cell, kit_like_fit), tiny);
+    StatePrediction prediction = predict(cell, 0, 1.2, fits_for(cell, kit_like_fit), tiny);
     CHECK(prediction.outcome == Outcome::not_converged);
     CHECK_THAT(prediction.reason, ContainsSubstring("within 1 iterations"));
     CHECK_THAT(prediction.reason, ContainsSubstring("within 1 sweeps"));
@@ -301,11 +316,11 @@ TEST_CASE("a device without a fit leaves its cell's states unpredicted and names
 {
     const Subckt& cell = kit_cell("sg13g2_nor2_1");
     auto fits = fits_for(cell, kit_like_fit);
-    DeviceKey pmos = device_key_of(cell.devices.at(2));
+    DeviceKey pmos = device_key(cell.devices.at(2));
     REQUIRE(pmos.type == 'p');
     fits.erase(pmos);
     for (unsigned state = 0; state < 4; ++state) {
-        StatePrediction prediction = predict_state(cell, state, 1.2, 25, fits);
+        StatePrediction prediction = predict(cell, state, 1.2, fits);
         CHECK(prediction.outcome == Outcome::unpredicted);
         CHECK_THAT(prediction.reason, ContainsSubstring("XP0 (" + pmos.name() + ") has no fit"));
         CHECK(prediction.nodes.empty());
@@ -314,7 +329,7 @@ TEST_CASE("a device without a fit leaves its cell's states unpredicted and names
     fits = fits_for(cell, kit_like_fit);
     fits[pmos].ok = false;
     fits[pmos].error = "fewer than four points";
-    StatePrediction failed = predict_state(cell, 3, 1.2, 25, fits);
+    StatePrediction failed = predict(cell, 3, 1.2, fits);
     CHECK(failed.outcome == Outcome::unpredicted);
     CHECK_THAT(failed.reason, ContainsSubstring("has no fit: fewer than four points"));
 }
@@ -326,7 +341,7 @@ TEST_CASE("an inverter's state power is VDD times its off current and both gate 
     const DeviceFit n = kit_like_fit('n'), p = kit_like_fit('p');
     const double vt = thermal_voltage(25);
 
-    StatePrediction low = predict_state(cell, 0, 1.2, 25, fits);
+    StatePrediction low = predict(cell, 0, 1.2, fits);
     REQUIRE(low.outcome == Outcome::predicted);
     CHECK(low.levels.at("Y") == '1');
     const double off = n.ioff * (1 - std::exp(-1.2 / vt));
@@ -336,7 +351,7 @@ TEST_CASE("an inverter's state power is VDD times its off current and both gate 
     CHECK_THAT(low.stack_factor, WithinRel(off / n.ioff, 1e-12));
     CHECK(low.nodes.empty());
 
-    StatePrediction high = predict_state(cell, 1, 1.2, 25, fits);
+    StatePrediction high = predict(cell, 1, 1.2, fits);
     REQUIRE(high.outcome == Outcome::predicted);
     CHECK(high.levels.at("Y") == '0');
     CHECK_THAT(high.stack, WithinRel(p.ioff * (1 - std::exp(-1.2 / vt)), 1e-12));
@@ -354,7 +369,7 @@ TEST_CASE("stages are evaluated in the order their gates are driven", "[model]")
     const Subckt& xnor = kit_cell("sg13g2_xnor2_1");
     CHECK(channel_stages(xnor).size() == 2);
     for (unsigned state = 0; state < 4; ++state) {
-        StatePrediction prediction = predict_state(xnor, state, 1.2, 25, fits(xnor));
+        StatePrediction prediction = predict(xnor, state, 1.2, fits(xnor));
         CAPTURE(prediction.when);
         REQUIRE(prediction.outcome == Outcome::predicted);
         const bool a = state & 2, b = state & 1;
@@ -367,7 +382,7 @@ TEST_CASE("stages are evaluated in the order their gates are driven", "[model]")
     const Subckt& mux = kit_cell("sg13g2_mux2_2");
     CHECK(channel_stages(mux).size() == 3);
     for (unsigned state = 0; state < 8; ++state) {
-        StatePrediction prediction = predict_state(mux, state, 1.2, 25, fits(mux));
+        StatePrediction prediction = predict(mux, state, 1.2, fits(mux));
         CAPTURE(prediction.when);
         REQUIRE(prediction.outcome == Outcome::predicted);
         const bool a0 = state & 4, a1 = state & 2, s = state & 1;
@@ -382,7 +397,7 @@ TEST_CASE("ebufn_2's floating output is solved as an inner node between the rail
     const Subckt& cell = kit_cell("sg13g2_ebufn_2");
     const auto fits = fits_for(cell, kit_like_fit);
     for (unsigned state = 0; state < 4; ++state) {
-        StatePrediction prediction = predict_state(cell, state, 1.2, 25, fits);
+        StatePrediction prediction = predict(cell, state, 1.2, fits);
         CAPTURE(prediction.when, prediction.reason);
         REQUIRE(prediction.outcome == Outcome::predicted);
         const bool enabled_low = !(state & 1);
@@ -404,13 +419,13 @@ TEST_CASE("nodes joined by a fully-on device are one node, and a weakly-on one i
     const auto fits = fits_for(cell, kit_like_fit);
 
     // !A&B&!C: B is on between net2 and net3 with both near 0 V
-    StatePrediction joined = predict_state(cell, state_of(cell, "010"), 1.2, 25, fits);
+    StatePrediction joined = predict(cell, state_of(cell, "010"), 1.2, fits);
     REQUIRE(joined.outcome == Outcome::predicted);
     CHECK(joined.nodes.at("net2") == joined.nodes.at("net3"));
     CHECK(joined.stages.at(0).solution.from_closed_form);
 
     // A&B&!C: A and B pass a degraded high, so the nodes differ
-    StatePrediction split = predict_state(cell, state_of(cell, "110"), 1.2, 25, fits);
+    StatePrediction split = predict(cell, state_of(cell, "110"), 1.2, fits);
     REQUIRE(split.outcome == Outcome::predicted);
     CHECK(split.nodes.at("net2") > split.nodes.at("net3") + 1e-3);
     CHECK(split.nodes.at("net3") > 0.6);
@@ -524,7 +539,7 @@ TEST_CASE("ngspice's stack current is the |ids| of the prediction's stack terms,
 {
     const Subckt& cell = kit_cell("sg13g2_nor2_1");
     const CellResult result = saved_nor2();
-    StatePrediction prediction = predict_state(cell, 3, 1.2, 25, fits_for(cell, kit_like_fit));
+    StatePrediction prediction = predict(cell, 3, 1.2, fits_for(cell, kit_like_fit));
     REQUIRE(prediction.outcome == Outcome::predicted);
     REQUIRE(prediction.stack_terms.size() == 1);
     CHECK(prediction.stack_terms[0].device == "XP1");
