@@ -101,6 +101,8 @@ std::vector<std::string> names_of(const StageContext& context)
 
 class ModelStage : public Stage {
 public:
+    explicit ModelStage(const SolverOptions& options) : options_(options) {}
+
     std::string name() const override { return "model"; }
     Role role() const override { return Role::report; }
 
@@ -162,7 +164,8 @@ public:
                 throw Error(staged->cell + " at " + corner.name + ": the staged record's inputs differ from the "
                             "kit netlist's");
             for (unsigned index = 0; index < state_count(cell.inputs.size()); ++index) {
-                StatePrediction prediction = predict_state(cell, index, corner.vdd, corner.temperature, by_key, laws);
+                StatePrediction prediction = predict_state(cell, index, corner.vdd, corner.temperature, by_key, laws,
+                                                           options_);
                 const StateResult& state = record.state(index);
                 std::map<std::string, DeviceCurrents> points;
                 for (const DeviceOperatingPoint& point : state.devices)
@@ -173,6 +176,9 @@ public:
         }
         return model_corner_report(corner, fits, states, failures);
     }
+
+private:
+    SolverOptions options_;
 };
 
 }
@@ -435,7 +441,12 @@ Report model_corner_report(const Corner& corner, const std::vector<DeviceFit>& f
 
 std::shared_ptr<const Stage> model_stage()
 {
-    return std::make_shared<ModelStage>();
+    return model_stage(SolverOptions{});
+}
+
+std::shared_ptr<const Stage> model_stage(const SolverOptions& options)
+{
+    return std::make_shared<ModelStage>(options);
 }
 
 }

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "check/check.hpp"
+#include "check/stage.hpp"
 #include "model/solver.hpp"
 
 namespace udl {
@@ -62,5 +63,8 @@ WorstError worst_gate_error(const std::vector<StateComparison>& states);
 // items, stack factors and model_CORNER.txt of one corner; a failure fails the command, a miss is listed only
 Report model_corner_report(const Corner& corner, const std::vector<DeviceFit>& fits,
                            const std::vector<StateComparison>& states, const std::vector<std::string>& failures);
+
+// the report stage with the solver's options
+std::shared_ptr<const Stage> model_stage(const SolverOptions& options);
 
 }

@@ -472,7 +472,7 @@ TEST_CASE("a cache entry edited without its digest is run again and counted in t
     Outcome second = run_without_sta("tests/cases/config/cached_edit.toml");
     INFO(second.out << second.err);
     CHECK(second.status == 0);
-    CHECK_THAT(second.out, ContainsSubstring("cache: 5 read, 1 run, 1 failed their content check and ran again"));
+    CHECK_THAT(second.out, ContainsSubstring("cache: 7 read, 1 run, 1 failed their content check and ran again"));
     CHECK(read_text(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib") == published);
     CHECK(read_text(entry).find("i_VDD=-3.38823E-11") != std::string::npos);
     fs::remove_all(build);

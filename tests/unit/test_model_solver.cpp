@@ -1,4 +1,7 @@
 #include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <sstream>
 #include <limits>
 #include <map>
 #include <string>
@@ -10,9 +13,14 @@
 
 #include "kit/netlist.hpp"
 #include "logic/logic.hpp"
+#include "app/flow.hpp"
 #include "check/model.hpp"
+#include "check/staged.hpp"
+#include "model/fit.hpp"
+#include "model/gate.hpp"
 #include "model/solver.hpp"
 #include "report/datasheet.hpp"
+#include "spice/decks.hpp"
 
 #include "support.hpp"
 
@@ -626,4 +634,219 @@ TEST_CASE("the datasheet gives the stack factor from the model and from ngspice 
     for (StackFactor& factor : factors)
         factor.corner = "slow_1p08V_125C";
     CHECK(datasheet_rst({result}, {}, factors) == datasheet_rst({result}));
+}
+
+TEST_CASE("a gate law is log-linear between its points and linear from 0 to the first", "[model][gate]")
+{
+    GateLaw law{{0, 0.5, 1.0}, {0, 1e-12, 100e-12}, {0, -2e-12, -4e-12}};
+    CHECK(law.on_at(0) == 0);
+    CHECK_THAT(law.on_at(0.25), WithinRel(0.5e-12, 1e-12));
+    CHECK_THAT(law.on_at(0.75), WithinRel(10e-12, 1e-12));
+    CHECK_THAT(law.on_at(-0.75), WithinRel(10e-12, 1e-12));
+    CHECK_THAT(law.on_at(1.0), WithinRel(100e-12, 1e-12));
+    CHECK_THAT(law.off_at(0.75), WithinRel(std::sqrt(8.0) * 1e-12, 1e-12));
+    CHECK_THROWS_AS((GateLaw{{0}, {0}, {0}}.on_at(0.1)), Error);
+
+    // half the on law per edge of an on device, the off law per edge of an off one, signed from the gate
+    DeviceFit fit = kit_like_fit('n');
+    NetworkDevice device;
+    device.fit = &fit;
+    device.law = &law;
+    device.gate = 1.0;
+    device.on = true;
+    CHECK_THAT(edge_current(device, 0.25), WithinRel(5e-12, 1e-12));
+    device.on = false;
+    device.gate = 0;
+    CHECK_THAT(edge_current(device, 0.75), WithinRel(-std::sqrt(8.0) * 1e-12, 1e-12));
+    device.law = nullptr;
+    CHECK_THROWS_AS(edge_current(device, 0.75), Error);
+}
+
+TEST_CASE("the gate sweep deck places every geometry once with a row per bias family", "[model][gate][decks]")
+{
+    const Netlist netlist = read_netlist(kit_netlist());
+    std::vector<SweptDevice> devices = swept_devices(netlist, {"sg13g2_inv_1", "sg13g2_nor2_1"});
+    REQUIRE(devices.size() == 2);
+    Job job = gate_sweep_job(devices, typical, deck_settings());
+    CHECK(job.kind == "gate_sweep");
+    CHECK(job.corner == "typ_1p20V_25C");
+    CHECK(job.deck.rfind("* udleaksheet gate_sweep typ_1p20V_25C\n", 0) == 0);
+    CHECK(control_opening(job.deck) == "set num_threads=1");
+    CHECK_THAT(job.deck, ContainsSubstring("dc vgate 0 1.2 0.1\n"));
+    CHECK_THAT(job.deck, ContainsSubstring("dc vdrain 0 1.2 0.1\n"));
+    CHECK_THAT(job.deck, ContainsSubstring("x1 d1 g1 0 0 sg13_lv_pmos w=1.12u"));
+    REQUIRE(job.expected.size() == 4);
+    CHECK(job.expected[3].tags == std::map<std::string, std::string>{{"corner", "typ_1p20V_25C"},
+                                                                      {"point", "off"},
+                                                                      {"device", device_tag(devices[1].key)}});
+    CHECK(job.expected[3].values.size() == gate_steps + 1);
+    CHECK_THROWS_AS(gate_sweep_job({}, typical, deck_settings()), Error);
+}
+
+namespace {
+
+std::vector<Row> gate_rows(const std::vector<SweptDevice>& devices)
+{
+    std::vector<Row> rows;
+    for (const SweptDevice& device : devices)
+        for (const char* point : {"on", "off"}) {
+            Row& row = rows.emplace_back();
+            row.tags = {{"corner", "typ_1p20V_25C"}, {"point", point}, {"device", device_tag(device.key)}};
+            row.line = static_cast<int>(rows.size());
+            for (int step = 0; step <= gate_steps; ++step)
+                row.values["ig_" + std::to_string(step)] = (point[1] == 'n' ? 1e-12 : -1e-13) * step;
+        }
+    return rows;
+}
+
+}
+
+TEST_CASE("a missing, garbled or repeated gate sweep row fails naming the corner and device", "[model][gate]")
+{
+    const Netlist netlist = read_netlist(kit_netlist());
+    std::vector<SweptDevice> devices = swept_devices(netlist, {"sg13g2_inv_1"});
+    auto laws = read_gate_sweep(devices, typical, gate_rows(devices));
+    REQUIRE(laws.size() == 2);
+    const GateLaw& law = laws.at(devices[0].key);
+    CHECK(law.volts.size() == gate_steps + 1);
+    CHECK_THAT(law.volts.back(), WithinAbs(1.2, 1e-12));
+    CHECK_THAT(law.off.back(), WithinRel(1.2e-12, 1e-12));
+
+    std::vector<Row> rows = gate_rows(devices);
+    rows.erase(rows.begin() + 3);
+    CHECK_THROWS_WITH(read_gate_sweep(devices, typical, rows),
+                      ContainsSubstring("gate_sweep typ_1p20V_25C device p w=1.12u l=0.13u ng=1 off: row is missing"));
+
+    rows = gate_rows(devices);
+    rows[0].values.erase("ig_7");
+    CHECK_THROWS_WITH(read_gate_sweep(devices, typical, rows),
+                      ContainsSubstring("n w=0.74u l=0.13u ng=1 on: ig_7 is missing or not finite"));
+
+    rows = gate_rows(devices);
+    rows[1].values["ig_2"] = std::numeric_limits<double>::infinity();
+    CHECK_THROWS_WITH(read_gate_sweep(devices, typical, rows), ContainsSubstring("ig_2 is missing or not finite"));
+
+    rows = gate_rows(devices);
+    rows.push_back(rows[0]);
+    CHECK_THROWS_WITH(read_gate_sweep(devices, typical, rows), ContainsSubstring("the row appears twice"));
+}
+
+TEST_CASE("the gate sweep at VDD gives the device sweep's gate currents", "[model][gate][ngspice]")
+{
+    const Netlist netlist = read_netlist(kit_netlist());
+    std::vector<SweptDevice> devices = swept_devices(netlist, {"sg13g2_inv_1"});
+    std::vector<JobResult> results = run_jobs_in(
+        {device_sweep_job(devices, typical, deck_settings()), gate_sweep_job(devices, typical, deck_settings())},
+        "test-model/gate", 2);
+    for (const JobResult& result : results) {
+        INFO(result.error);
+        REQUIRE(result.ok);
+    }
+    std::vector<DeviceFit> fits = fit_devices(devices, typical, results[0].rows);
+    auto laws = read_gate_sweep(devices, typical, results[1].rows);
+    for (const DeviceFit& fit : fits) {
+        CAPTURE(fit.key.name());
+        const GateLaw& law = laws.at(fit.key);
+        CHECK_THAT(law.on.back(), WithinRel(std::fabs(fit.gate_on), 1e-5));
+        CHECK_THAT(law.off.back(), WithinRel(std::fabs(fit.gate_off), 1e-5));
+        // tunnelling falls by more than a decade from VDD to half of it
+        CHECK(law.on_at(0.6) < law.on.back() / 10);
+        for (std::size_t step = 1; step < law.volts.size(); ++step)
+            CHECK(law.on[step] > law.on[step - 1]);
+    }
+}
+
+namespace {
+
+struct FlowOutcome {
+    int status = 0;
+    std::string out, err;
+};
+
+FlowOutcome run_model_flow(const Stages& reports)
+{
+    Options options;
+    options.config = "tests/cases/config/model_flow.toml";
+    std::ostringstream out, err;
+    FlowOutcome outcome;
+    outcome.status = run_command(options, out, err, gate_stages(), reports);
+    outcome.out = out.str();
+    outcome.err = err.str();
+    return outcome;
+}
+
+std::map<std::string, std::string> files_in(const std::filesystem::path& folder)
+{
+    std::map<std::string, std::string> files;
+    for (const auto& entry : std::filesystem::recursive_directory_iterator(folder))
+        if (entry.is_regular_file())
+            files[entry.path().string()] = read_text(entry.path());
+    return files;
+}
+
+}
+
+TEST_CASE("run writes the model report and stack factors, a miss fails nothing, and model alone writes them again",
+          "[model][flow]")
+{
+    const std::filesystem::path build = "build/test-model-flow";
+    std::filesystem::remove_all(build);
+    FlowOutcome run = run_model_flow(report_stages());
+    INFO(run.out << run.err);
+    REQUIRE(run.status == 0);
+
+    const std::filesystem::path file = build / "reports/model_typ_1p20V_25C.txt";
+    const std::string report = read_text(file);
+    CHECK_THAT(report, ContainsSubstring("3 cells, 10 states, 10 predicted, 10 compared with ngspice"));
+    CHECK_THAT(report, ContainsSubstring("\nsg13g2_nand2_1\n"));
+    CHECK_THAT(report, ContainsSubstring("worst stack current error: "));
+    CHECK_THAT(run.out, ContainsSubstring(report));
+    const std::string page = read_text(build / "datasheet/sg13g2_nor2_1.rst");
+    CHECK_THAT(page, ContainsSubstring("Stack factor, model"));
+    CHECK_THAT(page, ContainsSubstring("Temperature sweep at typ_1p20V_25C"));
+    const auto lib = files_in(build / "lib");
+    REQUIRE(lib.size() == 3);
+
+    // every solve cut short: the states with an inner node are listed misses, and the command passes
+    SolverOptions tiny;
+    tiny.limits.newton = 1;
+    tiny.limits.bisection = 1;
+    FlowOutcome cut = run_model_flow({sweep_stage(), model_stage(tiny)});
+    INFO(cut.out << cut.err);
+    CHECK(cut.status == 0);
+    const std::string missed = read_text(file);
+    CHECK_THAT(missed, ContainsSubstring("misses at typ_1p20V_25C\n  sg13g2_nor2_1 typ_1p20V_25C A&!B: not converged, "
+                                         "net1 not solved: "));
+    CHECK_THAT(missed, ContainsSubstring("sg13g2_nand2_1 typ_1p20V_25C !A&!B: not converged"));
+    CHECK_THAT(cut.err, !ContainsSubstring("MISS model"));
+    CHECK_THAT(read_text(build / "datasheet/sg13g2_nor2_1.rst"), ContainsSubstring("A dash marks a state without a "
+                                                                                   "factor"));
+    CHECK(files_in(build / "lib") == lib);
+
+    // the model alone through the command line keeps the sweep in the datasheet
+    std::filesystem::remove(file);
+    std::filesystem::remove(build / "datasheet/sg13g2_nor2_1.rst");
+    const char* tool = std::getenv("UDL_TOOL");
+    REQUIRE(tool);
+    std::string command = std::string(tool) + " --config tests/cases/config/model_flow.toml model > " +
+                          (build / "model.out").string() + " 2> " + (build / "model.err").string();
+    CHECK(std::system(command.c_str()) == 0);
+    INFO(read_text(build / "model.out") << read_text(build / "model.err"));
+    CHECK_THAT(read_text(build / "model.out"), ContainsSubstring("cache: 2 read, 0 run"));
+    CHECK(read_text(file) == report);
+    CHECK(read_text(build / "datasheet/sg13g2_nor2_1.rst") == page);
+    CHECK(files_in(build / "lib") == lib);
+
+    // sweeps that did not run fail the stage and name the sweep
+    const std::vector<Corner> corners{typical};
+    StagedCell nor2 = load_staged(build / "stage", typical.name, "sg13g2_nor2_1");
+    StageContext context{corners[0], corners, {&nor2}, kit_netlist(), nullptr, deck_settings(), {},
+                         build / "model/typ_1p20V_25C"};
+    JobResult failed;
+    failed.error = "device_sweep devices typ_1p20V_25C: ngspice exited with 1";
+    Report broken = model_stage()->judge(context, {failed, failed});
+    REQUIRE(broken.failures().size() == 2);
+    CHECK(broken.failures()[0].message == "model typ_1p20V_25C: the device sweep did not run: device_sweep devices "
+                                          "typ_1p20V_25C: ngspice exited with 1");
+    CHECK_THAT(broken.texts.at(0).second, ContainsSubstring("4 states, 0 predicted"));
 }
