@@ -628,25 +628,37 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
             }
         }
 
-        // stack terms and the reference device
+        // stack terms: the off devices through which current leaves the nets joined to a held high net by on
+        // devices, so the junction current of an inner node is not counted
+        std::set<std::string> reach;
+        for (const auto& [net, level] : hold)
+            if (level == '1')
+                reach.insert(net);
+        for (bool changed = true; changed;) {
+            changed = false;
+            for (std::size_t index : members) {
+                const Device& device = cell.devices[index];
+                if (is_on(device) && reach.count(device.drain) != reach.count(device.source)) {
+                    reach.insert(device.drain);
+                    reach.insert(device.source);
+                    changed = true;
+                }
+            }
+        }
+        for (const std::string& net : reach) {
+            auto found = hold.find(net);
+            if (found != hold.end() && found->second == '0')
+                stop(Outcome::unpredicted, "on devices join " + net + " to both rails");
+        }
         for (std::size_t index : members) {
             const Device& device = cell.devices[index];
-            if (device.drain == device.source)
+            if (device.drain == device.source || is_on(device) ||
+                reach.count(device.drain) == reach.count(device.source))
                 continue;
-            auto level_of = [&](const std::string& net) {
-                auto found = hold.find(net);
-                return found == hold.end() ? 'Z' : found->second;
-            };
-            const char drain = level_of(device.drain), source = level_of(device.source);
-            if ((drain == '0') != (source == '0'))
-                prediction.stack_terms.push_back({device.name, source == '0'});
-            const bool carries = !(drain == source && drain != 'Z');
-            if (carries && !is_on(device) && fit_of[index]) {
-                double ioff = fit_of[index]->ioff * device.m;
-                if (ioff > stage.reference_ioff) {
-                    stage.reference_ioff = ioff;
-                    stage.reference = device.name;
-                }
+            prediction.stack_terms.push_back({device.name, reach.count(device.drain) > 0});
+            if (fit_of[index] && fit_of[index]->ioff * device.m > stage.reference_ioff) {
+                stage.reference_ioff = fit_of[index]->ioff * device.m;
+                stage.reference = device.name;
             }
         }
 
@@ -712,7 +724,7 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
             if (member == stage.devices.end())
                 continue;
             const DevicePrediction& outcome = prediction.devices[members[member - stage.devices.begin()]];
-            stage.stack += term.into_source ? outcome.channel : -outcome.channel;
+            stage.stack += term.high_drain ? outcome.channel : -outcome.channel;
         }
     }
 

@@ -80,10 +80,10 @@ struct DevicePrediction {
     double gate = 0;                     // A, sum over the edges of the magnitudes
 };
 
-// a device that carries stack current into a net held low
+// an off device that carries the stack current of its stage
 struct StackTerm {
     std::string device;
-    bool into_source = true;             // the held low net is its source, else its drain
+    bool high_drain = true;              // the current enters at its drain, else at its source
 };
 
 struct StagePrediction {

@@ -205,7 +205,7 @@ TEST_CASE("the lecture's 2-input NOR at 11 gives Vx = 1.166/1.266 V and 10^-0.92
     CHECK(solution.method == Method::closed_form);
     CHECK(solution.iterations == 0);
     REQUIRE(prediction.stack_terms.size() == 1);
-    CHECK(prediction.stack_terms[0].device == "XPB");
+    CHECK(prediction.stack_terms[0].device == "XPA");
     CHECK(prediction.stages[0].reference == "XPA");
 }
 
@@ -366,7 +366,7 @@ TEST_CASE("an inverter's state power is VDD times its off current and both gate 
     CHECK_THAT(high.gate, WithinRel(n.gate_on + p.gate_off, 1e-12));
     REQUIRE(high.stack_terms.size() == 1);
     CHECK(high.stack_terms[0].device == "XP0");
-    CHECK_FALSE(high.stack_terms[0].into_source);
+    CHECK_FALSE(high.stack_terms[0].high_drain);
 }
 
 TEST_CASE("stages are evaluated in the order their gates are driven", "[model]")
@@ -542,7 +542,7 @@ TEST_CASE("each miss names its quantity and error, and an unsolved state is a mi
     CHECK(unsolved.misses[0] == "not converged, net1 not solved: the counts ran out");
 }
 
-TEST_CASE("ngspice's stack current is the |ids| of the prediction's stack terms, and a missing device stops it",
+TEST_CASE("ngspice's stack current is the |ids| of the off devices the prediction names, and a missing device stops it",
           "[model]")
 {
     const Subckt& cell = kit_cell("sg13g2_nor2_1");
@@ -550,7 +550,7 @@ TEST_CASE("ngspice's stack current is the |ids| of the prediction's stack terms,
     StatePrediction prediction = predict(cell, 3, 1.2, fits_for(cell, kit_like_fit));
     REQUIRE(prediction.outcome == Outcome::predicted);
     REQUIRE(prediction.stack_terms.size() == 1);
-    CHECK(prediction.stack_terms[0].device == "XP1");
+    CHECK(prediction.stack_terms[0].device == "XP0");
 
     std::map<std::string, DeviceCurrents> points{{"XN0", {1e-13, 10e-12, 9e-12, 1e-12}},
                                                  {"XN1", {-1e-13, 10e-12, 9e-12, 1e-12}},
@@ -558,12 +558,12 @@ TEST_CASE("ngspice's stack current is the |ids| of the prediction's stack terms,
                                                  {"XP1", {-12.4e-12, 0, -2e-12, 0}}};
     SimulatedState simulated = simulated_state(cell, prediction, result.state(3), points);
     REQUIRE(simulated.ok);
-    CHECK_THAT(simulated.stack, WithinRel(12.4e-12, 1e-12));
+    CHECK_THAT(simulated.stack, WithinRel(12.5e-12, 1e-12));
     CHECK_THAT(simulated.gate, WithinRel(42.1e-12, 1e-12));
     CHECK(simulated.nodes.at("net1") == result.state(3).nets.at("net1"));
     CHECK(simulated.power == result.state(3).power);
     REQUIRE(simulated.factored);
-    CHECK_THAT(simulated.stack_factor, WithinRel(12.4e-12 / prediction.reference_ioff, 1e-12));
+    CHECK_THAT(simulated.stack_factor, WithinRel(12.5e-12 / prediction.reference_ioff, 1e-12));
 
     points.erase("XP0");
     SimulatedState missing = simulated_state(cell, prediction, result.state(3), points);
@@ -849,4 +849,25 @@ TEST_CASE("run writes the model report and stack factors, a miss fails nothing, 
     CHECK(broken.failures()[0].message == "model typ_1p20V_25C: the device sweep did not run: device_sweep devices "
                                           "typ_1p20V_25C: ngspice exited with 1");
     CHECK_THAT(broken.texts.at(0).second, ContainsSubstring("4 states, 0 predicted"));
+}
+
+TEST_CASE("the stack current is taken at the off devices, and on devices across the rails leave it unpredicted",
+          "[model]")
+{
+    // nor2_1 A&!B: P1 is on and passes the stack current and net1's junction current into Y, so P0 is the term
+    const Subckt& nor2 = kit_cell("sg13g2_nor2_1");
+    StatePrediction prediction = predict(nor2, state_of(nor2, "10"), 1.2, fits_for(nor2, kit_like_fit));
+    REQUIRE(prediction.outcome == Outcome::predicted);
+    REQUIRE(prediction.stack_terms.size() == 1);
+    CHECK(prediction.stack_terms[0].device == "XP0");
+    CHECK_FALSE(prediction.stack_terms[0].high_drain);
+    CHECK(prediction.stack > 0);
+
+    const Netlist netlist = read_netlist(case_file("model/solver_crossed.spice"));
+    const Subckt& crossed = netlist.cell("solver_crossed");
+    const auto fits = fits_for(crossed, kit_like_fit);
+    StatePrediction both = predict(crossed, state_of(crossed, "10"), 1.2, fits);
+    CHECK(both.outcome == Outcome::unpredicted);
+    CHECK(both.reason == "on devices join VSS to both rails");
+    CHECK(predict(crossed, state_of(crossed, "01"), 1.2, fits).outcome == Outcome::predicted);
 }
