@@ -1151,6 +1151,246 @@ renamed once gnuplot has exited with status 0, printed nothing and left a
 complete SVG. Otherwise the plot fails with an error that names the script and
 repeats gnuplot's message, and an earlier plot of the same name is kept.
 
+Stack model
+-----------
+
+The stack model predicts every published state from the fitted devices and the
+cell's netlist alone, and compares the prediction with ngspice's operating
+points of the same state. It follows the stacked-device method of Estimating
+Static Power (slide times 00:21 to 12:50), with the fitted law and the factor
+for small Vds described under Device operating points and device fit. The
+model is a report stage. It runs after publishing, on the published cells
+only, and writes nothing in ``build/lib``.
+
+Stages and levels
+~~~~~~~~~~~~~~~~~
+
+The devices of a cell are split into channel-connected stages, which are the
+groups of devices joined through drain and source nets other than the rails
+and the inputs. sg13g2_xnor2_1 has two stages (the inner NAND on ``net1`` and
+the output stage), sg13g2_mux2_2 three (the select inverter on ``Sb``, the
+multiplexer and the output buffer), and the other default cells one each. A
+stage is evaluated once every gate it holds is known, so the level of an inner
+gate net comes from the stage that drives it. A gate on a net that no stage
+holds at a rail, a loop, or on devices that join both rails leaves the state
+unpredicted with the reason.
+
+In each stage, a net joined to VSS through fully-on nMOS devices takes 0 V and
+a net joined to VDD through fully-on pMOS devices takes VDD, where fully on
+means that the gate is at the rail that turns the device on. The remaining
+nets are solved. These are the inner nodes of the off networks, the nodes
+reached only through a weakly-on device that passes a degraded level (an nMOS
+passing VDD, a pMOS passing 0 V), and a floating output. Nets joined by a
+fully-on device between two solved nets are solved as one node while that
+device can carry the node's current with less than 0.1 mV across it under the
+fitted law, and they are split into two nodes otherwise. In state ``!A&B&!C``
+of sg13g2_nand3_1, B joins ``net2`` and ``net3`` at 0.22 V as one node, while
+in ``A&B&!C`` the same device passes a degraded high level and the two nodes
+are solved apart, 28 mV from each other in ngspice.
+
+The output of sg13g2_ebufn_2 with TE_B high is solved as an inner node. Its
+level is set by the balance of the leakage currents of both off networks, as
+in the leakage deck, which leaves the output unloaded. The
+datasheet gives ngspice's voltage for it, and the model report compares the
+solved voltage with it under the 20 mV bound of every inner node.
+
+Currents and the solver
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each solved node is balanced by the currents that meet there: the channel
+current of every device from the fitted law, in whichever direction its
+terminals put it, and the gate current of every edge from the gate to that
+node. Junction leakage is not modelled.
+
+The gate current comes from ``gate_sweep.sp``, a second deck per corner that
+places every device geometry as the device sweep does and measures the current
+of the gate source in two families of 13 points, from 0 to VDD in steps of
+VDD/12. The on family sweeps Vgs with drain, source and bulk at 0 V, and the
+off family sweeps the drain with the gate, source and bulk at 0 V (mirrored for
+pMOS). An edge of an on device (gate at the rail that turns it on) carries half
+the on current at the voltage across that edge, and an edge of an off device
+carries the off current at its voltage. Between the points the current is
+interpolated on a logarithmic scale, and linearly from 0 V to the first point.
+The last points equal the device sweep's gate currents, which a unit test
+checks. A law in proportion to the voltage, from those two currents alone, was
+tried first. With 0.98 V across the edges of B in ``!A&B&!C`` of
+sg13g2_nand3_1, it gives 82% of the gate current at VDD where ngspice gives
+27%, and it placed ``net2`` at 0.70 V against ngspice's 0.22 V.
+
+A stage with one solved node between two devices, each with its other node
+held, starts from the lecture's closed form. With the lecture's form and no
+gate current the closed form is the answer. With the fitted law, which adds the
+drain factor and the gate currents, Newton's method on the node voltages
+corrects it. Larger networks start Newton from the mean of each node's held
+neighbours. Each Newton row is divided by the sum of the current magnitudes at
+its node, and a step moves no node by more than 0.1 V. A node balances when its
+net current is within 1e-9 of that sum. When Newton has not balanced every
+node within 100 iterations, bisection takes over. Each node in turn is bisected
+between the lowest and highest held voltage of the stage down to 1e-12 V with
+the others fixed, and the sweeps repeat until no node moves by more than 1e-9
+V, for at most 5000 sweeps. Because the current out of a node rises with its own
+voltage, every bisection step brackets. A solve that exhausts both counts is
+reported as not converged and gets no value. No limit is a time.
+
+The stack current of a stage is the current through its off network, taken at
+the off devices through which current leaves the nets that on devices join to a
+held high net. In ``A&!B`` of sg13g2_nor2_1 that is XP0, and not the weakly-on
+XP1, whose ids also carries the junction current of ``net1`` (at
+slow_1p08V_125C, XP0 carries 277.9 pA and XP1 463.8 pA). ngspice's stack
+current is the sum of the magnitudes of ids of the same devices, and its gate
+current is the sum over every device of the magnitudes of igs, igd and igb.
+The stack factor is the stack current over the Ioff of one off device of that
+set, the one with the largest Ioff. In a cell of several stages, the stack
+currents and those Ioffs are each summed over the stages. ngspice's stack
+factor divides ngspice's stack current by the same Ioff. The state power is
+VDD times the current that leaves the nets held at VDD through channels and
+gate edges. Every source is at 0 V or VDD, so this is the characterisation's
+sum of each source's voltage times its current.
+
+A state is unpredicted when a device of the cell has no fit, a fit of another
+supply or temperature, or no gate law.
+
+The lecture's figures
+~~~~~~~~~~~~~~~~~~~~~
+
+Unit tests recompute the lecture's figures with its parameters (S = 0.1
+V/decade, η = 0.1, kγ = 0.066, VDD = 1 V, Ioff 5.63 nA for nMOS and 9.3 nA for
+pMOS) and its form of the law without the drain factor. They test the solver
+and are not bounds on the kit's leakage. Each test prints its figure beside
+the lecture's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - lecture
+     - solver
+   * - 3-input NAND at 110, C with VDD − Vt on its drain (00:21)
+     - 0.501 Ioff, 2.815 nA
+     - 0.5012 Ioff, 2.8217 nA
+   * - 2-input NOR at 11, Vx (10:59)
+     - 1.166/1.266 = 0.92101 V
+     - 0.92101 V, by the closed form
+   * - 2-input NOR at 11, stack current (12:50)
+     - 10^−0.92101 = 0.120 Ioff (0.1201 and 0.1199), 1.117 nA
+     - 0.1199 Ioff, 1.1155 nA
+
+The lecture puts VDD − Vt on the drain of C, and 10^−0.3 with η/S = 1 makes Vt
+0.3 V, so the test holds that node at 0.7 V. The solver itself balances the two
+weakly-on devices above C instead, and with the same parameters it places the
+nodes at 0.8698 and 0.8586 V and gives 0.7221 Ioff.
+
+Report and datasheet
+~~~~~~~~~~~~~~~~~~~~
+
+The report ``build/reports/model_CORNER.txt`` is also printed on standard
+output. It holds the fitted devices of the corner, then per cell a row per
+state with the predicted and simulated stack current, gate current and state
+power, the two stack factors, the method of the solve and a mark for a miss,
+then the inner nodes of each state with both voltages and their difference.
+The misses of the corner follow as one list, each with its cell, corner, state
+and error, then the worst stack-current and gate-current errors, the worst
+being the largest error over its bound.
+
+A state misses when its stack current or its gate current is off by more than
+25% of ngspice's value or 1 pA, whichever is larger, or an inner node by more
+than 20 mV. An unpredicted or unconverged state is also listed as a miss with
+its reason. The list is a report and not a gate. Its items are not judged, so
+a miss neither fails the command nor withholds a cell. A model stage that
+cannot run fails the command and withholds nothing: a device sweep or gate
+sweep that does not run, a row of either that is missing or garbled, and a
+device whose fit fails each give a failing item that names the corner and the
+cause.
+
+Each corner section of the datasheet gives the stack factor from the model and
+from ngspice in two columns of its state table, and a dash where the model
+report could not give one. ``udleaksheet model`` runs the stage alone, under
+the build lock, on every cell and corner published in ``build/lib``, and
+writes the same reports and datasheets as ``run``. Because the datasheets are
+written whole, each report stage keeps what it gave them in
+``build/STAGE/CORNER/datasheet.json``, and a command that runs one report
+stage takes the other's from there, for the published cells alone. So
+``udleaksheet model`` keeps the sweep tables and ``udleaksheet sweep`` keeps
+the stack factors. A kept file that cannot be read is a miss that names it.
+
+Results
+~~~~~~~
+
+The figures below come from ``udleaksheet --jobs 2 run`` on the default
+configuration (seven cells at seven corners, with the build folder moved and
+the cache of an earlier run copied in), which published all 49 cells and
+corners. Every state was predicted and compared, and no solve needed the
+bisection. Of the 434 states, 91 had no solved node, and in 147 a stage
+started from the closed form. ``udleaksheet --jobs 2 --no-cache model`` then ran the 14 sweep
+jobs and solved every state in 4.2 s and gave the same reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 9 9 32 33
+
+   * - corner
+     - predicted
+     - missed
+     - worst stack current
+     - worst gate current
+   * - typ_1p20V_25C
+     - 62
+     - 4
+     - −14.9% of 30.00 pA (xnor2_1 ``!A&!B``)
+     - −4.8% of 60.47 pA (ebufn_2 ``A&TE_B``)
+   * - slow_1p08V_125C
+     - 62
+     - 2
+     - −18.3% of 16.36 pA (nand3_1 ``!A&!B&!C``)
+     - −1.0% of 22.52 pA (a221oi_1 ``A1&A2&!B1&!B2&C1``)
+   * - fast_1p32V_m40C
+     - 62
+     - 5
+     - −16.9% of 4.47 pA (nor2_1 ``A&B``)
+     - −1.1% of 175.60 pA (ebufn_2 ``A&TE_B``)
+   * - typ_1p50V_25C
+     - 62
+     - 16
+     - −20.9% of 3.26 pA (nand3_1 ``A&!B&!C``)
+     - −3.0% of 88.39 pA (nand3_1 ``!A&B&!C``)
+   * - slow_1p35V_125C
+     - 62
+     - 2
+     - −25.4% of 20.10 pA (nand3_1 ``!A&B&!C``), a miss
+     - −1.6% of 39.64 pA (nand3_1 ``!A&B&!C``)
+   * - fast_1p65V_m40C
+     - 62
+     - 27
+     - −20.5% of 4.77 pA (nor2_1 ``A&B``)
+     - −0.4% of 689.67 pA (ebufn_2 ``A&TE_B``)
+   * - typ_1p20V_125C
+     - 62
+     - 1
+     - −18.8% of 248.62 pA (nand3_1 ``A&!B&!C``)
+     - −1.1% of 81.22 pA (nand3_1 ``!A&B&!C``)
+
+No gate current misses. One stack current misses, at slow_1p35V_125C, and
+every other miss is an inner node. Of the 343 states with a solved node, the
+model's stack current is low in 295, within 0.05% in 44 and high in 4, because
+the fitted law gives too little current when Vds is well below VDD. At ngspice's own node voltage in
+``A1&A2&!B1&!B2&C1`` of sg13g2_a221oi_1 at typ_1p20V_25C, the law gives XP0
+12.2 pA at Vsd = 89 mV where ngspice gives 14.7 pA, and the node settles where
+the currents balance under the law, 26 mV from ngspice's. In the same way the
+law gives XN3 of sg13g2_ebufn_2 13.7 pA at Vds = 0.63 V where ngspice gives
+19.7 pA, and the floating output in ``!A&TE_B`` settles at 0.736 V against
+0.631 V at typ_1p20V_25C. Most misses at
+fast_1p65V_m40C and typ_1p50V_25C are nodes 20 to 25 mV above ngspice's where
+a weakly-on pMOS passes 0 V (``net1`` of sg13g2_nor2_1 in ``A&!B``, 0.272 V
+against 0.248 V at fast_1p65V_m40C). There the pMOS sits near Vsg = 0.27 V,
+beyond the 0.25 V of the device sweep.
+
+The state power is printed but not judged. It lacks junction leakage, which is
+small at 25 and −40 degC (at most −6.3% of the power, nand3_1 ``A&B&!C`` at
+typ_1p20V_25C) but large at 125 degC: in ``A1&A2&B1&B2&!C1`` of
+sg13g2_a221oi_1 at slow_1p08V_125C the model gives 207.0 pW against ngspice's
+663.3 pW, while its stack current is within 5.3%.
+
 Outputs
 -------
 

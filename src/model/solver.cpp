@@ -24,6 +24,8 @@ constexpr int halvings = 64;
 constexpr double largest_step = 0.1;       // V per Newton iteration
 constexpr double difference_step = 1e-7;   // V, for the Jacobian
 constexpr double merged_drop = 1e-4;       // V across an on device inside one node
+constexpr double same_volts = 1e-9;
+constexpr double same_degrees = 1e-9;
 constexpr double idle_current = 1e-21;     // A, the least scale of a row, so a node with no current stays well scaled
 
 bool held(double volts)
@@ -426,6 +428,7 @@ Solution solve_network(const Network& network, const SolverOptions& options)
                     exact = !options.drain_factor && !(options.gate_currents && gate_current_present(network));
                 }
             } catch (const Error&) {
+                // no closed form for these fits, so Newton starts from the first guess
             }
         }
         if (exact) {
@@ -536,6 +539,11 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
         else if (!found->second.ok)
             stop(Outcome::unpredicted, fmt::format("{} ({}) has no fit: {}", device.name, outcome.key.name(),
                                                    found->second.error));
+        else if (std::fabs(found->second.vdd - vdd) > same_volts ||
+                 std::fabs(found->second.temperature - temperature) > same_degrees)
+            stop(Outcome::unpredicted, fmt::format("{} ({}) is fitted at {:g} V and {:g} degC, not {:g} V and {:g} "
+                                                   "degC", device.name, outcome.key.name(), found->second.vdd,
+                                                   found->second.temperature, vdd, temperature));
         else
             fit_of[index] = &found->second;
         auto law = laws.find(outcome.key);
@@ -669,7 +677,6 @@ StatePrediction predict_state(const Subckt& cell, unsigned state, double vdd, do
         Network network;
         network.names = names;
         network.vdd = vdd;
-        network.temperature = temperature;
         for (const std::string& net : names) {
             auto found = hold.find(net);
             network.held.push_back(found == hold.end() ? unknown : found->second == '1' ? vdd : 0.0);

@@ -41,7 +41,6 @@ struct Network {
     std::vector<double> held;            // V, NaN for a node to solve
     std::vector<NetworkDevice> devices;
     double vdd = 0;
-    double temperature = 25;             // degC
 };
 
 enum class Method { none, closed_form, newton, bisection };

@@ -320,7 +320,7 @@ TEST_CASE("a solve that exhausts both counts is reported not converged and gets 
     CHECK(solution.volts.empty());
 }
 
-TEST_CASE("a device without a fit leaves its cell's states unpredicted and names it", "[model]")
+TEST_CASE("a device without a fit or gate law of the corner leaves its cell's states unpredicted and names it", "[model]")
 {
     const Subckt& cell = kit_cell("sg13g2_nor2_1");
     auto fits = fits_for(cell, kit_like_fit);
@@ -340,6 +340,17 @@ TEST_CASE("a device without a fit leaves its cell's states unpredicted and names
     StatePrediction failed = predict(cell, 3, 1.2, fits);
     CHECK(failed.outcome == Outcome::unpredicted);
     CHECK_THAT(failed.reason, ContainsSubstring("has no fit: fewer than four points"));
+
+    // a fit of another corner, and a device without its gate law
+    fits = fits_for(cell, kit_like_fit);
+    StatePrediction elsewhere = predict(cell, 3, 1.32, fits);
+    CHECK(elsewhere.outcome == Outcome::unpredicted);
+    CHECK_THAT(elsewhere.reason, ContainsSubstring("is fitted at 1.2 V and 25 degC, not 1.32 V and 25 degC"));
+    auto laws = laws_from(fits);
+    laws.erase(pmos);
+    StatePrediction lawless = predict_state(cell, 3, 1.2, 25, fits, laws);
+    CHECK(lawless.outcome == Outcome::unpredicted);
+    CHECK(lawless.reason == "XP0 (" + pmos.name() + ") has no gate law");
 }
 
 TEST_CASE("an inverter's state power is VDD times its off current and both gate currents", "[model]")
