@@ -166,11 +166,7 @@ public:
             for (unsigned index = 0; index < state_count(cell.inputs.size()); ++index) {
                 StatePrediction prediction = predict_state(cell, index, corner.vdd, corner.temperature, by_key, laws,
                                                            options_);
-                const StateResult& state = record.state(index);
-                std::map<std::string, DeviceCurrents> points;
-                for (const DeviceOperatingPoint& point : state.devices)
-                    points[point.name] = {point.ids, point.igs, point.igd, point.igb};
-                SimulatedState simulated = simulated_state(cell, prediction, state, points);
+                SimulatedState simulated = simulated_state(cell, prediction, record.state(index));
                 states.push_back(compare_state(cell.name, corner.name, prediction, simulated));
             }
         }
@@ -198,26 +194,26 @@ bool node_within(double predicted, double simulated)
     return std::fabs(predicted - simulated) <= model_node_volts;
 }
 
-SimulatedState simulated_state(const Subckt& cell, const StatePrediction& prediction, const StateResult& state,
-                               const std::map<std::string, DeviceCurrents>& devices)
+SimulatedState simulated_state(const Subckt& cell, const StatePrediction& prediction, const StateResult& state)
 {
     SimulatedState simulated;
     simulated.power = state.power;
-    auto find = [&](const std::string& name) -> const DeviceCurrents* {
-        auto found = devices.find(name);
-        if (found == devices.end()) {
+    auto find = [&](const std::string& name) -> const DeviceOperatingPoint* {
+        auto found = std::find_if(state.devices.begin(), state.devices.end(),
+                                  [&](const DeviceOperatingPoint& point) { return point.name == name; });
+        if (found == state.devices.end()) {
             if (simulated.error.empty())
                 simulated.error = "ngspice gives no operating point of " + name;
             return nullptr;
         }
-        return &found->second;
+        return &*found;
     };
 
     for (const StackTerm& term : prediction.stack_terms)
-        if (const DeviceCurrents* point = find(term.device))
+        if (const DeviceOperatingPoint* point = find(term.device))
             simulated.stack += std::fabs(point->ids);
     for (const Device& device : cell.devices)
-        if (const DeviceCurrents* point = find(device.name))
+        if (const DeviceOperatingPoint* point = find(device.name))
             simulated.gate += std::fabs(point->igs) + std::fabs(point->igd) + std::fabs(point->igb);
     for (const StagePrediction& stage : prediction.stages)
         for (const std::string& net : stage.solved) {

@@ -19,11 +19,6 @@ double current_bound(double simulated);                 // 25% of it or 1 pA, wh
 bool current_within(double predicted, double simulated);
 bool node_within(double predicted, double simulated);
 
-// ngspice's operating point of one device, A
-struct DeviceCurrents {
-    double ids = 0, igs = 0, igd = 0, igb = 0;
-};
-
 // ngspice's side of one state
 struct SimulatedState {
     bool ok = false;
@@ -36,9 +31,8 @@ struct SimulatedState {
     std::map<std::string, double> nodes; // the prediction's solved nets, V
 };
 
-// throws nothing; a missing device or net leaves ok false with the reason
-SimulatedState simulated_state(const Subckt& cell, const StatePrediction& prediction, const StateResult& state,
-                               const std::map<std::string, DeviceCurrents>& devices);
+// from the state's device operating points and nets; a missing device or net leaves ok false with the reason
+SimulatedState simulated_state(const Subckt& cell, const StatePrediction& prediction, const StateResult& state);
 
 struct StateComparison {
     std::string cell, corner;

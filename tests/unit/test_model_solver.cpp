@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <limits>
 #include <map>
@@ -563,23 +564,31 @@ TEST_CASE("ngspice's stack current is the |ids| of the off devices the predictio
     REQUIRE(prediction.stack_terms.size() == 1);
     CHECK(prediction.stack_terms[0].device == "XP0");
 
-    std::map<std::string, DeviceCurrents> points{{"XN0", {1e-13, 10e-12, 9e-12, 1e-12}},
-                                                 {"XN1", {-1e-13, 10e-12, 9e-12, 1e-12}},
-                                                 {"XP0", {12.5e-12, 0, -0.1e-12, 0}},
-                                                 {"XP1", {-12.4e-12, 0, -2e-12, 0}}};
-    SimulatedState simulated = simulated_state(cell, prediction, result.state(3), points);
+    StateResult state = result.state(3);
+    state.devices = {{"XN0", 1e-13, 10e-12, 9e-12, 1e-12},
+                     {"XN1", -1e-13, 10e-12, 9e-12, 1e-12},
+                     {"XP0", 12.5e-12, 0, -0.1e-12, 0},
+                     {"XP1", -12.4e-12, 0, -2e-12, 0}};
+    SimulatedState simulated = simulated_state(cell, prediction, state);
     REQUIRE(simulated.ok);
     CHECK_THAT(simulated.stack, WithinRel(12.5e-12, 1e-12));
     CHECK_THAT(simulated.gate, WithinRel(42.1e-12, 1e-12));
-    CHECK(simulated.nodes.at("net1") == result.state(3).nets.at("net1"));
-    CHECK(simulated.power == result.state(3).power);
+    CHECK(simulated.nodes.at("net1") == state.nets.at("net1"));
+    CHECK(simulated.power == state.power);
     REQUIRE(simulated.factored);
     CHECK_THAT(simulated.stack_factor, WithinRel(12.5e-12 / prediction.reference_ioff, 1e-12));
 
-    points.erase("XP0");
-    SimulatedState missing = simulated_state(cell, prediction, result.state(3), points);
+    state.devices.erase(state.devices.begin() + 2);
+    SimulatedState missing = simulated_state(cell, prediction, state);
     CHECK_FALSE(missing.ok);
     CHECK(missing.error == "ngspice gives no operating point of XP0");
+
+    state.devices.insert(state.devices.begin() + 2, {"XP0", 12.5e-12, 0, -0.1e-12, 0});
+    REQUIRE(simulated_state(cell, prediction, state).ok);
+    state.nets.erase("net1");
+    SimulatedState netless = simulated_state(cell, prediction, state);
+    CHECK_FALSE(netless.ok);
+    CHECK(netless.error == "the leakage run gives no voltage of net1");
 }
 
 TEST_CASE("the corner report lists every miss and fails on none, but fails when a device fit failed", "[model]")
@@ -846,6 +855,21 @@ TEST_CASE("run writes the model report and stack factors, a miss fails nothing, 
     CHECK_THAT(read_text(build / "model.out"), ContainsSubstring("cache: 2 read, 0 run"));
     CHECK(read_text(file) == report);
     CHECK(read_text(build / "datasheet/sg13g2_nor2_1.rst") == page);
+    CHECK(files_in(build / "lib") == lib);
+
+    // the sweep alone keeps the stack factors, and a garbled kept file is a miss that names it
+    Options options;
+    options.config = "tests/cases/config/model_flow.toml";
+    std::ostringstream out, err;
+    CHECK(sweep_command(options, out, err) == 0);
+    CHECK(read_text(build / "datasheet/sg13g2_nor2_1.rst") == page);
+    const std::filesystem::path kept = build / "model/typ_1p20V_25C/datasheet.json";
+    REQUIRE(std::filesystem::exists(kept));
+    std::ofstream(kept) << "{\"sweeps\": [], \"stack_factors\": [{\"cell\": 1}]}\n";
+    std::ostringstream garbled_out, garbled_err;
+    CHECK(sweep_command(options, garbled_out, garbled_err) == 1);
+    CHECK_THAT(garbled_err.str(), ContainsSubstring("MISS model at typ_1p20V_25C: " + kept.string()));
+    CHECK_THAT(read_text(build / "datasheet/sg13g2_nor2_1.rst"), !ContainsSubstring("Stack factor"));
     CHECK(files_in(build / "lib") == lib);
 
     // sweeps that did not run fail the stage and name the sweep
