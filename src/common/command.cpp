@@ -1,6 +1,16 @@
 #include "common/command.hpp"
 
+#include <cerrno>
+#include <cstring>
+
+#include <fcntl.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
 #include "common/error.hpp"
+
+extern char** environ;
 
 namespace udl {
 
@@ -46,6 +56,62 @@ std::vector<std::string> split_command(const std::string& text)
     if (in_word)
         words.push_back(word);
     return words;
+}
+
+Captured run_captured(const std::vector<std::string>& words)
+{
+    std::string command;
+    for (const std::string& word : words)
+        command += (command.empty() ? "" : " ") + word;
+    if (words.empty() || words.front().empty())
+        throw Error("cannot run '" + command + "': no program given");
+
+    // close-on-exec keeps the write end out of processes that other threads start, which would hold off EOF
+    int pipe_ends[2];
+    if (pipe2(pipe_ends, O_CLOEXEC) != 0)
+        throw Error("cannot run '" + command + "': pipe: " + std::strerror(errno));
+
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addclose(&actions, pipe_ends[0]);
+    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], STDOUT_FILENO);
+    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], STDERR_FILENO);
+    posix_spawn_file_actions_addclose(&actions, pipe_ends[1]);
+    posix_spawn_file_actions_addopen(&actions, STDIN_FILENO, "/dev/null", O_RDONLY, 0);
+
+    std::vector<std::string> copies = words;
+    std::vector<char*> arguments;
+    for (std::string& word : copies)
+        arguments.push_back(word.data());
+    arguments.push_back(nullptr);
+
+    pid_t child = 0;
+    int status = posix_spawnp(&child, arguments[0], &actions, nullptr, arguments.data(), environ);
+    posix_spawn_file_actions_destroy(&actions);
+    close(pipe_ends[1]);
+    if (status != 0) {
+        close(pipe_ends[0]);
+        throw Error("cannot run '" + command + "': " + std::strerror(status));
+    }
+
+    Captured captured;
+    char buffer[4096];
+    for (;;) {
+        ssize_t count = read(pipe_ends[0], buffer, sizeof buffer);
+        if (count > 0)
+            captured.output.append(buffer, static_cast<std::size_t>(count));
+        else if (count == 0 || errno != EINTR)
+            break;
+    }
+    close(pipe_ends[0]);
+
+    int exit_status = 0;
+    while (waitpid(child, &exit_status, 0) < 0)
+        if (errno != EINTR)
+            throw Error("cannot run '" + command + "': waitpid: " + std::strerror(errno));
+    captured.signalled = WIFSIGNALED(exit_status);
+    captured.status = captured.signalled ? WTERMSIG(exit_status) : WIFEXITED(exit_status) ? WEXITSTATUS(exit_status) : -1;
+    return captured;
 }
 
 }

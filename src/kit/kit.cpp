@@ -1,7 +1,6 @@
 #include "kit/kit.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
@@ -9,10 +8,6 @@
 #include <sstream>
 #include <vector>
 
-#include <fcntl.h>
-#include <spawn.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include "common/command.hpp"
 #include "common/error.hpp"
@@ -20,7 +15,6 @@
 #include "common/text.hpp"
 #include "config/config.hpp"
 
-extern char** environ;
 
 namespace udl {
 
@@ -173,58 +167,16 @@ std::string ngspice_version(const std::string& launcher, const std::string& ngsp
     if (ngspice.empty())
         throw Error("cannot run '" + command + "': no ngspice program given");
 
-    // close-on-exec keeps the write end out of processes that other threads start, which would hold off EOF
-    int pipe_ends[2];
-    if (pipe2(pipe_ends, O_CLOEXEC) != 0)
-        throw Error("cannot run '" + command + "': pipe: " + std::strerror(errno));
-
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addclose(&actions, pipe_ends[0]);
-    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], STDOUT_FILENO);
-    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], STDERR_FILENO);
-    posix_spawn_file_actions_addclose(&actions, pipe_ends[1]);
-    posix_spawn_file_actions_addopen(&actions, STDIN_FILENO, "/dev/null", O_RDONLY, 0);
-
-    std::vector<char*> arguments;
-    for (std::string& word : words)
-        arguments.push_back(word.data());
-    arguments.push_back(nullptr);
-
-    pid_t child = 0;
-    int status = posix_spawnp(&child, arguments[0], &actions, nullptr, arguments.data(), environ);
-    posix_spawn_file_actions_destroy(&actions);
-    close(pipe_ends[1]);
-    if (status != 0) {
-        close(pipe_ends[0]);
-        throw Error("cannot run '" + command + "': " + std::strerror(status));
-    }
-
-    std::string output;
-    char buffer[4096];
-    for (;;) {
-        ssize_t count = read(pipe_ends[0], buffer, sizeof buffer);
-        if (count > 0)
-            output.append(buffer, static_cast<std::size_t>(count));
-        else if (count == 0 || errno != EINTR)
-            break;
-    }
-    close(pipe_ends[0]);
-
-    int exit_status = 0;
-    while (waitpid(child, &exit_status, 0) < 0) {
-        if (errno != EINTR)
-            throw Error("cannot run '" + command + "': waitpid: " + std::strerror(errno));
-    }
-    if (WIFSIGNALED(exit_status))
-        throw Error("'" + command + "' was killed by signal " + std::to_string(WTERMSIG(exit_status)));
-    if (!WIFEXITED(exit_status) || WEXITSTATUS(exit_status) != 0) {
-        std::string first = trim(output.substr(0, output.find('\n')));
-        throw Error("'" + command + "' exited with status " + std::to_string(WEXITSTATUS(exit_status)) +
+    Captured run = run_captured(words);
+    if (run.signalled)
+        throw Error("'" + command + "' was killed by signal " + std::to_string(run.status));
+    if (run.status != 0) {
+        std::string first = trim(run.output.substr(0, run.output.find('\n')));
+        throw Error("'" + command + "' exited with status " + std::to_string(run.status) +
                     (first.empty() ? "" : ": " + first));
     }
 
-    std::istringstream lines(output);
+    std::istringstream lines(run.output);
     for (std::string line; std::getline(lines, line);)
         if (line.find("ngspice-") != std::string::npos)
             return trim(line);

@@ -1,24 +1,18 @@
 #include "report/sweep.hpp"
 
 #include <algorithm>
-#include <cerrno>
 #include <cmath>
-#include <cstring>
-#include <fcntl.h>
 #include <functional>
 #include <set>
-#include <spawn.h>
-#include <sys/wait.h>
 #include <tuple>
-#include <unistd.h>
 
 #include <fmt/format.h>
 
+#include "common/command.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "report/datasheet.hpp"
 
-extern char** environ;
 
 namespace udl {
 
@@ -297,58 +291,23 @@ void draw_plot(const CellSweep& sweep, const fs::path& svg, const std::string& g
         throw Error(script.string() + ": no gnuplot program given");
     std::string place = script.string() + ": gnuplot '" + gnuplot + "'";
 
-    int pipe_ends[2];
-    if (pipe2(pipe_ends, O_CLOEXEC) != 0)
-        throw Error(place + ": pipe: " + std::strerror(errno));
-
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addclose(&actions, pipe_ends[0]);
-    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], STDOUT_FILENO);
-    posix_spawn_file_actions_adddup2(&actions, pipe_ends[1], STDERR_FILENO);
-    posix_spawn_file_actions_addclose(&actions, pipe_ends[1]);
-    posix_spawn_file_actions_addopen(&actions, STDIN_FILENO, "/dev/null", O_RDONLY, 0);
-
-    std::vector<char*> arguments;
-    for (std::string& word : words)
-        arguments.push_back(word.data());
-    arguments.push_back(nullptr);
-
-    pid_t child = 0;
-    int status = posix_spawnp(&child, arguments[0], &actions, nullptr, arguments.data(), environ);
-    posix_spawn_file_actions_destroy(&actions);
-    close(pipe_ends[1]);
-    if (status != 0) {
-        close(pipe_ends[0]);
-        throw Error(place + " cannot run: " + std::strerror(status));
+    Captured run;
+    try {
+        run = run_captured(words);
+    } catch (const Error& fault) {
+        throw Error(script.string() + ": " + fault.what());
     }
-
-    std::string output;
-    char buffer[4096];
-    for (;;) {
-        ssize_t count = read(pipe_ends[0], buffer, sizeof buffer);
-        if (count > 0)
-            output.append(buffer, static_cast<std::size_t>(count));
-        else if (count == 0 || errno != EINTR)
-            break;
-    }
-    close(pipe_ends[0]);
-
-    int exit_status = 0;
-    while (waitpid(child, &exit_status, 0) < 0)
-        if (errno != EINTR)
-            throw Error(place + ": waitpid: " + std::strerror(errno));
 
     // a warning means something was left out of the plot, so it fails as an error does
-    output = trim(output);
+    std::string output = trim(run.output);
     auto fail = [&](const std::string& message) {
         fs::remove(partial, ignored);
         throw Error(place + " " + message + (output.empty() ? "" : ":\n" + output));
     };
-    if (WIFSIGNALED(exit_status))
-        fail("was killed by signal " + std::to_string(WTERMSIG(exit_status)));
-    if (!WIFEXITED(exit_status) || WEXITSTATUS(exit_status) != 0)
-        fail("exited with status " + std::to_string(WEXITSTATUS(exit_status)));
+    if (run.signalled)
+        fail("was killed by signal " + std::to_string(run.status));
+    if (run.status != 0)
+        fail("exited with status " + std::to_string(run.status));
     if (!output.empty())
         fail("printed a message");
 

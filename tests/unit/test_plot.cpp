@@ -432,7 +432,7 @@ TEST_CASE("draw plot fails without gnuplot and keeps the earlier plot", "[plot]"
 
     std::string message = error_message([&] { draw_plot(sweep, svg, "nokit-gnuplot"); });
     CHECK_THAT(message, ContainsSubstring((folder / "made_up_3.gp").string()));
-    CHECK_THAT(message, ContainsSubstring("gnuplot 'nokit-gnuplot' cannot run: No such file or directory"));
+    CHECK_THAT(message, ContainsSubstring("cannot run 'nokit-gnuplot -c ") && ContainsSubstring("No such file or directory"));
     CHECK(read_text(svg) == "earlier plot");
 
     CHECK_THAT(error_message([&] { draw_plot(sweep, svg, ""); }), ContainsSubstring("no gnuplot program given"));
