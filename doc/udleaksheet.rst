@@ -965,6 +965,88 @@ applies to a copy of the project before it runs ``make fault-check`` there.
 Only a last line of ``SIGNOFF PASS`` is signed off. Everything not built yet
 stands in ``signoff/pending``.
 
+Stack length fault
+~~~~~~~~~~~~~~~~~~
+
+The planted stack fault doubles l of one series transistor of an off stack.
+Its cell, state, device and corner are chosen by measurement, because many
+such shifts stay under the playback bound. In nor2_1's state ``A&B`` at
+typ_1p20V_25C, doubling XP0 moves the state by 6.41 pW and doubling XP1 by
+7.58 pW, both under the 12 pW bound.
+
+``udleaksheet shift`` runs the leakage deck of every cell and corner of the
+configuration as it is, and once more for every series device with that
+device's l doubled in the copied subcircuit text. The decks go through the job
+pool and the cache, so the unmodified decks are read from the cache of an
+earlier run. The rules are these:
+
+* A stack node is an inner net that joins the channels of one device type
+  only, and a series device is one whose drain or source is a stack node. A
+  stage output inside a cell (Sb of mux2_2, net1 and net3 of ebufn_2) joins
+  both types, so the inverters that drive it are not series devices.
+* A series device is measured in a state when it is off and its pull network
+  has no path of on devices from its rail to a stage output. The pull network
+  is every device of the same type that is joined to it through channel nets
+  other than the rail. An input takes its level from the state, and an inner
+  gate net from the unmodified leakage op, which must lie below 10% or above
+  90% of VDD. Otherwise the command fails and names the net.
+* The shift is ``|P_doubled - P|`` of the state power, the bound is the
+  playback bound ``max(3% of P, 10 pA × VDD)``, and the margin is the shift
+  over twice the bound.
+
+The shift is judged by its size and not its sign. A longer device often leaks
+more, through the reverse short-channel effect (nand3_1 ``!A&B&C`` at typ
+rises from 89.21 pW to 161.78 pW), while others leak less. The chosen row is
+the largest shift with a margin of at least 1.
+
+The report goes to ``build/reports/stack_shift.txt``. Its first line gives the
+command, the ngspice version, the kit digest, the number of decks and the wall
+time. It lists the largest shift of each cell and corner, then every measured
+state and device in order of falling shift, with VDD, P, P_doubled, the
+shift, the bound and the margin. inv_1 has no series device. The command exits
+with 0 when a row is chosen, 1 when a deck fails (no report is written) or no
+shift reaches twice the bound, and 2 when the configuration or the kit cannot
+be read.
+
+``doc/stack_shift.txt`` is the report of ``udleaksheet --jobs 2 shift`` on the
+default configuration, with an empty cache: 280 decks in 37.8 s on two
+workers, 1015 measured rows, 376 of them with a margin of at least 1 and 546
+under the bound itself (margin below 0.5). The
+chosen row is the following. The next largest shift, XN3 of mux2_2 in
+``A0&!A1&S`` at the same corner, is 5456.04 pW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - cell, corner, state, device
+     - P (pW)
+     - P_doubled (pW)
+     - shift (pW)
+     - bound (pW)
+     - margin
+   * - sg13g2_ebufn_2, typ_1p20V_125C, ``A&!TE_B``, XN2
+     - 7129.93
+     - 18038.00
+     - 10908.07
+     - 213.90
+     - 25.50
+
+The patch ``tests/faults/stack_length_doubled.patch`` makes the netlist reader
+double l of XN2 in ebufn_2, in its device record and in the subcircuit text.
+The playback decks include the kit netlist itself, so they play back the
+kit's length. In the patched ``make fault-check`` run, ebufn_2 is withheld at
+all seven corners and every other cell is published. Playback fails on
+``A&!TE_B`` at every corner but fast_1p65V_m40C, at fast_1p32V_m40C only on the
+VDD and VSS currents. It also fails on ``!A&!TE_B`` at every corner, a state
+in which XN2 is on, so the report does not measure it, and the capacitance
+playback of Z with its driver off fails by 16% to 20%. The run prints
+``sg13g2_ebufn_2 typ_1p20V_125C not published: playback fails on !A&!TE_B A&!TE_B``.
+The unit test "the committed stack shift report holds the fault's margin"
+recomputes the chosen margin from the committed report with the playback
+bound, and checks that no larger shift reaches twice its bound and that the
+patch names the chosen cell and device.
+
 Benchmark
 ---------
 

@@ -4,6 +4,7 @@
 #include <CLI/CLI.hpp>
 
 #include "app/flow.hpp"
+#include "app/shift.hpp"
 #include "common/error.hpp"
 
 int main(int argc, char** argv)
@@ -30,6 +31,7 @@ int main(int argc, char** argv)
     CLI::App* check = app.add_subcommand("check", "the checks again on the staged files");
     CLI::App* leakage = app.add_subcommand("leakage", "the leakage decks alone, timed, for the benchmark");
     CLI::App* sweep = app.add_subcommand("sweep", "the temperature sweep of the published cells, its report and plots");
+    CLI::App* shift = app.add_subcommand("shift", "leakage with l doubled in each off stack, for the stack fault");
     std::string which = "all";
     check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
 
@@ -52,6 +54,8 @@ int main(int argc, char** argv)
             return udl::run_command(options, std::cout, std::cerr);
         if (*sweep)
             return udl::sweep_command(options, std::cout, std::cerr);
+        if (*shift)
+            return udl::shift_command(options, std::cout, std::cerr);
         if (*leakage)
             return udl::leakage_command(options, std::cout, std::cerr);
         return udl::check_command(options, which, std::cout, std::cerr);
