@@ -96,6 +96,8 @@ Commands
      - run the temperature sweep again on the published cells, with its reports, plots and datasheets
    * - ``udleaksheet leakage``
      - run the leakage decks of every cell and corner alone and print the wall time of the pool, for the benchmark
+   * - ``udleaksheet shift``
+     - measure every off series device with its l doubled and write ``build/reports/stack_shift.txt``, which chooses the stack fault
 
 Every command takes ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
 ``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``, before or after the
@@ -943,7 +945,7 @@ Sign-off
 ``signoff run signoff/udleaksheet.toml`` judges the published library with
 OpenSTA, Yosys and its own ngspice runs. The configuration includes
 ``signoff/udleaksheet.limits.toml``, an unchanged copy of the locked file, and
-holds two planted faults, each a patch under ``tests/faults`` that the sign-off
+holds three planted faults, each a patch under ``tests/faults`` that the sign-off
 applies to a copy of the project before it runs ``make fault-check`` there.
 
 .. list-table::
@@ -961,6 +963,10 @@ applies to a copy of the project before it runs ``make fault-check`` there.
      - the writer writes ``leakage_power_unit`` as 1nW while the values stay
        in pW
      - the sta check at typ_1p20V_25C (``typ_1p20V_25C withheld by sta``)
+   * - ``stack_length_doubled``
+     - the netlist reader doubles l of XN2 in sg13g2_ebufn_2, the device
+       chosen below
+     - playback of ``A&!TE_B`` at typ_1p20V_125C (and ``!A&!TE_B``, see below)
 
 Only a last line of ``SIGNOFF PASS`` is signed off. Everything not built yet
 stands in ``signoff/pending``.
