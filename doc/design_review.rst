@@ -101,11 +101,20 @@ holds. A row whose part is not built yet names its pending row in
        sample carries its own corner's section, supply and temperature"
        (``lib/typ_1p20V_125C``, nom_temperature 125)
    * - D10
-     - Doubling l of one device of nor2_1's pMOS stack moves the state by
-       6.5 pA, under the 10 pA floor.
+     - Doubling l of one device of nor2_1's pMOS stack in A&B moves the state
+       by 6.41 pW (XP0) or 7.58 pW (XP1) at typ, under the 12 pW playback
+       bound.
      - medium
-     - The fault's cell, state and corner are chosen from the measured shift.
-     - not built yet: ``spec:fault:stack_length_doubled``
+     - ``udleaksheet shift`` measures every off series device of every state
+       of the seven cells at the seven corners with its l doubled, and the
+       fault takes the largest shift of at least twice the bound: XN2 of
+       sg13g2_ebufn_2 in A&!TE_B at typ_1p20V_125C, 7129.93 pW to 18038.00 pW
+       against a bound of 213.90 pW (margin 25.50).
+     - "the committed stack shift report holds the fault's margin"; "shift
+       command on nor2_1 and nand3_1 at typ"; "only off devices of an off pull
+       network are measured"; the run ``udleaksheet --jobs 2 shift`` (280
+       decks, 37.8 s on two workers); ``[[fault]] stack_length_doubled`` in
+       ``signoff run``
    * - D11
      - The split between supply and gate current had no second simulation.
      - medium
