@@ -71,6 +71,15 @@ Shift shift_of(const std::string& cell, const std::string& state, double power, 
 std::vector<Row> nor2_rows()
 {
     Job job = leakage_job(kit().cell("sg13g2_nor2_1"), typical, deck_settings());
+
+    // the rows were captured before the deck printed device values, which the power does not use
+    for (ExpectedRow& expected : job.expected)
+        expected.values.erase(std::remove_if(expected.values.begin(), expected.values.end(),
+                                             [](const std::string& name) {
+                                                 return name.rfind("ids_", 0) == 0 || name.rfind("igs_", 0) == 0 ||
+                                                        name.rfind("igd_", 0) == 0 || name.rfind("igb_", 0) == 0;
+                                             }),
+                              expected.values.end());
     JobResult result = parse_output(job, case_text("characterise/sg13g2_nor2_1_typ_1p20V_25C/leakage.rows"), "", 0);
     INFO(result.error);
     REQUIRE(result.ok);
