@@ -190,7 +190,9 @@ earlier state behind.
    * - template
      - one job is
    * - ``leakage.sp``
-     - one cell and corner: for each temperature and state, alter the input sources, op, print every source current and net voltage
+     - one cell and corner: for each temperature and state, alter the input sources, op, print every source current and net voltage, and ids, igs, igd and igb of every device
+   * - ``device_sweep.sp``
+     - one corner: every distinct device geometry of the configured cells swept in Vgs, Vds and Vsb, and its gate current at the on and off bias
    * - ``logic.sp``
      - one cell and corner: three ops per state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
    * - ``capacitance.sp``
@@ -222,7 +224,7 @@ default cells at typ_1p20V_25C moved by at most 0.09% and the playback's
 measurements by at most 0.12%. A unit test compares both methods on
 sg13g2_nand3_1 and on the output of sg13g2_ebufn_2 with a bound of 0.5%.
 
-Each result line is ``@row`` followed by tags (cell, corner, temp, state, pin,
+Each result line is ``@row`` followed by tags (cell, corner, temp, state, pin, device,
 side) and named values, and each block starts with an ``@begin`` line. A job
 fails when ngspice exits non-zero, when a line of stdout or stderr starts with
 ``Error``, ``doAnalyses`` or ``Warning: singular``, when an expected row is
