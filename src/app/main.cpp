@@ -4,6 +4,7 @@
 #include <CLI/CLI.hpp>
 
 #include "app/flow.hpp"
+#include "app/shift.hpp"
 #include "common/error.hpp"
 
 int main(int argc, char** argv)
@@ -31,6 +32,7 @@ int main(int argc, char** argv)
     CLI::App* leakage = app.add_subcommand("leakage", "the leakage decks alone, timed, for the benchmark");
     CLI::App* sweep = app.add_subcommand("sweep", "the temperature sweep of the published cells, its report and plots");
     CLI::App* model = app.add_subcommand("model", "fit the devices, predict every published state and list the misses");
+    CLI::App* shift = app.add_subcommand("shift", "leakage with l doubled in each off stack, for the stack fault");
     std::string which = "all";
     check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
 
@@ -55,6 +57,8 @@ int main(int argc, char** argv)
             return udl::sweep_command(options, std::cout, std::cerr);
         if (*model)
             return udl::model_command(options, std::cout, std::cerr);
+        if (*shift)
+            return udl::shift_command(options, std::cout, std::cerr);
         if (*leakage)
             return udl::leakage_command(options, std::cout, std::cerr);
         return udl::check_command(options, which, std::cout, std::cerr);
