@@ -7,7 +7,8 @@ from the reviews of the architecture, R1 and R2 from a second reading of the
 plan, R3 to R6 from building the first cells, R7 to R15 from probing the
 landed tool (at commit 9acc09b), R16 to R22 from building the other four
 cells, the three-state method and the sta check, and R23 to R27 from building
-the corners, the sweep, its plots and the benchmark. Each test of R7 to R15
+the corners, the sweep, its plots and the benchmark, and R28 to R30 from
+building the stack model. Each test of R7 to R15
 fails on 9acc09b. The last column names the test (by its Catch2 name) or the run that shows the fix
 holds. A row whose part is not built yet names its pending row in
 ``signoff/pending``.
@@ -37,8 +38,17 @@ holds. A row whose part is not built yet names its pending row in
        twice too large, because gate current dominates nor2_1's A&B.
      - high
      - The stack model is judged on stack current, gate current and inner
-       nodes separately, with a sweep from 5 mV.
-     - not built yet: ``spec:stage:stack_model``
+       nodes separately, with a sweep from 5 mV and the drain factor in the
+       fitted law. The gate current is taken from a measured law per device
+       (``gate_sweep.sp``), because scaling the on and off values with the
+       voltage put nand3_1 ``!A&B&!C`` net2 at 0.70 V against 0.22 V.
+     - "a current misses just past 25% or 1 pA, whichever is larger, on
+       either side"; "an inner node misses just past 20 mV on either side";
+       "nor2_1 A&B operating points split the supply into stack and gate
+       current"; "fit recovers a device made from known parameters"; the
+       default run, 434 states predicted at seven corners, one stack-current
+       miss (nand3_1 ``!A&B&!C`` at slow_1p35V_125C, -25.4%) and none of gate
+       current
    * - D3
      - A cell with one state dropped is charged its full cell_leakage_power by
        OpenSTA, and a failing cell stayed in build/lib.
@@ -422,3 +432,32 @@ holds. A row whose part is not built yet names its pending row in
      - "plot script refuses a state without points and powers a log axis
        cannot draw"; "draw plot fails on gnuplot's error, warning or missing
        output"
+   * - R28
+     - With Ioff left free in the least-squares fit, the nMOS of inv_1 at
+       typ_1p20V_25C came out 25% above its own sweep point, because the PSP
+       drain dependence flattens at high Vds (1.0 decade per volt below
+       0.1 V, 0.31 between 0.8 and 1.2 V).
+     - medium
+     - Ioff is the measured ids at Vgs 0, Vds VDD and Vsb 0, and S, eta and
+       k_gamma are fitted by least squares through that point. The rms
+       residual of that nMOS rises from 0.056 to 0.064 decades.
+     - "fitted Ioff of inv_1's devices matches a separate op at Vgs 0 and Vds
+       VDD within 5%"
+   * - R29
+     - The low device of an off stack also carries junction current, so
+       taking the stack current at the device that enters the low net counted
+       it twice (nor2_1 A&!B at slow_1p08V_125C: XP0 277.9 pA, XP1 463.8 pA).
+     - medium
+     - The stack current is taken at the off devices through which current
+       leaves the high side, and a cell whose on devices join both rails is
+       left unpredicted.
+     - "the stack current is taken at the off devices, and on devices across
+       the rails leave it unpredicted"
+   * - R30
+     - The model has no junction leakage, so its state power is far low at
+       125 degC (a221oi_1 ``A1&A2&B1&B2&!C1`` at slow_1p08V_125C: 207.0 pW
+       against 663.3 pW, with its stack current within 5.3%).
+     - low
+     - None yet. The state power of the model is printed and not judged,
+       because the design judges stack current, gate current and inner nodes.
+     - the default run's model reports

@@ -96,6 +96,8 @@ Commands
      - run the temperature sweep again on the published cells, with its reports, plots and datasheets
    * - ``udleaksheet leakage``
      - run the leakage decks of every cell and corner alone and print the wall time of the pool, for the benchmark
+   * - ``udleaksheet model``
+     - fit the devices, predict every state of the published cells with the stack model, and write the model reports and datasheets again
    * - ``udleaksheet shift``
      - measure every off series device with its l doubled and write ``build/reports/stack_shift.txt``, which chooses the stack fault
 
@@ -193,6 +195,8 @@ earlier state behind.
      - one cell and corner: for each temperature and state, alter the input sources, op, print every source current and net voltage, and ids, igs, igd and igb of every device
    * - ``device_sweep.sp``
      - one corner: every distinct device geometry of the configured cells swept in Vgs, Vds and Vsb, and its gate current at the on and off bias
+   * - ``gate_sweep.sp``
+     - one corner: the gate current of every device geometry from 0 to VDD, with the channel on and with only the drain edge biased
    * - ``logic.sp``
      - one cell and corner: three ops per state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
    * - ``capacitance.sp``
@@ -1427,6 +1431,12 @@ Outputs
      - the sta check's mapping library, netlists, case file and tool logs
    * - ``build/plots/CELL_CORNER.svg``, ``.gp``
      - the sweep plot of a published cell and corner, and its gnuplot script
+   * - ``build/reports/model_CORNER.txt``
+     - the fitted devices, every state's predicted and simulated stack and gate current, inner nodes, power and stack factor, and the misses
+   * - ``build/STAGE/CORNER/datasheet.json``
+     - what a report stage gives the datasheet, so that ``sweep`` or ``model`` alone keeps the other's tables
+   * - ``build/reports/stack_shift.txt``
+     - the shift of every off series device with its l doubled, from ``udleaksheet shift``
    * - ``lib/CORNER/CELL.lib``
      - committed samples, equal to the published files
 

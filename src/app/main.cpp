@@ -34,7 +34,7 @@ int main(int argc, char** argv)
     CLI::App* model = app.add_subcommand("model", "fit the devices, predict every published state and list the misses");
     CLI::App* shift = app.add_subcommand("shift", "leakage with l doubled in each off stack, for the stack fault");
     std::string which = "all";
-    check->add_option("which", which, "readback, playback, capacitance, kit or all")->capture_default_str();
+    check->add_option("which", which, "readback, playback, capacitance, kit, sta or all")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
 
