@@ -33,6 +33,23 @@
 namespace udl {
 
 namespace fs = std::filesystem;
+
+Config configured(const Options& options)
+{
+    Config config = load_config(options.config);
+    if (options.jobs) {
+        if (*options.jobs < 1)
+            throw Error("--jobs must be at least 1");
+        config.jobs = *options.jobs;
+    }
+    if (options.cache)
+        config.cache = *options.cache;
+    if (options.no_cache)
+        config.use_cache = false;
+    if (options.launcher)
+        config.launcher = *options.launcher;
+    return config;
+}
 using nlohmann::json;
 
 namespace {
@@ -55,18 +72,7 @@ Setup prepare(const Options& options)
 {
     Setup setup;
     Config& config = setup.config;
-    config = load_config(options.config);
-    if (options.jobs) {
-        if (*options.jobs < 1)
-            throw Error("--jobs must be at least 1");
-        config.jobs = *options.jobs;
-    }
-    if (options.cache)
-        config.cache = *options.cache;
-    if (options.no_cache)
-        config.use_cache = false;
-    if (options.launcher)
-        config.launcher = *options.launcher;
+    config = configured(options);
 
     setup.kit = find_kit(config);
     setup.netlist = read_netlist(setup.kit.netlist);

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "check/check.hpp"
+#include "config/config.hpp"
 #include "check/stage.hpp"
 
 namespace udl {
@@ -20,6 +21,9 @@ struct Options {
     std::string command_line = "udleaksheet run";
     bool split_states = false;             // one ngspice process per state
 };
+
+// the configuration file with the command line's options over it
+Config configured(const Options& options);
 
 // characterise, gate, publish, report
 int run_command(const Options& options, std::ostream& out, std::ostream& err);

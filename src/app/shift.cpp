@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "app/flow.hpp"
 #include "app/lock.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -48,18 +49,7 @@ int shift_command(const Options& options, std::ostream& out, std::ostream& err)
     Netlist netlist;
     std::string version, digest;
     try {
-        config = load_config(options.config);
-        if (options.jobs) {
-            if (*options.jobs < 1)
-                throw Error("--jobs must be at least 1");
-            config.jobs = *options.jobs;
-        }
-        if (options.cache)
-            config.cache = *options.cache;
-        if (options.no_cache)
-            config.use_cache = false;
-        if (options.launcher)
-            config.launcher = *options.launcher;
+        config = configured(options);
 
         kit = find_kit(config);
         netlist = read_netlist(kit.netlist);

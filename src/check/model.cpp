@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "check/report.hpp"
 #include "common/error.hpp"
 #include "kit/netlist.hpp"
 #include "logic/logic.hpp"
@@ -31,28 +32,6 @@ std::string percent(double predicted, double simulated)
     return fmt::format("{:+.1f}%", 100 * (predicted / simulated - 1));
 }
 
-// text columns, the first left and the rest right
-std::string columns(const std::vector<std::vector<std::string>>& rows, const std::string& indent)
-{
-    std::vector<std::size_t> widths;
-    for (const auto& row : rows)
-        for (std::size_t column = 0; column < row.size(); ++column) {
-            if (widths.size() <= column)
-                widths.push_back(0);
-            widths[column] = std::max(widths[column], row[column].size());
-        }
-    std::string text;
-    for (const auto& row : rows) {
-        std::string line = indent;
-        for (std::size_t column = 0; column < row.size(); ++column) {
-            std::string padding(widths[column] - row[column].size(), ' ');
-            line += (column ? "  " : "") + (column ? padding + row[column] : row[column] + padding);
-        }
-        line.erase(line.find_last_not_of(' ') + 1);
-        text += line + "\n";
-    }
-    return text;
-}
 
 std::string current_miss(const std::string& what, double predicted, double simulated)
 {
@@ -323,7 +302,7 @@ Report model_corner_report(const Corner& corner, const std::vector<DeviceFit>& f
                         fmt::format("{:.4f}", fit.k_gamma), fmt::format("{:.4f}", fit.residual),
                         picoamps(fit.gate_on), picoamps(fit.gate_off)});
     }
-    text += "fitted devices at " + corner.name + "\n" + columns(rows, "  ") + "\n";
+    text += "fitted devices at " + corner.name + "\n" + text_columns(rows, "  ") + "\n";
 
     // cells
     std::vector<std::string> misses;
@@ -416,9 +395,9 @@ Report model_corner_report(const Corner& corner, const std::vector<DeviceFit>& f
             factor.simulated = simulated.ok && simulated.factored;
             factor.spice = simulated.stack_factor;
         }
-        text += cell + "\n" + columns(table, "  ");
+        text += cell + "\n" + text_columns(table, "  ");
         if (!nodes.empty())
-            text += "  inner nodes (V), model, ngspice and the difference\n" + columns(nodes, "    ");
+            text += "  inner nodes (V), model, ngspice and the difference\n" + text_columns(nodes, "    ");
         text += "\n";
     }
 

@@ -132,4 +132,26 @@ std::vector<std::string> corner_failures(const std::vector<Item>& items)
     return lines;
 }
 
+std::string text_columns(const std::vector<std::vector<std::string>>& rows, const std::string& indent)
+{
+    std::vector<std::size_t> widths;
+    for (const auto& row : rows)
+        for (std::size_t column = 0; column < row.size(); ++column) {
+            if (widths.size() <= column)
+                widths.push_back(0);
+            widths[column] = std::max(widths[column], row[column].size());
+        }
+    std::string text;
+    for (const auto& row : rows) {
+        std::string line = indent;
+        for (std::size_t column = 0; column < row.size(); ++column) {
+            std::string padding(widths[column] - row[column].size(), ' ');
+            line += (column ? "  " : "") + (column ? padding + row[column] : row[column] + padding);
+        }
+        line.erase(line.find_last_not_of(' ') + 1);
+        text += line + "\n";
+    }
+    return text;
+}
+
 }

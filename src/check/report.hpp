@@ -17,6 +17,9 @@ std::vector<std::string> worst_errors(const std::vector<Item>& items);
 // e.g. "typ_1p20V_25C withheld by sta: 32 of 32 rows fail, worst ..."
 std::vector<std::string> corner_failures(const std::vector<Item>& items);
 
+// text columns, the first left and the rest right, each line after indent
+std::string text_columns(const std::vector<std::vector<std::string>>& rows, const std::string& indent = "");
+
 // e.g. "2.6290 fF" or "-"
 std::string figure(double value, const std::string& unit);
 

@@ -8,6 +8,7 @@
 
 #include <fmt/format.h>
 
+#include "check/report.hpp"
 #include "common/error.hpp"
 #include "liberty/writer.hpp"
 #include "logic/logic.hpp"
@@ -56,28 +57,6 @@ std::string listed(const std::vector<double>& temperatures)
     return text;
 }
 
-// text columns, the first left and the rest right
-std::string columns(const std::vector<std::vector<std::string>>& rows, const std::string& indent = "")
-{
-    std::vector<std::size_t> widths;
-    for (const auto& row : rows)
-        for (std::size_t column = 0; column < row.size(); ++column) {
-            if (widths.size() <= column)
-                widths.push_back(0);
-            widths[column] = std::max(widths[column], row[column].size());
-        }
-    std::string text;
-    for (const auto& row : rows) {
-        std::string line = indent;
-        for (std::size_t column = 0; column < row.size(); ++column) {
-            std::string padding(widths[column] - row[column].size(), ' ');
-            line += (column ? "  " : "") + (column ? padding + row[column] : row[column] + padding);
-        }
-        line.erase(line.find_last_not_of(' ') + 1);
-        text += line + "\n";
-    }
-    return text;
-}
 
 std::vector<double> temperatures_of(const CellSweep& sweep)
 {
@@ -101,7 +80,7 @@ std::string cell_table(const CellSweep& sweep)
             row.push_back(point.ok ? picowatts(point.power) : "missing");
         rows.push_back(row);
     }
-    return columns(rows, "  ");
+    return text_columns(rows, "  ");
 }
 
 class SweepStage : public Stage {
@@ -452,7 +431,7 @@ Report sweep_corner_report(const Corner& corner, const std::vector<JudgedSweep>&
         }
         report.items.insert(report.items.end(), agreement.report.items.begin(), agreement.report.items.end());
     }
-    text += columns(rows, "  ");
+    text += text_columns(rows, "  ");
     for (const std::string& line : misses)
         text += "  " + line + "\n";
     if (largest >= 0)
