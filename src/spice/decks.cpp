@@ -176,8 +176,9 @@ Job leakage_deck(const std::string& kind, const Subckt& cell, const Corner& corn
         add_net(net, "xdut." + net);
     deck.set("nets", nets);
 
+    // the sweep draws power only, so its many points leave the device values out
     list device_values;
-    for (const auto& device : cell.devices)
+    for (const auto& device : kind == "leakage" ? cell.devices : std::vector<Device>{})
         for (const char* quantity : operating_values) {
             std::string key = std::string(quantity) + "_" + device.name;
             device_values.push_back(object{{"vector", "device_" + std::to_string(device_values.size())},
