@@ -165,10 +165,12 @@ holds. A row whose part is not built yet names its pending row in
      - "edge times are dense through each edge and grow between edges";
        "small steps near the edges keep the charge within 0.5% of a 2 ps
        step"; ``make bench`` on cores 0 and 1: the default job of seven
-       cells at seven corners with the sweep took 135.6 s cold in 462
-       ngspice processes and 4.54 s warm (29.8 times faster), and the
-       leakage stage 6.24 s in 49 processes against 47.08 s in 434 (7.54
-       times faster)
+       cells at seven corners with the sweep took 135.6 s cold and 4.54 s
+       warm before the stack model, and 190.3 s cold in 476 ngspice
+       processes and 7.19 s warm (26.5 times faster) with it, over the
+       3-minute budget (``spec:budget:default_run``). The leakage stage is
+       7.01 times faster in one process per cell and corner than in one
+       per state.
    * - D15
      - A stage list that publishes only when every stage passed would let a
        report (the sweep or the model) withhold a passing cell.
