@@ -52,31 +52,8 @@ Job gate_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corner
     if (!(corner.vdd > 0))
         throw Error(corner.name + ": the gate sweep needs a positive VDD");
 
-    data deck;
-    deck.set("corner", corner.name);
-    deck.set("section", corner.section);
-    deck.set("itl1", std::to_string(settings.limits.itl1));
-    deck.set("itl2", std::to_string(settings.limits.itl2));
-    deck.set("itl4", std::to_string(settings.limits.itl4));
-    deck.set("temp", spice_number(corner.temperature));
-
-    list placed;
-    std::string saved;
-    for (std::size_t k = 0; k < devices.size(); ++k) {
-        const SweptDevice& device = devices[k];
-        if (device.key.type != 'n' && device.key.type != 'p')
-            throw Error(corner.name + ": device " + device.origin + " is neither nMOS nor pMOS");
-        const std::string index = std::to_string(k);
-        placed.push_back(object{{"index", index},
-                                {"side", std::string(1, device.key.type)},
-                                {"model", device.model},
-                                {"parameters", device.parameters},
-                                {"label", device.key.name()},
-                                {"origin", device.origin}});
-        saved += " vg" + index + "#branch";
-    }
-    deck.set("devices", placed);
-    deck.set("saved", saved);
+    data deck = swept_device_deck(devices, corner, settings,
+                                  [](const std::string& index, const SweptDevice&) { return " vg" + index + "#branch"; });
 
     Job job;
     job.kind = "gate_sweep";

@@ -484,12 +484,9 @@ std::string device_tag(const DeviceKey& key)
            "u_ng" + std::to_string(key.ng);
 }
 
-Job device_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corner, const DeckSettings& settings)
+data swept_device_deck(const std::vector<SweptDevice>& devices, const Corner& corner, const DeckSettings& settings,
+                       const std::function<std::string(const std::string& index, const SweptDevice& device)>& saved)
 {
-    if (devices.empty())
-        throw Error(corner.name + ": the device sweep has no devices");
-    const DeviceGrid grid = device_grid(corner.vdd);
-
     data deck;
     deck.set("corner", corner.name);
     deck.set("section", corner.section);
@@ -497,12 +494,9 @@ Job device_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corn
     deck.set("itl2", std::to_string(settings.limits.itl2));
     deck.set("itl4", std::to_string(settings.limits.itl4));
     deck.set("temp", spice_number(corner.temperature));
-    deck.set("vgs_start", spice_number(grid.vgs.front()));
-    deck.set("vgs_stop", spice_number(grid.vgs.back()));
-    deck.set("vgs_step", spice_number(grid.vgs_step));
 
     list placed;
-    std::string saved;
+    std::string vectors;
     for (std::size_t k = 0; k < devices.size(); ++k) {
         const SweptDevice& device = devices[k];
         if (device.key.type != 'n' && device.key.type != 'p')
@@ -514,11 +508,25 @@ Job device_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corn
                                 {"parameters", device.parameters},
                                 {"label", device.key.name()},
                                 {"origin", device.origin}});
-        saved += " vd" + index + "#branch vg" + index + "#branch @" + psp_instance("x" + index, device.model) +
-                 "[ids]";
+        vectors += saved(index, device);
     }
     deck.set("devices", placed);
-    deck.set("saved", saved);
+    deck.set("saved", vectors);
+    return deck;
+}
+
+Job device_sweep_job(const std::vector<SweptDevice>& devices, const Corner& corner, const DeckSettings& settings)
+{
+    if (devices.empty())
+        throw Error(corner.name + ": the device sweep has no devices");
+    const DeviceGrid grid = device_grid(corner.vdd);
+
+    data deck = swept_device_deck(devices, corner, settings, [](const std::string& index, const SweptDevice& device) {
+        return " vd" + index + "#branch vg" + index + "#branch @" + psp_instance("x" + index, device.model) + "[ids]";
+    });
+    deck.set("vgs_start", spice_number(grid.vgs.front()));
+    deck.set("vgs_stop", spice_number(grid.vgs.back()));
+    deck.set("vgs_step", spice_number(grid.vgs_step));
 
     Job job;
     job.kind = "device_sweep";

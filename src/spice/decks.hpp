@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -9,6 +10,7 @@
 #include "kit/netlist.hpp"
 #include "model/model.hpp"
 #include "spice/job.hpp"
+#include "spice/render.hpp"
 
 namespace udl {
 
@@ -41,6 +43,13 @@ struct SweptDevice {
     std::string parameters;     // as in the cell, e.g. "w=740.00n l=130.00n ng=1 ad=2.516e-13 ..."
     std::string origin;         // e.g. "sg13g2_inv_1 XN0"
 };
+
+// corner, limits and every device placed once, for the device and gate sweeps; saved gives the vectors kept
+// of device index k
+kainjow::mustache::data swept_device_deck(const std::vector<SweptDevice>& devices, const Corner& corner,
+                                          const DeckSettings& settings,
+                                          const std::function<std::string(const std::string& index,
+                                                                          const SweptDevice& device)>& saved);
 
 // biases of the device sweep in the device's own sense (vsg, vsd and vbs for pMOS), V
 struct DeviceGrid {
