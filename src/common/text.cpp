@@ -1,6 +1,8 @@
 #include "common/text.hpp"
 
 #include <array>
+#include <charconv>
+#include <cmath>
 #include <fstream>
 
 #include "common/error.hpp"
@@ -66,6 +68,17 @@ std::vector<std::string> text_lines(const std::string& text)
         start = end + 1;
     }
     return lines;
+}
+
+std::string spice_number(double value)
+{
+    if (!std::isfinite(value))
+        throw Error("deck value is not a finite number");
+    char buffer[64];
+    auto [end, status] = std::to_chars(buffer, buffer + sizeof buffer, value, std::chars_format::general, 6);
+    if (status != std::errc())
+        throw Error("deck value cannot be printed");
+    return std::string(buffer, end);
 }
 
 }

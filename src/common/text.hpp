@@ -16,6 +16,9 @@ void write_text(const std::filesystem::path& file, const std::string& text);
 // strip blanks, tabs, line ends
 std::string trim(std::string_view text);
 
+// locale-free %.6g, for decks and device names
+std::string spice_number(double value);
+
 // line 1 first, a carriage return before the line feed dropped
 std::vector<std::string> text_lines(const std::string& text);
 

@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -311,6 +312,42 @@ Netlist parse_netlist(const std::string& text, const std::filesystem::path& file
     if (netlist.cells.empty())
         throw Error(file.string() + ": no subcircuit found");
     return netlist;
+}
+
+namespace {
+
+// picometres, so widths written as 740.00n and 0.74u are one key
+std::tuple<char, long long, long long, int> ordered(const DeviceKey& key)
+{
+    return {key.type, std::llround(key.w * 1e12), std::llround(key.l * 1e12), key.ng};
+}
+
+}
+
+std::string DeviceKey::name() const
+{
+    return std::string(1, type) + " w=" + spice_number(w * 1e6) + "u l=" + spice_number(l * 1e6) +
+           "u ng=" + std::to_string(ng);
+}
+
+bool DeviceKey::operator<(const DeviceKey& other) const
+{
+    return ordered(*this) < ordered(other);
+}
+
+bool DeviceKey::operator==(const DeviceKey& other) const
+{
+    return ordered(*this) == ordered(other);
+}
+
+DeviceKey device_key(const Device& device)
+{
+    DeviceKey key;
+    key.type = device.type;
+    key.w = device.w;
+    key.l = device.l;
+    key.ng = device.ng;
+    return key;
 }
 
 }

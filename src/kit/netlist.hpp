@@ -18,6 +18,19 @@ struct Device {
     int line = 0;
 };
 
+// one distinct device geometry of the characterised cells
+struct DeviceKey {
+    char type = 'n';             // 'n' or 'p'
+    double w = 0, l = 0;         // m
+    int ng = 1;
+
+    std::string name() const;    // e.g. "n w=0.64u l=0.13u ng=1"
+    bool operator<(const DeviceKey& other) const;
+    bool operator==(const DeviceKey& other) const;
+};
+
+DeviceKey device_key(const Device& device);
+
 struct Subckt {
     std::string name;
     std::vector<std::string> ports;     // netlist order

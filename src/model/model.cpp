@@ -1,10 +1,8 @@
 #include "model/model.hpp"
 
 #include <cmath>
-#include <tuple>
 
 #include "common/error.hpp"
-#include "spice/render.hpp"
 
 namespace udl {
 
@@ -13,28 +11,6 @@ namespace {
 constexpr double boltzmann_over_charge = 8.617333262e-5;   // V/K
 constexpr double zero_celsius = 273.15;                    // K
 
-// picometres, so widths written as 740.00n and 0.74u are one key
-std::tuple<char, long long, long long, int> ordered(const DeviceKey& key)
-{
-    return {key.type, std::llround(key.w * 1e12), std::llround(key.l * 1e12), key.ng};
-}
-
-}
-
-std::string DeviceKey::name() const
-{
-    return std::string(1, type) + " w=" + spice_number(w * 1e6) + "u l=" + spice_number(l * 1e6) +
-           "u ng=" + std::to_string(ng);
-}
-
-bool DeviceKey::operator<(const DeviceKey& other) const
-{
-    return ordered(*this) < ordered(other);
-}
-
-bool DeviceKey::operator==(const DeviceKey& other) const
-{
-    return ordered(*this) == ordered(other);
 }
 
 double thermal_voltage(double temperature)

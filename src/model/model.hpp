@@ -3,18 +3,9 @@
 #include <string>
 #include <vector>
 
+#include "kit/netlist.hpp"
+
 namespace udl {
-
-// one distinct device geometry of the characterised cells
-struct DeviceKey {
-    char type = 'n';             // 'n' or 'p'
-    double w = 0, l = 0;         // m
-    int ng = 1;
-
-    std::string name() const;    // e.g. "n w=0.64u l=0.13u ng=1"
-    bool operator<(const DeviceKey& other) const;
-    bool operator==(const DeviceKey& other) const;
-};
 
 // I = ioff * 10^((vgs + eta * (vds - vdd) - k_gamma * vsb) / swing) * (1 - exp(-vds / vt)),
 // with vsg, vsd and vbs in place of vgs, vds and vsb for pMOS

@@ -448,16 +448,6 @@ DeviceGrid device_grid(double vdd)
     return grid;
 }
 
-DeviceKey device_key(const Device& device)
-{
-    DeviceKey key;
-    key.type = device.type;
-    key.w = device.w;
-    key.l = device.l;
-    key.ng = device.ng;
-    return key;
-}
-
 std::vector<SweptDevice> swept_devices(const Netlist& netlist, const std::vector<std::string>& cells)
 {
     std::vector<SweptDevice> devices;

@@ -8,7 +8,6 @@
 
 #include "config/config.hpp"
 #include "kit/netlist.hpp"
-#include "model/model.hpp"
 #include "spice/job.hpp"
 #include "spice/render.hpp"
 
@@ -60,7 +59,6 @@ struct DeviceGrid {
 };
 
 DeviceGrid device_grid(double vdd);
-DeviceKey device_key(const Device& device);
 
 // distinct geometries of the named cells, in their first appearance order
 std::vector<SweptDevice> swept_devices(const Netlist& netlist, const std::vector<std::string>& cells);

@@ -21,15 +21,4 @@ std::string render_template(const std::filesystem::path& file, const kainjow::mu
     return result;
 }
 
-std::string spice_number(double value)
-{
-    if (!std::isfinite(value))
-        throw Error("deck value is not a finite number");
-    char buffer[64];
-    auto [end, status] = std::to_chars(buffer, buffer + sizeof buffer, value, std::chars_format::general, 6);
-    if (status != std::errc())
-        throw Error("deck value cannot be printed");
-    return std::string(buffer, end);
-}
-
 }
