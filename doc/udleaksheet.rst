@@ -43,12 +43,16 @@ A run goes through the stages below. Each stage has its own folder under
      - read-back, playback, capacitance playback, kit, sta
    * - publishing
      - ``src/app``
-     - ``build/lib``, ``build/datasheet``
+     - ``build/lib``
+   * - reports
+     - ``src/check``, ``src/model``, ``src/report``
+     - temperature sweep and plots, stack model, ``build/datasheet``
 
 Cell logic (state indices, input levels, when strings, side states and the
-minimised sum of products) is a module of its own in ``src/logic``, and SHA-256
-and the splitting of a launcher command sit in ``src/common``, so no stage
-includes a later one.
+minimised sum of products) is a module of its own in ``src/logic``, the device
+key and the fitted law that the decks and the stack model share are in
+``src/model/model.hpp``, and SHA-256 and the splitting of a launcher command sit
+in ``src/common``, so no stage includes a later one.
 
 Every stage after characterisation has the same shape. It turns the staged
 cells of one corner into jobs for the pool and judges the finished jobs into a
@@ -67,8 +71,8 @@ report, and the lists of both are in ``src/check/stages.cpp``.
      - read-back, playback, capacitance playback, kit, sta
      - ``build/stage``, before anything is published; a failing item withholds its cell, and an item without a cell withholds its whole corner
    * - report
-     - sweep (the stack model to follow)
-     - the published cells, after publishing and before the datasheets are written; a miss is printed, withholds nothing and never changes ``build/lib``, and a miss or a report that cannot run makes the command exit with 1
+     - sweep, model
+     - the published cells, after publishing and before the datasheets are written; a miss withholds nothing and never changes ``build/lib``, a sweep miss is printed and makes the command exit with 1, a model miss is only listed in its report, and a report that cannot run makes the command exit with 1
 
 Every file is written to ``build/stage`` first. A cell and corner is copied to
 ``build/lib`` only when every one of its states ran and every gate passed on
@@ -102,11 +106,11 @@ Commands
      - measure every off series device with its l doubled and write ``build/reports/stack_shift.txt``, which chooses the stack fault
 
 Every command takes ``--config FILE`` (default ``udleaksheet.toml``), ``--jobs N``,
-``--cache DIR``, ``--no-cache`` and ``--launcher "PREFIX"``, before or after the
-command. ``run`` and ``leakage`` also take ``--split-states``, which runs each
-leakage, logic and playback state in an ngspice process of its own and is used
-only by the benchmark. ``leakage`` writes no result, only the run folders and
-the cache, and prints
+``--cache DIR``, ``--no-cache``, ``--launcher "PREFIX"`` and ``--split-states``,
+before or after the command. ``--split-states`` runs each leakage, logic and
+playback state in an ngspice process of its own, which changes ``run``,
+``check`` and ``leakage`` alone, and is used only by the benchmark.
+``leakage`` writes no result, only the run folders and the cache, and prints
 ``leakage stage: 49 cells and corners, 49 jobs, 49 ngspice processes, 2 workers, wall 6.498 s``.
 The wall time covers the job pool alone, not the reading of the kit. When a
 leakage job fails, the command names it, prints no wall time and exits with 1.
@@ -174,9 +178,9 @@ Decks and runs
 
 Each deck is written from a Mustache template in ``templates/``. It has a title
 line, sets ``.option gmin=1e-15`` and the iteration limits, loads the model
-section with ``.lib cornerMOSlv.lib``, and holds a copy of the cell's subcircuit
-from ``sg13g2_stdcell.spice``, so that the deck text alone determines the
-circuit. The playback decks include the kit netlist instead, as
+section with ``.lib cornerMOSlv.lib``, and a deck of a cell holds a copy of its
+subcircuit from ``sg13g2_stdcell.spice``, so that the deck text alone determines
+the circuit. The playback decks include the kit netlist instead, as
 ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice``.
 ngspice expands an environment variable at the start of an ``.include`` path,
 so the deck finds the file while its text holds no absolute path. The first
@@ -194,17 +198,17 @@ earlier state behind.
    * - ``leakage.sp``
      - one cell and corner: for each temperature and state, alter the input sources, op, print every source current and net voltage, and ids, igs, igd and igb of every device
    * - ``device_sweep.sp``
-     - one corner: every distinct device geometry of the configured cells swept in Vgs, Vds and Vsb, and its gate current at the on and off bias
+     - one corner: every distinct device geometry of the published cells swept in Vgs, Vds and Vsb, and its gate current at the on and off bias
    * - ``gate_sweep.sp``
      - one corner: the gate current of every device geometry from 0 to VDD, with the channel on and with only the drain edge biased
    * - ``logic.sp``
-     - one cell and corner: three ops per state, the output unloaded and pulled through 1 MOhm to VDD and to VSS
+     - one cell and corner: three ops per state, the output unloaded and pulled to VDD and to VSS
    * - ``capacitance.sp``
      - one cell, corner and pin: one copy of the cell per side state of an input, or per Z state of a three-state output, with the pin ramped in 100 ps at 0.5 ns and back at 2.5 ns
    * - ``playback.sp``
-     - one staged Liberty: a 5 ms Gear transient per state
+     - one staged Liberty: a Gear transient per state
    * - ``playback_capacitance.sp``
-     - one staged Liberty and pin: a 10 ps step through 10 kOhm per side state of an input, or per state where a three-state output's written three_state holds
+     - one staged Liberty and pin: a 10 ps step through a resistor per side state of an input, or per state where a three-state output's written three_state holds
 
 The capacitance jobs are split by pin, so that the workers share the copies of
 a wide cell (sg13g2_a221oi_1 has 16 per pin). For a three-state output the
@@ -218,7 +222,7 @@ of the leakage jobs. A driven output never gets a capacitance job.
 ngspice's tran has a single maximum step, and a 2 ps step over the whole
 4.5 ns costs about 2300 time points per copy. Both capacitance decks therefore
 hold a source ``vedges`` at 0 V whose pwl corners serve as breakpoints: one
-every 5 ps through the 100 ps ramp (2 ps through the playback's 10 ps edge),
+every 5 ps through the ramp (2 ps through the playback's edge),
 then gaps that grow by a factor of 1.5 up to the 100 ps maximum step. ngspice
 lands on every breakpoint and cuts its step after each one, so the steps are
 small near each edge and grow between edges, and a copy takes about 320 time
@@ -284,7 +288,7 @@ of ngspice's branch current.
      - sum over every source of its voltage times its delivered current
      - pW
    * - output value
-     - below 10% of VDD is 0, above 90% is 1, following a 1 MOhm pull to either rail is Z, anything else fails the cell
+     - below 10% of VDD is 0, above 90% is 1, following a pull to either rail is Z (see Three-state outputs), anything else fails the cell
      -
    * - function
      - minimised sum of products of the states whose output is 1, with the Z states as don't-cares
@@ -332,8 +336,8 @@ Three-state outputs
 The logic deck runs three ops in each state, with the output unloaded and
 pulled to VDD and to VSS through 1 MOhm. The pull is a behavioural conductance
 that is switched off for the unloaded op, so that op draws no current from the
-output. Each voltage is read as a level (0 below 10% of VDD, 1 above 90%), and
-the three levels decide the output value.
+output. Each voltage is read as a level with the thresholds of the output value
+under Figures, and the three levels decide the output value.
 
 .. list-table::
    :header-rows: 1
@@ -375,18 +379,18 @@ where three_state holds.
 In a Z state the output carries no source and settles where the leakage
 currents of the cell balance. The datasheet gives that op voltage of the
 leakage run, with 4 decimals, in a table after the state table of every corner
-that has a Z state. At typ_1p20V_25C the Z output of sg13g2_ebufn_2 sits at
-0.6313 V in ``!A&TE_B`` and at 1.0816 V in ``A&TE_B``.
+that has a Z state. Results at typ_1p20V_25C gives the Z voltages of
+sg13g2_ebufn_2.
 
 Every op must converge by ngspice's own criteria. ngspice raises an itl1 or
-itl2 below 100 to 100 without a word, so the configuration refuses
-``limits.itl1`` and ``limits.itl2`` below 100. When the Newton iteration fails, ngspice 45 tries dynamic gmin
-stepping, true gmin stepping and source stepping, each of which ends with a
-Newton solve of the circuit itself, and at last a transient op. The transient op
-stops after a fixed 10 µs rather than at a DC solution. In ``!A&TE_B`` of
-sg13g2_ebufn_2, with the other methods skipped, it left Z at 0.7325 V instead of
-0.6313 V and the supply current at 61.9 nA instead of 90.1 pA, and ngspice
-exited with status 0. The leakage and logic decks therefore switch the
+itl2 below 100 to 100 without a word, so the configuration refuses such values
+of ``limits.itl1`` and ``limits.itl2``. When the Newton iteration fails,
+ngspice 45 tries dynamic gmin stepping, true gmin stepping and source stepping,
+each of which ends with a Newton solve of the circuit itself, and at last a
+transient op. The transient op stops after a fixed 10 µs rather than at a DC
+solution. In ``!A&TE_B`` of sg13g2_ebufn_2, with the other methods skipped, it
+left Z at 0.7325 V instead of 0.6313 V and the supply current at 61.9 nA
+instead of 90.1 pA, and ngspice exited with status 0. The leakage and logic decks therefore switch the
 transient op off with ``optran 1 1 1 0 1u 0`` and keep the other methods. An op
 that still fails leaves no plot behind, so the ``let`` and ``echo`` after it
 print empty values, and the row of that state fails the parse with the cell,
@@ -441,7 +445,7 @@ The device sweep
 ~~~~~~~~~~~~~~~~
 
 ``device_sweep.sp`` places every distinct device geometry (type, w, l and ng)
-of the configured cells in one deck per corner, at the corner's model section
+of the corner's published cells in one deck per corner, at its model section
 and temperature. The seven default cells have eight geometries. Each device is
 placed through the kit's wrapper with the parameter text of its first instance
 in the cells, including ``ad``, ``as``, ``pd`` and ``ps``, and a geometry with
@@ -480,7 +484,7 @@ step at the default abstol of 1 pA left the drain source of the inv_1 nMOS at
 The fit uses ids and not the drain source current, because the drain terminal
 also carries the gate-drain current, which the model counts apart. At Vgs = 0,
 Vds = VDD and typ_1p20V_25C the drain source of the 0.74 um nMOS delivers
-16.23 pA while ids is 15.42 pA.
+16.23 pA, while its ids is the Ioff in the table below.
 
 The fit
 ~~~~~~~
@@ -688,8 +692,8 @@ The checks run on ``build/stage`` before anything is published.
 
 ``build/reports/checks.txt`` lists every item with its written and measured
 value, their relative error, the bound and the verdict, and ends with the worst
-playback and capacitance errors as a share of their bounds. A kit row of a state
-gives its error alone, because the gate is the corner's median, which has a row
+playback, capacitance and sta errors as a share of their bounds. A kit row of a
+state gives its error alone, because the gate is the corner's median, which has a row
 of its own (cell ``*``) with its bound and verdict. Read-back rows have the
 bound ``exact``. ``build/reports/kit_CORNER.txt`` holds the kit histogram, in
 bins of 10%.
@@ -766,7 +770,7 @@ OpenSTA 3.1 links an instance to the first library that defines its cell, but
 takes the state leakage from the last library read that has the cell. A user
 who mixes the project's cells with the kit's library must read the kit's file
 first and the project's files after it. In the opposite order, OpenSTA links
-the project's cells but reports the kit's state leakage. Run that way by hand
+the project's cells but reports the kit's state leakage. Run in that order
 on the seven cells at typ_1p20V_25C, all 16 reports were 4.4% to 6.4% above
 the expected sum, outside the bound. A corner with ``no_kit_reference`` has only the own run, and
 its report says so.
@@ -818,9 +822,9 @@ failures.
 ``udleaksheet run`` on the seven cells of the default configuration at
 typ_1p20V_25C (the run of the results below) mapped the design onto 15
 instances (4 inv_1, 3 nor2_1, 1 nand3_1, 1 a221oi_1, 2 mux2_2, 4 xnor2_1) and
-generated 14. The expected sums were 1874.95 to 2317.85 pW, and the worst
-error was 0.0002 pW (+0.00001%, cells v7) in both orders, a relative error of
-about 1e-7, the order of single-precision rounding.
+generated 14. The expected sums were 1874.95 to 2317.85 pW. The worst error,
+given under Corners, was in cells v7 in both orders and about 1e-7 of the sum,
+the order of single-precision rounding.
 
 Results at typ_1p20V_25C
 ------------------------
@@ -828,7 +832,9 @@ Results at typ_1p20V_25C
 The figures below come from ``udleaksheet --no-cache run`` on the seven cells
 (62 states) at typ_1p20V_25C alone, before the other corners joined the
 default configuration, held to two cores by taskset, which took 27 s. The run
-at seven corners gave the same figures at this corner (see Corners). They are printed by that run and written to ``build/reports``.
+at seven corners gave the same figures at this corner, and the table under
+Corners gives its kit median and the worst error of each gate. They are printed
+by that run and written to ``build/reports``.
 
 .. list-table::
    :header-rows: 1
@@ -836,16 +842,14 @@ at seven corners gave the same figures at this corner (see Corners). They are pr
 
    * - figure
      - value
-   * - kit median
-     - 4.0% over 62 states, 61 between -20% and 0% (worst -18.5%, sg13g2_a221oi_1
+   * - kit errors
+     - 61 of the 62 states between -20% and 0% (worst -18.5%, sg13g2_a221oi_1
        ``!A1&!A2&B1&!B2&!C1`` and ``A1&!A2&!B1&!B2&!C1``) and one at +10.2%
        (sg13g2_a221oi_1 ``!A1&A2&!B1&B2&!C1``)
    * - playback worst error
-     - 0.0010 pA, 0.001% (sg13g2_a221oi_1 ``!A1&!A2&!B1&!B2&C1``, VDD)
+     - 0.001% (sg13g2_a221oi_1 ``!A1&!A2&!B1&!B2&C1``, VDD)
    * - capacitance worst error
-     - 0.0155 fF, 0.25% (sg13g2_ebufn_2 pin TE_B, rise)
-   * - sta worst error
-     - 0.0002 pW, 0.00001% (cells v7), in both orders
+     - 0.0155 fF (sg13g2_ebufn_2 pin TE_B, rise)
    * - Z of sg13g2_ebufn_2
      - 0.6313 V in ``!A&TE_B`` (129.2347 pW, -6.6% against the kit) and 1.0816 V
        in ``A&TE_B`` (178.8331 pW, -4.3%)
@@ -980,9 +984,9 @@ Temperature sweep
 The sweep is a report stage. It runs after publishing, on the published cells
 only, and writes nothing in ``build/lib``. For each published cell and corner
 it runs one ``leakage_sweep`` job, which is ``leakage.sp`` at the corner's model
-section and supply with the temperature loop filled in: ``option temp`` is set
-for -55, -40, 0, 25, 55, 85, 105, 125 and 150 degC in turn, and every state is
-solved at each. The corner's own temperature is added when it is not one of
+section and supply without the device values and with the temperature loop
+filled in: ``option temp`` is set for -55, -40, 0, 25, 55, 85, 105, 125 and
+150 degC in turn, and every state is solved at each. The corner's own temperature is added when it is not one of
 the nine. The whole sweep of a cell and corner is therefore one ngspice process
 with one model load. It is a job of its own beside the leakage job at the
 corner's temperature, so that a point that fails in the sweep never changes the
@@ -1001,7 +1005,7 @@ error. A failed job is not cached, and it runs again at the next command.
 A missing point is drawn as a break in its curve, printed on standard error as
 a ``MISS`` line that names the cell, corner, state, temperature and error,
 listed in the sweep report, and shown as missing in the datasheet. Any miss of
-a report makes the command exit with 1, but withholds nothing.
+the sweep makes the command exit with 1, but withholds nothing.
 
 Note that an op that follows a failed one in the same process starts from what
 the failed op left behind. In the unit test that forces one op of
@@ -1032,9 +1036,8 @@ of every state, which must equal it at the Liberty's four decimals of pW, the
 rule of the read-back check. A state beyond that bound is a listed miss, and a
 state whose point is missing is listed as not compared. The report prints the
 largest difference to the Liberty and the largest difference to the unrounded
-power of the characterisation record. In the run below the record's power and
-the sweep point were equal in all 62 states at every corner, so the difference
-to the Liberty is only its rounding, at most 0.00005 pW.
+power of the characterisation record. In the run below the sweep points equal
+the record's power, so the difference to the Liberty is its rounding alone.
 
 A second route for the temperature is tested at one point. A deck of
 sg13g2_nand3_1 at mos_ss and 1.08 V that sets ``.temp 85`` in the netlist, with
@@ -1132,7 +1135,7 @@ draws the same plot again on its own.
    * - dashed line
      - the temperature the worst and least state were ranked at
    * - filled circle
-     - a point within the model range of -40 to 125 °C
+     - a point within the model range
    * - open circle
      - a point outside the model range, which is model extrapolation
    * - shaded band
@@ -1200,7 +1203,7 @@ The output of sg13g2_ebufn_2 with TE_B high is solved as an inner node. Its
 level is set by the balance of the leakage currents of both off networks, as
 in the leakage deck, which leaves the output unloaded. The
 datasheet gives ngspice's voltage for it, and the model report compares the
-solved voltage with it under the 20 mV bound of every inner node.
+solved voltage with it under the bound of every inner node.
 
 Currents and the solver
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1477,9 +1480,10 @@ Stack length fault
 
 The planted stack fault doubles l of one series transistor of an off stack.
 Its cell, state, device and corner are chosen by measurement, because many
-such shifts stay under the playback bound. In nor2_1's state ``A&B`` at
-typ_1p20V_25C, doubling XP0 moves the state by 6.41 pW and doubling XP1 by
-7.58 pW, both under the 12 pW bound.
+such shifts stay under the playback bound. In the report below
+(``doc/stack_shift.txt``), doubling XP0 in nor2_1's state ``A&B`` at
+typ_1p20V_25C moves the state by 6.41 pW and doubling XP1 by 7.58 pW, both
+under the 12 pW bound.
 
 ``udleaksheet shift`` runs the leakage deck of every cell and corner of the
 configuration as it is, and once more for every series device with that
@@ -1498,7 +1502,7 @@ earlier run. The rules are these:
   gate net from the unmodified leakage op, which must lie below 10% or above
   90% of VDD. Otherwise the command fails and names the net.
 * The shift is ``|P_doubled - P|`` of the state power, the bound is the
-  playback bound ``max(3% of P, 10 pA × VDD)``, and the margin is the shift
+  playback bound of P (see Checks), and the margin is the shift
   over twice the bound.
 
 The shift is judged by its size and not its sign. A longer device often leaks
