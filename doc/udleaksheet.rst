@@ -49,10 +49,10 @@ A run goes through the stages below. Each stage has its own folder under
      - temperature sweep and plots, stack model, ``build/datasheet``
 
 Cell logic (state indices, input levels, when strings, side states and the
-minimised sum of products) is a module of its own in ``src/logic``, the device
-key and the fitted law that the decks and the stack model share are in
-``src/model/model.hpp``, and SHA-256 and the splitting of a launcher command sit
-in ``src/common``, so no stage includes a later one.
+minimised sum of products) is a module of its own in ``src/logic``, a device
+geometry (type, w, l and ng) is a key of the netlist module in ``src/kit``, and
+SHA-256, number printing and the splitting of a launcher command sit in
+``src/common``, so no stage includes a later one.
 
 Every stage after characterisation has the same shape. It turns the staged
 cells of one corner into jobs for the pool and judges the finished jobs into a
