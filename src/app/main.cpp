@@ -36,7 +36,17 @@ int main(int argc, char** argv)
     std::string which = "all";
     check->add_option("which", which, "readback, playback, capacitance, kit, sta or all")->capture_default_str();
 
-    CLI11_PARSE(app, argc, argv);
+    // option errors are configuration errors, so they exit 2 rather than with CLI11's own codes
+    try {
+        app.parse(argc, argv);
+    } catch (const CLI::CallForHelp& help) {
+        return app.exit(help);
+    } catch (const CLI::CallForAllHelp& help) {
+        return app.exit(help);
+    } catch (const CLI::ParseError& fault) {
+        std::cerr << "udleaksheet: " << fault.what() << "\n";
+        return 2;
+    }
 
     options.config = config;
     if (app.count("--jobs"))

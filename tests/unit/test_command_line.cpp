@@ -75,8 +75,28 @@ TEST_CASE("an unknown option or a missing value is refused on either side of the
                                          unknown_cell + " run --jobs many", "run " + unknown_cell + " extra"}) {
         INFO(arguments);
         Outcome outcome = tool(arguments);
-        CHECK(outcome.status != 0);
-        CHECK(outcome.status != 2);
+        CHECK(outcome.status == 2);
+        CHECK_THAT(outcome.output, ContainsSubstring("udleaksheet: "));
         CHECK_THAT(outcome.output, !ContainsSubstring("unknown_cell.toml:2"));
     }
+}
+
+TEST_CASE("option errors exit 2 with the parser's message, as configuration errors do", "[command]")
+{
+    Outcome letters = tool("--jobs abc run " + unknown_cell);
+    CHECK(letters.status == 2);
+    CHECK_THAT(letters.output, ContainsSubstring("--jobs"));
+    CHECK_THAT(letters.output, ContainsSubstring("abc"));
+
+    Outcome none = tool(unknown_cell);
+    CHECK(none.status == 2);
+    CHECK_THAT(none.output, ContainsSubstring("subcommand"));
+
+    Outcome unknown = tool("--colour run " + unknown_cell);
+    CHECK(unknown.status == 2);
+    CHECK_THAT(unknown.output, ContainsSubstring("--colour"));
+
+    Outcome help = tool("--help");
+    CHECK(help.status == 0);
+    CHECK_THAT(help.output, ContainsSubstring("run"));
 }
