@@ -21,7 +21,7 @@ int check_command(const Options& options, const std::string& which, std::ostream
     }
 
     Setup setup;
-    if (int status = prepared(options, setup, err))
+    if (int status = prepared(options, setup, err, chosen))
         return status;
 
     try {
@@ -48,6 +48,9 @@ int check_command(const Options& options, const std::string& which, std::ostream
         }
         out << tally.line() << "\n";
         return pass ? 0 : 1;
+    } catch (const Unjudged& fault) {
+        err << "udleaksheet: " << fault.what() << "\n";
+        return 2;
     } catch (const Error& fault) {
         err << "udleaksheet: " << fault.what() << "\n";
         return 1;

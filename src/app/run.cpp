@@ -138,7 +138,7 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err, co
                 const Stages& reports)
 {
     Setup setup;
-    if (int status = prepared(options, setup, err))
+    if (int status = prepared(options, setup, err, gates))
         return status;
 
     try {
@@ -165,6 +165,10 @@ int run_command(const Options& options, std::ostream& out, std::ostream& err, co
         out << tally.line() << "\n";
         print_memory(out);
         return published == static_cast<int>(list.size()) && reported ? 0 : 1;
+    } catch (const Unjudged& fault) {
+        err << "udleaksheet: " << fault.what() << "\n"
+            << "udleaksheet: nothing is published, and build/lib, build/datasheet and build/plots are as they were\n";
+        return 2;
     } catch (const Error& fault) {
         err << "udleaksheet: " << fault.what() << "\n";
         return 1;

@@ -6,6 +6,7 @@
 
 #include <fmt/format.h>
 
+#include "common/command.hpp"
 #include "common/error.hpp"
 #include "spice/cache.hpp"
 
@@ -88,10 +89,17 @@ Setup prepare(const Options& options)
     return setup;
 }
 
-int prepared(const Options& options, Setup& setup, std::ostream& err)
+int prepared(const Options& options, Setup& setup, std::ostream& err, const Stages& stages)
 {
     try {
         setup = prepare(options);
+        for (const auto& stage : stages)
+            for (const std::string& program : stage->programs(setup.config))
+                try {
+                    find_program(program);
+                } catch (const Error& fault) {
+                    throw Error("the " + stage->name() + " gate needs " + program + ": " + fault.what());
+                }
         return 0;
     } catch (const Error& fault) {
         err << "udleaksheet: " << fault.what() << "\n";

@@ -38,8 +38,8 @@ struct Setup {
 
 // all input, before any write
 Setup prepare(const Options& options);
-// prepare, printing a fault; 0, or 2 for a fault
-int prepared(const Options& options, Setup& setup, std::ostream& err);
+// prepare and find the programs that the stages run, printing a fault; 0, or 2 for a fault
+int prepared(const Options& options, Setup& setup, std::ostream& err, const Stages& stages = {});
 
 // verdicts by corner/cell
 std::string key(const std::string& corner, const std::string& cell);

@@ -30,7 +30,7 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
         const Stage* stage;
         StageContext context;
         std::vector<std::size_t> members;
-        bool broken = false;
+        std::string broken;       // why the stage cannot run
     };
     Batch batch;
     std::vector<Planned> plan;
@@ -50,13 +50,12 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                 context.kit_liberty = setup.kit.corner_liberty(corner.name);
             }
 
-            Planned planned{stage.get(), context, {}, false};
+            Planned planned{stage.get(), context, {}, ""};
             try {
                 for (JobGroup& group : stage->jobs(context))
                     planned.members.push_back(batch.add(std::move(group)));
-            } catch (const Error& fault) {
-                fail_corner(verdicts, context, stage->name() + " at " + corner.name + ": " + fault.what());
-                planned.broken = true;
+            } catch (const std::exception& fault) {
+                planned.broken = stage->name() + " at " + corner.name + ": " + fault.what();
             }
             plan.push_back(std::move(planned));
         }
@@ -72,7 +71,7 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
     auto judge = [&] {
         for (std::size_t index = next++; index < plan.size(); index = next++) {
             const Planned& planned = plan[index];
-            if (planned.broken)
+            if (!planned.broken.empty())
                 continue;
             std::vector<JobResult> merged;
             for (std::size_t member : planned.members)
@@ -91,17 +90,20 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
     for (std::thread& thread : threads)
         thread.join();
 
+    // a gate that cannot judge stops the run, and a report that cannot run or write misses at its corner
     std::vector<Item> items;
+    std::vector<std::string> unjudged;
     for (std::size_t index = 0; index < plan.size(); ++index) {
         const Planned& planned = plan[index];
         const fs::path kept = planned.context.work / datasheet_inputs;
-        if (!gates)
-            fs::remove(kept);
-        if (planned.broken)
-            continue;
         try {
+            if (!gates)
+                discard_file(kept);
+            if (!planned.broken.empty())
+                throw Error(planned.broken);
             if (!judged[index].error.empty())
-                throw Error(judged[index].error);
+                throw Error(planned.stage->name() + " at " + planned.context.corner.name + ": " +
+                            judged[index].error);
             const Report& report = judged[index].report;
             if (!gates)
                 save_datasheet_inputs(kept, report);
@@ -123,10 +125,18 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                     if (item.cell.empty() || item.cell == cell->cell)
                         verdicts[key(cell->corner, cell->cell)].failures.push_back(item);
             }
-        } catch (const Error& fault) {
-            fail_corner(verdicts, planned.context,
-                        planned.stage->name() + " at " + planned.context.corner.name + ": " + fault.what());
+        } catch (const std::exception& fault) {
+            if (gates)
+                unjudged.push_back(fault.what());
+            else
+                fail_corner(verdicts, planned.context, fault.what());
         }
+    }
+    if (!unjudged.empty()) {
+        std::string text;
+        for (const std::string& line : unjudged)
+            text += (text.empty() ? "" : "\n") + ("cannot judge: " + line);
+        throw Unjudged(text);
     }
 
     // a corner row stands in every cell's verdict, so print each line once

@@ -367,9 +367,14 @@ public:
         std::vector<JobGroup> groups;
         for (const StagedCell* cell : context.cells) {
             unsigned states = state_count(cell->result.inputs.size());
-            groups.push_back(per_state(context.decks, states, [&](const DeckSettings& decks) {
-                return playback_job(cell->library, context.kit_netlist, context.corners, decks);
-            }));
+            try {
+                groups.push_back(per_state(context.decks, states, [&](const DeckSettings& decks) {
+                    return playback_job(cell->library, context.kit_netlist, context.corners, decks);
+                }));
+            } catch (const Error& fault) {
+                JobGroup& group = groups.emplace_back();
+                group.error = fault.what();
+            }
         }
         return groups;
     }

@@ -434,33 +434,36 @@ Report sta_check(const StaInput& input)
         kit.liberty.insert(kit.liberty.end(), orders.front().liberty.begin(), orders.front().liberty.end());
     }
 
+    // OpenSTA that cannot start, crashes or leaves a log that cannot be read gives no verdict
     for (Order& order : orders) {
         order.log = input.work / ("sta_" + order.name + ".log");
         std::string files;
         for (const fs::path& file : order.liberty)
             files += file.string() + "\n";
-        try {
-            ProgramRun run = run_program(input.sta, {"-no_init", "-exit", fs::absolute(input.script).string()},
-                                         {"UDL_LIBERTY=" + files, "UDL_CASES=" + fs::absolute(case_file).string()},
-                                         input.work, order.log);
-            std::string text = read_file(order.log, "OpenSTA log");
-            std::vector<std::string> faults = sta_log_faults(text, order.log.string(), order.kit_library);
-            order.totals = read_leakage_totals(text, order.log.string());
-            if (run.signal)
-                order.failure = fmt::format("'{}' was killed by signal {}, see {}", run.command, run.signal,
-                                            order.log.string());
-            else if (run.status != 0)
-                order.failure = fmt::format("'{}' exited with status {}, see {}", run.command, run.status,
-                                            order.log.string());
-            else if (!faults.empty())
-                order.failure = faults.front() +
-                                (faults.size() > 1 ? fmt::format(" (and {} more lines)", faults.size() - 1) : "") +
-                                ", so report_power cannot be trusted";
-            else if (!order.totals.done)
-                order.failure = order.log.string() + ": the log ends before the @done line";
-        } catch (const Error& error) {
-            order.failure = error.what();
-        }
+        ProgramRun run = run_program(input.sta, {"-no_init", "-exit", fs::absolute(input.script).string()},
+                                     {"UDL_LIBERTY=" + files, "UDL_CASES=" + fs::absolute(case_file).string()},
+                                     input.work, order.log);
+        if (run.signal)
+            throw Error(fmt::format("'{}' was killed by signal {}, see {}", run.command, run.signal,
+                                    order.log.string()));
+        std::string text = read_file(order.log, "OpenSTA log");
+        std::vector<std::string> faults = sta_log_faults(text, order.log.string(), order.kit_library);
+        order.totals = read_leakage_totals(text, order.log.string());
+        if (run.status != 0)
+            order.failure = fmt::format("'{}' exited with status {}, see {}", run.command, run.status,
+                                        order.log.string());
+        else if (!faults.empty())
+            order.failure = faults.front() +
+                            (faults.size() > 1 ? fmt::format(" (and {} more lines)", faults.size() - 1) : "") +
+                            ", so report_power cannot be trusted";
+        else if (!order.totals.done)
+            throw Error(order.log.string() + ": the log ends before the @done line, though '" + run.command +
+                        "' exited with 0");
+        else if (!order.totals.faults.empty())
+            throw Error(order.totals.faults.begin()->second +
+                        (order.totals.faults.size() > 1
+                             ? fmt::format(" (and {} more reports)", order.totals.faults.size() - 1)
+                             : ""));
     }
 
     // a run that cannot be trusted fails once, and its reports stay unjudged
@@ -582,6 +585,7 @@ class StaStage : public Stage {
 public:
     std::string name() const override { return "sta"; }
     Role role() const override { return Role::gate; }
+    std::vector<std::string> programs(const Config& config) const override { return {config.yosys, config.sta}; }
     std::vector<JobGroup> jobs(const StageContext&) const override { return {}; }
 
     Report judge(const StageContext& context, const std::vector<JobResult>&) const override
@@ -621,22 +625,29 @@ public:
         mapped.label = "mapped";
         mapped.file = work / "mapped.v";
         fs::path library = work / "map.lib";
+        std::string merged;
         try {
-            write_text(library, mapping_library(staged, "udleaksheet_" + corner + "_map"));
+            merged = mapping_library(staged, "udleaksheet_" + corner + "_map");
+        } catch (const Error& error) {
+            mapped.error = error.what();
+        }
+
+        // Yosys refusing the staged cells is a verdict, and Yosys that cannot start or crashes gives none
+        if (mapped.error.empty()) {
+            write_text(library, merged);
             ProgramRun run = run_program(context.yosys, {"-c", fs::absolute(scripts / "map.tcl").string()},
                                          {"UDL_MAP_LIBERTY=" + fs::absolute(library).string(),
                                           "UDL_DESIGN=" + fs::absolute(scripts / "design.v").string(),
                                           "UDL_MAPPED=" + fs::absolute(mapped.file).string()},
                                          work, work / "yosys.log");
+            if (run.signal)
+                throw Error(fmt::format("'{}' was killed by signal {}, see {}", run.command, run.signal,
+                                        run.log.string()));
             if (run.status != 0)
-                mapped.error = fmt::format("'{}' {}, see {}", run.command,
-                                           run.signal ? fmt::format("was killed by signal {}", run.signal)
-                                                      : fmt::format("exited with status {}", run.status),
+                mapped.error = fmt::format("'{}' exited with status {}, see {}", run.command, run.status,
                                            run.log.string());
             else if (!fs::is_regular_file(mapped.file))
-                mapped.error = "Yosys wrote no " + mapped.file.string() + ", see " + run.log.string();
-        } catch (const Error& error) {
-            mapped.error = error.what();
+                throw Error("Yosys exited with 0 and wrote no " + mapped.file.string() + ", see " + run.log.string());
         }
 
         // every staged cell twice

@@ -7,6 +7,7 @@
 
 #include "check/check.hpp"
 #include "check/staged.hpp"
+#include "common/error.hpp"
 #include "config/config.hpp"
 #include "spice/batch.hpp"
 
@@ -35,12 +36,20 @@ public:
     virtual ~Stage() = default;
     virtual std::string name() const = 0;
     virtual Role role() const = 0;
+    // programs besides ngspice that the stage runs, found before anything is staged
+    virtual std::vector<std::string> programs(const Config&) const { return {}; }
     virtual std::vector<JobGroup> jobs(const StageContext& context) const = 0;
     // one result per job group
     virtual Report judge(const StageContext& context, const std::vector<JobResult>& results) const = 0;
 };
 
 using Stages = std::vector<std::shared_ptr<const Stage>>;
+
+// a gate that started and could not judge, so the run stops before publishing
+class Unjudged : public Error {
+public:
+    explicit Unjudged(const std::string& message) : Error(message) {}
+};
 
 // one job group per cell, each cell judged on its own result
 template <typename Judge>

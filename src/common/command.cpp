@@ -1,10 +1,12 @@
 #include "common/command.hpp"
 
 #include <cerrno>
+#include <cstdlib>
 #include <cstring>
 
 #include <fcntl.h>
 #include <spawn.h>
+#include <sys/stat.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -56,6 +58,38 @@ std::vector<std::string> split_command(const std::string& text)
     if (in_word)
         words.push_back(word);
     return words;
+}
+
+std::string find_program(const std::string& command)
+{
+    std::vector<std::string> words = split_command(command);
+    if (words.empty() || words.front().empty())
+        throw Error("no program given in '" + command + "'");
+    const std::string& program = words.front();
+    auto runnable = [](const std::string& file) {
+        struct stat status {};
+        return ::stat(file.c_str(), &status) == 0 && S_ISREG(status.st_mode) && ::access(file.c_str(), X_OK) == 0;
+    };
+    if (program.find('/') != std::string::npos) {
+        if (runnable(program))
+            return program;
+        throw Error("program '" + program + "' is not an executable file");
+    }
+
+    const char* path = std::getenv("PATH");
+    std::string folders = path ? path : "";
+    std::size_t start = 0;
+    for (;;) {
+        std::size_t end = folders.find(':', start);
+        std::string folder = folders.substr(start, end == std::string::npos ? std::string::npos : end - start);
+        std::string file = (folder.empty() ? "." : folder) + "/" + program;
+        if (runnable(file))
+            return file;
+        if (end == std::string::npos)
+            break;
+        start = end + 1;
+    }
+    throw Error("program '" + program + "' is not found on PATH (" + folders + ")");
 }
 
 Captured run_captured(const std::vector<std::string>& words)

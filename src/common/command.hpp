@@ -18,4 +18,8 @@ struct Captured {
 // throws Error naming the command when it cannot be started
 Captured run_captured(const std::vector<std::string>& words);
 
+// the file that the first word of a command runs, searched on PATH unless it holds a slash; throws Error naming
+// the program when no executable file is found
+std::string find_program(const std::string& command);
+
 }

@@ -1,6 +1,8 @@
 #include "common/text.hpp"
 
 #include <array>
+#include <cerrno>
+#include <cstring>
 #include <charconv>
 #include <cmath>
 #include <fstream>
@@ -29,19 +31,37 @@ std::string read_file(const std::filesystem::path& file, const std::string& what
 
 void write_text(const std::filesystem::path& file, const std::string& text)
 {
-    if (file.has_parent_path())
-        std::filesystem::create_directories(file.parent_path());
+    std::error_code fault;
+    if (file.has_parent_path()) {
+        std::filesystem::create_directories(file.parent_path(), fault);
+        if (fault)
+            throw Error(file.parent_path().string() + ": cannot make the folder: " + fault.message());
+    }
     std::filesystem::path temporary = file;
     temporary += ".partial";
     {
+        errno = 0;
         std::ofstream stream(temporary, std::ios::binary | std::ios::trunc);
         if (!stream)
-            throw Error(temporary.string() + ": cannot write");
+            throw Error(temporary.string() + ": cannot write: " + std::strerror(errno ? errno : EIO));
         stream << text;
         if (!stream.flush())
-            throw Error(temporary.string() + ": cannot write");
+            throw Error(temporary.string() + ": cannot write: " + std::strerror(errno ? errno : EIO));
     }
-    std::filesystem::rename(temporary, file);
+    std::filesystem::rename(temporary, file, fault);
+    if (fault) {
+        std::string reason = fault.message();
+        std::filesystem::remove(temporary, fault);
+        throw Error(file.string() + ": cannot write: " + reason);
+    }
+}
+
+void discard_file(const std::filesystem::path& file)
+{
+    std::error_code fault;
+    std::filesystem::remove(file, fault);
+    if (fault)
+        throw Error(file.string() + ": cannot remove: " + fault.message());
 }
 
 std::string trim(std::string_view text)

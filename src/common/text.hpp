@@ -13,6 +13,9 @@ std::string read_file(const std::filesystem::path& file, const std::string& what
 // through FILE.partial and a rename
 void write_text(const std::filesystem::path& file, const std::string& text);
 
+// a file removed if there is one, or throws Error with its path and the system's reason
+void discard_file(const std::filesystem::path& file);
+
 // strip blanks, tabs, line ends
 std::string trim(std::string_view text);
 

@@ -508,3 +508,63 @@ TEST_CASE("the kit report of a corner without a reference prints its reason", "[
     CHECK(fs::exists("build/test-unshipped/lib/typ_1p20V_125C/sg13g2_inv_1.lib"));
     fs::remove_all("build/test-unshipped");
 }
+
+namespace {
+
+// a published library, datasheet and plot that a stopped run must leave as they are
+void place_published(const fs::path& build)
+{
+    fs::remove_all(build);
+    for (const char* name : {"lib/typ_1p20V_25C/sg13g2_inv_1.lib", "datasheet/sg13g2_inv_1.rst",
+                             "plots/sg13g2_inv_1_typ_1p20V_25C.svg"}) {
+        fs::create_directories((build / name).parent_path());
+        std::ofstream(build / name) << "from an earlier run\n";
+    }
+}
+
+}
+
+TEST_CASE("a missing Yosys or OpenSTA stops the run with exit 2 before anything is staged", "[flow]")
+{
+    for (const char* name : {"no_yosys", "no_sta"}) {
+        INFO(name);
+        fs::path build = std::string("build/test-") + (name == std::string("no_yosys") ? "no-yosys" : "no-sta");
+        place_published(build);
+        auto before = snapshot(build);
+        Outcome outcome = run((std::string("tests/cases/config/") + name + ".toml").c_str());
+        CHECK(outcome.status == 2);
+        CHECK_THAT(outcome.err, ContainsSubstring(name == std::string("no_yosys") ? "yosys-not-installed"
+                                                                                  : "sta-not-installed"));
+        CHECK_THAT(outcome.err, ContainsSubstring("the sta gate needs"));
+        CHECK(snapshot(build) == before);
+        CHECK_FALSE(fs::exists(build / "stage"));
+        fs::remove_all(build);
+    }
+}
+
+TEST_CASE("a gate that cannot judge stops the run with exit 2 and leaves the published files alone",
+          "[flow][stages]")
+{
+    fs::path build = "build/test-gate-unjudged";
+    fs::remove_all(build);
+    Outcome first = run_without_sta("tests/cases/config/gate_unjudged.toml");
+    INFO(first.out << first.err);
+    REQUIRE(first.status == 0);
+    std::map<std::string, std::map<std::string, std::string>> before;
+    for (const char* folder : {"lib", "datasheet", "plots"}) {
+        before[folder] = snapshot(build / folder);
+        CHECK_FALSE(before[folder].empty());
+    }
+
+    auto gate = std::make_shared<FailingStage>(udl::Stage::Role::gate, build / "lib", true);
+    udl::Stages gates = gates_without_sta();
+    gates.push_back(gate);
+    Outcome outcome = run_with("tests/cases/config/gate_unjudged.toml", gates, udl::report_stages());
+    INFO(outcome.out << outcome.err);
+    CHECK(outcome.status == 2);
+    CHECK_THAT(outcome.err, ContainsSubstring("cannot judge: failing at typ_1p20V_25C: failing stage cannot run"));
+    CHECK_THAT(outcome.out, !ContainsSubstring("published"));
+    for (const char* folder : {"lib", "datasheet", "plots"})
+        CHECK(snapshot(build / folder) == before[folder]);
+    fs::remove_all(build);
+}

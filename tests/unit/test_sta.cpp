@@ -147,7 +147,7 @@ TEST_CASE("a report without its leakage total, with a garbled total or cut short
     CHECK_THAT(cut.faults.at("chain v1"), ContainsSubstring("cut.txt:8: report_power of chain v1 has no @end line"));
 }
 
-TEST_CASE("a run whose report has no leakage total fails its item", "[sta]")
+TEST_CASE("a report without its leakage total cannot be judged", "[sta]")
 {
     Samples samples;
     udl::StaInput input = sta_input(samples.all(), "chain", "stage_chain.v", "test-sta-no-total");
@@ -160,12 +160,35 @@ TEST_CASE("a run whose report has no leakage total fails its item", "[sta]")
     CHECK(item_of(good, "own chain v1").pass);
 
     input.sta = printing(case_file("sta/report_no_total.txt"));
-    udl::Report missing = udl::sta_check(input);
-    const udl::Item& item = item_of(missing, "own chain v1");
-    CHECK(item.failed());
-    CHECK(item.cell.empty());
-    CHECK_THAT(item.message, ContainsSubstring("printed no Total line"));
-    CHECK_FALSE(missing.pass());
+    std::string message = error_message([&] { udl::sta_check(input); });
+    CHECK_THAT(message, ContainsSubstring("printed no Total line"));
+    CHECK_THAT(message, ContainsSubstring("sta_own.log:"));
+}
+
+TEST_CASE("OpenSTA killed by a signal or a log without its @done line cannot be judged", "[sta]")
+{
+    Samples samples;
+    udl::StaInput input = sta_input(samples.all(), "chain", "stage_chain.v", "test-sta-crash");
+    input.sta = "sh -c 'kill -SEGV $$' sta";
+    CHECK_THAT(error_message([&] { udl::sta_check(input); }), ContainsSubstring("was killed by signal 11"));
+
+    fs::path log = input.work.parent_path() / "test-sta-short.log";
+    std::string good = case_text("sta/report_good.txt");
+    std::ofstream(log) << good.substr(0, good.find("@done"));
+    input.sta = printing(log);
+    CHECK_THAT(error_message([&] { udl::sta_check(input); }), ContainsSubstring("ends before the @done line"));
+}
+
+TEST_CASE("OpenSTA that exits with an error judges the run failing", "[sta]")
+{
+    Samples samples;
+    udl::StaInput input = sta_input(samples.all(), "chain", "stage_chain.v", "test-sta-refused");
+    input.sta = "sh -c 'echo Error: cannot read a staged file; exit 1' sta";
+    udl::Report report = udl::sta_check(input);
+    const udl::Item& run = item_of(report, "own");
+    CHECK(run.failed());
+    CHECK_THAT(run.message, ContainsSubstring("exited with status 1"));
+    CHECK_FALSE(report.pass());
 }
 
 TEST_CASE("an OpenSTA warning line fails the run and leaves its reports unjudged", "[sta]")
@@ -352,23 +375,14 @@ TEST_CASE("the sta stage maps the test design onto the committed samples and pas
         CHECK_THAT(mapped, ContainsSubstring(cell));
 }
 
-TEST_CASE("a missing Yosys or OpenSTA fails the stage", "[sta]")
+TEST_CASE("a Yosys or OpenSTA that cannot start leaves the stage unjudged", "[sta]")
 {
     StageRun setup;
-    udl::Report no_yosys = judge_samples(setup, "test-sta-no-yosys", "yosys-not-installed", "sta");
-    const udl::Item& mapped = item_of(no_yosys, "own mapped");
-    CHECK(mapped.failed());
-    CHECK_THAT(mapped.message, ContainsSubstring("cannot start 'yosys-not-installed -c "));
-    CHECK(item_of(no_yosys, "own cells v1").pass);
-    CHECK_FALSE(no_yosys.pass());
-
-    udl::Report no_sta = judge_samples(setup, "test-sta-no-sta", "yosys", "sta-not-installed");
-    for (const char* order : {"own", "kit-first"}) {
-        const udl::Item& run = item_of(no_sta, order);
-        CHECK(run.failed());
-        CHECK_THAT(run.message, ContainsSubstring("cannot start 'sta-not-installed -no_init -exit "));
-    }
-    CHECK_FALSE(no_sta.pass());
+    CHECK_THAT(error_message([&] { judge_samples(setup, "test-sta-no-yosys", "yosys-not-installed", "sta"); }),
+               ContainsSubstring("cannot start 'yosys-not-installed -c "));
+    CHECK_THAT(error_message([&] { judge_samples(setup, "test-sta-no-sta", "yosys", "sta-not-installed"); }),
+               ContainsSubstring("cannot start 'sta-not-installed -no_init -exit "));
+    CHECK(udl::sta_stage()->programs(udl::Config{}) == std::vector<std::string>{"yosys", "sta"});
 }
 
 namespace {
