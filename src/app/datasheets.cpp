@@ -1,10 +1,12 @@
 #include "app/setup.hpp"
 
 #include <algorithm>
+#include <functional>
 
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
+#include "common/hash.hpp"
 #include "common/text.hpp"
 #include "report/datasheet.hpp"
 
@@ -25,7 +27,7 @@ void save_datasheet_inputs(const fs::path& file, const Report& report)
             json points = json::array();
             for (const SweepPoint& point : state.points)
                 points.push_back({{"temperature", point.temperature}, {"ok", point.ok}, {"power", point.power},
-                                  {"error", point.error}});
+                                  {"error", point.error}, {"miss", point.miss}});
             states.push_back({{"when", state.when}, {"points", points}});
         }
         sweeps.push_back({{"cell", sweep.cell}, {"corner", sweep.corner}, {"vdd", sweep.vdd},
@@ -36,14 +38,18 @@ void save_datasheet_inputs(const fs::path& file, const Report& report)
         factors.push_back({{"cell", factor.cell}, {"corner", factor.corner}, {"state", factor.state},
                            {"predicted", factor.predicted}, {"model", factor.model},
                            {"simulated", factor.simulated}, {"spice", factor.spice}});
-    write_text(file, json{{"sweeps", sweeps}, {"stack_factors", factors}}.dump(1) + "\n");
+    write_text(file, sealed(json{{"sweeps", sweeps}, {"stack_factors", factors}}.dump(1) + "\n"));
 }
 
 // throws Error naming the file
 void load_datasheet_inputs(const fs::path& file, std::vector<SweepResult>& sweeps, std::vector<StackFactor>& factors)
 {
     try {
-        json data = json::parse(read_file(file, "kept datasheet input"));
+        std::string content;
+        if (!unseal(read_file(file, "kept datasheet input"), content))
+            throw Error(file.string() + ": its sha256 line is missing or does not match the text, so the file was "
+                                        "changed after it was written; run its command again");
+        json data = json::parse(content);
         for (const json& entry : data.at("sweeps")) {
             SweepResult& result = sweeps.emplace_back();
             CellSweep& sweep = result.sweep;
@@ -60,6 +66,7 @@ void load_datasheet_inputs(const fs::path& file, std::vector<SweepResult>& sweep
                     point.ok = point_entry.at("ok").get<bool>();
                     point.power = point_entry.at("power").get<double>();
                     point.error = point_entry.at("error").get<std::string>();
+                    point.miss = point_entry.at("miss").get<std::string>();
                 }
             }
             result.plot = entry.at("plot").get<std::string>();
@@ -82,8 +89,10 @@ void load_datasheet_inputs(const fs::path& file, std::vector<SweepResult>& sweep
 
 namespace {
 
-void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<StagedCell>& staged,
-                      const std::vector<SweepResult>& sweeps, const std::vector<StackFactor>& factors)
+// false when a page could not be written
+bool write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, const std::vector<StagedCell>& staged,
+                      const std::vector<SweepResult>& sweeps, const std::vector<StackFactor>& factors,
+                      std::ostream& err)
 {
     // plots linked from the datasheet's own folder
     std::map<std::string, std::vector<SweepResult>> sweeps_of;
@@ -104,14 +113,35 @@ void write_datasheets(const Setup& setup, const std::vector<Verdict>& verdicts, 
                 csv += datasheet_csv_rows(cell.result);
             }
     }
+
+    // a page that cannot be written is removed, so no page of an earlier run stands beside this build/lib
+    bool written = true;
+    auto remove_page = [&](const fs::path& file) {
+        try {
+            discard_file(file);
+        } catch (const Error& fault) {
+            written = false;
+            err << "MISS datasheet of an earlier run stays: " << fault.what() << "\n";
+        }
+    };
+    auto write_page = [&](const fs::path& file, const std::function<std::string()>& text) {
+        try {
+            write_text(file, text());
+        } catch (const std::exception& fault) {
+            written = false;
+            err << "MISS datasheet " << file.string() << " not written: " << fault.what() << "\n";
+            remove_page(file);
+        }
+    };
     for (const std::string& cell : setup.config.cells) {
         fs::path file = setup.datasheet / (cell + ".rst");
         if (by_cell.count(cell))
-            write_text(file, datasheet_rst(by_cell[cell], sweeps_of[cell], factors));
+            write_page(file, [&] { return datasheet_rst(by_cell[cell], sweeps_of[cell], factors); });
         else
-            fs::remove(file);
+            remove_page(file);
     }
-    write_text(setup.datasheet / "leakage.csv", csv);
+    write_page(setup.datasheet / "leakage.csv", [&] { return csv; });
+    return written;
 }
 
 }
@@ -132,8 +162,7 @@ bool report_published(const Setup& setup, const std::vector<Verdict>& list, cons
             plots.insert(setup.plots / (verdict.cell + "_" + verdict.corner + extension));
     }
 
-    // a report that throws still leaves the datasheets written
-    fs::create_directories(setup.plots);
+    // a report that throws or cannot write still leaves the datasheets written from this run's figures
     Verdicts misses;
     std::vector<SweepResult> sweeps;
     std::vector<StackFactor> factors;
@@ -142,10 +171,17 @@ bool report_published(const Setup& setup, const std::vector<Verdict>& list, cons
         run_stages(setup, passed, reports, false, tally, misses, out, err, &sweeps, &factors);
         for (const auto& entry : misses)
             reported = reported && entry.second.pass();
-    } catch (const Error& fault) {
+    } catch (const std::exception& fault) {
         err << "MISS reports: " << fault.what() << "\n";
         reported = false;
     }
+    bool swept = std::any_of(reports.begin(), reports.end(), [](const auto& stage) { return stage->name() == "sweep"; });
+    for (const StagedCell* cell : passed)
+        if (swept && std::none_of(sweeps.begin(), sweeps.end(), [&](const SweepResult& sweep) {
+                return sweep.sweep.cell == cell->cell && sweep.sweep.corner == cell->corner;
+            }))
+            err << "MISS datasheet " << (setup.datasheet / (cell->cell + ".rst")).string() << " has no sweep table at "
+                << cell->corner << ", because the sweep gave no result there in this run\n";
 
     // the other reports as their last run left them, for the published cells alone
     std::set<std::string> ran, corners;
@@ -182,8 +218,13 @@ bool report_published(const Setup& setup, const std::vector<Verdict>& list, cons
                     factors.push_back(std::move(factor));
         }
     }
-    write_datasheets(setup, list, staged, sweeps, factors);
-    keep_only(setup.plots, plots, out, "not a published cell and corner");
+    reported = write_datasheets(setup, list, staged, sweeps, factors, err) && reported;
+    try {
+        keep_only(setup.plots, plots, out, "not a published cell and corner");
+    } catch (const std::exception& fault) {
+        err << "MISS plots: " << fault.what() << "\n";
+        reported = false;
+    }
     return reported;
 }
 

@@ -55,7 +55,7 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                 for (JobGroup& group : stage->jobs(context))
                     planned.members.push_back(batch.add(std::move(group)));
             } catch (const std::exception& fault) {
-                planned.broken = stage->name() + " at " + corner.name + ": " + fault.what();
+                planned.broken = fault.what();
             }
             plan.push_back(std::move(planned));
         }
@@ -102,8 +102,7 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
             if (!planned.broken.empty())
                 throw Error(planned.broken);
             if (!judged[index].error.empty())
-                throw Error(planned.stage->name() + " at " + planned.context.corner.name + ": " +
-                            judged[index].error);
+                throw Error(judged[index].error);
             const Report& report = judged[index].report;
             if (!gates)
                 save_datasheet_inputs(kept, report);
@@ -126,10 +125,11 @@ std::vector<Item> run_stages(const Setup& setup, const std::vector<const StagedC
                         verdicts[key(cell->corner, cell->cell)].failures.push_back(item);
             }
         } catch (const std::exception& fault) {
+            std::string line = planned.stage->name() + " at " + planned.context.corner.name + ": " + fault.what();
             if (gates)
-                unjudged.push_back(fault.what());
+                unjudged.push_back(line);
             else
-                fail_corner(verdicts, planned.context, fault.what());
+                fail_corner(verdicts, planned.context, line);
         }
     }
     if (!unjudged.empty()) {

@@ -116,6 +116,7 @@ public:
             one.result.sweep = judge_sweep(cell, context.corner, sweep_job(cell, context.corner, context.decks),
                                            results.at(index));
             one.agreement = compare_with_liberty(one.result.sweep, staged.library, cell.inputs, &staged.result);
+            mark_misses(one.result.sweep, one.agreement);
 
             fs::path svg = context.plots / (staged.cell + "_" + context.corner.name + ".svg");
             try {
@@ -317,6 +318,22 @@ SweepAgreement compare_with_liberty(const CellSweep& sweep, const Group& library
         fail("", std::string("cannot compare with the Liberty: ") + fault.what());
     }
     return agreement;
+}
+
+void mark_misses(CellSweep& sweep, const SweepAgreement& agreement)
+{
+    const std::vector<double> temperatures = temperatures_of(sweep);
+    auto own = std::find(temperatures.begin(), temperatures.end(), sweep.corner_temperature);
+    if (own == temperatures.end())
+        return;
+    const std::size_t column = static_cast<std::size_t>(own - temperatures.begin());
+    for (const Item& item : agreement.report.items) {
+        if (!item.failed())
+            continue;
+        for (SweepState& state : sweep.states)
+            if ((item.state.empty() || item.state == state.when) && column < state.points.size())
+                state.points[column].miss = item.message;
+    }
 }
 
 Report sweep_corner_report(const Corner& corner, const std::vector<JudgedSweep>& cells)

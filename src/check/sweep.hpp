@@ -28,6 +28,10 @@ struct SweepAgreement {
 SweepAgreement compare_with_liberty(const CellSweep& sweep, const Group& library,
                                     const std::vector<std::string>& inputs, const CellResult* record = nullptr);
 
+// the point at the corner's own temperature of each state that the agreement failed, with the item's message; a
+// failure that names no state marks every state's point
+void mark_misses(CellSweep& sweep, const SweepAgreement& agreement);
+
 struct JudgedSweep {
     SweepResult result;
     SweepAgreement agreement;

@@ -54,4 +54,31 @@ std::string sha256_hex(std::string_view data)
     return digest.hex();
 }
 
+namespace {
+
+constexpr std::string_view seal_label = "sha256 ";
+constexpr std::size_t seal_size = seal_label.size() + 64 + 1;
+
+}
+
+std::string sealed(std::string_view content)
+{
+    std::string text(seal_label);
+    text += sha256_hex(content);
+    text += '\n';
+    text += content;
+    return text;
+}
+
+bool unseal(std::string_view text, std::string& content)
+{
+    if (text.size() < seal_size || text.substr(0, seal_label.size()) != seal_label || text[seal_size - 1] != '\n')
+        return false;
+    std::string_view rest = text.substr(seal_size);
+    if (text.substr(seal_label.size(), 64) != sha256_hex(rest))
+        return false;
+    content = std::string(rest);
+    return true;
+}
+
 }

@@ -22,4 +22,9 @@ private:
 
 std::string sha256_hex(std::string_view data);
 
+// a first line "sha256 HEX" of the rest, as cache entries and kept build files carry
+std::string sealed(std::string_view content);
+// the content after a matching line, or false when the line is missing or does not match
+bool unseal(std::string_view text, std::string& content);
+
 }

@@ -107,7 +107,7 @@ std::string sweep_section(const SweepResult& swept)
                         "lies outside the models' range of −40 to 125 °C and is model extrapolation.",
                         number(sweep.vdd));
 
-    std::size_t missing = 0;
+    std::size_t missing = 0, disagreeing = 0;
     std::vector<std::string> columns{"State"};
     if (!sweep.states.empty())
         for (const SweepPoint& point : sweep.states.front().points)
@@ -116,14 +116,21 @@ std::string sweep_section(const SweepResult& swept)
     for (const SweepState& state : sweep.states) {
         std::vector<std::string> row{literal(state.when)};
         for (const SweepPoint& point : state.points) {
-            row.push_back(point.ok ? picowatts(point.power) : "missing");
+            row.push_back(!point.ok ? "missing" : point.miss.empty() ? picowatts(point.power)
+                                                                     : picowatts(point.power) + " (differs)");
             missing += point.ok ? 0 : 1;
+            disagreeing += point.ok && !point.miss.empty() ? 1 : 0;
         }
         rows.push_back(row);
     }
     if (missing)
         text += fmt::format(" {} {} did not run and {} shown as missing, and the sweep report gives the error of each.",
                             missing, missing == 1 ? "point" : "points", missing == 1 ? "is" : "are");
+    if (disagreeing)
+        text += fmt::format(" {} {} at the corner's own temperature {} from the Liberty and {} marked (differs), "
+                            "and the sweep report gives the difference.",
+                            disagreeing, disagreeing == 1 ? "point" : "points", disagreeing == 1 ? "differs" : "differ",
+                            disagreeing == 1 ? "is" : "are");
     text += "\n\n" + table(columns, rows) + "\n";
 
     try {

@@ -21,6 +21,7 @@ struct SweepPoint {
     bool ok = false;
     double power = 0;                    // W, when ok
     std::string error;                   // why the point is missing
+    std::string miss;                    // why the point at the corner's own temperature disagrees with the Liberty
 };
 
 struct SweepState {

@@ -14,14 +14,6 @@ namespace udl {
 
 namespace {
 
-constexpr std::string_view digest_label = "sha256 ";
-constexpr std::size_t header_size = digest_label.size() + 64 + 1;
-
-std::string header(std::string_view content)
-{
-    return std::string(digest_label) + sha256_hex(content) + "\n";
-}
-
 std::filesystem::path entry_path(const std::filesystem::path& folder, const std::string& key)
 {
     if (key.size() < 3 || key.find_first_not_of("0123456789abcdef") != std::string::npos)
@@ -54,13 +46,10 @@ CacheEntry Cache::load(const std::string& key) const
     if (in.bad())
         return {CacheEntry::State::failed, {}};
 
-    const std::string text = stream.str();
-    if (text.size() < header_size)
+    std::string content;
+    if (!unseal(stream.str(), content))
         return {CacheEntry::State::failed, {}};
-    std::string_view content = std::string_view(text).substr(header_size);
-    if (text.compare(0, header_size, header(content)) != 0)
-        return {CacheEntry::State::failed, {}};
-    return {CacheEntry::State::good, std::string(content)};
+    return {CacheEntry::State::good, content};
 }
 
 std::filesystem::path Cache::path(const std::string& key) const
@@ -84,8 +73,7 @@ void Cache::store(const std::string& key, const std::string& content) const
                                            std::to_string(counter++));
     {
         std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        out << header(content);
-        out.write(content.data(), static_cast<std::streamsize>(content.size()));
+        out << sealed(content);
         out.close();
         if (!out) {
             std::filesystem::remove(temporary, code);

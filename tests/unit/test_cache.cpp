@@ -548,3 +548,20 @@ TEST_CASE("an edited kit netlist misses the cache although the playback deck is 
     CHECK(after.load(after.key(edited_job.deck)).state == CacheEntry::State::missing);
     std::filesystem::remove_all(copy);
 }
+
+TEST_CASE("a sealed text opens only with its own sha256 line", "[cache]")
+{
+    const std::string text = udl::sealed("{\"model\": 1.5}\n");
+    std::string content;
+    REQUIRE(udl::unseal(text, content));
+    CHECK(content == "{\"model\": 1.5}\n");
+
+    std::string edited = text;
+    edited.replace(edited.find("1.5"), 3, "2.5");
+    CHECK_FALSE(udl::unseal(edited, content));
+    CHECK_FALSE(udl::unseal("{\"model\": 1.5}\n", content));
+    CHECK_FALSE(udl::unseal(text.substr(0, 40), content));
+    CHECK_FALSE(udl::unseal("sha256 " + std::string(64, '0') + "\n{\"model\": 1.5}\n", content));
+    CHECK(udl::unseal(udl::sealed(""), content));
+    CHECK(content.empty());
+}

@@ -568,3 +568,46 @@ TEST_CASE("a gate that cannot judge stops the run with exit 2 and leaves the pub
         CHECK(snapshot(build / folder) == before[folder]);
     fs::remove_all(build);
 }
+
+TEST_CASE("a report or datasheet that cannot be written misses, withholds nothing and leaves no page of an earlier run",
+          "[flow][stages]")
+{
+    // a file in place of the folder, because a read-only folder stops no write by root
+    fs::path build = "build/test-reports-unwritable";
+    fs::remove_all(build);
+    const char* config = "tests/cases/config/reports_unwritable.toml";
+    Outcome first = run_without_sta(config);
+    INFO(first.out << first.err);
+    REQUIRE(first.status == 0);
+    const fs::path page = build / "datasheet/sg13g2_inv_1.rst";
+    std::string fresh = read_text(page);
+    REQUIRE_THAT(fresh, ContainsSubstring("Temperature sweep at typ_1p20V_25C"));
+    std::ofstream(page) << "from an earlier run\n";
+
+    fs::remove_all(build / "sweep");
+    std::ofstream(build / "sweep") << "not a folder\n";
+    Outcome sweep = run_without_sta(config);
+    INFO(sweep.out << sweep.err);
+    CHECK(sweep.status == 1);
+    CHECK_THAT(sweep.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C published"));
+    CHECK_THAT(sweep.err, ContainsSubstring("MISS sweep at typ_1p20V_25C: " +
+                                            (build / "sweep/typ_1p20V_25C/datasheet.json").string() +
+                                            ": cannot remove: Not a directory"));
+    CHECK_THAT(sweep.err, ContainsSubstring("has no sweep table at typ_1p20V_25C"));
+    std::string written = read_text(page);
+    CHECK_THAT(written, !ContainsSubstring("from an earlier run"));
+    CHECK_THAT(written, !ContainsSubstring("Temperature sweep at typ_1p20V_25C"));
+    CHECK(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
+
+    fs::remove(build / "sweep");
+    fs::remove_all(build / "datasheet");
+    std::ofstream(build / "datasheet") << "not a folder\n";
+    Outcome pages = run_without_sta(config);
+    INFO(pages.out << pages.err);
+    CHECK(pages.status == 1);
+    CHECK_THAT(pages.out, ContainsSubstring("sg13g2_inv_1 typ_1p20V_25C published"));
+    CHECK_THAT(pages.err, ContainsSubstring("MISS datasheet " + page.string() + " not written: " +
+                                            (build / "datasheet").string() + ": cannot make the folder: "));
+    CHECK(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_inv_1.lib"));
+    fs::remove_all(build);
+}

@@ -865,6 +865,19 @@ TEST_CASE("run writes the model report and stack factors, a miss fails nothing, 
     CHECK(read_text(build / "datasheet/sg13g2_nor2_1.rst") == page);
     const std::filesystem::path kept = build / "model/typ_1p20V_25C/datasheet.json";
     REQUIRE(std::filesystem::exists(kept));
+
+    // a figure edited after writing is named, not printed
+    std::string sealed_text = read_text(kept);
+    const std::size_t figure = sealed_text.find("\"model\": ");
+    REQUIRE(figure != std::string::npos);
+    std::string edited = sealed_text;
+    edited.insert(figure + 9, "7");
+    std::ofstream(kept, std::ios::trunc) << edited;
+    std::ostringstream edited_out, edited_err;
+    CHECK(sweep_command(options, edited_out, edited_err) == 1);
+    CHECK_THAT(edited_err.str(), ContainsSubstring("MISS model at typ_1p20V_25C: " + kept.string() +
+                                                   ": its sha256 line is missing or does not match the text"));
+    CHECK_THAT(read_text(build / "datasheet/sg13g2_nor2_1.rst"), !ContainsSubstring("Stack factor"));
     std::ofstream(kept) << "{\"sweeps\": [], \"stack_factors\": [{\"cell\": 1}]}\n";
     std::ostringstream garbled_out, garbled_err;
     CHECK(sweep_command(options, garbled_out, garbled_err) == 1);

@@ -1,6 +1,8 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <fmt/format.h>
+
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
@@ -455,6 +457,38 @@ TEST_CASE("the sweep at the corner's own temperature equals the Liberty at its p
     CHECK(compare_with_liberty(hand_sweep({25}, {{"!A", {off}}, {"A", {on}}}, 25), empty, {"A"})
               .report.failures()
               .size() == 1);
+}
+
+TEST_CASE("a sweep point that differs from the Liberty is marked in the datasheet table", "[sweep][datasheet]")
+{
+    const Group library = sample("typ_1p20V_25C", "sg13g2_inv_1");
+    const double off = written_value(library, "!A");
+    const double on = written_value(library, "A");
+
+    // !A differs at 25 degC, its -55 degC point and A are plain
+    CellSweep sweep = hand_sweep({-55, 25}, {{"!A", {1, off + 0.001}}, {"A", {2, on}}}, 25);
+    mark_misses(sweep, compare_with_liberty(sweep, library, {"A"}));
+    CHECK_THAT(sweep.states[0].points[1].miss, ContainsSubstring("sweep sg13g2_inv_1 typ_1p20V_25C !A: "));
+    CHECK(sweep.states[0].points[0].miss.empty());
+    CHECK(sweep.states[1].points[1].miss.empty());
+
+    CellResult result = load_result(case_file("liberty_writer/sg13g2_nor2_1_typ_1p20V_25C.json"));
+    result.cell = "sg13g2_inv_1";
+    SweepResult swept;
+    swept.sweep = sweep;
+    std::string page = datasheet_rst({result}, {swept});
+    CHECK_THAT(page, ContainsSubstring(fmt::format("{:.4f} (differs)", off + 0.001)));
+    CHECK_THAT(page, !ContainsSubstring(fmt::format("{:.4f} (differs)", on)));
+    CHECK_THAT(page, ContainsSubstring("1 point at the corner's own temperature differs from the Liberty"));
+
+    // a failure that names no state marks every state at the corner's temperature
+    Group empty = library;
+    empty.groups.clear();
+    CellSweep whole = hand_sweep({-55, 25}, {{"!A", {1, off}}, {"A", {2, on}}}, 25);
+    mark_misses(whole, compare_with_liberty(whole, empty, {"A"}));
+    CHECK_FALSE(whole.states[0].points[1].miss.empty());
+    CHECK_FALSE(whole.states[1].points[1].miss.empty());
+    CHECK(whole.states[0].points[0].miss.empty());
 }
 
 TEST_CASE("a deck at .temp 85 agrees with the sweep's option temp at 85 degC", "[sweep][ngspice]")
