@@ -7,9 +7,10 @@ from the reviews of the architecture, R1 and R2 from a second reading of the
 plan, R3 to R6 from building the first cells, R7 to R15 from probing the
 landed tool (at commit 9acc09b), R16 to R22 from building the other four
 cells, the three-state method and the sta check, and R23 to R27 from building
-the corners, the sweep, its plots and the benchmark, and R28 to R30 from
-building the stack model. Each test of R7 to R15
-fails on 9acc09b. The last column names the test (by its Catch2 name) or the run that shows the fix
+the corners, the sweep, its plots and the benchmark, R28 to R30 from
+building the stack model, and R31 to R35 from a probe of the landed leakage
+view (at commit 1acb782). Each test of R7 to R15 fails on 9acc09b, and each of
+R31 to R35 on 1acb782. The last column names the test (by its Catch2 name) or the run that shows the fix
 holds. A row whose part is not built yet names its pending row in
 ``signoff/pending``.
 
@@ -463,3 +464,47 @@ holds. A row whose part is not built yet names its pending row in
      - None yet. The state power of the model is printed and not judged,
        because the design judges stack current, gate current and inner nodes.
      - the default run's model reports
+   * - R32
+     - With Yosys or OpenSTA missing from ``PATH``, the sta gate failed every
+       corner as if it had judged it, so ``udleaksheet run`` exited with 1 and
+       removed every published Liberty file, datasheet and plot. A crash or an
+       unreadable log did the same.
+     - high
+     - The programs that the gates run are found before anything is staged,
+       and a missing one exits with 2 and names it. A gate that starts but
+       cannot judge (a program that cannot start or is killed, a log without
+       its last line, a report that cannot be parsed) stops the run before
+       publishing with exit 2. Only a verdict withholds a cell.
+     - "a missing Yosys or OpenSTA stops the run with exit 2 before anything
+       is staged"; "a gate that cannot judge stops the run with exit 2 and
+       leaves the published files alone"; "OpenSTA killed by a signal or a log
+       without its @done line cannot be judged"; "a report without its
+       leakage total cannot be judged"
+   * - R34
+     - A ``build/sweep`` or ``build/model`` that cannot be written gave an
+       uncaught filesystem error with exit 2 after publishing, so the
+       datasheets of the previous run stood beside the new ``build/lib``. A
+       sweep point that disagreed with the Liberty at the corner's own
+       temperature was shown as a plain value, and an edited
+       ``datasheet.json`` was printed as it stood.
+     - medium
+     - A report or datasheet that cannot be written is a miss (exit 1) that
+       names the path and the system's reason and withholds nothing, and the
+       datasheets are written from the command's own figures or removed, with
+       a line. The disagreeing point is marked ``(differs)``. Kept datasheet
+       inputs carry a sha256 line, and one that does not match is named and
+       not printed.
+     - "a report or datasheet that cannot be written misses, withholds nothing
+       and leaves no page of an earlier run"; "a sweep point that differs from
+       the Liberty is marked in the datasheet table"; "run writes the model
+       report and stack factors, a miss fails nothing, and model alone writes
+       them again"; "a sealed text opens only with its own sha256 line"
+   * - R35
+     - ``--jobs abc``, a missing command or an unknown option exited with
+       CLI11's own codes (104 to 109), while the manual gives 2 for a
+       configuration error.
+     - low
+     - Option errors exit with 2 and the parser's message.
+     - "option errors exit 2 with the parser's message, as configuration
+       errors do"; "an unknown option or a missing value is refused on either
+       side of the command"

@@ -69,7 +69,7 @@ report, and the lists of both are in ``src/check/stages.cpp``.
      - runs on
    * - gate
      - read-back, playback, capacitance playback, kit, sta
-     - ``build/stage``, before anything is published; a failing item withholds its cell, and an item without a cell withholds its whole corner
+     - ``build/stage``, before anything is published; a failing item withholds its cell, an item without a cell withholds its whole corner, and a gate that starts but cannot judge stops the run
    * - report
      - sweep, model
      - the published cells, after publishing and before the datasheets are written; a miss withholds nothing and never changes ``build/lib``, a sweep miss is printed and makes the command exit with 1, a model miss is only listed in its report, and a report that cannot run makes the command exit with 1
@@ -114,10 +114,20 @@ playback state in an ngspice process of its own, which changes ``run``,
 ``leakage stage: 49 cells and corners, 49 jobs, 49 ngspice processes, 2 workers, wall 6.498 s``.
 The wall time covers the job pool alone, not the reading of the kit. When a
 leakage job fails, the command names it, prints no wall time and exits with 1.
-A command exits with 0 when every cell and corner passed, 1 when a
-run, parse or check failed or the build folder is locked, and 2 when the
-configuration or the kit cannot be read. A configuration or kit fault is found
-before any file is written.
+A command exits with 0 when every cell and corner passed, 1 when a run, parse
+or check failed, a report missed or the build folder is locked, and 2 when the
+options, the configuration or the kit cannot be read, when a program that the
+run needs cannot be found, or when a gate starts but cannot judge. The options,
+the configuration, every kit file (the kit's Liberty is read whole, and a value
+that is not a number names its file and line) and the programs (ngspice through
+the launcher, Yosys and OpenSTA on ``PATH`` for the sta gate) are checked
+before any file is written. A gate cannot judge when Yosys or OpenSTA cannot
+start or is killed by a signal, when its log cannot be read or ends before its
+last line, or when a report in it cannot be parsed. The run then stops after
+staging and names the gate and corner, and ``build/lib``, ``build/datasheet``
+and ``build/plots`` stay as they were. Only a gate that judged a cell failing
+withholds it. Yosys or OpenSTA exiting with an error on the staged files is
+such a verdict.
 
 A run holds a lock on ``build/udleaksheet.lock`` (flock), which records its
 process id. A second run in the same build folder stops at once with an error
@@ -1072,7 +1082,15 @@ temperature has a point in every state, none is named. A plot that cannot be
 drawn is a miss that names the plot file, and the datasheet then says that the
 plot could not be drawn. After the reports, every file in ``build/plots`` that
 belongs to no published cell and corner is removed. The datasheets are written
-after the reports, so that they hold the sweep of the same command.
+after the reports, so that they hold the sweep of the same command. A sweep
+point at the corner's own temperature that differs from the Liberty is shown
+as ``(differs)`` after its value in the datasheet table.
+
+A report whose folder, kept file or text cannot be written is a miss that
+names the path and the system's reason. It withholds nothing, and the
+datasheets are still written from the command's own figures, so a cell whose
+sweep gave no result has no sweep table and a line says so. A datasheet that
+cannot be written is a miss, and its page from an earlier run is removed.
 
 ``udleaksheet sweep`` runs the sweep alone, under the build lock, on every cell
 and corner that has a file in ``build/lib``, with the staged record from
@@ -1323,7 +1341,10 @@ written whole, each report stage keeps what it gave them in
 ``build/STAGE/CORNER/datasheet.json``, and a command that runs one report
 stage takes the other's from there, for the published cells alone. So
 ``udleaksheet model`` keeps the sweep tables and ``udleaksheet sweep`` keeps
-the stack factors. A kept file that cannot be read is a miss that names it.
+the stack factors. Each kept file starts with a line ``sha256 HEX`` of the
+rest, as a cache entry does. A kept file that cannot be read, or whose line
+does not match its text, is a miss that names it, and its figures are not
+printed.
 
 Results
 ~~~~~~~
