@@ -195,6 +195,26 @@ TEST_CASE("a corner that misses the kit median is not published", "[flow][kit]")
     fs::remove_all(root);
 }
 
+TEST_CASE("a three-state cell is published with the states the kit has no group for not compared", "[flow][kit]")
+{
+    fs::path build = "build/test-kit-three-state";
+    fs::remove_all(build);
+    Outcome outcome = run_without_sta("tests/cases/config/kit_three_state.toml");
+    INFO(outcome.out << outcome.err);
+    CHECK(outcome.status == 0);
+    CHECK_THAT(outcome.out, ContainsSubstring("sg13g2_einvn_2 typ_1p20V_25C published"));
+    CHECK(fs::exists(build / "lib/typ_1p20V_25C/sg13g2_einvn_2.lib"));
+
+    // the kit's einvn_2 has groups for TE_B low alone
+    std::string report = read_text(build / "reports/kit_typ_1p20V_25C.txt");
+    CHECK_THAT(report, ContainsSubstring("kit comparison typ_1p20V_25C: 4 states, 2 matched, 2 not compared, "));
+    for (const char* when : {"!A&TE_B", "A&TE_B"})
+        CHECK_THAT(report, ContainsSubstring(std::string("  not compared: sg13g2_einvn_2 when \"") + when +
+                                             "\", no kit leakage_power group holds for it\n"));
+    CHECK_THAT(outcome.out, ContainsSubstring(report));
+    fs::remove_all(build);
+}
+
 TEST_CASE("a staged cell with one failing state is not published while the others are", "[flow][publish]")
 {
     fs::path lib = fs::temp_directory_path() / "udleaksheet-publish";

@@ -1,5 +1,6 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "check/check.hpp"
 #include "liberty/tree.hpp"
@@ -8,6 +9,7 @@
 
 using namespace udl;
 using namespace udl::test;
+using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 
 namespace {
@@ -56,13 +58,77 @@ TEST_CASE("kit comparison matches when strings that name the output", "[kit]")
     CHECK(comparison.histogram.find("10.0%") != std::string::npos);
 }
 
-TEST_CASE("kit comparison fails a state that no kit when holds for", "[kit]")
+TEST_CASE("kit comparison leaves out a state that no kit when holds for", "[kit]")
 {
+    // nor2_1 "!A&!B" at +20% drops out, leaving |errors| 10, 10, 5, 30, 0 %
     std::string text = replaced(case_text("check/kit_like.lib"), "when : \"!A&!B&Y\";", "when : \"!A&!B&!Y\";");
     KitComparison comparison = compare_with_kit(ours(), kit(text), "typ_1p20V_25C");
+    CHECK(comparison.pass);
+    CHECK(comparison.report.failures().empty());
+    CHECK_THAT(comparison.median, WithinAbs(0.10, 1e-12));
+    const Item* state = item_of(comparison, "sg13g2_nor2_1", "!A&!B");
+    REQUIRE(state);
+    CHECK_FALSE(state->judged);
+    CHECK_THAT(state->message, ContainsSubstring("not compared, no kit leakage_power group holds for it"));
+    CHECK_THAT(comparison.histogram, ContainsSubstring("6 states, 5 matched, 1 not compared, median |error| 10.0%"));
+}
+
+TEST_CASE("kit comparison lists the three-stated states of a cell without their kit groups as not compared", "[kit]")
+{
+    std::vector<Group> einvn{parse_liberty(case_text("check/kit_ours_einvn.lib"), "kit_ours_einvn.lib")};
+    KitComparison comparison = compare_with_kit(einvn, kit(case_text("check/kit_like.lib")), "typ_1p20V_25C");
+    CHECK(comparison.pass);
+    CHECK(comparison.report.failures().empty());
+    REQUIRE(comparison.report.items.size() == 5);
+
+    // the driven states alone, at +5% and -5%
+    CHECK_THAT(comparison.median, WithinAbs(0.05, 1e-12));
+    const Item* driven = item_of(comparison, "sg13g2_einvn_2", "A&!TE_B");
+    REQUIRE(driven);
+    CHECK_THAT(driven->measured, WithinAbs(300e-12, 1e-18));
+    for (const char* when : {"!A&TE_B", "A&TE_B"}) {
+        const Item* off = item_of(comparison, "sg13g2_einvn_2", when);
+        REQUIRE(off);
+        CHECK_FALSE(off->judged);
+        CHECK_FALSE(off->failed());
+        CHECK(off->message == std::string("kit sg13g2_einvn_2 typ_1p20V_25C when \"") + when +
+                                  "\": not compared, no kit leakage_power group holds for it");
+    }
+    CHECK(comparison.histogram ==
+          "kit comparison typ_1p20V_25C: 4 states, 2 matched, 2 not compared, median |error| 5.0%\n"
+          "    -10% to    0%    1 #\n"
+          "      0% to   10%    1 #\n"
+          "  not compared: sg13g2_einvn_2 when \"!A&TE_B\", no kit leakage_power group holds for it\n"
+          "  not compared: sg13g2_einvn_2 when \"A&TE_B\", no kit leakage_power group holds for it\n");
+}
+
+TEST_CASE("kit comparison fails a three-state cell state that two kit whens hold for", "[kit]")
+{
+    std::string text = replaced(case_text("check/kit_like.lib"), "when : \"!A&!TE_B&Z\";", "when : \"!TE_B|Z\";");
+    std::vector<Group> einvn{parse_liberty(case_text("check/kit_ours_einvn.lib"), "kit_ours_einvn.lib")};
+    KitComparison comparison = compare_with_kit(einvn, kit(text), "typ_1p20V_25C");
     CHECK_FALSE(comparison.pass);
     REQUIRE(comparison.report.failures().size() == 1);
-    CHECK(comparison.report.failures().front().state == "!A&!B");
+    CHECK(comparison.report.failures().front().state == "A&!TE_B");
+    CHECK_THAT(comparison.report.failures().front().message, ContainsSubstring("2 kit leakage_power groups hold"));
+}
+
+TEST_CASE("kit comparison fails a cell of which the kit holds no state", "[kit]")
+{
+    // both kit whens name the output at the level the function never gives
+    std::string text = replaced(case_text("check/kit_like.lib"), "when : \"!A&!TE_B&Z\";", "when : \"!A&!TE_B&!Z\";");
+    text = replaced(text, "when : \"A&!TE_B&!Z\";", "when : \"A&!TE_B&Z\";");
+    std::vector<Group> libraries = ours();
+    libraries.push_back(parse_liberty(case_text("check/kit_ours_einvn.lib"), "kit_ours_einvn.lib"));
+    KitComparison comparison = compare_with_kit(libraries, kit(text), "typ_1p20V_25C");
+    CHECK_FALSE(comparison.pass);
+    REQUIRE(comparison.report.failures().size() == 1);
+    const Item failure = comparison.report.failures().front();
+    CHECK(failure.cell == "sg13g2_einvn_2");
+    CHECK(failure.state.empty());
+    CHECK(failure.message == "kit sg13g2_einvn_2 typ_1p20V_25C: no kit leakage_power group holds for any of its "
+                             "4 states");
+    CHECK_THAT(comparison.histogram, ContainsSubstring("10 states, 6 matched, 4 not compared, median |error| 10.0%"));
 }
 
 TEST_CASE("kit comparison fails a state that two kit whens hold for", "[kit]")

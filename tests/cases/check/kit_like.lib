@@ -1,4 +1,4 @@
-/* kit-shaped reference for the kit comparison test; when strings name the output as the kit's do, values are invented */
+/* kit-shaped reference for the kit comparison test; when strings name the output as the kit's do, values are invented; einvn_2 has no group for its three-stated states, as in the kit */
 library (kit_like_typ_1p20V_25C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -54,6 +54,28 @@ library (kit_like_typ_1p20V_25C) {
     pin (Y) {
       direction : "output";
       function : "!(A+B)";
+    }
+  }
+  cell (sg13g2_einvn_2) {
+    cell_leakage_power : 250;
+    leakage_power () {
+      value : 200;
+      when : "!A&!TE_B&Z";
+    }
+    leakage_power () {
+      value : 300;
+      when : "A&!TE_B&!Z";
+    }
+    pin (Z) {
+      direction : "output";
+      function : "!(A)";
+      three_state : "TE_B";
+    }
+    pin (A) {
+      direction : "input";
+    }
+    pin (TE_B) {
+      direction : "input";
     }
   }
 }
