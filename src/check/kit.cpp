@@ -20,12 +20,18 @@ namespace {
 constexpr int top_bin = 10;
 
 std::string histogram(const std::string& corner, const std::vector<double>& errors, std::size_t states,
-                      double middle)
+                      double middle, const std::vector<std::string>& uncompared)
 {
-    std::string text = fmt::format("kit comparison {}: {} states, {} matched, median |error| {}\n", corner, states,
-                                   errors.size(), errors.empty() ? "none" : fmt::format("{:.1f}%", 100 * middle));
+    std::string text = fmt::format("kit comparison {}: {} states, {} matched, ", corner, states, errors.size());
+    if (!uncompared.empty())
+        text += fmt::format("{} not compared, ", uncompared.size());
+    text += fmt::format("median |error| {}\n", errors.empty() ? "none" : fmt::format("{:.1f}%", 100 * middle));
+
+    std::string listed;
+    for (const std::string& state : uncompared)
+        listed += "  not compared: " + state + ", no kit leakage_power group holds for it\n";
     if (errors.empty())
-        return text;
+        return text + listed;
 
     std::map<int, int> counts;
     for (double error : errors)
@@ -44,7 +50,7 @@ std::string histogram(const std::string& corner, const std::vector<double>& erro
         std::string line = fmt::format("  {} {:>4} {}", range, count, std::string(bar, '#'));
         text += line.substr(0, line.find_last_not_of(' ') + 1) + "\n";
     }
-    return text;
+    return text + listed;
 }
 
 }
@@ -55,6 +61,8 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
     KitComparison comparison;
     Report& report = comparison.report;
     std::vector<double> errors;
+    std::vector<std::string> uncompared;
+    std::size_t cell_rows = 0;
 
     auto add = [&](const std::string& cell, const std::string& state) -> Item& {
         return add_item(report, "kit", cell, corner, state, "power");
@@ -104,6 +112,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
             auto ours = cell.children("leakage_power");
             if (ours.empty())
                 throw Error(at(cell.file, cell.line) + ": cell " + cell_name + " has no leakage_power group");
+            std::size_t matched = 0, unmatched = 0;
 
             for (const Group* leakage : ours) {
                 std::string when = leakage->value("when");
@@ -140,6 +149,16 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
                                    ", which is neither an input nor an output with a function";
                     continue;
                 }
+                // the kit ships no group for the off states of some three-state cells
+                if (matches.empty()) {
+                    item.judged = false;
+                    item.written = leakage->number("value") * unit;
+                    item.measured = std::numeric_limits<double>::quiet_NaN();
+                    item.message = state_label + ": not compared, no kit leakage_power group holds for it";
+                    uncompared.push_back(cell_name + " when \"" + when + "\"");
+                    ++unmatched;
+                    continue;
+                }
                 if (matches.size() != 1) {
                     std::string list;
                     for (const Group* group : matches)
@@ -165,6 +184,13 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
                                                          written * 1e12, matches.front()->value("when"), kit * 1e12,
                                                          100 * error);
                 errors.push_back(error);
+                ++matched;
+            }
+
+            if (matched == 0 && unmatched > 0) {
+                add(cell_name, "").message = fmt::format("{}: no kit leakage_power group holds for any of its {} states",
+                                                         label, ours.size());
+                ++cell_rows;
             }
         } catch (const Error& error) {
             add(cell_name, "").message = "kit " + cell_name + " " + corner + ": " + error.what();
@@ -174,7 +200,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
     std::vector<double> magnitudes;
     for (double error : errors)
         magnitudes.push_back(std::fabs(error));
-    std::size_t states = report.items.size();
+    std::size_t states = report.items.size() - cell_rows;
     comparison.median = magnitudes.empty() ? std::numeric_limits<double>::quiet_NaN() : median(magnitudes);
 
     // median row gates the corner
@@ -188,7 +214,7 @@ KitComparison compare_with_kit(const std::vector<Group>& libraries, const Group&
                          : fmt::format("kit median error {:.1f}% at {} is over {:.0f}%", 100 * comparison.median,
                                        corner, 100 * kit_median_bound);
     comparison.pass = report.pass();
-    comparison.histogram = histogram(corner, errors, states, comparison.median);
+    comparison.histogram = histogram(corner, errors, states, comparison.median, uncompared);
     return comparison;
 }
 
