@@ -463,3 +463,22 @@ holds. A row whose part is not built yet names its pending row in
      - None yet. The state power of the model is printed and not judged,
        because the design judges stack current, gate current and inner nodes.
      - the default run's model reports
+   * - R31
+     - The kit's Liberty has no leakage_power group for the Z states of some
+       three-state cells (sg13g2_einvn_2 has ``!A&!TE_B&Z`` and
+       ``A&!TE_B&!Z`` alone), so the kit gate failed those states with "0 kit
+       leakage_power groups hold, expected one" and withheld einvn_2 at all
+       six shipped corners, although its read-back, playback and capacitance
+       playback passed.
+     - medium
+     - A state that no kit group holds for is listed in the kit report as not
+       compared, with the reason, and is left out of the median. A state that
+       two kit groups hold for still fails, and so does a cell of which the
+       kit holds no state. At the six shipped corners the driven states of
+       einvn_2 lie within 4.6% of the kit.
+     - "kit comparison lists the three-stated states of a cell without their
+       kit groups as not compared"; "kit comparison leaves out a state that
+       no kit when holds for"; "kit comparison fails a three-state cell state
+       that two kit whens hold for"; "kit comparison fails a cell of which the
+       kit holds no state"; "a three-state cell is published with the states
+       the kit has no group for not compared"
