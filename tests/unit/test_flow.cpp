@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -213,6 +214,40 @@ TEST_CASE("a three-state cell is published with the states the kit has no group 
                                              "\", no kit leakage_power group holds for it\n"));
     CHECK_THAT(outcome.out, ContainsSubstring(report));
     fs::remove_all(build);
+}
+
+TEST_CASE("a garbled number in the kit's Liberty stops the run before anything is touched", "[flow][kit]")
+{
+    std::string saved = pdk_root().string();
+    fs::path root = kit_copy("udleaksheet-kit-garbled", "", "lib");
+    fs::path typical = root / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib";
+    std::string text = replaced(read_text(typical), "value : 68.4871;", "value : 68.48x1;");
+    auto line = 1 + std::count(text.begin(), text.begin() + text.find("value : 68.48x1;"), '\n');
+    fs::remove(typical);
+    std::ofstream(typical) << text;
+
+    fs::path build = "build/test-kit-garbled";
+    fs::remove_all(build);
+    std::vector<fs::path> planted{build / "lib/typ_1p20V_25C/sg13g2_nand3_1.lib", build / "datasheet/sg13g2_nand3_1.rst",
+                                  build / "plots/sg13g2_nand3_1_typ_1p20V_25C.svg"};
+    for (const fs::path& file : planted) {
+        fs::create_directories(file.parent_path());
+        std::ofstream(file) << "published\n";
+    }
+
+    setenv("PDK_ROOT", root.c_str(), 1);
+    Outcome outcome = run_without_sta("tests/cases/config/kit_garbled.toml");
+    setenv("PDK_ROOT", saved.c_str(), 1);
+    INFO(outcome.out << outcome.err);
+    CHECK(outcome.status == 2);
+    CHECK_THAT(outcome.err, ContainsSubstring(typical.string() + ":" + std::to_string(line) +
+                                              ": attribute value is not a number: '68.48x1'"));
+    for (const fs::path& file : planted)
+        CHECK(read_text(file) == "published\n");
+    for (const char* name : {"stage", "reports", "runs", "udleaksheet.lock"})
+        CHECK_FALSE(fs::exists(build / name));
+    fs::remove_all(build);
+    fs::remove_all(root);
 }
 
 TEST_CASE("a staged cell with one failing state is not published while the others are", "[flow][publish]")

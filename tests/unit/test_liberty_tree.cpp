@@ -6,6 +6,7 @@
 #include <map>
 
 #include "common/error.hpp"
+#include "liberty/numbers.hpp"
 #include "liberty/tree.hpp"
 
 #include "support.hpp"
@@ -151,4 +152,80 @@ TEST_CASE("a slash or star that opens no comment is part of a word", "[liberty-t
     CHECK(library.value("path") == "/lib/cells");
     CHECK(library.value("ratio") == "2*3 /4");
     CHECK(library.value("x") == "1");
+}
+
+namespace {
+
+std::string numbers_error(const std::string& from, const std::string& to)
+{
+    std::string text = replaced(case_text("liberty/numbers.lib"), from, to);
+    return error_message([&] { udl::check_numbers(udl::parse_liberty(text, "numbers.lib")); });
+}
+
+}
+
+TEST_CASE("number check passes every kind of number the kit's Liberty holds", "[liberty-tree][numbers]")
+{
+    CHECK(error_message([] { udl::check_numbers(udl::read_liberty(case_file("liberty/numbers.lib"))); }) == "no error");
+    CHECK(error_message([] { udl::check_numbers(udl::read_liberty(case_file("check/kit_like.lib"))); }) == "no error");
+
+    // values that are numbers in other spellings
+    CHECK(numbers_error("value : 82.469;", "value : -8.2469E+1;") == "no error");
+    CHECK(numbers_error("value : 82.469;", "value : \"82.469\";") == "no error");
+    CHECK(numbers_error("\"0.0452, 0.2007\"", "\"0.0452,0.2007\"") == "no error");
+}
+
+TEST_CASE("number check passes the kit's Liberty at every shipped corner", "[liberty-tree][numbers]")
+{
+    int files = 0;
+    for (const auto& entry : std::filesystem::directory_iterator(kit_liberty().parent_path())) {
+        if (entry.path().extension() != ".lib")
+            continue;
+        INFO(entry.path());
+        CHECK(error_message([&] { udl::check_numbers(udl::read_liberty(entry.path())); }) == "no error");
+        ++files;
+    }
+    CHECK(files == 6);
+}
+
+TEST_CASE("number check refuses a garbled simple value with its file and line", "[liberty-tree][numbers]")
+{
+    CHECK(numbers_error("value : 82.469;", "value : 82.46x9;") ==
+          "numbers.lib:37: attribute value is not a number: '82.46x9'");
+
+    // a known number attribute in quotes, and one spelled as C would accept it
+    CHECK(numbers_error("area : 5.4432;", "area : \"5.4432 um2\";") ==
+          "numbers.lib:34: attribute area is not a number: '5.4432 um2'");
+    CHECK(numbers_error("area : 5.4432;", "area : 0x15;") == "numbers.lib:34: attribute area is not a number: '0x15'");
+    CHECK(numbers_error("area : 5.4432;", "area : inf;") == "numbers.lib:34: attribute area is not a number: 'inf'");
+    CHECK(numbers_error("area : 5.4432;", "area : 1e999;") == "numbers.lib:34: attribute area is not a number: '1e999'");
+    CHECK(numbers_error("nom_voltage : 1.2;", "nom_voltage : high;") ==
+          "numbers.lib:12: attribute nom_voltage is not a number: 'high'");
+    CHECK(numbers_error("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 50%;") ==
+          "numbers.lib:8: attribute input_threshold_pct_rise is not a number: '50%'");
+
+    // any other attribute, unquoted and starting like a number
+    CHECK(numbers_error("delay_model : table_lookup;", "delay_model : 2table;") ==
+          "numbers.lib:3: attribute delay_model is not a number: '2table'");
+    CHECK(numbers_error("delay_model : table_lookup;", "delay_model : -.5x;") ==
+          "numbers.lib:3: attribute delay_model is not a number: '-.5x'");
+    CHECK(numbers_error("delay_model : table_lookup;", "delay_model : \"2table\";") == "no error");
+}
+
+TEST_CASE("number check refuses a garbled number in a list on its own line", "[liberty-tree][numbers]")
+{
+    CHECK(numbers_error("\"0.0452, 0.2007\"", "\"0.0452, 0.20x7\"") ==
+          "numbers.lib:55: attribute values is not a number: '0.20x7'");
+    CHECK(numbers_error("\"0.0452, 0.2007\"", "\"0.0452, , 0.2007\"") ==
+          "numbers.lib:55: attribute values is not a number: ''");
+    CHECK(numbers_error("\"0.0452, 0.2007\"", "\"0.0452, 0.2007,\"") ==
+          "numbers.lib:55: attribute values is not a number: ''");
+    CHECK(numbers_error("index_2 (\"0.0055, +0.0513\")", "index_2 (\"0.0055, 0.0513 0.1\")") ==
+          "numbers.lib:52: attribute index_2 is not a number: '0.0513 0.1'");
+    CHECK(numbers_error("index_1 (\"0.0186, 0.0966\");\n  }", "index_1 (\"0.0186, O.0966\");\n  }") ==
+          "numbers.lib:24: attribute index_1 is not a number: 'O.0966'");
+    CHECK(numbers_error("(0.00264, 0.00301)", "(0.00264, 0.0030l)") ==
+          "numbers.lib:43: attribute rise_capacitance_range is not a number: '0.0030l'");
+    CHECK(numbers_error("fanout_length (1, 141.4)", "fanout_length (1, 141.4.1)") ==
+          "numbers.lib:17: attribute fanout_length is not a number: '141.4.1'");
 }
