@@ -90,7 +90,7 @@ Setup prepare(const Options& options)
     }
 
     // kit references
-    auto typical = std::make_shared<const Group>(read_liberty(setup.kit.typical_liberty()));
+    auto typical = std::make_shared<const Group>(read_kit_liberty(setup.kit.typical_liberty()));
     setup.header = kit_header(*typical);
     for (const Corner& corner : config.corners) {
         fs::path reference = setup.kit.corner_liberty(corner.name);
@@ -104,7 +104,7 @@ Setup prepare(const Options& options)
                         reference.string());
         if (shipped)
             setup.kit_libraries[corner.name] =
-                reference == setup.kit.typical_liberty() ? typical : std::make_shared<const Group>(read_liberty(reference));
+                reference == setup.kit.typical_liberty() ? typical : std::make_shared<const Group>(read_kit_liberty(reference));
     }
     setup.digest = kit_digest(setup.kit, ngspice_version(config.launcher, config.ngspice));
 

@@ -14,6 +14,7 @@
 #include "common/hash.hpp"
 #include "common/text.hpp"
 #include "config/config.hpp"
+#include "liberty/numbers.hpp"
 
 
 namespace udl {
@@ -74,6 +75,13 @@ Kit find_kit(const Config& config)
     require(kit.typical_liberty(), false);
     require(kit.verilog, false);
     return kit;
+}
+
+Group read_kit_liberty(const fs::path& file)
+{
+    Group library = read_liberty(file);
+    check_numbers(library);
+    return library;
 }
 
 std::map<std::string, double> read_lef_areas(const fs::path& file)

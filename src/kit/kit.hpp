@@ -4,6 +4,8 @@
 #include <map>
 #include <string>
 
+#include "liberty/tree.hpp"
+
 namespace udl {
 
 struct Config;
@@ -24,6 +26,9 @@ struct Kit {
 
 // checks every path above
 Kit find_kit(const Config& config);
+
+// a Liberty of the kit, every number checked, so a garbled one stops the run before anything is written
+Group read_kit_liberty(const std::filesystem::path& file);
 
 // cell area in um2
 std::map<std::string, double> read_lef_areas(const std::filesystem::path& file);

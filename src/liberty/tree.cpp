@@ -184,10 +184,10 @@ public:
         advance();
         if (token_.kind != Kind::open_paren)
             throw Error(at(file_, name.line) + ": expected a library group, found " + describe(name));
-        std::vector<std::string> names = list(name);
+        Attribute names = list(name);
         if (token_.kind != Kind::open_brace)
             throw Error(at(file_, name.line) + ": expected '{' after " + name.text + " (...)");
-        Group top = group(name, std::move(names));
+        Group top = group(name, std::move(names.values));
 
         if (token_.kind == Kind::close_brace)
             throw Error(where() + ": '}' without an open group");
@@ -226,15 +226,10 @@ private:
             if (token_.kind == Kind::colon)
                 result.attributes.push_back(simple(statement));
             else if (token_.kind == Kind::open_paren) {
-                std::vector<std::string> values = list(statement);
+                Attribute attribute = list(statement);
                 if (token_.kind == Kind::open_brace)
-                    result.groups.push_back(group(statement, std::move(values)));
+                    result.groups.push_back(group(statement, std::move(attribute.values)));
                 else if (token_.kind == Kind::semicolon) {
-                    Attribute attribute;
-                    attribute.name = statement.text;
-                    attribute.values = std::move(values);
-                    attribute.complex = true;
-                    attribute.line = statement.line;
                     result.attributes.push_back(std::move(attribute));
                     advance();
                 } else
@@ -256,6 +251,8 @@ private:
 
         if (token_.kind == Kind::string) {
             attribute.values.push_back(token_.text);
+            attribute.lines.push_back(token_.line);
+            attribute.quoted.push_back(true);
             advance();
         } else if (token_.kind == Kind::word) {
             std::string value = token_.text;
@@ -266,6 +263,8 @@ private:
                 advance();
             }
             attribute.values.push_back(value);
+            attribute.lines.push_back(line);
+            attribute.quoted.push_back(false);
         } else
             throw Error(at(file_, name.line) + ": attribute " + name.text + " has no value");
 
@@ -277,13 +276,16 @@ private:
     }
 
     // comma-separated values in parentheses
-    std::vector<std::string> list(const Token& name)
+    Attribute list(const Token& name)
     {
-        std::vector<std::string> values;
+        Attribute attribute;
+        attribute.name = name.text;
+        attribute.complex = true;
+        attribute.line = name.line;
         advance();
         if (token_.kind == Kind::close_paren) {
             advance();
-            return values;
+            return attribute;
         }
         for (;;) {
             if (token_.kind == Kind::end)
@@ -291,12 +293,14 @@ private:
                             std::to_string(name.line));
             if (token_.kind != Kind::word && token_.kind != Kind::string)
                 throw Error(where() + ": expected a value in " + name.text + " (...), found " + describe(token_));
-            values.push_back(token_.text);
+            attribute.values.push_back(token_.text);
+            attribute.lines.push_back(token_.line);
+            attribute.quoted.push_back(token_.kind == Kind::string);
             advance();
 
             if (token_.kind == Kind::close_paren) {
                 advance();
-                return values;
+                return attribute;
             }
             if (token_.kind == Kind::end)
                 throw Error(where() + ": end of file inside " + name.text + " (...) opened at line " +

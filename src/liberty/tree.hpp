@@ -11,6 +11,8 @@ namespace udl {
 struct Attribute {
     std::string name;
     std::vector<std::string> values;   // quotes removed
+    std::vector<int> lines;            // of each value
+    std::vector<bool> quoted;          // of each value
     bool complex = false;
     int line = 0;
 };
