@@ -482,3 +482,20 @@ holds. A row whose part is not built yet names its pending row in
        that two kit whens hold for"; "kit comparison fails a cell of which the
        kit holds no state"; "a three-state cell is published with the states
        the kit has no group for not compared"
+   * - R33
+     - A leakage value of the kit's typical Liberty edited to ``68.48x1``
+       was read without a word. The kit comparison then failed
+       sg13g2_nand3_1 at typ_1p20V_25C, which was withheld and whose
+       published Liberty, datasheet and plot were removed.
+     - medium
+     - Every kit Liberty is read whole and its numbers are checked before
+       anything is written. The known number attributes, the index and values
+       lists and every unquoted simple value that starts like a number must
+       read whole as a decimal number. A fault stops the run with the file and
+       line and exit status 2, and the build folder is left as it was.
+     - "number check refuses a garbled simple value with its file and line";
+       "number check refuses a garbled number in a list on its own line";
+       "number check passes every kind of number the kit's Liberty holds";
+       "number check passes the kit's Liberty at every shipped corner"; "a
+       garbled number in the kit's Liberty stops the run before anything is
+       touched"
