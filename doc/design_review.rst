@@ -464,6 +464,25 @@ holds. A row whose part is not built yet names its pending row in
      - None yet. The state power of the model is printed and not judged,
        because the design judges stack current, gate current and inner nodes.
      - the default run's model reports
+   * - R31
+     - The kit's Liberty has no leakage_power group for the Z states of some
+       three-state cells (sg13g2_einvn_2 has ``!A&!TE_B&Z`` and
+       ``A&!TE_B&!Z`` alone), so the kit gate failed those states with "0 kit
+       leakage_power groups hold, expected one" and withheld einvn_2 at all
+       six shipped corners, although its read-back, playback and capacitance
+       playback passed.
+     - medium
+     - A state that no kit group holds for is listed in the kit report as not
+       compared, with the reason, and is left out of the median. A state that
+       two kit groups hold for still fails, and so does a cell of which the
+       kit holds no state. At the six shipped corners the driven states of
+       einvn_2 lie within 4.6% of the kit.
+     - "kit comparison lists the three-stated states of a cell without their
+       kit groups as not compared"; "kit comparison leaves out a state that
+       no kit when holds for"; "kit comparison fails a three-state cell state
+       that two kit whens hold for"; "kit comparison fails a cell of which the
+       kit holds no state"; "a three-state cell is published with the states
+       the kit has no group for not compared"
    * - R32
      - With Yosys or OpenSTA missing from ``PATH``, the sta gate failed every
        corner as if it had judged it, so ``udleaksheet run`` exited with 1 and
@@ -480,6 +499,23 @@ holds. A row whose part is not built yet names its pending row in
        leaves the published files alone"; "OpenSTA killed by a signal or a log
        without its @done line cannot be judged"; "a report without its
        leakage total cannot be judged"
+   * - R33
+     - A leakage value of the kit's typical Liberty edited to ``68.48x1``
+       was read without a word. The kit comparison then failed
+       sg13g2_nand3_1 at typ_1p20V_25C, which was withheld and whose
+       published Liberty, datasheet and plot were removed.
+     - medium
+     - Every kit Liberty is read whole and its numbers are checked before
+       anything is written. The known number attributes, the index and values
+       lists and every unquoted simple value that starts like a number must
+       read whole as a decimal number. A fault stops the run with the file and
+       line and exit status 2, and the build folder is left as it was.
+     - "number check refuses a garbled simple value with its file and line";
+       "number check refuses a garbled number in a list on its own line";
+       "number check passes every kind of number the kit's Liberty holds";
+       "number check passes the kit's Liberty at every shipped corner"; "a
+       garbled number in the kit's Liberty stops the run before anything is
+       touched"
    * - R34
      - A ``build/sweep`` or ``build/model`` that cannot be written gave an
        uncaught filesystem error with exit 2 after publishing, so the

@@ -118,8 +118,7 @@ A command exits with 0 when every cell and corner passed, 1 when a run, parse
 or check failed, a report missed or the build folder is locked, and 2 when the
 options, the configuration or the kit cannot be read, when a program that the
 run needs cannot be found, or when a gate starts but cannot judge. The options,
-the configuration, every kit file (the kit's Liberty is read whole, and a value
-that is not a number names its file and line) and the programs (ngspice through
+the configuration, every kit file (see Configuration) and the programs (ngspice through
 the launcher, Yosys and OpenSTA on ``PATH`` for the sta gate) are checked
 before any file is written. A gate cannot judge when Yosys or OpenSTA cannot
 start or is killed by a signal, when its log cannot be read or ends before its
@@ -182,6 +181,14 @@ cell, a missing kit file or a missing ngspice stops the run with a message that
 names the file and line, or the path. A corner whose kit Liberty
 (``sg13g2_stdcell_CORNER.lib``) does not exist stops the run too, unless it
 gives ``no_kit_reference``, and the key is refused on a corner the kit ships.
+
+Every kit Liberty that is read, the typical file and that of each configured
+corner, is checked whole before anything is written. The known number
+attributes (``value``, ``area``, the capacitances, ``nom_*`` and the
+thresholds), the ``index_1``, ``index_2`` and ``values`` lists and every
+unquoted simple value that starts like a number must read as a decimal number.
+A garbled one (``value : 68.48x1;``) stops the run with exit status 2 and a
+message that names the file and line.
 
 Decks and runs
 --------------
@@ -697,7 +704,7 @@ The checks run on ``build/stage`` before anything is published.
      - ``playback_capacitance.sp`` is written from the Liberty alone, one job per pin. Each input is stepped through 10 kOhm in each side state with the same edge times as the characterisation, and the charge of each edge is integrated from the resistor's node voltages. The three_state condition of a three-state output is decoded into every input state where it holds, the inputs are held there, and the output is stepped in the same way. A three-state output without capacitance, or whose three_state never holds, fails.
      - 3% for each of rise, fall and capacitance
    * - kit
-     - Each written state is matched to the kit's leakage_power group whose when string holds for it. A state that no kit group or two groups hold for fails. A corner with ``no_kit_reference`` is not compared, and its report gives the reason.
+     - Each written state is matched to the kit's leakage_power group whose when string holds for it. A state that two groups hold for fails. A state that no group holds for, such as a Z state of sg13g2_einvn_2, whose kit groups all have TE_B low, is not compared and is left out of the median, but a cell none of whose states are held fails. A corner with ``no_kit_reference`` is not compared, and its report gives the reason.
      - median at most 40% at each corner
 
 ``build/reports/checks.txt`` lists every item with its written and measured
@@ -706,7 +713,9 @@ playback, capacitance and sta errors as a share of their bounds. A kit row of a
 state gives its error alone, because the gate is the corner's median, which has a row
 of its own (cell ``*``) with its bound and verdict. Read-back rows have the
 bound ``exact``. ``build/reports/kit_CORNER.txt`` holds the kit histogram, in
-bins of 10%.
+bins of 10%. Its first line counts the states, the matched ones and any that
+were not compared, and each state not compared is listed below the bins with
+its reason.
 
 The step method keeps the edge history of the characterisation deck, which an
 AC admittance cannot (row R3 of the design review).
