@@ -73,6 +73,7 @@ std::vector<std::string> worst_errors(const std::vector<Item>& items)
             continue;
         double share = std::fabs(item.written - item.measured) / item.bound;
         Worst& entry = worst[item.check];
+        // a tie keeps the first item
         if (share > entry.share)
             entry = {share, &item};
     }

@@ -147,6 +147,18 @@ TEST_CASE("cache stores and loads an entry under a two-character folder", "[cach
     CHECK_THROWS_AS(cache.path("../x"), Error);
 }
 
+TEST_CASE("a cache key needs a hex digit past its two-character folder", "[cache]")
+{
+    auto folder = scratch_folder("test-cache/short");
+    Cache cache(folder, "digest", true);
+    CHECK(cache.path("abc") == folder / "ab" / "abc");
+    CHECK(cache.path("0123") == folder / "01" / "0123");
+    for (const char* key : {"ab", "a", "", "abg", "ABC"}) {
+        CAPTURE(key);
+        CHECK_THAT(error_message([&] { cache.path(key); }), ContainsSubstring("is not a hex digest"));
+    }
+}
+
 TEST_CASE("cache key follows the deck text and the kit digest", "[cache]")
 {
     auto folder = scratch_folder("test-cache/key");

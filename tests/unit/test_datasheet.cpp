@@ -86,6 +86,19 @@ TEST_CASE("datasheet page marks the worst and least state", "[datasheet]")
     CHECK_THROWS_AS(datasheet_rst({}), Error);
 }
 
+TEST_CASE("datasheet page names one pin in the singular and several in the plural", "[datasheet]")
+{
+    CHECK_THAT(datasheet_rst({saved_nor2()}),
+               ContainsSubstring("The cell has inputs A, B and output Y, and an area of 7.2576 µm².\n"));
+
+    // pin lists cut and grown
+    CellResult result = saved_nor2();
+    result.inputs = {"A"};
+    result.outputs = {"Y", "Z"};
+    CHECK_THAT(datasheet_rst({result}),
+               ContainsSubstring("The cell has input A and outputs Y, Z, and an area of 7.2576 µm².\n"));
+}
+
 TEST_CASE("datasheet table marks only the worst and the least row", "[datasheet]")
 {
     std::string page = datasheet_rst({saved_nor2()});

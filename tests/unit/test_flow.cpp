@@ -102,6 +102,25 @@ TEST_CASE("an unknown cell stops the run before anything is written", "[flow]")
     CHECK_FALSE(fs::exists("build/test-unknown-cell"));
 }
 
+TEST_CASE("a cell with no input, as tiehi, stops the run before anything is written", "[flow]")
+{
+    fs::remove_all("build/test-tiehi");
+    Outcome outcome = run("tests/cases/config/tiehi.toml");
+    CHECK(outcome.status == 2);
+    CHECK_THAT(outcome.err, ContainsSubstring("tiehi.toml:2: cell 'sg13g2_tiehi' has no input or no output"));
+    CHECK_FALSE(fs::exists("build/test-tiehi"));
+}
+
+TEST_CASE("a cell with no output, as antennanp, stops the run before anything is written", "[flow]")
+{
+    fs::remove_all("build/test-antennanp");
+    Outcome outcome = run("tests/cases/config/antennanp.toml");
+    CHECK(outcome.status == 2);
+    CHECK_THAT(outcome.err,
+               ContainsSubstring("antennanp.toml:2: cell 'sg13g2_antennanp' has no input or no output"));
+    CHECK_FALSE(fs::exists("build/test-antennanp"));
+}
+
 TEST_CASE("a missing ngspice stops the run before anything is written", "[flow]")
 {
     fs::remove_all("build/test-no-ngspice");

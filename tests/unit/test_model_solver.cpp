@@ -261,6 +261,34 @@ TEST_CASE("with the drain factor Newton corrects the closed form until the two c
     CHECK(exact.volts[1] == start);
 }
 
+TEST_CASE("two separate stacks under the lecture's form are solved by Newton, each at its own closed form", "[model]")
+{
+    const DeviceFit fit = lecture_fit('n');
+    Network first = two_stack(fit, 1.0, false, false, 1.0);
+    Network second = two_stack(fit, 0.6, false, false, 1.0);
+    const double x = closed_form(first, 1), y = closed_form(second, 1);
+    REQUIRE(std::fabs(x - y) > 1e-3);
+
+    // nodes top, x, bottom, then the second stack's top and y
+    Network both = first;
+    both.names = {"top", "x", "bottom", "top2", "y"};
+    both.held = {1.0, held_nowhere, 0.0, 0.6, held_nowhere};
+    const std::size_t moved[] = {3, 4, 2};
+    for (NetworkDevice device : second.devices) {
+        device.name += "2";
+        device.drain = moved[device.drain];
+        device.source = moved[device.source];
+        both.devices.push_back(device);
+    }
+
+    Solution solution = solve_network(both, lecture_form());
+    REQUIRE(solution.converged);
+    CHECK(solution.method == Method::newton);
+    CHECK_FALSE(solution.from_closed_form);
+    CHECK_THAT(solution.volts[1], WithinAbs(x, 1e-6));
+    CHECK_THAT(solution.volts[4], WithinAbs(y, 1e-6));
+}
+
 TEST_CASE("a node pinned at the step of the lecture's form needs the bisection fallback", "[model]")
 {
     // the lecture's form steps at Vds = 0, so no voltage balances a node held down by an on device

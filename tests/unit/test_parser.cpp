@@ -91,6 +91,26 @@ TEST_CASE("parser puts a stderr error in the state whose row it emptied", "[pars
     CHECK_THAT(result.error, StartsWith("leakage sg13g2_nor2_1 typ_1p20V_25C state A&!B: Error: "));
 }
 
+TEST_CASE("parser puts a stderr error in the state whose row is missing or repeated", "[parser]")
+{
+    const std::string out = case_text("spice/nor2_leakage.out");
+    const std::string err = case_text("spice/nor2_bad_probe.err");
+    auto row_line = [&](int state) {
+        std::size_t start = out.find("@row cell=sg13g2_nor2_1 corner=typ_1p20V_25C temp=25 state=" +
+                                     std::to_string(state) + " ");
+        REQUIRE(start != std::string::npos);
+        return out.substr(start, out.find('\n', start) + 1 - start);
+    };
+
+    auto missing = parse_output(nor2_job(), replaced(out, row_line(2), ""), err, 0);
+    CHECK_FALSE(missing.ok);
+    CHECK_THAT(missing.error, StartsWith("leakage sg13g2_nor2_1 typ_1p20V_25C state A&!B: Error: RHS"));
+
+    auto repeated = parse_output(nor2_job(), replaced(out, row_line(1), row_line(1) + row_line(1)), err, 0);
+    CHECK_FALSE(repeated.ok);
+    CHECK_THAT(repeated.error, StartsWith("leakage sg13g2_nor2_1 typ_1p20V_25C state !A&B: Error: RHS"));
+}
+
 TEST_CASE("parser names the block of an error line in stdout", "[parser]")
 {
     std::string out = case_text("spice/nor2_leakage.out");

@@ -166,6 +166,43 @@ TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
     CHECK_THAT(out, ContainsSubstring("@row state=0 i_V1=-0.001"));
 }
 
+TEST_CASE("a capture that a signal interrupts reads to the end of the output", "[pool]")
+{
+    // without SA_RESTART a signal ends the read that waits between the two lines with EINTR
+    struct sigaction action {};
+    struct sigaction previous {};
+    action.sa_handler = [](int) {};
+    sigemptyset(&action.sa_mask);
+    action.sa_flags = 0;
+    REQUIRE(::sigaction(SIGUSR1, &action, &previous) == 0);
+
+    std::atomic<bool> finished{false};
+    Captured captured;
+    std::string failure;
+    std::thread runner([&] {
+        try {
+            captured = run_captured({"sh", "-c", "echo early; sleep 0.6; echo late"});
+        } catch (const Error& error) {
+            failure = error.what();
+        }
+        finished = true;
+    });
+    int sent = 0;
+    for (int round = 0; round < 8 && !finished; ++round) {
+        std::this_thread::sleep_for(std::chrono::milliseconds(100));
+        if (!finished && ::pthread_kill(runner.native_handle(), SIGUSR1) == 0)
+            ++sent;
+    }
+    runner.join();
+    ::sigaction(SIGUSR1, &previous, nullptr);
+
+    CHECK(sent >= 3);
+    CHECK(failure.empty());
+    CHECK(captured.output == "early\nlate\n");
+    CHECK_FALSE(captured.signalled);
+    CHECK(captured.status == 0);
+}
+
 TEST_CASE("ngspice is given PDK_ROOT as an absolute path, because it runs in a worker folder", "[pool]")
 {
     udl::PoolSettings settings;

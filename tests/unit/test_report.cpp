@@ -13,6 +13,7 @@
 using namespace udl;
 using namespace udl::test;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::EndsWith;
 
 namespace {
 
@@ -97,6 +98,25 @@ TEST_CASE("worst errors name the item nearest its bound, in either order", "[rep
         CHECK(lines[1] == "playback worst error: 4.0000 pW, 6.667% (0.50 of its bound) at sg13g2_nor2_1 "
                           "typ_1p20V_25C A&B power");
     }
+}
+
+TEST_CASE("of two items with equal shares the first is named the worst, in either order", "[report]")
+{
+    Item first = item("playback", "A&B", "power", "W", 64e-12, 60e-12, 8e-12, true);
+    Item second = item("playback", "!A&B", "power", "W", 64e-12, 60e-12, 8e-12, true);
+    CHECK_THAT(worst_errors({first, second}).at(0), EndsWith("at sg13g2_nor2_1 typ_1p20V_25C A&B power"));
+    CHECK_THAT(worst_errors({second, first}).at(0), EndsWith("at sg13g2_nor2_1 typ_1p20V_25C !A&B power"));
+
+    // corner rows
+    auto corner_row = [](const std::string& state) {
+        Item made = item("sta", state, "leakage", "W", 2e-9, 1e-9, 3e-11, false);
+        made.cell.clear();
+        made.message = "sta " + state + " at typ_1p20V_25C";
+        return made;
+    };
+    Item one = corner_row("own cells v1"), two = corner_row("own cells v2");
+    CHECK_THAT(corner_failures({one, two}).at(0), EndsWith("worst sta own cells v1 at typ_1p20V_25C"));
+    CHECK_THAT(corner_failures({two, one}).at(0), EndsWith("worst sta own cells v2 at typ_1p20V_25C"));
 }
 
 TEST_CASE("worst errors leave out a check with no figures", "[report]")

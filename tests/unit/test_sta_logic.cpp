@@ -460,6 +460,21 @@ TEST_CASE("the mapping library refuses unequal headers and a cell staged twice",
                ContainsSubstring("truncated.lib:"));
 }
 
+TEST_CASE("a comment in a staged cell closes, and a brace inside it is not counted", "[sta_logic]")
+{
+    auto folder = scratch_folder("sta-logic-comment");
+    std::string nor2 = read_text(samples / "sg13g2_nor2_1.lib");
+    const std::string comment = "    /* area from the LEF,\n       not the } of the cell */\n";
+    write_text(folder / "commented.lib", replaced(nor2, "    area : 7.2576;\n", comment + "    area : 7.2576;\n"));
+
+    std::string text = mapping_library({samples / "sg13g2_inv_1.lib", folder / "commented.lib"}, "m");
+    CHECK_THAT(text, ContainsSubstring(comment + "    area : 7.2576;\n"));
+    Group library = parse_liberty(text, "mapping.lib");
+    CHECK(library.children("cell").size() == 2);
+    REQUIRE(library.child("cell", "sg13g2_nor2_1") != nullptr);
+    CHECK(library.child("cell", "sg13g2_nor2_1")->child("pin", "Y") != nullptr);
+}
+
 TEST_CASE("the committed samples map with Yosys and ABC", "[sta_logic]")
 {
     auto folder = scratch_folder("sta-logic-yosys");

@@ -64,6 +64,21 @@ TEST_CASE("header copies only units, thresholds and delay model", "[writer]")
     CHECK_FALSE(names.count("in_place_swap_mode"));
 }
 
+TEST_CASE("a header value that is neither a number nor an identifier is written quoted", "[writer]")
+{
+    CellResult result = saved_nor2();
+    std::string text = write_liberty(result, kit_header(kit_typical()), command);
+    CHECK_THAT(text, ContainsSubstring("\n  time_unit : \"1ns\";\n"));
+    CHECK_THAT(text, ContainsSubstring("\n  voltage_unit : \"1V\";\n"));
+    CHECK_THAT(text, ContainsSubstring("\n  delay_model : table_lookup;\n"));
+    CHECK_THAT(text, ContainsSubstring("\n  slew_derate_from_library : 1;\n"));
+    CHECK_THAT(text, ContainsSubstring("\n  capacitive_load_unit (1,pf);\n"));
+
+    // an empty value
+    std::string empty = write_liberty(result, with_unit("time_unit", {""}, false), command);
+    CHECK_THAT(empty, ContainsSubstring("\n  time_unit : \"\";\n"));
+}
+
 TEST_CASE("a kit library without a power unit fails", "[writer]")
 {
     Group library = parse_liberty("library (nokit) {\n  delay_model : table_lookup;\n  capacitive_load_unit (1,pf);\n"
