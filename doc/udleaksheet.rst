@@ -709,7 +709,10 @@ The checks run on ``build/stage`` before anything is published.
 
 ``build/reports/checks.txt`` lists every item with its written and measured
 value, their relative error, the bound and the verdict, and ends with the worst
-playback, capacitance and sta errors as a share of their bounds. A kit row of a
+playback, capacitance and sta errors as a share of their bounds. When two
+items of a check are equally far from their bounds, the first in the table is
+named, and a corner withheld by several rows names the first of its equally
+failing rows. A kit row of a
 state gives its error alone, because the gate is the corner's median, which has a row
 of its own (cell ``*``) with its bound and verdict. Read-back rows have the
 bound ``exact``. ``build/reports/kit_CORNER.txt`` holds the kit histogram, in
@@ -1472,6 +1475,14 @@ Outputs
      - the shift of every off series device with its l doubled, from ``udleaksheet shift``
    * - ``lib/CORNER/CELL.lib``
      - committed samples, equal to the published files
+
+Tests
+-----
+
+``make test`` runs the Catch2 unit tests through ctest, the default run,
+``signoff run`` and the pending list. Every unit test has a timeout of about
+four times its usual run time, so a test that hangs fails at once: 40 s for a
+test tagged ``[flow]``, which runs the whole tool, and 10 s for every other.
 
 Sign-off
 --------
