@@ -111,7 +111,9 @@ before or after the command. ``--split-states`` runs each leakage, logic and
 playback state in an ngspice process of its own, which changes ``run``,
 ``check`` and ``leakage`` alone, and is used only by the benchmark.
 ``leakage`` writes no result, only the run folders and the cache, and prints
-``leakage stage: 49 cells and corners, 49 jobs, 49 ngspice processes, 2 workers, wall 6.498 s``.
+a line such as
+``leakage stage: 49 cells and corners, 49 jobs, 49 ngspice processes, 2 workers, wall 6.60 s``
+(the median of the last benchmark, in ``doc/benchmark.rst``).
 The wall time covers the job pool alone, not the reading of the kit. When a
 leakage job fails, the command names it, prints no wall time and exits with 1.
 A command exits with 0 when every cell and corner passed, 1 when a run, parse
