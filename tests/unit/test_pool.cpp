@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <atomic>
 #include <chrono>
+#include <functional>
 #include <csignal>
 #include <filesystem>
 #include <fstream>
@@ -125,14 +126,12 @@ TEST_CASE("run_jobs refuses a bad pool setting", "[pool]")
     CHECK_THROWS_AS(run_jobs({source_job("source_1", "1")}, settings, cache, progress), Error);
 }
 
-TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
-{
-    auto folder = scratch_folder("test-pool/interrupted");
-    auto settings = pool_settings(folder);
-    settings.launcher = "sh -c 'sleep 1; exec \"$0\" \"$@\"'";
-    std::string deck = source_job("source_1", "1").deck;
+namespace {
 
-    // without SA_RESTART every signal ends the blocked waitpid with EINTR
+// call on a thread that SIGUSR1 interrupts every period until it returns; without SA_RESTART each signal ends a
+// blocked read or waitpid with EINTR. Gives the number of signals sent.
+int interrupted(const std::function<void()>& call, int rounds, std::chrono::milliseconds period)
+{
     struct sigaction action {};
     struct sigaction previous {};
     action.sa_handler = [](int) {};
@@ -141,24 +140,41 @@ TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
     REQUIRE(::sigaction(SIGUSR1, &action, &previous) == 0);
 
     std::atomic<bool> finished{false};
-    int status = -1;
-    std::string out, err, failure;
     std::thread runner([&] {
-        try {
-            status = run_ngspice(folder / "runs/worker-1", deck, settings, out, err);
-        } catch (const Error& error) {
-            failure = error.what();
-        }
+        call();
         finished = true;
     });
     int sent = 0;
-    for (int round = 0; round < 5 && !finished; ++round) {
-        std::this_thread::sleep_for(std::chrono::milliseconds(150));
+    for (int round = 0; round < rounds && !finished; ++round) {
+        std::this_thread::sleep_for(period);
         if (!finished && ::pthread_kill(runner.native_handle(), SIGUSR1) == 0)
             ++sent;
     }
     runner.join();
     ::sigaction(SIGUSR1, &previous, nullptr);
+    return sent;
+}
+
+}
+
+TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
+{
+    auto folder = scratch_folder("test-pool/interrupted");
+    auto settings = pool_settings(folder);
+    settings.launcher = "sh -c 'sleep 1; exec \"$0\" \"$@\"'";
+    std::string deck = source_job("source_1", "1").deck;
+
+    int status = -1;
+    std::string out, err, failure;
+    int sent = interrupted(
+        [&] {
+            try {
+                status = run_ngspice(folder / "runs/worker-1", deck, settings, out, err);
+            } catch (const Error& error) {
+                failure = error.what();
+            }
+        },
+        5, std::chrono::milliseconds(150));
 
     CHECK(sent >= 3);
     CHECK(failure.empty());
@@ -168,33 +184,17 @@ TEST_CASE("a wait for ngspice that a signal interrupts goes on", "[pool]")
 
 TEST_CASE("a capture that a signal interrupts reads to the end of the output", "[pool]")
 {
-    // without SA_RESTART a signal ends the read that waits between the two lines with EINTR
-    struct sigaction action {};
-    struct sigaction previous {};
-    action.sa_handler = [](int) {};
-    sigemptyset(&action.sa_mask);
-    action.sa_flags = 0;
-    REQUIRE(::sigaction(SIGUSR1, &action, &previous) == 0);
-
-    std::atomic<bool> finished{false};
     Captured captured;
     std::string failure;
-    std::thread runner([&] {
-        try {
-            captured = run_captured({"sh", "-c", "echo early; sleep 0.6; echo late"});
-        } catch (const Error& error) {
-            failure = error.what();
-        }
-        finished = true;
-    });
-    int sent = 0;
-    for (int round = 0; round < 8 && !finished; ++round) {
-        std::this_thread::sleep_for(std::chrono::milliseconds(100));
-        if (!finished && ::pthread_kill(runner.native_handle(), SIGUSR1) == 0)
-            ++sent;
-    }
-    runner.join();
-    ::sigaction(SIGUSR1, &previous, nullptr);
+    int sent = interrupted(
+        [&] {
+            try {
+                captured = run_captured({"sh", "-c", "echo early; sleep 0.6; echo late"});
+            } catch (const Error& error) {
+                failure = error.what();
+            }
+        },
+        8, std::chrono::milliseconds(100));
 
     CHECK(sent >= 3);
     CHECK(failure.empty());
